@@ -1,0 +1,143 @@
+Design review
+=============
+
+The architecture was reviewed before any code was written. Each finding below came with a failing case
+and changed the plan. This table keeps each one with its fix and with the test or run that now covers
+it. A row stays open until a test or a signoff row covers it, and an open row names the step of the
+order of work that will close it.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The plan called the near capacitor C1, while SPEF's ``*C2_R1_C1``, ``sta::set_pi_model drvr c2
+       rpi c1`` and ``find_pi_elmore`` put C2 at the driver. A line reduced to C/6 near and 5C/6 far
+       reached OpenSTA swapped, with no warning.
+     - serious
+     - Internal names ``c_near``, ``r_pi``, ``c_far``, mapped to C2 and C1 only in the writers. OpenSTA
+       reads back every written file on a net whose capacitances differ by more than 2.
+     - Open, step 3 (reduction). Listed in ``signoff/pending`` as ``pare:unbuilt:reduce``.
+   * - R2
+     - ``read_spef -reduce`` adds the shipped Liberty pin capacitance at each load, which moved the far
+       capacitance of a 1 mm net by 7.4%.
+     - serious
+     - OpenSTA's reduction is read with ``-pin_cap_included`` and compared near with near.
+     - Open, step 3.
+   * - R3
+     - With the dropped-branch fault the downstream sum gives T2 = 7 and T3 = 12 against 10 and 15. A
+       product check that raises on the disagreement makes the bench crash (no catch), and a bench that
+       prints only the matrix form never shows the fault.
+     - serious
+     - The ``tree`` bench prints each form as its own figure, each against ngspice's first moment.
+       The agreement of the two forms is a pytest test, and no product code raises on it.
+     - Closed. ``tests/test_elmore.py`` (agreement within the derived rounding bound on 2,000-node
+       trees), ``tree`` rows ``*_elmore_ds_moment`` and ``*_elmore_mx_moment``, and the fault
+       ``drop_largest_branch`` in ``signoff/pare_sky130.toml``.
+   * - R4
+     - The one-section fault could not change a judged value, because the one cutter also wrote the
+       reference decks.
+     - serious
+     - ``pare/wires.py`` is the only cutter, the ``line`` bench holds a 5 mm wire to RC/2 and 0.3787
+       RC, and the decks cut wires at their own 1 um pitch.
+     - Open, step 2. The Release 1 decks are written from each case's element list by
+       ``benches/decks.py`` and never from PARE's tree, which the ``kohm_as_ohm`` fault relies on.
+   * - R5
+     - A 1e-21 F floor at an uncharged via node raised the condition number of A from 1.7e4 to 2.9e10,
+       and the sampled response of a correct tree fell by 7.7e-11, failing the monotone proof.
+     - serious
+     - Uncharged nodes are removed exactly by star-mesh elimination (series merge and Kron reduction)
+       before the eigen-decomposition and recovered from their neighbours. The monotone tolerance is
+       eps times cond(A) times the node count.
+     - Closed for the hand cases: ``tests/test_step.py`` (via tree with three bare nodes, Kirchhoff's
+       law at each, random trees with 30% bare nodes, the floor's condition number) and the ``tree``
+       rows ``via_junction_monotone`` and ``via_junction_delay_ngspice``. Every generated tree waits for
+       step 2 (``pare:unbuilt:proofs``).
+   * - R6
+     - ``expm_multiply`` took 55.6 s for one time point of a 5,000-node line, and dense ``eigh`` more
+       than 5 s at 3,000 nodes.
+     - serious
+     - Dense path up to 2,000 nodes, and the Krylov projection of ``G^-1 C`` above. The matrix Elmore
+       uses elimination in tree order.
+     - Partly. ``pare/elmore.py`` eliminates in tree order, and ``pare/step.py`` refuses nets above
+       2,000 nodes by name (``tests/test_step.py``). The projection is step 2
+       (``pare:unbuilt:krylov``).
+   * - R7
+     - The two-pole fit is singular at node 2 of the reference ladder (m2 = m1^2), a load at the pin has
+       a pole at -1/0, and near loads behind strong drivers kept stable poles far off.
+     - serious
+     - Singular test before solving, single-pole fall-back, zero delay at the pin, judged at the kit
+       drivers' resistances.
+     - Open, step 3.
+   * - R8
+     - Receiver capacitance as charge over the full swing (3.35 fF at nor2_2 pin A) against 2.9 fF up
+       to 50% put a 10 um net with eight receivers 6.5% to 11.3% off.
+     - serious
+     - Charge up to the delay threshold over the threshold voltage, per edge and slew. An eight-receiver
+       short net is an ``unseen`` case.
+     - Open, step 4 (``pare:unbuilt:drivers``).
+   * - R9
+     - The kit median of clkbuf_4 was 21.2% over 196 points, near the 25% bound.
+     - minor (risk)
+     - All six cells are measured in the driver-table step, and a cell that misses is left out and
+       listed.
+     - Open, step 4.
+   * - R10
+     - Budget figures were off (model load time, arc-edge count, reference run length, one million
+       nodes in plain Python).
+     - minor
+     - Budget table corrected, stage faults reuse the tables, moments vectorised by tree level.
+     - Open, steps 2 to 5 (``pare:unbuilt:million_nodes`` and the Release 2 rows).
+
+Cases from the second review
+----------------------------
+
+Three further cases were raised by reading the plan, with nothing simulated. The two that concern
+OpenSTA were run as probes (``doc/probes/opensta_pi``, run with ``run.sh`` on this machine with OpenSTA
+3.1.0 and the sky130A ss_n40C_1v28 Liberty). All three concern parts that are not built yet, so each
+rule is written into its row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Case
+     - What the probe showed
+     - Where it stands
+   * - S1
+     - A pi model written from a SPEF of wire alone reaches OpenSTA without the receivers' pin
+       capacitance, and no row would see it (10 um net, eight nor2_2 receivers).
+     - Held, in a different form. OpenSTA takes a supplied pi model as wire plus pins and adds nothing.
+       When the pi total (2.0 fF) is below the receivers' Liberty pin capacitance (27.8 fF falling,
+       30.0 fF rising) it drops the pi model and times the driver at the pins alone, so the wire
+       vanishes from the load and the wire arcs have zero delay. With the pins included (30.9 fF) the
+       pi model is used on both edges from the Tcl annotation.
+     - Not built. Rule in ``pare:unbuilt:reduce``: every pi model and Elmore written for OpenSTA holds
+       receiver pin capacitance once, and a row holds OpenSTA's load to wire plus pins.
+   * - S2
+     - A reduced SPEF gives wrong falling delays in OpenSTA, and the read-back checks only the rising
+       edge (1 mm net of about 200 fF, one receiver).
+     - Held, and wider. ``read_spef`` keeps the ``*R_NET`` pi model under rise and max only. The falling
+       driver arc took 0.163 ns at 3.5 fF against 1.006 ns at 199.5 fF from the detailed net, and the
+       min analysis saw pin capacitance on both edges. The Tcl annotation (``sta::set_pi_model`` and
+       ``sta::set_elmore`` without ``-min`` or ``-max``) set all four and matched the detailed net within
+       0.1%.
+     - Not built. Rule in ``pare:unbuilt:reduce_falling_edge``: both edges are read back from SPEF, the
+       falling edge stays pending until it passes, the Tcl file is always written beside the SPEF, and
+       the SPEF header says OpenSTA needs it.
+   * - S3
+     - The sink and path gates name no input slew, so a bench at one easy characterised slew meets
+       them while an interpolated or the slowest slew is never compared with ngspice.
+     - No probe, because no driver table exists yet.
+     - Not built. Rule in ``pare:unbuilt:stage_sky130`` and ``pare:unbuilt:path_sky130``: both gates
+       run at a fixed list of input slews (the fastest, the slowest and at least one midway between
+       characterised slews) and report the worst.

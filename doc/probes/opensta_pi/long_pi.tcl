@@ -1,0 +1,2 @@
+sta::set_pi_model u0/Y 0.0347559 0.147679 0.168861
+sta::set_elmore u0/Y u1/A 0.0310851

@@ -1,0 +1,598 @@
+import math
+from dataclasses import dataclass, field
+
+
+class SpefError(Exception):
+    def __init__(self, path, line, message):
+        super().__init__(f"{path}:{line}: {message}")
+        self.path = path
+        self.line = line
+
+
+@dataclass
+class Pin:
+    name: str            # node name, "inst:pin" for *I, the port name for *P
+    kind: str            # "I" (instance pin) or "P" (port)
+    direction: str       # "I", "O" or "B"
+    load: float | None = None    # *L, farad
+    cell: str | None = None      # *D
+
+
+@dataclass
+class Resistor:
+    name: str
+    node1: str
+    node2: str
+    value: float         # ohm
+
+
+@dataclass
+class Capacitor:
+    name: str
+    node1: str
+    node2: str | None    # None for a capacitor to ground
+    value: float         # farad
+    other_net: str | None = None   # net of node2 for a coupling capacitor
+
+
+@dataclass
+class Net:
+    name: str
+    total_cap: float     # farad, as the *D_NET line states it
+    pins: list[Pin] = field(default_factory=list)
+    capacitors: list[Capacitor] = field(default_factory=list)
+    resistors: list[Resistor] = field(default_factory=list)
+    source: str = ""     # file the net was read from
+    line: int = 0        # line of its *D_NET
+
+
+@dataclass
+class Spef:
+    design: str
+    units: dict          # "T", "C", "R", "L" scale to SI
+    divider: str = "/"
+    delimiter: str = ":"
+    bus_delimiter: str = "[ ]"
+    ports: dict = field(default_factory=dict)   # port name -> direction
+    nets: list[Net] = field(default_factory=list)
+    header: dict = field(default_factory=dict)  # *SPEF, *DESIGN, *DATE ... as read
+    source: str = ""     # file the SPEF was read from
+
+
+# UNIT WORDS
+
+UNIT_EXPONENTS = {
+    "T": {"NS": -9, "PS": -12},
+    "C": {"PF": -12, "FF": -15},
+    "R": {"OHM": 0, "KOHM": 3},
+    "L": {"HENRY": 0, "MH": -3, "UH": -6},
+}
+UNIT_KEYWORDS = {"*T_UNIT": "T", "*C_UNIT": "C", "*R_UNIT": "R", "*L_UNIT": "L"}
+QUOTED_KEYWORDS = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION")
+DIRECTIONS = ("I", "O", "B")
+
+UNSUPPORTED = {
+    "*INDUC": "*INDUC is not read because PARE does not model inductance",
+    "*R_NET": "*R_NET is not read because PARE takes only detailed nets",
+    "*R_PNET": "*R_PNET is not read because PARE takes only detailed nets",
+    "*D_PNET": "*D_PNET is not read because physical nets are not supported",
+    "*PHYSICAL_PORTS": "*PHYSICAL_PORTS is not supported",
+    "*DEFINE": "*DEFINE is not read because hierarchical SPEF is not supported",
+    "*PDEFINE": "*PDEFINE is not read because hierarchical SPEF is not supported",
+}
+
+
+# READER
+
+def read_spef(path) -> Spef:
+    source = str(path)
+    with open(path, "rb") as stream:
+        data = stream.read()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise SpefError(source, line, "bytes that are not UTF-8 text") from None
+    return parse_spef(text, source)
+
+
+def parse_spef(text: str, path: str = "<text>") -> Spef:
+    return SpefReader(path).read(text)
+
+
+def unit_scale(multiplier: float, exponent: int) -> float:
+    # Divide by the exact power of ten, so 10 FF gives the nearest double to 1e-14.
+    if exponent >= 0:
+        return multiplier * 10.0 ** exponent
+    return multiplier / 10.0 ** -exponent
+
+
+def parse_number(token: str) -> float | None:
+    if not token or token.strip("0123456789+-.eE"):
+        return None
+    try:
+        value = float(token)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def parse_value(token: str) -> float | None:
+    parts = token.split(":")
+    if len(parts) not in (1, 3):
+        return None
+    values = [parse_number(part) for part in parts]
+    if None in values:
+        return None
+    return values[len(values) // 2]
+
+
+def is_index(text: str) -> bool:
+    return text.isascii() and text.isdigit()
+
+
+def last_delimiter(name: str, delimiter: str) -> int:
+    found = -1
+    i = 0
+    while i < len(name):
+        if name[i] == "\\":
+            i += 1
+        elif name[i] == delimiter:
+            found = i
+        i += 1
+    return found
+
+
+def strip_comment(line: str, in_block: bool) -> tuple[str, bool]:
+    if not in_block and "//" not in line and "/*" not in line:
+        return line, False
+    kept = []
+    quoted = False
+    i = 0
+    while i < len(line):
+        pair = line[i:i + 2]
+        if in_block:
+            if pair == "*/":
+                in_block = False
+                i += 1
+        elif line[i] == "\\":
+            kept.append(pair)
+            i += 1
+        elif line[i] == '"':
+            quoted = not quoted
+            kept.append('"')
+        elif not quoted and pair == "//":
+            break
+        elif not quoted and pair == "/*":
+            in_block = True
+            kept.append(" ")
+            i += 1
+        else:
+            kept.append(line[i])
+        i += 1
+    return "".join(kept), in_block
+
+
+def split_quoted(text: str) -> list[str] | None:
+    strings = []
+    rest = text.strip()
+    while rest:
+        if rest[0] != '"':
+            return None
+        end = 1
+        while end < len(rest) and rest[end] != '"':
+            end += 2 if rest[end] == "\\" else 1
+        if end >= len(rest):
+            return None
+        strings.append(rest[1:end])
+        rest = rest[end + 1:].lstrip()
+    return strings
+
+
+class SpefReader:
+    def __init__(self, path):
+        self.path = path
+        self.spef = Spef(design="", units={}, source=path)
+        self.names = {}
+        self.scales = {}     # kind -> (multiplier, exponent) as read
+        self.section = None
+        self.net = None
+        self.line_number = 0
+        self.owners = {}     # node -> net, from pins, *N, *RES and grounded caps
+        self.near = {}       # node -> net, from the first node of coupling caps
+        self.keywords = {
+            "*DESIGN_FLOW": self.design_flow,
+            "*DIVIDER": self.divider,
+            "*DELIMITER": self.delimiter,
+            "*BUS_DELIMITER": self.bus_delimiter,
+            "*NAME_MAP": self.open_section,
+            "*POWER_NETS": self.supply_nets,
+            "*GROUND_NETS": self.supply_nets,
+            "*PORTS": self.open_section,
+            "*D_NET": self.begin_net,
+            "*CONN": self.open_net_section,
+            "*CAP": self.open_net_section,
+            "*RES": self.open_net_section,
+            "*END": self.end_net,
+        }
+        self.keywords.update(dict.fromkeys(QUOTED_KEYWORDS, self.quoted))
+        self.keywords.update(dict.fromkeys(UNIT_KEYWORDS, self.unit))
+        self.entries = {
+            "*NAME_MAP": self.name_map_entry,
+            "*PORTS": self.port_entry,
+            "*POWER_NETS": self.supply_entry,
+            "*GROUND_NETS": self.supply_entry,
+            "*CONN": self.conn_entry,
+            "*CAP": self.cap_entry,
+            "*RES": self.res_entry,
+        }
+
+    def error(self, message, line=None):
+        return SpefError(self.path, line or self.line_number, message)
+
+    def read(self, text: str) -> Spef:
+        in_block = False
+        block_line = 0
+        lines = text.split("\n")
+        for self.line_number, raw in enumerate(lines, 1):
+            line, still_in_block = strip_comment(raw, in_block)
+            if still_in_block and not in_block:
+                block_line = self.line_number
+            in_block = still_in_block
+            tokens = line.split()
+            if tokens:
+                self.dispatch(tokens, line)
+        if in_block:
+            raise self.error("/* comment is not closed", block_line)
+        last_line = len(lines) - 1 if text.endswith("\n") else len(lines)
+        self.finish(max(1, last_line))
+        return self.spef
+
+    def dispatch(self, tokens, line):
+        keyword = tokens[0]
+        if keyword in UNSUPPORTED:
+            raise self.error(UNSUPPORTED[keyword])
+        if keyword in self.keywords:
+            self.keywords[keyword](tokens, line)
+        elif self.section in self.entries:
+            self.entries[self.section](tokens)
+        else:
+            raise self.error(f"line not understood at {keyword!r}")
+
+    # HEADER
+
+    def begin_header_item(self, tokens):
+        if self.spef.nets:
+            raise self.error(f"{tokens[0]} after the first *D_NET")
+        self.section = None
+
+    def quoted(self, tokens, line):
+        self.begin_header_item(tokens)
+        strings = split_quoted(line.split(None, 1)[1] if len(tokens) > 1 else "")
+        if strings is None or len(strings) != 1:
+            raise self.error(f"{tokens[0]} takes one quoted string")
+        self.spef.header[tokens[0]] = strings[0]
+        if tokens[0] == "*DESIGN":
+            self.spef.design = strings[0]
+
+    def design_flow(self, tokens, line):
+        self.begin_header_item(tokens)
+        strings = split_quoted(line.split(None, 1)[1] if len(tokens) > 1 else "")
+        if not strings:
+            raise self.error("*DESIGN_FLOW takes one or more quoted strings")
+        self.spef.header["*DESIGN_FLOW"] = strings
+
+    def single_character(self, tokens):
+        self.begin_header_item(tokens)
+        if len(tokens) != 2 or len(tokens[1]) != 1:
+            raise self.error(f"{tokens[0]} takes one character")
+        self.spef.header[tokens[0]] = tokens[1]
+        return tokens[1]
+
+    def divider(self, tokens, line):
+        self.spef.divider = self.single_character(tokens)
+
+    def delimiter(self, tokens, line):
+        self.spef.delimiter = self.single_character(tokens)
+
+    def bus_delimiter(self, tokens, line):
+        self.begin_header_item(tokens)
+        if len(tokens) not in (2, 3) or any(len(t) != 1 for t in tokens[1:]):
+            raise self.error("*BUS_DELIMITER takes one or two characters")
+        self.spef.bus_delimiter = " ".join(tokens[1:])
+        self.spef.header["*BUS_DELIMITER"] = self.spef.bus_delimiter
+
+    def unit(self, tokens, line):
+        self.begin_header_item(tokens)
+        kind = UNIT_KEYWORDS[tokens[0]]
+        if len(tokens) != 3:
+            raise self.error(f"{tokens[0]} takes a number and a unit")
+        multiplier = parse_number(tokens[1])
+        if multiplier is None or multiplier <= 0:
+            raise self.error(f"{tokens[0]} needs a positive number, not {tokens[1]!r}")
+        exponent = UNIT_EXPONENTS[kind].get(tokens[2].upper())
+        if exponent is None:
+            words = ", ".join(UNIT_EXPONENTS[kind])
+            raise self.error(f"{tokens[0]} unit {tokens[2]!r} is not one of {words}")
+        self.spef.units[kind] = unit_scale(multiplier, exponent)
+        self.scales[kind] = (multiplier, exponent)
+        self.spef.header[tokens[0]] = f"{tokens[1]} {tokens[2]}"
+
+    def scaled(self, value, kind):
+        multiplier, exponent = self.scales[kind]
+        return unit_scale(value * multiplier, exponent)
+
+    def check_units(self, line):
+        for keyword, kind in UNIT_KEYWORDS.items():
+            if kind != "L" and kind not in self.spef.units:
+                raise self.error(f"{keyword} is missing", line)
+
+    # NAMES
+
+    def lookup(self, index):
+        if not is_index(index):
+            raise self.error(f"bad name map reference '*{index}'")
+        if int(index) not in self.names:
+            raise self.error(f"*{index} is not in the *NAME_MAP")
+        return self.names[int(index)]
+
+    def resolve(self, token):
+        if not token.startswith("*"):
+            return token
+        head, separator, tail = token[1:].partition(self.spef.delimiter)
+        if tail.startswith("*"):
+            tail = self.lookup(tail[1:])
+        return self.lookup(head) + separator + tail
+
+    # SECTIONS OUTSIDE NETS
+
+    def open_section(self, tokens, line):
+        self.begin_header_item(tokens)
+        if len(tokens) != 1:
+            raise self.error(f"{tokens[0]} stands alone on its line")
+        self.section = tokens[0]
+
+    def name_map_entry(self, tokens):
+        if len(tokens) != 2 or not tokens[0].startswith("*") or not is_index(tokens[0][1:]):
+            raise self.error("*NAME_MAP entry must be '*index name'")
+        index = int(tokens[0][1:])
+        if index in self.names:
+            raise self.error(f"*{index} is mapped twice")
+        self.names[index] = tokens[1]
+
+    def supply_nets(self, tokens, line):
+        self.begin_header_item(tokens)
+        self.section = tokens[0]
+        self.spef.header[tokens[0]] = []
+        self.supply_entry(tokens[1:])
+
+    def supply_entry(self, tokens):
+        self.spef.header[self.section] += [self.resolve(t) for t in tokens]
+
+    def port_entry(self, tokens):
+        if len(tokens) < 2 or tokens[1] not in DIRECTIONS:
+            raise self.error("port entry must be 'name I|O|B [attributes]'")
+        self.attributes(tokens[2:])
+        self.spef.ports[self.resolve(tokens[0])] = tokens[1]
+
+    def attributes(self, tokens):
+        load = cell = None
+        i = 0
+        while i < len(tokens):
+            key, i = tokens[i], i + 1
+            if key == "*C":
+                self.numbers(tokens[i:i + 2], 2, plain=True)
+                i += 2
+            elif key == "*L":
+                load = self.numbers(tokens[i:i + 1], 1)[0]
+                i += 1
+            elif key == "*S":
+                i += self.slews(tokens[i:])
+            elif key == "*D" and i < len(tokens):
+                cell = self.resolve(tokens[i])
+                i += 1
+            else:
+                raise self.error(f"bad connection attribute at {key!r}")
+        return load, cell
+
+    def numbers(self, tokens, count, plain=False):
+        parse = parse_number if plain else parse_value
+        values = [parse(t) for t in tokens]
+        if len(values) != count or None in values:
+            found = " ".join(tokens)
+            raise self.error(f"expected {count} number(s) or triplet(s), found {found!r}")
+        return values
+
+    def slews(self, tokens):
+        self.numbers(tokens[:2], 2)
+        thresholds = tokens[2:4]
+        if len(thresholds) == 2 and not any(t.startswith("*") for t in thresholds):
+            self.numbers(thresholds, 2)
+            return 4
+        return 2
+
+    # NETS
+
+    def begin_net(self, tokens, line):
+        if self.net is not None:
+            raise self.error(f"*D_NET before the *END of {self.net.name}")
+        self.check_units(self.line_number)
+        routed = len(tokens) == 5 and tokens[3] == "*V" and is_index(tokens[4])
+        if len(tokens) != 3 and not routed:
+            raise self.error("*D_NET line must be '*D_NET net total_cap [*V conf]'")
+        total = self.scaled(self.numbers(tokens[2:3], 1)[0], "C")
+        self.net = Net(self.resolve(tokens[1]), total, source=self.path, line=self.line_number)
+        self.spef.nets.append(self.net)
+        self.section = "*D_NET"
+
+    def open_net_section(self, tokens, line):
+        if self.net is None:
+            raise self.error(f"{tokens[0]} outside a *D_NET")
+        if len(tokens) != 1:
+            raise self.error(f"{tokens[0]} stands alone on its line")
+        self.section = tokens[0]
+
+    def end_net(self, tokens, line):
+        if self.net is None or len(tokens) != 1:
+            raise self.error("*END without its *D_NET")
+        self.net = None
+        self.section = None
+
+    def own(self, node):
+        self.owners.setdefault(node, self.net.name)
+        return node
+
+    def conn_entry(self, tokens):
+        if tokens[0] == "*N":
+            if len(tokens) != 5 or tokens[2] != "*C":
+                raise self.error("*N entry must be '*N node *C x y'")
+            self.numbers(tokens[3:], 2, plain=True)
+            self.own(self.resolve(tokens[1]))
+            return
+        if tokens[0] not in ("*P", "*I") or len(tokens) < 3 or tokens[2] not in DIRECTIONS:
+            raise self.error("connection must be '*P|*I name I|O|B [attributes]'")
+        load, cell = self.attributes(tokens[3:])
+        if load is not None:
+            load = self.scaled(load, "C")
+        name = self.own(self.resolve(tokens[1]))
+        self.net.pins.append(Pin(name, tokens[0][1], tokens[2], load, cell))
+
+    def element_id(self, token):
+        if not is_index(token):
+            raise self.error(f"element id {token!r} is not a positive integer")
+        return token
+
+    def cap_entry(self, tokens):
+        if len(tokens) not in (3, 4):
+            raise self.error("*CAP entry must be 'id node [node] value'")
+        name = self.element_id(tokens[0])
+        value = self.scaled(self.numbers(tokens[-1:], 1)[0], "C")
+        node1 = self.resolve(tokens[1])
+        if len(tokens) == 3:
+            self.net.capacitors.append(Capacitor(name, self.own(node1), None, value))
+            return
+        self.near.setdefault(node1, self.net.name)
+        node2 = self.resolve(tokens[2])
+        self.net.capacitors.append(Capacitor(name, node1, node2, value))
+
+    def res_entry(self, tokens):
+        if len(tokens) != 4:
+            raise self.error("*RES entry must be 'id node node value'")
+        name = self.element_id(tokens[0])
+        value = self.scaled(self.numbers(tokens[3:], 1)[0], "R")
+        node1 = self.own(self.resolve(tokens[1]))
+        node2 = self.own(self.resolve(tokens[2]))
+        self.net.resistors.append(Resistor(name, node1, node2, value))
+
+    def finish(self, last_line):
+        if self.net is not None:
+            raise self.error(f"*D_NET {self.net.name} has no *END", last_line)
+        self.check_units(last_line)
+        for net in self.spef.nets:
+            for capacitor in net.capacitors:
+                if capacitor.node2 is not None:
+                    capacitor.other_net = self.net_of(capacitor.node2)
+
+    def net_of(self, node):
+        if node in self.owners:
+            return self.owners[node]
+        if node in self.near:
+            return self.near[node]
+        cut = last_delimiter(node, self.spef.delimiter)
+        return node[:cut] if cut >= 0 else node
+
+
+# WRITER
+
+WRITE_UNITS = {"T": "1 NS", "C": "1 FF", "R": "1 OHM", "L": "1 HENRY"}
+WRITE_EXPONENTS = {"T": -9, "C": -15, "R": 0, "L": 0}
+
+
+def write_spef(spef: Spef, path) -> None:
+    text = format_spef(spef)
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(text)
+
+
+def format_spef(spef: Spef) -> str:
+    lines = header_lines(spef)
+    if spef.ports:
+        lines += ["", "*PORTS"]
+        lines += [f"{checked_name(name)} {direction}" for name, direction in spef.ports.items()]
+    for net in spef.nets:
+        lines += [""] + net_lines(net)
+    return "\n".join(lines) + "\n"
+
+
+def header_lines(spef):
+    flow = spef.header.get("*DESIGN_FLOW") or ["MISSING_NETS"]
+    lines = [
+        '*SPEF "IEEE 1481-1998"',
+        f'*DESIGN "{spef.design}"',
+        '*DATE ""',
+        '*VENDOR ""',
+        '*PROGRAM "PARE"',
+        '*VERSION ""',
+        "*DESIGN_FLOW " + " ".join(f'"{item}"' for item in flow),
+        f"*DIVIDER {spef.divider}",
+        f"*DELIMITER {spef.delimiter}",
+        f"*BUS_DELIMITER {spef.bus_delimiter}",
+    ]
+    lines += [f"{keyword} {WRITE_UNITS[kind]}" for keyword, kind in UNIT_KEYWORDS.items()]
+    return lines
+
+
+def net_lines(net):
+    lines = [f"*D_NET {checked_name(net.name)} {spef_number(net.total_cap, 'C')}"]
+    if net.pins:
+        lines += ["*CONN"] + [pin_line(pin) for pin in net.pins]
+    if net.capacitors:
+        labels = element_ids(net.capacitors)
+        lines += ["*CAP"] + [cap_line(label, c) for label, c in zip(labels, net.capacitors)]
+    if net.resistors:
+        labels = element_ids(net.resistors)
+        lines += ["*RES"] + [res_line(label, r) for label, r in zip(labels, net.resistors)]
+    return lines + ["*END"]
+
+
+def pin_line(pin):
+    if pin.kind not in ("P", "I") or pin.direction not in DIRECTIONS:
+        raise ValueError(f"pin {pin.name} has kind {pin.kind!r} and direction {pin.direction!r}")
+    line = f"*{pin.kind} {checked_name(pin.name)} {pin.direction}"
+    if pin.load is not None:
+        line += f" *L {spef_number(pin.load, 'C')}"
+    if pin.cell:
+        line += f" *D {checked_name(pin.cell)}"
+    return line
+
+
+def cap_line(label, capacitor):
+    nodes = [capacitor.node1] if capacitor.node2 is None else [capacitor.node1, capacitor.node2]
+    names = " ".join(checked_name(node) for node in nodes)
+    return f"{label} {names} {spef_number(capacitor.value, 'C')}"
+
+
+def res_line(label, resistor):
+    names = f"{checked_name(resistor.node1)} {checked_name(resistor.node2)}"
+    return f"{label} {names} {spef_number(resistor.value, 'R')}"
+
+
+def element_ids(elements):
+    # Keep the ids as read when they are valid SPEF ids, and number afresh otherwise.
+    names = [element.name for element in elements]
+    if all(is_index(name) for name in names) and len(set(names)) == len(names):
+        return names
+    return [str(i) for i in range(1, len(names) + 1)]
+
+
+def spef_number(value, kind):
+    scaled = unit_scale(value, -WRITE_EXPONENTS[kind])
+    if not math.isfinite(scaled):
+        raise ValueError(f"{value!r} cannot be written to SPEF")
+    return repr(scaled)
+
+
+def checked_name(name):
+    if not name or any(c.isspace() for c in name) or name.startswith("*"):
+        raise ValueError(f"{name!r} cannot be written as a SPEF name")
+    return name

@@ -1,0 +1,25 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "negative_capacitance"
+*DATE ""
+*VENDOR "PARE"
+*PROGRAM "PARE test cases"
+*VERSION "0.1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+
+*D_NET negative_capacitance 1
+*CONN
+*I drv:Y O
+*I ld:A I
+*CAP
+1 negative_capacitance:1 -1
+2 ld:A 2
+*RES
+1 drv:Y negative_capacitance:1 100
+2 negative_capacitance:1 ld:A 100
+*END

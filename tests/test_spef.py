@@ -1,0 +1,194 @@
+import dataclasses
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pare.spef import SpefError, parse_spef, read_spef, write_spef
+
+SAMPLE = Path(__file__).parent / "cases" / "spef" / "two_nets.spef"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
+
+VERILOG = """\
+module pair (a, y);
+  input a;
+  output y;
+  wire \\mid[0] ;
+  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(\\mid[0] ));
+  sky130_fd_sc_hd__inv_1 u2 (.A(\\mid[0] ), .Y(y));
+endmodule
+"""
+
+STA_SCRIPT = """\
+read_liberty $::env(PDK_ROOT)/%s
+read_verilog pair.v
+link_design pair
+read_spef pair.spef
+set_cmd_units -capacitance fF
+report_net -digits 4 y
+""" % LIBERTY
+
+BASE_UNITS = ["*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM"]
+
+
+# HELPERS
+
+def sample_line(text):
+    return SAMPLE.read_text().split("\n").index(text) + 1
+
+
+def garbled(tmp_path, old, new):
+    lines = SAMPLE.read_text().split("\n")
+    index = lines.index(old)
+    lines[index] = new
+    path = tmp_path / "garbled.spef"
+    path.write_text("\n".join(lines))
+    return path, index + 1
+
+
+def same(first, second):
+    if isinstance(first, float) and isinstance(second, float):
+        return math.isclose(first, second, rel_tol=1e-15, abs_tol=0.0)
+    if isinstance(first, dict) and isinstance(second, dict):
+        return first.keys() == second.keys() and all(same(first[k], second[k]) for k in first)
+    if isinstance(first, list) and isinstance(second, list):
+        return len(first) == len(second) and all(map(same, first, second))
+    return first == second
+
+
+def net_fields(net):
+    fields = dataclasses.asdict(net)
+    del fields["source"], fields["line"]
+    return fields
+
+
+# READER
+
+def test_read_sample():
+    spef = read_spef(SAMPLE)
+    mid, y = spef.nets
+
+    assert spef.design == "pair"
+    assert spef.units == {"T": 1e-12, "C": 1e-15, "R": 1e3, "L": 1e-6}
+    assert spef.ports == {"a": "I", "y": "O"}
+    assert spef.header["*DESIGN_FLOW"] == ["EXTERNAL_LOADS", "MISSING_NETS"]
+    assert (mid.name, mid.line, mid.source) == ("mid\\[0\\]", sample_line("*D_NET *1 1.5:1.65:1.8"), str(SAMPLE))
+
+    assert mid.total_cap == pytest.approx(1.65e-15, rel=1e-15)
+    assert [(p.name, p.kind, p.direction) for p in mid.pins] == [("u1:Y", "I", "O"), ("u2:A", "I", "I")]
+    assert mid.pins[0].cell == "sky130_fd_sc_hd__inv_1"
+    assert mid.pins[1].load == pytest.approx(1.8e-15, rel=1e-15)
+    assert y.pins[0].name == "y" and y.pins[0].load == pytest.approx(2.5e-15, rel=1e-15)
+
+    coupling = mid.capacitors[3]
+    assert (coupling.node1, coupling.node2, coupling.other_net) == ("mid\\[0\\]:1", "y:1", "y")
+    assert y.capacitors[3].other_net == "mid\\[0\\]"
+    assert coupling.value == pytest.approx(0.25e-15, rel=1e-15)
+    assert [r.value for r in mid.resistors] == pytest.approx([12.0, 16.0], rel=1e-15)
+
+
+def test_keeps_unphysical_values():
+    text = SAMPLE.read_text().replace("3 *4:A 0.3", "3 *4:A -0.3")
+    text = text.replace("1 *3:Y *1:1 0.012", "1 *3:Y *1:1 0")
+
+    mid = parse_spef(text).nets[0]
+
+    assert mid.capacitors[2].value == pytest.approx(-0.3e-15, rel=1e-15)
+    assert mid.resistors[0].value == 0.0
+
+
+@pytest.mark.parametrize("line, kind, scale", [
+    ("*T_UNIT 1 NS", "T", 1e-9),
+    ("*T_UNIT 1 PS", "T", 1e-12),
+    ("*T_UNIT 100 ps", "T", 1e-10),
+    ("*C_UNIT 1 PF", "C", 1e-12),
+    ("*C_UNIT 1 FF", "C", 1e-15),
+    ("*C_UNIT 10 FF", "C", 1e-14),
+    ("*R_UNIT 1 OHM", "R", 1.0),
+    ("*R_UNIT 1 KOHM", "R", 1e3),
+    ("*R_UNIT 0.5 KOHM", "R", 500.0),
+    ("*L_UNIT 1 HENRY", "L", 1.0),
+    ("*L_UNIT 1 MH", "L", 1e-3),
+    ("*L_UNIT 2 UH", "L", 2e-6),
+])
+def test_unit_scale(line, kind, scale):
+    keyword = line.split()[0]
+    units = [unit for unit in BASE_UNITS if not unit.startswith(keyword)] + [line]
+
+    spef = parse_spef("\n".join(units) + "\n")
+
+    assert spef.units[kind] == pytest.approx(scale, rel=1e-15)
+
+
+# READER ERRORS
+
+@pytest.mark.parametrize("old, new, match", [
+    ("*R_UNIT 1 KOHM", "*R_UNIT 1 MOHM", "MOHM"),
+    ("*C_UNIT 1 FF", "*C_UNIT 0 FF", "positive"),
+    ("1 *3:Y *1:1 0.012", "1 *3:Y *9:1 0.012", r"\*9"),
+    ("1 *3:Y *1:1 0.012", "1 *3:Y *1:1", r"\*RES"),
+    ("*END", "*INDUC\n1 *1:1 *4:A 0.1\n*END", r"\*INDUC"),
+], ids=["unknown_unit", "zero_unit", "undefined_index", "short_res", "induc"])
+def test_error_names_line(tmp_path, old, new, match):
+    path, line = garbled(tmp_path, old, new)
+
+    with pytest.raises(SpefError, match=match) as caught:
+        read_spef(path)
+
+    assert caught.value.line == line
+    assert f"{path}:{line}:" in str(caught.value)
+
+
+def test_missing_r_unit_names_first_net(tmp_path):
+    path, _ = garbled(tmp_path, "*R_UNIT 1 KOHM", "")
+    line = sample_line("*D_NET *1 1.5:1.65:1.8")
+
+    with pytest.raises(SpefError, match=r"\*R_UNIT") as caught:
+        read_spef(path)
+
+    assert caught.value.line == line
+    assert f"{path}:{line}:" in str(caught.value)
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.spef"
+
+    with pytest.raises(FileNotFoundError, match="absent.spef"):
+        read_spef(path)
+
+
+# WRITER
+
+def test_round_trip(tmp_path):
+    first = read_spef(SAMPLE)
+    path = tmp_path / "pair.spef"
+
+    write_spef(first, path)
+    second = read_spef(path)
+
+    assert (second.design, second.ports) == (first.design, first.ports)
+    assert (second.divider, second.delimiter, second.bus_delimiter) == ("/", ":", "[ ]")
+    assert len(second.nets) == 2
+    for before, after in zip(first.nets, second.nets):
+        assert same(net_fields(before), net_fields(after)), (before, after)
+
+
+def test_opensta_reads_written_file(tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    assert (Path(os.environ["PDK_ROOT"]) / LIBERTY).is_file()
+
+    write_spef(read_spef(SAMPLE), tmp_path / "pair.spef")
+    (tmp_path / "pair.v").write_text(VERILOG)
+    (tmp_path / "read.tcl").write_text(STA_SCRIPT)
+    command = [sta, "-no_init", "-no_splash", "-exit", "read.tcl"]
+    run = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "Wire capacitance: 2.8500" in output, output
