@@ -1,10 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before any code was written. Each finding below came with a failing case
-and changed the plan. This table keeps each one with its fix and with the test or run that now covers
-it. A row stays open until a test or a signoff row covers it, and an open row names the step of the
-order of work that will close it.
+The findings below are those of the design review of the PARE architecture, each with its failing
+case. This table keeps each one with its fix and with the test or run that now covers it. A row stays
+open until a test or a signoff row covers it, and an open row names the step of the order of work that
+will close it. The figures in the first two columns are the review's own, from runs made outside the
+project. The project repeats a figure only where the last column names a test or a row.
 
 Findings of the plan review
 ---------------------------

@@ -192,3 +192,15 @@ def test_missing_library_is_reported(tmp_path):
     )
     assert result.returncode != 0
     assert f"libngspice not found: PARE_LIBNGSPICE is {missing}, which does not exist" in result.stderr
+
+
+def test_first_moment_settle_limit():
+    time = np.linspace(0, 10 * TAU, 1001)
+    vin = np.ones_like(time)
+    inside = np.ones_like(time)
+    inside[-1] = 1 - 0.99e-6
+    first_moment(time, vin, inside, "n", "s")
+    outside = inside.copy()
+    outside[-1] = 1 - 1.01e-6
+    with pytest.raises(NgspiceError, match="not settled"):
+        first_moment(time, vin, outside, "n", "s")

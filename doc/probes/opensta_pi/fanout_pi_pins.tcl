@@ -1,3 +1,4 @@
+# pi model and Elmore delays from: python3 pi_models.py fanout_detailed.spef --pin-cap 3.617
 sta::set_pi_model u0/Y 0.00358853 0.00312915 0.0273475
 sta::set_elmore u0/Y u1/A 2.50105e-05
 sta::set_elmore u0/Y u2/A 4.53123e-05

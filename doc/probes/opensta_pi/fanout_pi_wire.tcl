@@ -1,3 +1,4 @@
+# pi model and Elmore delays from: python3 pi_models.py fanout_detailed.spef
 sta::set_pi_model u0/Y 0.000241379 0.00309191 0.00175862
 sta::set_elmore u0/Y u1/A 1.5e-06
 sta::set_elmore u0/Y u2/A 2.8125e-06

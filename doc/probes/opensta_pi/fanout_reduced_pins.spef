@@ -2,7 +2,7 @@
 *DESIGN "probe_fanout"
 *DATE ""
 *VENDOR ""
-*PROGRAM ""
+*PROGRAM "pi values from pi_models.py fanout_detailed.spef --pin-cap 3.617"
 *VERSION ""
 *DESIGN_FLOW "PIN_CAP INPUT_ONLY"
 *DIVIDER /

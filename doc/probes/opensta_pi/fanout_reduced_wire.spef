@@ -2,7 +2,7 @@
 *DESIGN "probe_fanout"
 *DATE ""
 *VENDOR ""
-*PROGRAM ""
+*PROGRAM "pi values from pi_models.py fanout_detailed.spef"
 *VERSION ""
 *DESIGN_FLOW "PIN_CAP NONE"
 *DIVIDER /
