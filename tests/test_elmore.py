@@ -60,6 +60,8 @@ def test_inverse_equals_common_paths_sampled():
 
 @pytest.mark.parametrize("seed", range(5))
 def test_forms_agree_within_rounding(seed):
+    # bound 8 eps n (1 + max R / min R): each pivot is g_i plus child terms that cancel exactly and
+    # leave a few eps of g_c each, and the error adds once per node along the path (agreement_tolerance)
     # vias of 1 ohm under 10 kohm wires: a spread of 1e4
     tree = random_tree(2000, 100 + seed, r_low=1.0, r_high=1e4, uncharged=0.2)
     worst, node, tolerance = compare_forms(tree, elmore_downstream(tree), elmore_matrix(tree))
