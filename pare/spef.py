@@ -525,7 +525,9 @@ def format_spef(spef: Spef) -> str:
 
 
 def header_lines(spef):
-    flow = spef.header.get("*DESIGN_FLOW") or ["MISSING_NETS"]
+    # OpenSTA refuses a header without *DESIGN_FLOW. A net that PARE builds holds wire
+    # capacitance alone, so that is what an empty flow is taken to say.
+    flow = spef.header.get("*DESIGN_FLOW") or ["PIN_CAP NONE"]
     lines = [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{spef.design}"',

@@ -176,13 +176,17 @@ def test_round_trip(tmp_path):
         assert same(net_fields(before), net_fields(after)), (before, after)
 
 
-def test_opensta_reads_written_file(tmp_path):
+@pytest.mark.parametrize("flow", ["as read", "none read"])
+def test_opensta_reads_written_file(tmp_path, flow):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
     assert (Path(os.environ["PDK_ROOT"]) / LIBERTY).is_file()
 
-    write_spef(read_spef(SAMPLE), tmp_path / "pair.spef")
+    spef = read_spef(SAMPLE)
+    if flow == "none read":
+        del spef.header["*DESIGN_FLOW"]
+    write_spef(spef, tmp_path / "pair.spef")
     (tmp_path / "pair.v").write_text(VERILOG)
     (tmp_path / "read.tcl").write_text(STA_SCRIPT)
     command = [sta, "-no_init", "-no_splash", "-exit", "read.tcl"]
