@@ -34,9 +34,6 @@ class CaseFigures:
     def column(self, name):
         return np.array([getattr(node, name) for node in self.nodes])
 
-    def node(self, name):
-        return next(node for node in self.nodes if node.name == name)
-
 
 def pare_figures(case):
     spef = read_spef(case.spef)

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from pare.cases import load_case
 from pare.ngspice import Session, crossing, first_moment, transient_card
 
@@ -54,10 +52,3 @@ def playback(path):
         figures[name] = (delay, first_moment(time, source, vectors[node], case.name, name))
     return figures
 
-
-def write_decks(paths, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in paths:
-        case = load_case(path)
-        (folder / f"{case.name}.sp").write_text(playback_deck(case)[0])

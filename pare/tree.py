@@ -27,15 +27,6 @@ class RCTree:
     def size(self):
         return len(self.names)
 
-    def index(self, name):
-        return self.names.index(name)
-
-    def children(self):
-        kids = [[] for _ in range(self.size)]
-        for i in range(1, self.size):
-            kids[self.parent[i]].append(i)
-        return kids
-
 
 def is_driver(pin):
     return (pin.kind == "I" and pin.direction == "O") or (pin.kind == "P" and pin.direction == "I")

@@ -187,6 +187,8 @@ def test_opensta_reads_written_file(tmp_path, flow):
     if flow == "none read":
         del spef.header["*DESIGN_FLOW"]
     write_spef(spef, tmp_path / "pair.spef")
+    if flow == "none read":
+        assert '*DESIGN_FLOW "PIN_CAP NONE"' in (tmp_path / "pair.spef").read_text()
     (tmp_path / "pair.v").write_text(VERILOG)
     (tmp_path / "read.tcl").write_text(STA_SCRIPT)
     command = [sta, "-no_init", "-no_splash", "-exit", "read.tcl"]
