@@ -145,17 +145,42 @@ def steiner_route(rng, sinks):
     return points, segments
 
 
+def grid_steps(value, grid):
+    """Count of manufacturing-grid steps nearest to a length in um."""
+    return int(round(value / grid))
+
+
+def on_grid(steps, grid):
+    """Length in um of a count of grid steps, the nearest double to its decimal."""
+    nanometres = round(grid * 1000.0, 6)
+    if nanometres != int(nanometres):
+        raise CaseError(f"manufacturing grid {grid} um is not a whole count of nm")
+    return steps * int(nanometres) / 1000.0
+
+
+def route_steps(points, segments, scale, grid):
+    """Grid steps of each segment, with the route's points scaled and snapped to the grid.
+
+    A segment that snaps to nothing is kept at one step, so no wire of the route vanishes.
+    """
+    snapped = [(grid_steps(x * scale, grid), grid_steps(y * scale, grid)) for x, y in points]
+    return [max(1, abs(snapped[a][0] - snapped[b][0]) + abs(snapped[a][1] - snapped[b][1])) for a, b in segments]
+
+
 def generate(plan, technology):
+    # Every value from exp or log is snapped to the manufacturing grid before use, because numpy picks
+    # its kernels by processor and their last bit differs between hosts.
+    grid = technology.manufacturing_grid()
     rng = np.random.default_rng(plan.seed + 1000 * list(LAYER_PAIRS).index(plan.kit))
     sinks = plan.sinks or int(rng.integers(1, MAX_SINKS + 1))
-    length = float(plan.length or np.exp(rng.uniform(*np.log(LENGTHS))))
+    drawn = on_grid(grid_steps(plan.length or float(np.exp(rng.uniform(*np.log(LENGTHS)))), grid), grid)
     horizontal, vertical = LAYER_PAIRS[plan.kit][int(rng.integers(len(LAYER_PAIRS[plan.kit])))]
     widen = 2.0 if rng.random() < WIDE_SHARE else 1.0
     points, segments = steiner_route(rng, sinks)
 
-    # scale to the drawn total length
-    lengths = [abs(points[a][0] - points[b][0]) + abs(points[a][1] - points[b][1]) for a, b in segments]
-    scale = length / sum(lengths)
+    # scale to the drawn total length, on the grid
+    spans = [abs(points[a][0] - points[b][0]) + abs(points[a][1] - points[b][1]) for a, b in segments]
+    steps = route_steps(points, segments, drawn / sum(spans), grid)
     pins = {0: DRIVER} | {k: f"ld{k}:A" for k in range(1, sinks + 1)}
 
     # a node for each point on each layer it uses, joined by via stacks from the lowest layer
@@ -169,11 +194,11 @@ def generate(plan, technology):
         return nodes[(point, layer)]
 
     wires = []
-    for (a, b), span in zip(segments, lengths):
+    for (a, b), count in zip(segments, steps):
         layer = horizontal if points[a][1] == points[b][1] else vertical
         info = technology.layer(layer)
         width = info.width * widen
-        wires.append(Wire(node(a, layer), node(b, layer), layer, float(span * scale),
+        wires.append(Wire(node(a, layer), node(b, layer), layer, on_grid(count, grid),
                           info.resistance_per_um(width), info.capacitance_per_um(width)))
     used = {}
     for (point, layer) in list(nodes):
@@ -189,7 +214,7 @@ def generate(plan, technology):
             vias.append(ViaCut(node(point, stack[k]), node(point, stack[k + 1]), via.name, via.resistance))
     return {
         "net": plan.name, "kit": plan.kit, "seed": plan.seed, "role": plan.role, "pitch": plan.pitch,
-        "length": length, "driver": DRIVER, "driver_resistance": DRIVER_RESISTANCE,
+        "length": on_grid(sum(steps), grid), "driver": DRIVER, "driver_resistance": DRIVER_RESISTANCE,
         "sinks": [pins[k] for k in range(1, sinks + 1)], "wires": wires, "vias": vias,
         "inner_start": next(inner),
     }

@@ -29,6 +29,7 @@ class CaseFigures:
     monotone: object = None
     bound: object = None
     refused: str = ""
+    size: int = 0          # nodes of the tree, the driver pin included
 
     def column(self, name):
         return np.array([getattr(node, name) for node in self.nodes])
@@ -47,15 +48,16 @@ def pare_figures(case):
     response = step_response(tree)
     delay = response.delay()
     nodes = [NodeFigures(tree.names[i], downstream[i], matrix[i], delay[i]) for i in range(1, tree.size)]
-    return CaseFigures(case, nodes, check_monotone(response), check_elmore_bound(tree, downstream, delay))
+    return CaseFigures(case, nodes, check_monotone(response), check_elmore_bound(tree, downstream, delay),
+                       size=tree.size - 1)
 
 
-def run_cases(paths, workers=2, run_root="build/runs"):
+def run_cases(paths, workers=2, run_root="build/runs", progress=None):
     """PARE's figures for each case, with ngspice's delay and first moment at every node."""
     cases = [load_case(path) for path in paths]
     results = [pare_figures(case) for case in cases]
     jobs = [Job(c.case.name, playback, (os.path.abspath(c.case.path),)) for c in results if not c.refused]
-    measured = iter(run_pool(jobs, workers, run_root)) if jobs else iter(())
+    measured = iter(run_pool(jobs, workers, run_root, progress)) if jobs else iter(())
     for result in results:
         if result.refused:
             continue
@@ -73,6 +75,40 @@ def run_cases(paths, workers=2, run_root="build/runs"):
         for node in result.nodes:
             node.ngspice_delay, node.ngspice_moment = played[node.name]
     return results
+
+
+def disagreement_pct(result):
+    """Worst |PARE - ngspice| / ngspice over the net's nodes, 50% delay against ngspice's 50% delay
+    and both Elmore forms against ngspice's first moment."""
+    delay = result.column("delay") / result.column("ngspice_delay") - 1.0
+    moment = result.column("ngspice_moment")
+    elmore = np.concatenate([result.column("elmore_ds") / moment, result.column("elmore_mx") / moment]) - 1.0
+    return float(np.abs(delay).max() * 100.0), float(np.abs(elmore).max() * 100.0)
+
+
+SUMMARY = (f"{'net':<16} {'nodes':>6} {'sinks':>5} {'elmore_ns':>11} {'delay_ns':>11} {'delay_err_%':>11} "
+           f"{'elmore_err_%':>12} {'monotone':>8} {'bound':>5}")
+
+
+def summary_line(result):
+    """Nodes, sinks, worst Elmore and 50% delay, worst disagreement with ngspice and both proofs of one net."""
+    name = result.case.name
+    if result.refused:
+        return f"{name:<16} refused: {result.refused}"
+    delay_pct, elmore_pct = disagreement_pct(result)
+    return (f"{name:<16} {result.size:>6} {len(result.case.sinks):>5} {result.column('elmore_ds').max() * 1e9:11.6f} "
+            f"{result.column('delay').max() * 1e9:11.6f} {delay_pct:11.2e} {elmore_pct:12.2e} "
+            f"{'pass' if result.monotone.passed else 'FAIL':>8} {'pass' if result.bound.passed else 'FAIL':>5}")
+
+
+def worst_line(results):
+    compared = [result for result in results if not result.refused]
+    if not compared:
+        return "no net was compared with ngspice"
+    worst = max(compared, key=lambda result: max(disagreement_pct(result)))
+    delay_pct, elmore_pct = disagreement_pct(worst)
+    return (f"worst net {worst.case.name}: 50% delay {delay_pct:.2e}% and Elmore {elmore_pct:.2e}% "
+            f"from ngspice")
 
 
 def table(result):

@@ -9,26 +9,51 @@ from pare.tree import TreeRefusal, build_tree, find_driver
 
 
 def check(args):
-    from pare.check import run_cases, table
+    from pare.check import SUMMARY, run_cases, summary_line, table, worst_line
     from pare.cases import find_cases
 
     paths = []
     for item in args.cases:
         paths += find_cases(item) if Path(item).is_dir() else [Path(item)]
+    if args.net:
+        paths = [path for path in paths if path.stem == args.net]
+        if not paths:
+            print(f"pare check: no case named {args.net}", file=sys.stderr)
+            return 2
     if not paths:
         print("pare check: no case descriptions given", file=sys.stderr)
         return 2
-    results = run_cases(paths, args.workers, args.run_root)
+    results = run_cases(paths, args.workers, args.run_root, progress_counter(len(paths)))
+    print(SUMMARY)
     failed = 0
     for result in results:
-        print(table(result))
+        print(summary_line(result))
         if result.refused or not (result.monotone.passed and result.bound.passed):
             failed += 1
-    for item in args.cases:
-        for path in sorted(Path(item, "refusal").glob("*.spef")) if Path(item).is_dir() else []:
-            print(refusal_lines(path))
+    if args.nodes or args.net:
+        for result in results:
+            print()
+            print(table(result), end="")
+    if not args.net:
+        for item in args.cases:
+            for path in sorted(Path(item, "refusal").glob("*.spef")) if Path(item).is_dir() else []:
+                print(refusal_lines(path))
     print(f"{len(results)} nets, {sum(1 for r in results if r.refused)} refused, {failed} with a refusal or a failed proof")
+    print(worst_line(results))
     return 1 if failed else 0
+
+
+def progress_counter(total):
+    """Count of nets back from ngspice on stderr, on one line at a terminal and every tenth otherwise."""
+    terminal = sys.stderr.isatty()
+    step = max(1, total // 10)
+
+    def report(done, jobs):
+        if terminal:
+            print(f"\rngspice: {done} of {jobs} nets", end="\n" if done == jobs else "", file=sys.stderr, flush=True)
+        elif done % step == 0 or done == jobs:
+            print(f"ngspice: {done} of {jobs} nets", file=sys.stderr, flush=True)
+    return report
 
 
 def refusal_lines(path):
@@ -137,13 +162,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="pare")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("check", help="every node of each case against ngspice")
+    run = commands.add_parser("check", help="each case against ngspice, a line per net")
     run.add_argument("cases", nargs="+", help="case descriptions (NAME.toml) or folders of them")
     run.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     run.add_argument("--run-root", default="build/runs")
+    run.add_argument("--nodes", action="store_true", help="every node of every net, after the summary")
+    run.add_argument("--net", help="only this net, with every node")
     run.set_defaults(handler=check)
 
-    delays = commands.add_parser("elmore", help="Elmore and 50% delays of every net in a SPEF")
+    delays = commands.add_parser("elmore", help="Elmore and 50%% delays of every net in a SPEF")
     delays.add_argument("spef")
     delays.add_argument("--driver-resistance", type=float, required=True, help="ohm")
     delays.add_argument("--net")

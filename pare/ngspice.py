@@ -4,7 +4,7 @@ import multiprocessing
 import os
 import re
 from collections.abc import Callable
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 
 import numpy as np
@@ -408,7 +408,8 @@ def _run_job(job):
         raise
 
 
-def run_pool(jobs, workers, run_root):
+def run_pool(jobs, workers, run_root, progress=None):
+    """Results of the jobs in their order; progress(done, total) is called as each one ends."""
     # Spawned workers start from a fresh interpreter, so none inherits a
     # libngspice (with its circuits and threads) already loaded by the parent.
     context = multiprocessing.get_context("spawn")
@@ -419,4 +420,8 @@ def run_pool(jobs, workers, run_root):
     run_root = os.path.abspath(run_root)
     with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
                              initargs=(run_root, indices)) as pool:
-        return list(pool.map(_run_job, jobs))
+        futures = [pool.submit(_run_job, job) for job in jobs]
+        for done, _ in enumerate(as_completed(futures), 1):
+            if progress:
+                progress(done, len(futures))
+        return [future.result() for future in futures]

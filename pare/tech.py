@@ -46,11 +46,17 @@ class Technology:
     path: str
     layers: dict = field(default_factory=dict)    # routing layers by name
     vias: dict = field(default_factory=dict)      # (below, above) -> Via
+    grid: float | None = None                     # um, MANUFACTURINGGRID
 
     def layer(self, name):
         if name not in self.layers:
             raise TechError(f"{self.path}: no routing layer {name}")
         return self.layers[name]
+
+    def manufacturing_grid(self):
+        if self.grid is None:
+            raise TechError(f"{self.path}: no MANUFACTURINGGRID")
+        return self.grid
 
     def via(self, below, above):
         if (below, above) not in self.vias:
@@ -131,6 +137,13 @@ def read_tech_lef(path, kit_name=""):
                 pending_cut = finish_layer(technology, path, layer, routing, pending_cut,
                                            capacitance_unit, resistance_unit)
             block = layer = None
+            continue
+        if block is None and keyword == "MANUFACTURINGGRID":
+            if len(tokens) != 2 or technology.grid is not None:
+                raise TechError(f"{path}:{line}: MANUFACTURINGGRID takes one value, given once")
+            technology.grid = number(path, line, tokens[1], "MANUFACTURINGGRID")
+            if not technology.grid > 0:
+                raise TechError(f"{path}:{line}: MANUFACTURINGGRID {tokens[1]} is not positive")
             continue
         if block == "UNITS":
             if keyword in ("CAPACITANCE", "RESISTANCE"):

@@ -89,9 +89,6 @@ def test_refused_net_stops_the_bench(tmp_path):
         figures(result)
 
 
-def test_main_job_runs_and_reports_refusals(capsys, tmp_path):
-    assert pare_main(["check", str(CASES / "ladder3.toml"), "--workers", "1", "--run-root", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "ld:A" in out and "ngspice_moment_ns" in out
+def test_main_job_reports_refusals(capsys):
     assert pare_main(["elmore", str(CASES / "refusal" / "loop.spef"), "--driver-resistance", "1000"]) == 1
     assert "resistor 4" in capsys.readouterr().out

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from pare.cases import (LAYER_PAIRS, LENGTHS, MAX_SINKS, CaseError, default_plan, generate, load_case,
-                        read_index, write_cases)
+from pare.cases import (LAYER_PAIRS, LENGTHS, MAX_SINKS, CaseError, default_plan, generate, load_case, on_grid,
+                        read_index, route_steps, write_cases)
 from pare.elmore import elmore_downstream
 from pare.kits import kit
 from pare.playback import deck_elements, playback_deck
@@ -56,6 +56,39 @@ def test_committed_cases_are_what_the_generator_writes(tmp_path, technologies):
     assert not mismatch and not errors
 
 
+@pytest.mark.parametrize("direction", [np.inf, -np.inf], ids=["up", "down"])
+def test_cases_are_the_same_when_exp_and_log_move_by_one_unit_in_the_last_place(tmp_path, technologies, monkeypatch,
+                                                                              direction):
+    # another host's numpy kernels may round exp and log the other way
+    exact_exp, exact_log = np.exp, np.log
+    monkeypatch.setattr(np, "exp", lambda x: np.nextafter(exact_exp(x), direction))
+    monkeypatch.setattr(np, "log", lambda x: np.nextafter(exact_log(x), direction))
+    assert np.exp(1.0) != exact_exp(1.0)
+    write_cases(tmp_path, default_plan(), technologies)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    match, mismatch, errors = filecmp.cmpfiles(tmp_path, CASES, written, shallow=False)
+    assert not mismatch and not errors
+
+
+def test_route_lengths_are_whole_grid_steps(technologies):
+    for plan in default_plan()[::9]:
+        description = generate(plan, technologies[plan.kit])
+        for wire in description["wires"]:
+            steps = round(wire.length / 0.005)
+            assert steps >= 1 and wire.length == on_grid(steps, 0.005) == steps * 5 / 1000
+        assert description["length"] == on_grid(round(description["length"] / 0.005), 0.005)
+
+
+def test_a_segment_below_half_a_grid_step_is_kept_at_one_step():
+    points = [(0.0, 0.0), (1.0, 0.0), (1.0, 0.0004), (1.0, 0.5)]
+    segments = [(0, 1), (1, 2), (2, 3)]
+    # scaled by 5 um: 5 um, 0.002 um (below half of 0.005) and 2.498 um
+    assert route_steps(points, segments, 5.0, 0.005) == [1000, 1, 500]
+    assert on_grid(1, 0.005) == 0.005
+    with pytest.raises(CaseError, match="not a whole count of nm"):
+        on_grid(1, 0.0025)
+
+
 def test_generation_is_fixed_by_the_seed(technologies):
     plan = default_plan()[3]
     first, second = generate(plan, technologies[plan.kit]), generate(plan, technologies[plan.kit])
@@ -69,11 +102,13 @@ def test_index_covers_the_specification():
         assert sum(row["role"] == "unseen" for row in rows) == 40
         assert {int(row["sinks"]) for row in rows} == set(range(1, MAX_SINKS + 1))
         lengths = [float(row["length_um"]) for row in rows]
-        assert LENGTHS[0] <= min(lengths) < 20.0 and 2000.0 < max(lengths) <= LENGTHS[1]
+        # routes are drawn inside LENGTHS and their points snapped to the 0.005 um grid
+        assert LENGTHS[0] - 0.1 <= min(lengths) < 20.0 and 2000.0 < max(lengths) <= LENGTHS[1] + 0.1
         nodes = [int(row["nodes"]) for row in rows]
         assert any(2000 <= n <= 4000 for n in nodes) and any(15000 <= n <= 20000 for n in nodes)
+        # the short net is drawn at 10 um and its points snapped to the grid
         short = [row for row in rows if row["role"] == "unseen" and row["sinks"] == "8"
-                 and float(row["length_um"]) == 10.0]
+                 and abs(float(row["length_um"]) - 10.0) < 0.1]
         assert len(short) == 1
 
 

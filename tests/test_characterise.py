@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -78,6 +79,14 @@ def test_simulation_files_are_the_corner_header(tmp_path):
     assert (tmp_path / "cells.spice").read_text().count(".subckt") == 4
     with pytest.raises(Exception, match="nokit"):
         simulation_files("nokit", tmp_path)
+
+
+def test_gmin_and_abstol_are_those_of_the_cells_configurations():
+    for config in ("pare_cells_sky130", "pare_cells_ihp"):
+        with open(ROOT / "signoff" / f"{config}.toml", "rb") as stream:
+            options = tomllib.load(stream)["spice"]["options"]
+        assert options == OPTIONS == "gmin=1e-16 abstol=1e-16"
+    assert (GMIN, ABSTOL) == (1e-16, 1e-16)
 
 
 # LEFT-OUT LIST

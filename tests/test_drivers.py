@@ -25,7 +25,7 @@ def test_evaluate(function, values, expected):
 
 
 @pytest.mark.parametrize("function, match", [("(A&B", "unclosed"), ("A&C", "pin 'C'"), ("A&", "ends early"),
-                                             ("A % B", "cannot read")])
+                                             ("A % B", "cannot read '% B'"), ("A # B", "cannot read '# B'")])
 def test_garbled_function(function, match):
     with pytest.raises(CharacteriseError, match=match):
         evaluate(function, {"A": 1, "B": 0})

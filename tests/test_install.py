@@ -55,5 +55,5 @@ def test_installed_package_runs_outside_the_repository_without_benches(tmp_path)
     assert located[1] == "None"
     out = run([environment / "bin" / "pare", "check", CASES / "ladder3.toml", "--workers", "1",
                "--run-root", outside / "runs"], outside)
-    assert "ld:A" in out and "1 nets, 0 refused" in out
+    assert "ladder3" in out and "1 nets, 0 refused" in out and "worst net ladder3" in out
     assert sysconfig.get_paths()["purelib"] not in located[0]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from pare.spef import SpefError, parse_spef, read_spef, write_spef
+from pare.spef import SpefError, last_delimiter, parse_spef, read_spef, write_spef
 
 SAMPLE = Path(__file__).parent / "cases" / "spef" / "two_nets.spef"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -225,3 +225,21 @@ def test_opensta_reads_written_file(tmp_path, flow):
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
     assert "Wire capacitance: 2.8500" in output, output
+
+
+# ESCAPES AND SUPPLY NETS
+
+def test_last_delimiter_skips_escaped_characters():
+    assert last_delimiter("mid\\[0\\]:1", ":") == 8
+    assert last_delimiter("a\\:b", ":") == -1
+    assert last_delimiter("a\\:b:c", ":") == 4
+    assert last_delimiter("u1:A", ":") == 2
+
+
+def test_power_and_ground_nets_are_kept_in_the_header():
+    text = SAMPLE.read_text()
+    head, rest = text.split("*PORTS", 1) if "*PORTS" in text else text.split("*D_NET", 1)
+    marker = "*PORTS" if "*PORTS" in text else "*D_NET"
+    spef = parse_spef(head + "*POWER_NETS VPWR VPB\n*GROUND_NETS VGND\n" + marker + rest)
+    assert spef.header["*POWER_NETS"] == ["VPWR", "VPB"]
+    assert spef.header["*GROUND_NETS"] == ["VGND"]

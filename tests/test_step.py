@@ -7,12 +7,41 @@ import pare.step
 from conftest import make_tree, random_tree
 from pare.elmore import conductance_matrix, elmore_downstream, elmore_matrix
 from pare.krylov import ProjectionBasis, TreeSolver, conductance_operator
-from pare.step import (DENSE_LIMIT, Hypotheses, MonotoneReport, StepError, check_elmore_bound, check_monotone,
+from pare.step import (DENSE_LIMIT, Hypotheses, MonotoneReport, StepError, StepResponse, check_elmore_bound, check_monotone,
                        dense_response, krylov_response, largest_move, monotone_tolerance, step_response,
                        tree_hypotheses, worst_fall)
 
 DISTRIBUTED_LIMIT = 0.378748    # far-end 50% delay of the open-ended RC line over RC, from its series
 WIRE = dict(r_low=1.0, r_high=100.0, c_low=1e-16, c_high=1e-14)     # sections of routed wire
+
+
+# CROSSINGS
+
+def two_node_response(rates, weights):
+    tree = make_tree([-1, 0, 0], [0, 1.0, 1.0], [0, 1.0, 1.0], net="modes")
+    rates = np.array(rates, dtype=float)
+    weights = np.vstack([np.zeros(len(rates)), np.array(weights, dtype=float)])
+    return StepResponse(tree, rates, weights, 1.0, Hypotheses(True, True, True, True), [])
+
+
+def test_newton_falls_back_to_bisection_inside_each_nodes_own_bracket():
+    # from the top of the bracket a concave response throws Newton far below it, so each node
+    # bisects, and the two brackets are 1,000 times apart
+    response = two_node_response([1.0, 1e-3], [[1.0, 0.0], [0.0, 1.0]])
+    nodes = np.array([1, 2])
+    start = np.array([10.0, 1e4])
+    found = response.crossing(nodes, start.copy(), np.array([0.1, 100.0]), start.copy(), 0.5)
+    assert found == pytest.approx([math.log(2.0), 1e3 * math.log(2.0)], rel=1e-9)
+
+
+def test_crossing_in_the_first_interval_of_the_grid():
+    # 1 - w exp(-t) with w just above one half crosses 0.5 at ln(2 w), before the grid's first time
+    weight = 0.5 + 1e-9
+    response = two_node_response([1.0], [[weight], [1.0]])
+    assert response.time_span()[0] > math.log(2 * weight)
+    delays = response.delay()
+    assert delays[1] == pytest.approx(math.log(2 * weight), rel=1e-6)
+    assert delays[2] == pytest.approx(math.log(2.0), rel=1e-9)
 
 
 # HAND CALCULATIONS

@@ -5,6 +5,7 @@ from pare.tech import TechError, kit_technology, read_tech_lef
 
 LEF = """\
 VERSION 5.7 ;
+MANUFACTURINGGRID 0.005 ;
 UNITS
   CAPACITANCE PICOFARADS 1 ;
   RESISTANCE OHMS 1 ;
@@ -69,6 +70,23 @@ def test_ihp_metal2_by_hand():
     assert metal2.capacitance_per_um(1.0) == pytest.approx((1.81e-5 + 2 * 4.47e-5) * 1e-12, rel=1e-12)
 
 
+def test_manufacturing_grid_of_both_kits():
+    assert kit_technology("sky130A").manufacturing_grid() == 0.005
+    assert kit_technology("ihp-sg13g2").manufacturing_grid() == 0.005
+
+
+def test_manufacturing_grid_missing_or_given_twice(tmp_path):
+    path = write(tmp_path, LEF.replace("MANUFACTURINGGRID 0.005 ;\n", ""))
+    with pytest.raises(TechError, match=f"{path}: no MANUFACTURINGGRID"):
+        read_tech_lef(path).manufacturing_grid()
+    path = write(tmp_path, LEF.replace("MANUFACTURINGGRID 0.005 ;\n", "MANUFACTURINGGRID 0.005 ;\n" * 2))
+    with pytest.raises(TechError, match=r":3: MANUFACTURINGGRID takes one value, given once"):
+        read_tech_lef(path)
+    path = write(tmp_path, LEF.replace("MANUFACTURINGGRID 0.005", "MANUFACTURINGGRID 0"))
+    with pytest.raises(TechError, match=r":2: MANUFACTURINGGRID 0 is not positive"):
+        read_tech_lef(path)
+
+
 def test_kit_vias_join_adjacent_routing_layers():
     sky130 = kit_technology("sky130A")
     assert sky130.via("met1", "met2").resistance == 4.5
@@ -118,10 +136,10 @@ def test_missing_layer_and_via_name_the_file(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, match", [
-    ("  EDGECAPACITANCE 4E-5 ;\n", "", r":9: routing layer m1 has no EDGECAPACITANCE"),
-    ("  RESISTANCE RPERSQ 0.05 ;\n", "", r":26: routing layer m2 has no RESISTANCE RPERSQ"),
-    ("  RESISTANCE RPERSQ 0.1 ;", "  RESISTANCE RPERSQ 0.1x ;", r":17: RPERSQ .0.1x. is not a number"),
-    ("  RESISTANCE RPERSQ 0.1 ;", "  RESISTANCE RPERSQ 0.1", r":17: RESISTANCE RPERSQ 0.1 CAPACITANCE CPERSQDIST 2E-5 is not"),
+    ("  EDGECAPACITANCE 4E-5 ;\n", "", r":10: routing layer m1 has no EDGECAPACITANCE"),
+    ("  RESISTANCE RPERSQ 0.05 ;\n", "", r":27: routing layer m2 has no RESISTANCE RPERSQ"),
+    ("  RESISTANCE RPERSQ 0.1 ;", "  RESISTANCE RPERSQ 0.1x ;", r":18: RPERSQ .0.1x. is not a number"),
+    ("  RESISTANCE RPERSQ 0.1 ;", "  RESISTANCE RPERSQ 0.1", r":18: RESISTANCE RPERSQ 0.1 CAPACITANCE CPERSQDIST 2E-5 is not"),
     ("END m1\n", "END m9\n", r"END m9 closes LAYER m1"),
     ("  CAPACITANCE PICOFARADS 1 ;", "  CAPACITANCE PICOFARADS 1000 ;", "PICOFARADS 1"),
     ('"TYPE ROUTING ; WIDTH 9 ;" ;', '"TYPE ROUTING ; WIDTH 9 ; ;', "quoted string is not closed"),

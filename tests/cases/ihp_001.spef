@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_001 1.0274886065837896
+*D_NET ihp_001 1.0273199999999998
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,39 +25,39 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 ihp_001:2 0.0043569076595479945
-2 ihp_001:4 0.11553193191596979
-3 ihp_001:6 0.06045287525627023
-4 ihp_001:8 0.019862898214284476
-5 ihp_001:9 0.02454566281741731
-6 ihp_001:11 0.0647937411142883
-7 ihp_001:12 0.014451434279947474
-8 ihp_001:14 0.0967544216805586
-9 ihp_001:15 0.009418976316678975
-10 ihp_001:17 0.03827891292619813
-11 ihp_001:19 0.16771744142938863
-12 ihp_001:20 0.05915351480954975
-13 ihp_001:22 0.12317369229562967
-14 ihp_001:24 0.19687175872647444
-15 ihp_001:25 0.006239640632682236
-16 ihp_001:27 0.025884796508903622
+1 ihp_001:2 0.004210920000000001
+2 ihp_001:4 0.11563999999999999
+3 ihp_001:6 0.060356520000000004
+4 ihp_001:8 0.019823999999999998
+5 ihp_001:9 0.024544
+6 ihp_001:11 0.06456744
+7 ihp_001:12 0.014159999999999999
+8 ihp_001:14 0.09685116
+9 ihp_001:15 0.009357600000000002
+10 ihp_001:17 0.038703999999999995
+11 ihp_001:19 0.16756
+12 ihp_001:20 0.05947199999999999
+13 ihp_001:22 0.12305244
+14 ihp_001:24 0.19697748000000004
+15 ihp_001:25 0.0060824400000000015
+16 ihp_001:27 0.02596
 *RES
-1 ihp_001:1 ihp_001:2 0.011989225039899208
-2 ihp_001:3 ihp_001:4 0.31514271682587097
-3 ihp_001:5 ihp_001:6 0.16635264788503012
-4 ihp_001:7 ihp_001:8 0.05418110476883741
-5 ihp_001:4 ihp_001:9 0.06695453575725589
-6 ihp_001:10 ihp_001:11 0.1782977295132217
-7 ihp_001:8 ihp_001:12 0.039419961092017744
-8 ihp_001:13 ihp_001:14 0.2662462980117106
-9 ihp_001:14 ihp_001:15 0.02591889374994481
-10 ihp_001:16 ihp_001:17 0.10441546693322051
-11 ihp_001:18 ihp_001:19 0.4574919615261395
-12 ihp_001:19 ihp_001:20 0.1613562506722358
-13 ihp_001:21 ihp_001:22 0.33894615890959895
-14 ihp_001:23 ihp_001:24 0.5417465789525857
-15 ihp_001:24 ihp_001:25 0.01717008060737449
-16 ihp_001:26 ihp_001:27 0.07060736335850298
+1 ihp_001:1 ihp_001:2 0.011587499999999997
+2 ihp_001:3 ihp_001:4 0.3154375
+3 ihp_001:5 ihp_001:6 0.16608749999999997
+4 ihp_001:7 ihp_001:8 0.05407499999999999
+5 ihp_001:4 ihp_001:9 0.06695
+6 ihp_001:10 ihp_001:11 0.17767499999999994
+7 ihp_001:8 ihp_001:12 0.03862499999999999
+8 ihp_001:13 ihp_001:14 0.26651249999999993
+9 ihp_001:14 ihp_001:15 0.025749999999999995
+10 ihp_001:16 ihp_001:17 0.10557499999999997
+11 ihp_001:18 ihp_001:19 0.45706249999999987
+12 ihp_001:19 ihp_001:20 0.16222499999999998
+13 ihp_001:21 ihp_001:22 0.3386124999999999
+14 ihp_001:23 ihp_001:24 0.5420374999999998
+15 ihp_001:24 ihp_001:25 0.0167375
+16 ihp_001:26 ihp_001:27 0.07081249999999999
 17 drv:Y ihp_001:28 20.0
 18 ihp_001:28 ihp_001:18 20.0
 19 ihp_001:18 ihp_001:1 20.0

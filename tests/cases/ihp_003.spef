@@ -13,38 +13,38 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_003 3.694806256556213
+*D_NET ihp_003 3.694756440000001
 *CONN
 *I drv:Y O
 *I ld1:A I
 *I ld2:A I
 *I ld3:A I
 *CAP
-1 ihp_003:9 0.2609065333521145
-2 ihp_003:1 0.2609065333521145
-3 ihp_003:2 0.20220120724538768
-4 ihp_003:10 0.3501404373431729
-5 ihp_003:4 0.3501404373431729
-6 ihp_003:11 0.36881991446938217
-7 ihp_003:12 0.36881991446938217
-8 ihp_003:6 0.36881991446938217
-9 ihp_003:13 0.31959482658791816
-10 ihp_003:14 0.31959482658791816
-11 ihp_003:7 0.31959482658791816
-12 ld3:A 0.2052668847483498
+1 ihp_003:9 0.26086332000000007
+2 ihp_003:1 0.26086332000000007
+3 ihp_003:2 0.20222496000000004
+4 ihp_003:10 0.35022030000000004
+5 ihp_003:4 0.35022030000000004
+6 ihp_003:11 0.3688243
+7 ihp_003:12 0.3688243
+8 ihp_003:6 0.3688243
+9 ihp_003:13 0.3195237
+10 ihp_003:14 0.3195237
+11 ihp_003:7 0.3195237
+12 ld3:A 0.20532024000000004
 *RES
-1 drv:Y ihp_003:9 3.2004519585346385
-2 ihp_003:9 ihp_003:1 3.2004519585346385
-3 ihp_003:1 ihp_003:2 2.4803336330148844
-4 ihp_003:3 ihp_003:10 1.9385328448907118
-5 ihp_003:10 ihp_003:4 1.9385328448907118
-6 ihp_003:5 ihp_003:11 2.0419507197563083
-7 ihp_003:11 ihp_003:12 2.0419507197563083
-8 ihp_003:12 ihp_003:6 2.0419507197563083
-9 ihp_003:6 ihp_003:13 1.769418788354954
-10 ihp_003:13 ihp_003:14 1.769418788354954
-11 ihp_003:14 ihp_003:7 1.769418788354954
-12 ihp_003:8 ld3:A 2.517939259223368
+1 drv:Y ihp_003:9 3.199921875
+2 ihp_003:9 ihp_003:1 3.199921875
+3 ihp_003:1 ihp_003:2 2.480625
+4 ihp_003:3 ihp_003:10 1.9389749999999997
+5 ihp_003:10 ihp_003:4 1.9389749999999997
+6 ihp_003:5 ihp_003:11 2.0419749999999994
+7 ihp_003:11 ihp_003:12 2.0419749999999994
+8 ihp_003:12 ihp_003:6 2.0419749999999994
+9 ihp_003:6 ihp_003:13 1.7690249999999994
+10 ihp_003:13 ihp_003:14 1.7690249999999994
+11 ihp_003:14 ihp_003:7 1.7690249999999994
+12 ihp_003:8 ld3:A 2.51859375
 13 ld1:A ihp_003:6 20.0
 14 ld2:A ihp_003:4 20.0
 15 ihp_003:2 ihp_003:3 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_004 1.7509185106624348
+*D_NET ihp_004 1.7502604800000001
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,31 +23,31 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 ihp_004:1 0.0066483582921179445
-2 ihp_004:3 0.1791750185510423
-3 ihp_004:4 0.08721649831482758
-4 ihp_004:6 0.12333356826915552
-5 ihp_004:7 0.054213119686875
-6 ihp_004:9 0.05155115680531029
-7 ihp_004:10 0.3494663889043599
-8 ihp_004:12 0.021540976963049335
-9 ihp_004:13 0.2175579339016137
-10 ihp_004:15 0.1520359833320329
-11 ihp_004:16 0.21773264259347122
-12 ihp_004:18 0.29044686504857953
+1 ihp_004:1 0.0066931199999999995
+2 ihp_004:3 0.17926720000000002
+3 ihp_004:4 0.08701055999999999
+4 ihp_004:6 0.12321599999999999
+5 ihp_004:7 0.05428864
+6 ihp_004:9 0.05170240000000001
+7 ihp_004:10 0.34915776000000004
+8 ihp_004:12 0.021744
+9 ihp_004:13 0.21752639999999998
+10 ihp_004:15 0.1517248
+11 ihp_004:16 0.21752639999999998
+12 ihp_004:18 0.29040320000000003
 *RES
-1 drv:Y ihp_004:1 0.03771482565736954
-2 ihp_004:2 ihp_004:3 0.47741687993474113
-3 ihp_004:1 ihp_004:4 0.4947619974527739
-4 ihp_004:5 ihp_004:6 0.3286257639622055
-5 ld6:A ihp_004:7 0.30754033815485676
-6 ihp_004:8 ihp_004:9 0.13735950825090437
-7 ld1:A ihp_004:10 1.9824539159184973
-8 ihp_004:11 ihp_004:12 0.05739653940382038
-9 ld3:A ihp_004:13 1.2341632606059498
-10 ihp_004:14 ihp_004:15 0.40510415674667277
-11 ld6:A ihp_004:16 1.235154348565521
-12 ihp_004:17 ihp_004:18 0.7739038467509232
+1 drv:Y ihp_004:1 0.037968749999999996
+2 ihp_004:2 ihp_004:3 0.4776624999999999
+3 ihp_004:1 ihp_004:4 0.49359374999999994
+4 ihp_004:5 ihp_004:6 0.3283124999999999
+5 ld6:A ihp_004:7 0.30796875
+6 ihp_004:8 ihp_004:9 0.13776249999999998
+7 ld1:A ihp_004:10 1.9807031250000002
+8 ihp_004:11 ihp_004:12 0.05793749999999999
+9 ld3:A ihp_004:13 1.233984375
+10 ihp_004:14 ihp_004:15 0.40427499999999994
+11 ld6:A ihp_004:16 1.233984375
+12 ihp_004:17 ihp_004:18 0.7737874999999999
 13 ld1:A ihp_004:6 20.0
 14 ld2:A ihp_004:15 20.0
 15 ld3:A ihp_004:9 20.0

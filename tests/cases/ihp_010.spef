@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_010 17.338449767256094
+*D_NET ihp_010 17.338842919999994
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,103 +23,103 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 ihp_010:17 0.3158744104718631
-2 ihp_010:18 0.3158744104718631
-3 ihp_010:19 0.3158744104718631
-4 ihp_010:1 0.3158744104718631
-5 ihp_010:20 0.2845542715550149
-6 ihp_010:21 0.2845542715550149
-7 ihp_010:2 0.2845542715550149
-8 ihp_010:22 0.35120045956489726
-9 ihp_010:23 0.35120045956489726
-10 ihp_010:4 0.35120045956489726
-11 ihp_010:24 0.46306638151150703
-12 ihp_010:25 0.46306638151150703
-13 ihp_010:26 0.46306638151150703
-14 ihp_010:27 0.46306638151150703
-15 ihp_010:28 0.46306638151150703
-16 ihp_010:6 0.46306638151150703
-17 ihp_010:29 0.41231379293583476
-18 ihp_010:30 0.41231379293583476
-19 ihp_010:31 0.41231379293583476
-20 ihp_010:32 0.41231379293583476
-21 ihp_010:7 0.41231379293583476
-22 ihp_010:33 0.23504874405263965
-23 ihp_010:34 0.23504874405263965
-24 ld3:A 0.23504874405263965
-25 ihp_010:35 0.4493154043610726
-26 ihp_010:36 0.4493154043610726
-27 ihp_010:37 0.4493154043610726
-28 ihp_010:38 0.4493154043610726
-29 ihp_010:9 0.4493154043610726
-30 ihp_010:39 0.3373435660291117
-31 ihp_010:40 0.3373435660291117
-32 ihp_010:41 0.3373435660291117
-33 ihp_010:42 0.3373435660291117
-34 ihp_010:43 0.3373435660291117
-35 ihp_010:11 0.3373435660291117
-36 ld6:A 0.0826814342416357
-37 ihp_010:44 0.45271718029240104
-38 ihp_010:45 0.45271718029240104
-39 ihp_010:46 0.45271718029240104
-40 ihp_010:13 0.45271718029240104
-41 ihp_010:47 0.32489415251632303
-42 ihp_010:48 0.32489415251632303
-43 ihp_010:49 0.32489415251632303
-44 ihp_010:50 0.32489415251632303
-45 ihp_010:51 0.32489415251632303
-46 ihp_010:14 0.32489415251632303
-47 ihp_010:52 0.25451047880677946
-48 ihp_010:16 0.25451047880677946
+1 ihp_010:17 0.3158905200000001
+2 ihp_010:18 0.3158905200000001
+3 ihp_010:19 0.3158905200000001
+4 ihp_010:1 0.3158905200000001
+5 ihp_010:20 0.2845364800000001
+6 ihp_010:21 0.2845364800000001
+7 ihp_010:2 0.2845364800000001
+8 ihp_010:22 0.3511505
+9 ihp_010:23 0.3511505
+10 ihp_010:4 0.3511505
+11 ihp_010:24 0.46308456666666675
+12 ihp_010:25 0.46308456666666675
+13 ihp_010:26 0.46308456666666675
+14 ihp_010:27 0.46308456666666675
+15 ihp_010:28 0.46308456666666675
+16 ihp_010:6 0.46308456666666675
+17 ihp_010:29 0.41226463999999996
+18 ihp_010:30 0.41226463999999996
+19 ihp_010:31 0.41226463999999996
+20 ihp_010:32 0.41226463999999996
+21 ihp_010:7 0.41226463999999996
+22 ihp_010:33 0.23512664000000005
+23 ihp_010:34 0.23512664000000005
+24 ld3:A 0.23512664000000005
+25 ihp_010:35 0.4492866
+26 ihp_010:36 0.4492866
+27 ihp_010:37 0.4492866
+28 ihp_010:38 0.4492866
+29 ihp_010:9 0.4492866
+30 ihp_010:39 0.3373282000000001
+31 ihp_010:40 0.3373282000000001
+32 ihp_010:41 0.3373282000000001
+33 ihp_010:42 0.3373282000000001
+34 ihp_010:43 0.3373282000000001
+35 ihp_010:11 0.3373282000000001
+36 ld6:A 0.08288472000000001
+37 ihp_010:44 0.45277484999999995
+38 ihp_010:45 0.45277484999999995
+39 ihp_010:46 0.45277484999999995
+40 ihp_010:13 0.45277484999999995
+41 ihp_010:47 0.3248897600000001
+42 ihp_010:48 0.3248897600000001
+43 ihp_010:49 0.3248897600000001
+44 ihp_010:50 0.3248897600000001
+45 ihp_010:51 0.3248897600000001
+46 ihp_010:14 0.3248897600000001
+47 ihp_010:52 0.25464225
+48 ihp_010:16 0.25464225
 *RES
-1 drv:Y ihp_010:17 3.8747242648818685
-2 ihp_010:17 ihp_010:18 3.8747242648818685
-3 ihp_010:18 ihp_010:19 3.8747242648818685
-4 ihp_010:19 ihp_010:1 3.8747242648818685
-5 ihp_010:1 ihp_010:20 3.4905307429713854
-6 ihp_010:20 ihp_010:21 3.4905307429713854
-7 ihp_010:21 ihp_010:2 3.4905307429713854
-8 ihp_010:3 ihp_010:22 1.9444015983221032
-9 ihp_010:22 ihp_010:23 1.9444015983221032
-10 ihp_010:23 ihp_010:4 1.9444015983221032
-11 ihp_010:5 ihp_010:24 2.5637409855775752
-12 ihp_010:24 ihp_010:25 2.5637409855775752
-13 ihp_010:25 ihp_010:26 2.5637409855775752
-14 ihp_010:26 ihp_010:27 2.5637409855775752
-15 ihp_010:27 ihp_010:28 2.5637409855775752
-16 ihp_010:28 ihp_010:6 2.5637409855775752
-17 ihp_010:6 ihp_010:29 2.2827521324656503
-18 ihp_010:29 ihp_010:30 2.2827521324656503
-19 ihp_010:30 ihp_010:31 2.2827521324656503
-20 ihp_010:31 ihp_010:32 2.2827521324656503
-21 ihp_010:32 ihp_010:7 2.2827521324656503
-22 ihp_010:8 ihp_010:33 2.883263226832035
-23 ihp_010:33 ihp_010:34 2.883263226832035
-24 ihp_010:34 ld3:A 2.883263226832035
-25 ihp_010:3 ihp_010:35 2.487609473725568
-26 ihp_010:35 ihp_010:36 2.487609473725568
-27 ihp_010:36 ihp_010:37 2.487609473725568
-28 ihp_010:37 ihp_010:38 2.487609473725568
-29 ihp_010:38 ihp_010:9 2.487609473725568
-30 ihp_010:10 ihp_010:39 4.138079114867744
-31 ihp_010:39 ihp_010:40 4.138079114867744
-32 ihp_010:40 ihp_010:41 4.138079114867744
-33 ihp_010:41 ihp_010:42 4.138079114867744
-34 ihp_010:42 ihp_010:43 4.138079114867744
-35 ihp_010:43 ihp_010:11 4.138079114867744
-36 ihp_010:11 ld6:A 1.0142251125462334
-37 ihp_010:12 ihp_010:44 2.5064432149063265
-38 ihp_010:44 ihp_010:45 2.5064432149063265
-39 ihp_010:45 ihp_010:46 2.5064432149063265
-40 ihp_010:46 ihp_010:13 2.5064432149063265
-41 ihp_010:8 ihp_010:47 3.9853663815080185
-42 ihp_010:47 ihp_010:48 3.9853663815080185
-43 ihp_010:48 ihp_010:49 3.9853663815080185
-44 ihp_010:49 ihp_010:50 3.9853663815080185
-45 ihp_010:50 ihp_010:51 3.9853663815080185
-46 ihp_010:51 ihp_010:14 3.9853663815080185
-47 ihp_010:15 ihp_010:52 1.4090829561974993
-48 ihp_010:52 ihp_010:16 1.4090829561974993
+1 drv:Y ihp_010:17 3.874921875
+2 ihp_010:17 ihp_010:18 3.874921875
+3 ihp_010:18 ihp_010:19 3.874921875
+4 ihp_010:19 ihp_010:1 3.874921875
+5 ihp_010:1 ihp_010:20 3.4903125
+6 ihp_010:20 ihp_010:21 3.4903125
+7 ihp_010:21 ihp_010:2 3.4903125
+8 ihp_010:3 ihp_010:22 1.9441249999999994
+9 ihp_010:22 ihp_010:23 1.9441249999999994
+10 ihp_010:23 ihp_010:4 1.9441249999999994
+11 ihp_010:5 ihp_010:24 2.5638416666666664
+12 ihp_010:24 ihp_010:25 2.5638416666666664
+13 ihp_010:25 ihp_010:26 2.5638416666666664
+14 ihp_010:26 ihp_010:27 2.5638416666666664
+15 ihp_010:27 ihp_010:28 2.5638416666666664
+16 ihp_010:28 ihp_010:6 2.5638416666666664
+17 ihp_010:6 ihp_010:29 2.2824799999999996
+18 ihp_010:29 ihp_010:30 2.2824799999999996
+19 ihp_010:30 ihp_010:31 2.2824799999999996
+20 ihp_010:31 ihp_010:32 2.2824799999999996
+21 ihp_010:32 ihp_010:7 2.2824799999999996
+22 ihp_010:8 ihp_010:33 2.8842187500000005
+23 ihp_010:33 ihp_010:34 2.8842187500000005
+24 ihp_010:34 ld3:A 2.8842187500000005
+25 ihp_010:3 ihp_010:35 2.4874499999999995
+26 ihp_010:35 ihp_010:36 2.4874499999999995
+27 ihp_010:36 ihp_010:37 2.4874499999999995
+28 ihp_010:37 ihp_010:38 2.4874499999999995
+29 ihp_010:38 ihp_010:9 2.4874499999999995
+30 ihp_010:10 ihp_010:39 4.137890625
+31 ihp_010:39 ihp_010:40 4.137890625
+32 ihp_010:40 ihp_010:41 4.137890625
+33 ihp_010:41 ihp_010:42 4.137890625
+34 ihp_010:42 ihp_010:43 4.137890625
+35 ihp_010:43 ihp_010:11 4.137890625
+36 ihp_010:11 ld6:A 1.0167187500000001
+37 ihp_010:12 ihp_010:44 2.5067624999999993
+38 ihp_010:44 ihp_010:45 2.5067624999999993
+39 ihp_010:45 ihp_010:46 2.5067624999999993
+40 ihp_010:46 ihp_010:13 2.5067624999999993
+41 ihp_010:8 ihp_010:47 3.9853124999999996
+42 ihp_010:47 ihp_010:48 3.9853124999999996
+43 ihp_010:48 ihp_010:49 3.9853124999999996
+44 ihp_010:49 ihp_010:50 3.9853124999999996
+45 ihp_010:50 ihp_010:51 3.9853124999999996
+46 ihp_010:51 ihp_010:14 3.9853124999999996
+47 ihp_010:15 ihp_010:52 1.4098124999999997
+48 ihp_010:52 ihp_010:16 1.4098124999999997
 49 ld1:A ihp_010:13 20.0
 50 ld2:A ihp_010:4 20.0
 51 ld4:A ihp_010:6 20.0

@@ -13,25 +13,25 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_013 1.4145999113981669
+*D_NET ihp_013 1.4145324200000002
 *CONN
 *I drv:Y O
 *I ld1:A I
 *I ld2:A I
 *CAP
-1 ihp_013:2 0.15462753647264155
-2 ihp_013:4 0.0729234624275292
-3 ihp_013:16 0.2867437509194124
-4 ihp_013:5 0.2867437509194124
-5 ihp_013:17 0.30678070532958557
-6 ihp_013:7 0.30678070532958557
+1 ihp_013:2 0.15455723999999998
+2 ihp_013:4 0.07297146000000002
+3 ihp_013:16 0.28660803000000007
+4 ihp_013:5 0.28660803000000007
+5 ihp_013:17 0.30689383
+6 ihp_013:7 0.30689383
 *RES
-1 ihp_013:1 ihp_013:2 0.8965075685431111
-2 ihp_013:3 ihp_013:4 0.40915569736978175
-3 ihp_013:4 ihp_013:16 1.6088489968568587
-4 ihp_013:16 ihp_013:5 1.6088489968568587
-5 ihp_013:6 ihp_013:17 1.7786691199056195
-6 ihp_013:17 ihp_013:7 1.7786691199056195
+1 ihp_013:1 ihp_013:2 0.8960999999999998
+2 ihp_013:3 ihp_013:4 0.40942499999999993
+3 ihp_013:4 ihp_013:16 1.6080874999999997
+4 ihp_013:16 ihp_013:5 1.6080874999999997
+5 ihp_013:6 ihp_013:17 1.7793249999999996
+6 ihp_013:17 ihp_013:7 1.7793249999999996
 7 drv:Y ihp_013:8 20.0
 8 ihp_013:8 ihp_013:9 20.0
 9 ihp_013:9 ihp_013:10 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_020 4.737635816699514
+*D_NET ihp_020 4.737540599999999
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -24,45 +24,45 @@
 *I ld6:A I
 *I ld7:A I
 *CAP
-1 ihp_020:2 0.17419803937020736
-2 ihp_020:4 0.02760162068374489
-3 ihp_020:36 0.26573768392102665
-4 ihp_020:6 0.26573768392102665
-5 ihp_020:8 0.11451434433607881
-6 ihp_020:10 0.0731870929256816
-7 ihp_020:37 0.249772463974282
-8 ihp_020:12 0.249772463974282
-9 ihp_020:13 0.44985032337362335
-10 ihp_020:15 0.26413949080075316
-11 ihp_020:16 0.4077485927171758
-12 ihp_020:18 0.30062276150471945
-13 ihp_020:38 0.3592800890926305
-14 ihp_020:39 0.3592800890926305
-15 ihp_020:19 0.3592800890926305
-16 ihp_020:40 0.27362037256972954
-17 ihp_020:21 0.27362037256972954
-18 ihp_020:22 0.11194531277554194
-19 ihp_020:24 0.15772693000402035
+1 ihp_020:2 0.17416799999999996
+2 ihp_020:4 0.02760492
+3 ihp_020:36 0.26575584
+4 ihp_020:6 0.26575584
+5 ihp_020:8 0.114696
+6 ihp_020:10 0.07298928
+7 ihp_020:37 0.249688
+8 ihp_020:12 0.249688
+9 ihp_020:13 0.44963268000000006
+10 ihp_020:15 0.26432
+11 ihp_020:16 0.407808
+12 ihp_020:18 0.30037896000000003
+13 ihp_020:38 0.35933184000000007
+14 ihp_020:39 0.35933184000000007
+15 ihp_020:19 0.35933184000000007
+16 ihp_020:40 0.273524
+17 ihp_020:21 0.273524
+18 ihp_020:22 0.11233599999999998
+19 ihp_020:24 0.15767556000000005
 *RES
-1 ihp_020:1 ihp_020:2 0.47516944001936856
-2 ihp_020:3 ihp_020:4 0.07595342102744622
-3 ihp_020:5 ihp_020:36 0.7312500385746808
-4 ihp_020:36 ihp_020:6 0.7312500385746808
-5 ihp_020:7 ihp_020:8 0.31236698799301155
-6 ihp_020:9 ihp_020:10 0.20139433645767083
-7 ihp_020:11 ihp_020:37 0.6813178969637458
-8 ihp_020:37 ihp_020:12 0.6813178969637458
-9 ihp_020:6 ihp_020:13 1.2378864053679146
-10 ihp_020:14 ihp_020:15 0.7205076152668849
-11 ihp_020:12 ihp_020:16 1.1122379515325505
-12 ihp_020:17 ihp_020:18 0.8272458866318845
-13 ihp_020:5 ihp_020:38 0.9886575932007386
-14 ihp_020:38 ihp_020:39 0.9886575932007386
-15 ihp_020:39 ihp_020:19 0.9886575932007386
-16 ihp_020:20 ihp_020:40 0.7463691306854382
-17 ihp_020:40 ihp_020:21 0.7463691306854382
-18 ihp_020:21 ihp_020:22 0.3053593012680302
-19 ihp_020:23 ihp_020:24 0.4340288586393437
+1 ihp_020:1 ihp_020:2 0.4750874999999999
+2 ihp_020:3 ihp_020:4 0.07596249999999999
+3 ihp_020:5 ihp_020:36 0.7312999999999998
+4 ihp_020:36 ihp_020:6 0.7312999999999998
+5 ihp_020:7 ihp_020:8 0.3128625
+6 ihp_020:9 ihp_020:10 0.20084999999999997
+7 ihp_020:11 ihp_020:37 0.6810874999999998
+8 ihp_020:37 ihp_020:12 0.6810874999999998
+9 ihp_020:6 ihp_020:13 1.2372874999999997
+10 ihp_020:14 ihp_020:15 0.7209999999999999
+11 ihp_020:12 ihp_020:16 1.1123999999999998
+12 ihp_020:17 ihp_020:18 0.8265749999999998
+13 ihp_020:5 ihp_020:38 0.9887999999999998
+14 ihp_020:38 ihp_020:39 0.9887999999999998
+15 ihp_020:39 ihp_020:19 0.9887999999999998
+16 ihp_020:20 ihp_020:40 0.7461062499999999
+17 ihp_020:40 ihp_020:21 0.7461062499999999
+18 ihp_020:21 ihp_020:22 0.30642499999999995
+19 ihp_020:23 ihp_020:24 0.4338874999999999
 20 drv:Y ihp_020:25 20.0
 21 ihp_020:25 ihp_020:1 20.0
 22 ihp_020:1 ihp_020:5 20.0

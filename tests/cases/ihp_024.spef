@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_024 4.033013945507477
+*D_NET ihp_024 4.0331349
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,35 +22,35 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 ihp_024:20 0.24401190101651787
-2 ihp_024:2 0.24401190101651787
-3 ihp_024:21 0.41537634572752763
-4 ihp_024:4 0.41537634572752763
-5 ihp_024:5 0.19331328997959624
-6 ihp_024:7 0.15531098787268283
-7 ihp_024:8 0.43213041995413487
-8 ihp_024:9 0.3864558820614554
-9 ihp_024:11 0.21010064016427982
-10 ihp_024:22 0.35735509787965747
-11 ihp_024:13 0.35735509787965747
-12 ihp_024:23 0.2516605759425996
-13 ihp_024:14 0.2516605759425996
-14 ihp_024:16 0.1188948843427227
+1 ihp_024:20 0.24394495000000002
+2 ihp_024:2 0.24394495000000002
+3 ihp_024:21 0.4153799999999999
+4 ihp_024:4 0.4153799999999999
+5 ihp_024:5 0.19319999999999998
+6 ihp_024:7 0.1553434
+7 ihp_024:8 0.4320779
+8 ihp_024:9 0.38649810000000007
+9 ihp_024:11 0.21022
+10 ihp_024:22 0.35741999999999996
+11 ihp_024:13 0.35741999999999996
+12 ihp_024:23 0.25162
+13 ihp_024:14 0.25162
+14 ihp_024:16 0.11906560000000001
 *RES
-1 ihp_024:1 ihp_024:20 1.3509581705386655
-2 ihp_024:20 ihp_024:2 1.3509581705386655
-3 ihp_024:3 ihp_024:21 2.3252045440182254
-4 ihp_024:21 ihp_024:4 2.3252045440182254
-5 ihp_024:4 ihp_024:5 1.0821341776031745
-6 ihp_024:6 ihp_024:7 0.8598705520794627
-7 ihp_024:2 ihp_024:8 2.3924657737731603
-8 ihp_024:8 ihp_024:9 2.1395912627569285
-9 ihp_024:10 ihp_024:11 1.1761068443978706
-10 ihp_024:12 ihp_024:22 2.0004116892176476
-11 ihp_024:22 ihp_024:13 2.0004116892176476
-12 ihp_024:13 ihp_024:23 1.408752137069987
-13 ihp_024:23 ihp_024:14 1.408752137069987
-14 ihp_024:15 ihp_024:16 0.658254842361881
+1 ihp_024:1 ihp_024:20 1.3505874999999998
+2 ihp_024:20 ihp_024:2 1.3505874999999998
+3 ihp_024:3 ihp_024:21 2.325224999999999
+4 ihp_024:21 ihp_024:4 2.325224999999999
+5 ihp_024:4 ihp_024:5 1.0815
+6 ihp_024:6 ihp_024:7 0.8600499999999998
+7 ihp_024:2 ihp_024:8 2.3921749999999995
+8 ihp_024:8 ihp_024:9 2.1398249999999996
+9 ihp_024:10 ihp_024:11 1.176775
+10 ihp_024:12 ihp_024:22 2.0007749999999995
+11 ihp_024:22 ihp_024:13 2.0007749999999995
+12 ihp_024:13 ihp_024:23 1.4085249999999996
+13 ihp_024:23 ihp_024:14 1.4085249999999996
+14 ihp_024:15 ihp_024:16 0.6591999999999999
 15 drv:Y ihp_024:1 20.0
 16 ld1:A ihp_024:7 20.0
 17 ld2:A ihp_024:16 20.0

@@ -13,26 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_030 0.9545664533359994
+*D_NET ihp_030 0.9542096800000001
 *CONN
 *I drv:Y O
 *I ld1:A I
 *I ld2:A I
 *I ld3:A I
 *CAP
-1 ihp_030:2 0.12857310415550857
-2 ld2:A 0.09052524260792862
-3 ihp_030:4 0.03489573796910921
-4 ihp_030:6 0.3087165599626953
-5 ihp_030:7 0.2132866045046153
-6 ihp_030:9 0.17856920413614244
+1 ihp_030:2 0.1283676
+2 ld2:A 0.09045096000000001
+3 ihp_030:4 0.03473592
+4 ihp_030:6 0.3088264
+5 ihp_030:7 0.21323040000000004
+6 ihp_030:9 0.1785984
 *RES
-1 ihp_030:1 ihp_030:2 0.7118377622026113
-2 ihp_030:3 ld2:A 1.1104424495586147
-3 drv:Y ihp_030:4 0.4280541828250159
-4 ihp_030:5 ihp_030:6 1.7091918768091596
-5 ihp_030:3 ihp_030:7 2.616314441596434
-6 ihp_030:8 ihp_030:9 0.9886383587412744
+1 ihp_030:1 ihp_030:2 0.7106999999999998
+2 ihp_030:3 ld2:A 1.1095312499999999
+3 drv:Y ihp_030:4 0.42609375
+4 ihp_030:5 ihp_030:6 1.7097999999999995
+5 ihp_030:3 ihp_030:7 2.615625
+6 ihp_030:8 ihp_030:9 0.9887999999999998
 7 drv:Y ihp_030:1 20.0
 8 ld1:A ihp_030:6 20.0
 9 ld3:A ihp_030:9 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_032 3.4515878185330764
+*D_NET ihp_032 3.4517732199999998
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -21,33 +21,33 @@
 *I ld3:A I
 *I ld4:A I
 *CAP
-1 ihp_032:2 0.0037784874102654684
-2 ihp_032:27 0.2528168482752631
-3 ihp_032:4 0.2528168482752631
-4 ihp_032:5 0.03551135682838252
-5 ihp_032:7 0.24462030287827596
-6 ihp_032:28 0.29642851176780083
-7 ihp_032:8 0.29642851176780083
-8 ihp_032:29 0.29819255758806656
-9 ihp_032:10 0.29819255758806656
-10 ihp_032:12 0.3322910944444257
-11 ihp_032:30 0.3801702472364886
-12 ihp_032:31 0.3801702472364886
-13 ihp_032:14 0.3801702472364886
+1 ihp_032:2 0.00367152
+2 ihp_032:27 0.25293203500000006
+3 ihp_032:4 0.25293203500000006
+4 ihp_032:5 0.035530400000000004
+5 ihp_032:7 0.24461502000000002
+6 ihp_032:28 0.29647524000000003
+7 ihp_032:8 0.29647524000000003
+8 ihp_032:29 0.29823329499999995
+9 ihp_032:10 0.29823329499999995
+10 ihp_032:12 0.33220924
+11 ihp_032:30 0.38015530000000003
+12 ihp_032:31 0.38015530000000003
+13 ihp_032:14 0.38015530000000003
 *RES
-1 ihp_032:1 ihp_032:2 0.021200167955361438
-2 ihp_032:3 ihp_032:27 1.4657946644198825
-3 ihp_032:27 ihp_032:4 1.4657946644198825
-4 ihp_032:4 ihp_032:5 0.20588959050972683
-5 ihp_032:6 ihp_032:7 1.3725046409368555
-6 ihp_032:2 ihp_032:28 1.6631878193273346
-7 ihp_032:28 ihp_032:8 1.6631878193273346
-8 ihp_032:9 ihp_032:29 1.7288763105155502
-9 ihp_032:29 ihp_032:10 1.7288763105155502
-10 ihp_032:11 ihp_032:12 1.9265745799527079
-11 ihp_032:13 ihp_032:30 2.133042198618464
-12 ihp_032:30 ihp_032:31 2.133042198618464
-13 ihp_032:31 ihp_032:14 2.133042198618464
+1 ihp_032:1 ihp_032:2 0.020599999999999997
+2 ihp_032:3 ihp_032:27 1.4664624999999998
+3 ihp_032:27 ihp_032:4 1.4664624999999998
+4 ihp_032:4 ihp_032:5 0.20599999999999996
+5 ihp_032:6 ihp_032:7 1.3724749999999997
+6 ihp_032:2 ihp_032:28 1.6634499999999997
+7 ihp_032:28 ihp_032:8 1.6634499999999997
+8 ihp_032:9 ihp_032:29 1.7291124999999996
+9 ihp_032:29 ihp_032:10 1.7291124999999996
+10 ihp_032:11 ihp_032:12 1.9260999999999997
+11 ihp_032:13 ihp_032:30 2.1329583333333333
+12 ihp_032:30 ihp_032:31 2.1329583333333333
+13 ihp_032:31 ihp_032:14 2.1329583333333333
 14 drv:Y ihp_032:15 20.0
 15 ihp_032:15 ihp_032:16 20.0
 16 ihp_032:16 ihp_032:1 20.0

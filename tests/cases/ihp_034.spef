@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_034 2.301582631935227
+*D_NET ihp_034 2.30153916
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,27 +22,27 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 ihp_034:2 0.33208939599281945
-2 ihp_034:4 0.012448470228443162
-3 ihp_034:6 0.40896165017467956
-4 ihp_034:8 0.17278910807767547
-5 ihp_034:9 0.4391233870469415
-6 ihp_034:11 0.20925633763057233
-7 ihp_034:12 0.23403908709076338
-8 ihp_034:14 0.0644203901932707
-9 ihp_034:15 0.4133196603355966
-10 ihp_034:17 0.01513514516446457
+1 ihp_034:2 0.33212736000000004
+2 ihp_034:4 0.012632760000000002
+3 ihp_034:6 0.4089271200000001
+4 ihp_034:8 0.17283257999999999
+5 ihp_034:9 0.43907598000000003
+6 ihp_034:11 0.20914236000000003
+7 ihp_034:12 0.23420394000000003
+8 ihp_034:14 0.06456744
+9 ihp_034:15 0.41313804000000004
+10 ihp_034:17 0.01489158
 *RES
-1 ihp_034:1 ihp_034:2 0.947491684041916
-2 ihp_034:3 ihp_034:4 0.03425537620569497
-3 ihp_034:5 ihp_034:6 1.1253700192354872
-4 ihp_034:7 ihp_034:8 0.4929884692860151
-5 ihp_034:1 ihp_034:9 1.2528727581060521
-6 ihp_034:10 ihp_034:11 0.5758261406757327
-7 ihp_034:8 ihp_034:12 0.6677421544771479
-8 ihp_034:13 ihp_034:14 0.17727035217114645
-9 ihp_034:3 ihp_034:15 1.1373622781099437
-10 ihp_034:16 ihp_034:17 0.04318242121891621
+1 ihp_034:1 ihp_034:2 0.9475999999999999
+2 ihp_034:3 ihp_034:4 0.034762499999999995
+3 ihp_034:5 ihp_034:6 1.1252749999999998
+4 ihp_034:7 ihp_034:8 0.4931124999999999
+5 ihp_034:1 ihp_034:9 1.2527374999999998
+6 ihp_034:10 ihp_034:11 0.5755124999999999
+7 ihp_034:8 ihp_034:12 0.6682124999999999
+8 ihp_034:13 ihp_034:14 0.17767499999999994
+9 ihp_034:3 ihp_034:15 1.1368624999999999
+10 ihp_034:16 ihp_034:17 0.04248749999999999
 11 drv:Y ihp_034:18 20.0
 12 ihp_034:18 ihp_034:19 20.0
 13 ihp_034:19 ihp_034:5 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_037 5.396721327227826
+*D_NET ihp_037 5.396476699999999
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -21,37 +21,37 @@
 *I ld3:A I
 *I ld4:A I
 *CAP
-1 ihp_037:2 0.19432326215135384
-2 ihp_037:4 0.3441538681972179
-3 ihp_037:15 0.2923504623925349
-4 ihp_037:5 0.2923504623925349
-5 ihp_037:7 0.2750066217288137
-6 ihp_037:16 0.36582438479802165
-7 ihp_037:17 0.36582438479802165
-8 ihp_037:8 0.36582438479802165
-9 ihp_037:9 0.39583470530222487
-10 ihp_037:18 0.3865276111962425
-11 ihp_037:11 0.3865276111962425
-12 ihp_037:19 0.43304339206914916
-13 ihp_037:20 0.43304339206914916
-14 ihp_037:21 0.43304339206914916
-15 ihp_037:13 0.43304339206914916
+1 ihp_037:2 0.19411999999999996
+2 ihp_037:4 0.34417400000000004
+3 ihp_037:15 0.29256
+4 ihp_037:5 0.29256
+5 ihp_037:7 0.2748741
+6 ihp_037:16 0.3658533333333333
+7 ihp_037:17 0.3658533333333333
+8 ihp_037:8 0.3658533333333333
+9 ihp_037:9 0.39559999999999995
+10 ihp_037:18 0.38649810000000007
+11 ihp_037:11 0.38649810000000007
+12 ihp_037:19 0.43300810000000006
+13 ihp_037:20 0.43300810000000006
+14 ihp_037:21 0.43300810000000006
+15 ihp_037:13 0.43300810000000006
 *RES
-1 ihp_037:1 ihp_037:2 1.0877878261733394
-2 ihp_037:3 ihp_037:4 1.905388541405796
-3 ihp_037:2 ihp_037:15 1.6365270449147333
-4 ihp_037:15 ihp_037:5 1.6365270449147333
-5 ihp_037:6 ihp_037:7 1.522558699100613
-6 ihp_037:1 ihp_037:16 2.047821284467186
-7 ihp_037:16 ihp_037:17 2.047821284467186
-8 ihp_037:17 ihp_037:8 2.047821284467186
-9 ihp_037:8 ihp_037:9 2.215813839463541
-10 ihp_037:10 ihp_037:18 2.139988387078745
-11 ihp_037:18 ihp_037:11 2.139988387078745
-12 ihp_037:12 ihp_037:19 2.397520392556566
-13 ihp_037:19 ihp_037:20 2.397520392556566
-14 ihp_037:20 ihp_037:21 2.397520392556566
-15 ihp_037:21 ihp_037:13 2.397520392556566
+1 ihp_037:1 ihp_037:2 1.0866499999999997
+2 ihp_037:3 ihp_037:4 1.9054999999999997
+3 ihp_037:2 ihp_037:15 1.6376999999999997
+4 ihp_037:15 ihp_037:5 1.6376999999999997
+5 ihp_037:6 ihp_037:7 1.5218249999999998
+6 ihp_037:1 ihp_037:16 2.047983333333333
+7 ihp_037:16 ihp_037:17 2.047983333333333
+8 ihp_037:17 ihp_037:8 2.047983333333333
+9 ihp_037:8 ihp_037:9 2.2144999999999997
+10 ihp_037:10 ihp_037:18 2.1398249999999996
+11 ihp_037:18 ihp_037:11 2.1398249999999996
+12 ihp_037:12 ihp_037:19 2.3973249999999995
+13 ihp_037:19 ihp_037:20 2.3973249999999995
+14 ihp_037:20 ihp_037:21 2.3973249999999995
+15 ihp_037:21 ihp_037:13 2.3973249999999995
 16 drv:Y ihp_037:14 20.0
 17 ihp_037:14 ihp_037:1 20.0
 18 ld1:A ihp_037:4 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_038 1.620019279795821
+*D_NET ihp_038 1.6199479
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -21,23 +21,23 @@
 *I ld3:A I
 *I ld4:A I
 *CAP
-1 ihp_038:2 0.08053903876972443
-2 ihp_038:4 0.16387943579246503
-3 ihp_038:5 0.2710729179940694
-4 ihp_038:7 0.17104754397356084
-5 ihp_038:8 0.2719595044413541
-6 ihp_038:10 0.04611996471458789
-7 ihp_038:12 0.1738817195626409
-8 ihp_038:14 0.44151915454741847
+1 ihp_038:2 0.08046230000000001
+2 ihp_038:4 0.16376
+3 ihp_038:5 0.27115330000000004
+4 ihp_038:7 0.17112
+5 ihp_038:8 0.27186
+6 ihp_038:10 0.04604490000000001
+7 ihp_038:12 0.17394740000000003
+8 ihp_038:14 0.44159999999999994
 *RES
-1 ihp_038:1 ihp_038:2 0.44589985988398273
-2 ihp_038:3 ihp_038:4 0.917368580794777
-3 ihp_038:2 ihp_038:5 1.5007799695436004
-4 ihp_038:6 ihp_038:7 0.9574944037650416
-5 ihp_038:4 ihp_038:8 1.5223820085575799
-6 ihp_038:9 ihp_038:10 0.25534059157184213
-7 ihp_038:11 ihp_038:12 0.9626863639514088
-8 ihp_038:13 ihp_038:14 2.471547441216527
+1 ihp_038:1 ihp_038:2 0.4454749999999999
+2 ihp_038:3 ihp_038:4 0.9166999999999998
+3 ihp_038:2 ihp_038:5 1.5012249999999998
+4 ihp_038:6 ihp_038:7 0.9578999999999999
+5 ihp_038:4 ihp_038:8 1.5218249999999998
+6 ihp_038:9 ihp_038:10 0.25492499999999996
+7 ihp_038:11 ihp_038:12 0.9630499999999999
+8 ihp_038:13 ihp_038:14 2.4719999999999995
 9 drv:Y ihp_038:1 20.0
 10 ld1:A ihp_038:15 20.0
 11 ihp_038:15 ihp_038:4 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_039 14.03156356195497
+*D_NET ihp_039 14.031985739999994
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,81 +22,81 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 ihp_039:2 0.076006033720241
-2 ihp_039:33 0.40682638524386244
-3 ihp_039:34 0.40682638524386244
-4 ihp_039:35 0.40682638524386244
-5 ihp_039:36 0.40682638524386244
-6 ihp_039:4 0.40682638524386244
-7 ihp_039:37 0.38098914535977174
-8 ihp_039:38 0.38098914535977174
-9 ihp_039:39 0.38098914535977174
-10 ihp_039:40 0.38098914535977174
-11 ihp_039:5 0.38098914535977174
-12 ihp_039:41 0.40117617201044564
-13 ihp_039:42 0.40117617201044564
-14 ihp_039:43 0.40117617201044564
-15 ihp_039:44 0.40117617201044564
-16 ihp_039:45 0.40117617201044564
-17 ihp_039:7 0.40117617201044564
-18 ihp_039:46 0.3761293030832757
-19 ihp_039:8 0.3761293030832757
-20 ihp_039:47 0.38820773885874166
-21 ihp_039:48 0.38820773885874166
-22 ihp_039:10 0.38820773885874166
-23 ihp_039:49 0.3967050883611772
-24 ihp_039:50 0.3967050883611772
-25 ihp_039:51 0.3967050883611772
-26 ihp_039:52 0.3967050883611772
-27 ihp_039:53 0.3967050883611772
-28 ihp_039:11 0.3967050883611772
-29 ihp_039:54 0.3722638789530501
-30 ihp_039:55 0.3722638789530501
-31 ihp_039:56 0.3722638789530501
-32 ihp_039:13 0.3722638789530501
-33 ihp_039:15 0.37171037961718995
-34 ihp_039:57 0.3628861487036617
-35 ihp_039:58 0.3628861487036617
-36 ihp_039:59 0.3628861487036617
-37 ihp_039:17 0.3628861487036617
+1 ihp_039:2 0.07594622999999999
+2 ihp_039:33 0.40680441600000006
+3 ihp_039:34 0.40680441600000006
+4 ihp_039:35 0.40680441600000006
+5 ihp_039:36 0.40680441600000006
+6 ihp_039:4 0.40680441600000006
+7 ihp_039:37 0.380974714
+8 ihp_039:38 0.380974714
+9 ihp_039:39 0.380974714
+10 ihp_039:40 0.380974714
+11 ihp_039:5 0.380974714
+12 ihp_039:41 0.4011900500000001
+13 ihp_039:42 0.4011900500000001
+14 ihp_039:43 0.4011900500000001
+15 ihp_039:44 0.4011900500000001
+16 ihp_039:45 0.4011900500000001
+17 ihp_039:7 0.4011900500000001
+18 ihp_039:46 0.37610133000000007
+19 ihp_039:8 0.37610133000000007
+20 ihp_039:47 0.38816962
+21 ihp_039:48 0.38816962
+22 ihp_039:10 0.38816962
+23 ihp_039:49 0.3967536300000001
+24 ihp_039:50 0.3967536300000001
+25 ihp_039:51 0.3967536300000001
+26 ihp_039:52 0.3967536300000001
+27 ihp_039:53 0.3967536300000001
+28 ihp_039:11 0.3967536300000001
+29 ihp_039:54 0.3722919725
+30 ihp_039:55 0.3722919725
+31 ihp_039:56 0.3722919725
+32 ihp_039:13 0.3722919725
+33 ihp_039:15 0.37174140000000006
+34 ihp_039:57 0.36296524249999995
+35 ihp_039:58 0.36296524249999995
+36 ihp_039:59 0.36296524249999995
+37 ihp_039:17 0.36296524249999995
 *RES
-1 ihp_039:1 ihp_039:2 0.4406717331178271
-2 ihp_039:3 ihp_039:33 2.2826032640496483
-3 ihp_039:33 ihp_039:34 2.2826032640496483
-4 ihp_039:34 ihp_039:35 2.2826032640496483
-5 ihp_039:35 ihp_039:36 2.2826032640496483
-6 ihp_039:36 ihp_039:4 2.2826032640496483
-7 ihp_039:1 ihp_039:37 2.2089186708878303
-8 ihp_039:37 ihp_039:38 2.2089186708878303
-9 ihp_039:38 ihp_039:39 2.2089186708878303
-10 ihp_039:39 ihp_039:40 2.2089186708878303
-11 ihp_039:40 ihp_039:5 2.2089186708878303
-12 ihp_039:6 ihp_039:41 2.2509013006643506
-13 ihp_039:41 ihp_039:42 2.2509013006643506
-14 ihp_039:42 ihp_039:43 2.2509013006643506
-15 ihp_039:43 ihp_039:44 2.2509013006643506
-16 ihp_039:44 ihp_039:45 2.2509013006643506
-17 ihp_039:45 ihp_039:7 2.2509013006643506
-18 ihp_039:7 ihp_039:46 2.1103694501229673
-19 ihp_039:46 ihp_039:8 2.1103694501229673
-20 ihp_039:9 ihp_039:47 2.2507710075006404
-21 ihp_039:47 ihp_039:48 2.2507710075006404
-22 ihp_039:48 ihp_039:10 2.2507710075006404
-23 ihp_039:4 ihp_039:49 2.2258151447466576
-24 ihp_039:49 ihp_039:50 2.2258151447466576
-25 ihp_039:50 ihp_039:51 2.2258151447466576
-26 ihp_039:51 ihp_039:52 2.2258151447466576
-27 ihp_039:52 ihp_039:53 2.2258151447466576
-28 ihp_039:53 ihp_039:11 2.2258151447466576
-29 ihp_039:12 ihp_039:54 2.158330867773183
-30 ihp_039:54 ihp_039:55 2.158330867773183
-31 ihp_039:55 ihp_039:56 2.158330867773183
-32 ihp_039:56 ihp_039:13 2.158330867773183
-33 ihp_039:14 ihp_039:15 2.0855759522252666
-34 ihp_039:16 ihp_039:57 2.103960175876272
-35 ihp_039:57 ihp_039:58 2.103960175876272
-36 ihp_039:58 ihp_039:59 2.103960175876272
-37 ihp_039:59 ihp_039:17 2.103960175876272
+1 ihp_039:1 ihp_039:2 0.4403249999999999
+2 ihp_039:3 ihp_039:33 2.2824799999999996
+3 ihp_039:33 ihp_039:34 2.2824799999999996
+4 ihp_039:34 ihp_039:35 2.2824799999999996
+5 ihp_039:35 ihp_039:36 2.2824799999999996
+6 ihp_039:36 ihp_039:4 2.2824799999999996
+7 ihp_039:1 ihp_039:37 2.2088349999999997
+8 ihp_039:37 ihp_039:38 2.2088349999999997
+9 ihp_039:38 ihp_039:39 2.2088349999999997
+10 ihp_039:39 ihp_039:40 2.2088349999999997
+11 ihp_039:40 ihp_039:5 2.2088349999999997
+12 ihp_039:6 ihp_039:41 2.2509791666666663
+13 ihp_039:41 ihp_039:42 2.2509791666666663
+14 ihp_039:42 ihp_039:43 2.2509791666666663
+15 ihp_039:43 ihp_039:44 2.2509791666666663
+16 ihp_039:44 ihp_039:45 2.2509791666666663
+17 ihp_039:45 ihp_039:7 2.2509791666666663
+18 ihp_039:7 ihp_039:46 2.1102125
+19 ihp_039:46 ihp_039:8 2.1102125
+20 ihp_039:9 ihp_039:47 2.2505499999999996
+21 ihp_039:47 ihp_039:48 2.2505499999999996
+22 ihp_039:48 ihp_039:10 2.2505499999999996
+23 ihp_039:4 ihp_039:49 2.2260874999999993
+24 ihp_039:49 ihp_039:50 2.2260874999999993
+25 ihp_039:50 ihp_039:51 2.2260874999999993
+26 ihp_039:51 ihp_039:52 2.2260874999999993
+27 ihp_039:52 ihp_039:53 2.2260874999999993
+28 ihp_039:53 ihp_039:11 2.2260874999999993
+29 ihp_039:12 ihp_039:54 2.15849375
+30 ihp_039:54 ihp_039:55 2.15849375
+31 ihp_039:55 ihp_039:56 2.15849375
+32 ihp_039:56 ihp_039:13 2.15849375
+33 ihp_039:14 ihp_039:15 2.0857499999999995
+34 ihp_039:16 ihp_039:57 2.1044187499999993
+35 ihp_039:57 ihp_039:58 2.1044187499999993
+36 ihp_039:58 ihp_039:59 2.1044187499999993
+37 ihp_039:59 ihp_039:17 2.1044187499999993
 38 drv:Y ihp_039:18 20.0
 39 ihp_039:18 ihp_039:19 20.0
 40 ihp_039:19 ihp_039:20 20.0

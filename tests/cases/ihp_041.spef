@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_041 8.911437952943933
+*D_NET ihp_041 8.911356540000002
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,59 +25,59 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 ihp_041:2 0.4221866697130615
-2 ihp_041:4 0.2981741676335433
-3 ihp_041:5 0.2897367799285664
-4 ihp_041:6 0.1942615987456624
-5 ihp_041:8 0.15973343156015907
-6 ihp_041:10 0.4059007459046859
-7 ihp_041:12 0.30373843222122965
-8 ihp_041:49 0.33280980657305415
-9 ihp_041:13 0.33280980657305415
-10 ihp_041:15 0.2679928111498972
-11 ihp_041:50 0.3966486673421765
-12 ihp_041:17 0.3966486673421765
-13 ihp_041:51 0.4108398554231198
-14 ihp_041:52 0.4108398554231198
-15 ihp_041:18 0.4108398554231198
-16 ihp_041:53 0.4409928925867842
-17 ihp_041:54 0.4409928925867842
-18 ihp_041:20 0.4409928925867842
-19 ihp_041:55 0.2827208536337079
-20 ihp_041:21 0.2827208536337079
-21 ihp_041:56 0.43620553478333923
-22 ihp_041:23 0.43620553478333923
-23 ihp_041:57 0.3130299522811556
-24 ihp_041:58 0.3130299522811556
-25 ihp_041:24 0.3130299522811556
-26 ihp_041:26 0.17835549054939517
+1 ihp_041:2 0.42236763
+2 ihp_041:4 0.29831100000000005
+3 ihp_041:5 0.28959114
+4 ihp_041:6 0.19413162000000003
+5 ihp_041:8 0.1598868
+6 ihp_041:10 0.40549069000000004
+7 ihp_041:12 0.30381828000000005
+8 ihp_041:49 0.33273150000000007
+9 ihp_041:13 0.33273150000000007
+10 ihp_041:15 0.26781039
+11 ihp_041:50 0.39660809
+12 ihp_041:17 0.39660809
+13 ihp_041:51 0.41082025
+14 ihp_041:52 0.41082025
+15 ihp_041:18 0.41082025
+16 ihp_041:53 0.44104134000000006
+17 ihp_041:54 0.44104134000000006
+18 ihp_041:20 0.44104134000000006
+19 ihp_041:55 0.282688745
+20 ihp_041:21 0.282688745
+21 ihp_041:56 0.4362224700000001
+22 ihp_041:23 0.4362224700000001
+23 ihp_041:57 0.31311164999999996
+24 ihp_041:58 0.31311164999999996
+25 ihp_041:24 0.31311164999999996
+26 ihp_041:26 0.17852766
 *RES
-1 ihp_041:1 ihp_041:2 2.4477758190420222
-2 ihp_041:3 ihp_041:4 1.6729822670858365
-3 ihp_041:4 ihp_041:5 1.6256421499892322
-4 ihp_041:5 ihp_041:6 1.0899542789255252
-5 ihp_041:7 ihp_041:8 0.9261107924873562
-6 ihp_041:9 ihp_041:10 2.353352443439006
-7 ihp_041:11 ihp_041:12 1.7042019936585742
-8 ihp_041:12 ihp_041:49 1.8673143590134094
-9 ihp_041:49 ihp_041:13 1.8673143590134094
-10 ihp_041:14 ihp_041:15 1.553782650825175
-11 ihp_041:16 ihp_041:50 2.299710261423692
-12 ihp_041:50 ihp_041:17 2.299710261423692
-13 ihp_041:1 ihp_041:51 2.381988669341259
-14 ihp_041:51 ihp_041:52 2.381988669341259
-15 ihp_041:52 ihp_041:18 2.381988669341259
-16 ihp_041:19 ihp_041:53 2.4743031734234737
-17 ihp_041:53 ihp_041:54 2.4743031734234737
-18 ihp_041:54 ihp_041:20 2.4743031734234737
-19 ihp_041:18 ihp_041:55 1.6391736611055272
-20 ihp_041:55 ihp_041:21 1.6391736611055272
-21 ihp_041:22 ihp_041:56 2.4474424806447423
-22 ihp_041:56 ihp_041:23 2.4474424806447423
-23 ihp_041:15 ihp_041:57 1.8149013287190137
-24 ihp_041:57 ihp_041:58 1.8149013287190137
-25 ihp_041:58 ihp_041:24 1.8149013287190137
-26 ihp_041:25 ihp_041:26 1.0007089993565443
+1 ihp_041:1 ihp_041:2 2.4488249999999994
+2 ihp_041:3 ihp_041:4 1.6737499999999996
+3 ihp_041:4 ihp_041:5 1.6248249999999995
+4 ihp_041:5 ihp_041:6 1.0892249999999999
+5 ihp_041:7 ihp_041:8 0.9269999999999998
+6 ihp_041:9 ihp_041:10 2.3509749999999996
+7 ihp_041:11 ihp_041:12 1.7046499999999998
+8 ihp_041:12 ihp_041:49 1.8668749999999996
+9 ihp_041:49 ihp_041:13 1.8668749999999996
+10 ihp_041:14 ihp_041:15 1.5527249999999997
+11 ihp_041:16 ihp_041:50 2.2994749999999993
+12 ihp_041:50 ihp_041:17 2.2994749999999993
+13 ihp_041:1 ihp_041:51 2.3818749999999995
+14 ihp_041:51 ihp_041:52 2.3818749999999995
+15 ihp_041:52 ihp_041:18 2.3818749999999995
+16 ihp_041:19 ihp_041:53 2.4745749999999993
+17 ihp_041:53 ihp_041:54 2.4745749999999993
+18 ihp_041:54 ihp_041:20 2.4745749999999993
+19 ihp_041:18 ihp_041:55 1.6389874999999998
+20 ihp_041:55 ihp_041:21 1.6389874999999998
+21 ihp_041:22 ihp_041:56 2.4475374999999997
+22 ihp_041:56 ihp_041:23 2.4475374999999997
+23 ihp_041:15 ihp_041:57 1.8153749999999995
+24 ihp_041:57 ihp_041:58 1.8153749999999995
+25 ihp_041:58 ihp_041:24 1.8153749999999995
+26 ihp_041:25 ihp_041:26 1.0016749999999999
 27 drv:Y ihp_041:27 20.0
 28 ihp_041:27 ihp_041:28 20.0
 29 ihp_041:28 ihp_041:29 20.0

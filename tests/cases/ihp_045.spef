@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_045 5.044133068764453
+*D_NET ihp_045 5.044155459999999
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,45 +23,45 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 ihp_045:2 0.11765535802023444
-2 ihp_045:4 0.37662244171888737
-3 ihp_045:5 0.002784955178917153
-4 ihp_045:7 0.1205943558640434
-5 ihp_045:39 0.2887192951807272
-6 ihp_045:8 0.2887192951807272
-7 ihp_045:9 0.06571731310711798
-8 ihp_045:11 0.027096014273236792
-9 ihp_045:40 0.35341395718936325
-10 ihp_045:41 0.35341395718936325
-11 ihp_045:13 0.35341395718936325
-12 ihp_045:14 0.32977989167783334
-13 ihp_045:42 0.32918189520564584
-14 ihp_045:16 0.32918189520564584
-15 ihp_045:17 0.18241782571308052
-16 ihp_045:43 0.3813551652175667
-17 ihp_045:44 0.3813551652175667
-18 ihp_045:45 0.3813551652175667
-19 ihp_045:19 0.3813551652175667
+1 ihp_045:2 0.11769444999999998
+2 ihp_045:4 0.3767897400000001
+3 ihp_045:5 0.0027536400000000003
+4 ihp_045:7 0.12035922999999998
+5 ihp_045:39 0.28867326000000004
+6 ihp_045:8 0.28867326000000004
+7 ihp_045:9 0.06562842
+8 ihp_045:11 0.027091929999999997
+9 ihp_045:40 0.35337943666666666
+10 ihp_045:41 0.35337943666666666
+11 ihp_045:13 0.35337943666666666
+12 ihp_045:14 0.32998858999999997
+13 ihp_045:42 0.32905998000000003
+14 ihp_045:16 0.32905998000000003
+15 ihp_045:17 0.18265812
+16 ihp_045:43 0.3813966375
+17 ihp_045:44 0.3813966375
+18 ihp_045:45 0.3813966375
+19 ihp_045:19 0.3813966375
 *RES
-1 ihp_045:1 ihp_045:2 0.6821483504877032
-2 ihp_045:3 ihp_045:4 2.113136330296193
-3 ihp_045:4 ihp_045:5 0.015625701803529148
-4 ihp_045:6 ihp_045:7 0.699188224956458
-5 ihp_045:3 ihp_045:39 1.6199332921305014
-6 ihp_045:39 ihp_045:8 1.6199332921305014
-7 ihp_045:8 ihp_045:9 0.36872375746465497
-8 ihp_045:10 ihp_045:11 0.1570986800116739
-9 ihp_045:12 ihp_045:40 2.049041811547543
-10 ihp_045:40 ihp_045:41 2.049041811547543
-11 ihp_045:41 ihp_045:13 2.049041811547543
-12 ihp_045:7 ihp_045:14 1.9120149980195456
-13 ihp_045:15 ihp_045:42 1.846959036376297
-14 ihp_045:42 ihp_045:16 1.846959036376297
-15 ihp_045:16 ihp_045:17 1.0235017675756792
-16 ihp_045:18 ihp_045:43 2.211040799845167
-17 ihp_045:43 ihp_045:44 2.211040799845167
-18 ihp_045:44 ihp_045:45 2.211040799845167
-19 ihp_045:45 ihp_045:19 2.211040799845167
+1 ihp_045:1 ihp_045:2 0.6823749999999998
+2 ihp_045:3 ihp_045:4 2.1140749999999997
+3 ihp_045:4 ihp_045:5 0.015449999999999997
+4 ihp_045:6 ihp_045:7 0.6978249999999998
+5 ihp_045:3 ihp_045:39 1.6196749999999998
+6 ihp_045:39 ihp_045:8 1.6196749999999998
+7 ihp_045:8 ihp_045:9 0.3682249999999999
+8 ihp_045:10 ihp_045:11 0.15707499999999996
+9 ihp_045:12 ihp_045:40 2.0488416666666662
+10 ihp_045:40 ihp_045:41 2.0488416666666662
+11 ihp_045:41 ihp_045:13 2.0488416666666662
+12 ihp_045:7 ihp_045:14 1.9132249999999995
+13 ihp_045:15 ihp_045:42 1.8462749999999997
+14 ihp_045:42 ihp_045:16 1.8462749999999997
+15 ihp_045:16 ihp_045:17 1.0248499999999998
+16 ihp_045:18 ihp_045:43 2.21128125
+17 ihp_045:43 ihp_045:44 2.21128125
+18 ihp_045:44 ihp_045:45 2.21128125
+19 ihp_045:45 ihp_045:19 2.21128125
 20 drv:Y ihp_045:20 20.0
 21 ihp_045:20 ihp_045:21 20.0
 22 ihp_045:21 ihp_045:22 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_048 1.8059419546733086
+*D_NET ihp_048 1.80605944
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,31 +23,31 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 ihp_048:2 0.1242325149331837
-2 ihp_048:3 0.08650660937435635
-3 ihp_048:5 0.16203411903381043
-4 ihp_048:7 0.30078407626860404
-5 ihp_048:8 0.14624780720270505
-6 ihp_048:10 0.08523667928002941
-7 ihp_048:11 0.27237779997610834
-8 ihp_048:13 0.290823816094186
-9 ihp_048:14 0.0602876247926345
-10 ihp_048:16 0.04918382411652954
-11 ihp_048:17 0.05337052423334961
-12 ihp_048:19 0.1748565593678116
+1 ihp_048:2 0.1242
+2 ihp_048:3 0.08647999999999999
+3 ihp_048:5 0.16200582
+4 ihp_048:7 0.30060570000000003
+5 ihp_048:8 0.14628
+6 ihp_048:10 0.08536284000000001
+7 ihp_048:11 0.27231999999999995
+8 ihp_048:13 0.29096796
+9 ihp_048:14 0.06012114000000001
+10 ihp_048:16 0.04921999999999999
+11 ihp_048:17 0.053695980000000004
+12 ihp_048:19 0.17479999999999998
 *RES
-1 ihp_048:1 ihp_048:2 0.6954320129411913
-2 ihp_048:2 ihp_048:3 0.4842489546499295
-3 ihp_048:4 ihp_048:5 0.9091337789516314
-4 ihp_048:6 ihp_048:7 1.6876258255799343
-5 ihp_048:3 ihp_048:8 0.8186697903194902
-6 ihp_048:9 ihp_048:10 0.47824214308204926
-7 ihp_048:1 ihp_048:11 1.524723554214085
-8 ihp_048:12 ihp_048:13 1.6317412438282317
-9 ihp_048:13 ihp_048:14 0.3382591054190826
-10 ihp_048:15 ihp_048:16 0.2753224936957903
-11 ihp_048:7 ihp_048:17 0.29944894735886
-12 ihp_048:18 ihp_048:19 0.9788166095045975
+1 ihp_048:1 ihp_048:2 0.6952499999999999
+2 ihp_048:2 ihp_048:3 0.48409999999999986
+3 ihp_048:4 ihp_048:5 0.9089749999999998
+4 ihp_048:6 ihp_048:7 1.6866249999999996
+5 ihp_048:3 ihp_048:8 0.8188499999999999
+6 ihp_048:9 ihp_048:10 0.47894999999999993
+7 ihp_048:1 ihp_048:11 1.5243999999999998
+8 ihp_048:12 ihp_048:13 1.6325499999999997
+9 ihp_048:13 ihp_048:14 0.33732499999999993
+10 ihp_048:15 ihp_048:16 0.27552499999999996
+11 ihp_048:7 ihp_048:17 0.3012749999999999
+12 ihp_048:18 ihp_048:19 0.9784999999999998
 13 drv:Y ihp_048:20 20.0
 14 ihp_048:20 ihp_048:1 20.0
 15 ld1:A ihp_048:21 20.0

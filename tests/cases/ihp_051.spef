@@ -13,26 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_051 2.8469299461164583
+*D_NET ihp_051 2.84691204
 *CONN
 *I drv:Y O
 *I ld1:A I
 *CAP
-1 ihp_051:10 0.4137947765362536
-2 ihp_051:11 0.4137947765362536
-3 ihp_051:12 0.4137947765362536
-4 ihp_051:2 0.4137947765362536
-5 ihp_051:13 0.39725027999048124
-6 ihp_051:14 0.39725027999048124
-7 ihp_051:4 0.39725027999048124
+1 ihp_051:10 0.41380542
+2 ihp_051:11 0.41380542
+3 ihp_051:12 0.41380542
+4 ihp_051:2 0.41380542
+5 ihp_051:13 0.3972301200000001
+6 ihp_051:14 0.3972301200000001
+7 ihp_051:4 0.3972301200000001
 *RES
-1 ihp_051:1 ihp_051:10 1.1806071328955068
-2 ihp_051:10 ihp_051:11 1.1806071328955068
-3 ihp_051:11 ihp_051:12 1.1806071328955068
-4 ihp_051:12 ihp_051:2 1.1806071328955068
-5 ihp_051:3 ihp_051:13 1.0931429757368225
-6 ihp_051:13 ihp_051:14 1.0931429757368225
-7 ihp_051:14 ihp_051:4 1.0931429757368225
+1 ihp_051:1 ihp_051:10 1.1806374999999998
+2 ihp_051:10 ihp_051:11 1.1806374999999998
+3 ihp_051:11 ihp_051:12 1.1806374999999998
+4 ihp_051:12 ihp_051:2 1.1806374999999998
+5 ihp_051:3 ihp_051:13 1.0930874999999998
+6 ihp_051:13 ihp_051:14 1.0930874999999998
+7 ihp_051:14 ihp_051:4 1.0930874999999998
 8 drv:Y ihp_051:5 20.0
 9 ihp_051:5 ihp_051:6 20.0
 10 ihp_051:6 ihp_051:7 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_055 1.5113409041138572
+*D_NET ihp_055 1.51123632
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -21,25 +21,25 @@
 *I ld3:A I
 *I ld4:A I
 *CAP
-1 ihp_055:2 0.10627759853756447
-2 ihp_055:4 0.061286458220205224
-3 ihp_055:5 0.1290271659972438
-4 ihp_055:7 0.2565854963000658
-5 ihp_055:26 0.23330801046608413
-6 ihp_055:8 0.23330801046608413
-7 ihp_055:10 0.060068912873559456
-8 ihp_055:12 0.04672401590687959
-9 ihp_055:14 0.384755235346171
+1 ihp_055:2 0.10647408
+2 ihp_055:4 0.061289939999999994
+3 ihp_055:5 0.1287977
+4 ihp_055:7 0.25654746
+5 ihp_055:26 0.233390315
+6 ihp_055:8 0.233390315
+7 ihp_055:10 0.06012114000000001
+8 ihp_055:12 0.04663365
+9 ihp_055:14 0.3845917200000001
 *RES
-1 ihp_055:1 ihp_055:2 0.5962975906092919
-2 ihp_055:3 ihp_055:4 0.3553298131561219
-3 ihp_055:4 ihp_055:5 0.7480804098865257
-4 ihp_055:6 ihp_055:7 1.4396384123690877
-5 ihp_055:5 ihp_055:26 1.3526853104950498
-6 ihp_055:26 ihp_055:8 1.3526853104950498
-7 ihp_055:9 ihp_055:10 0.3370319663777739
-8 ihp_055:11 ihp_055:12 0.2708989281521512
-9 ihp_055:13 ihp_055:14 2.158767444581841
+1 ihp_055:1 ihp_055:2 0.5973999999999998
+2 ihp_055:3 ihp_055:4 0.3553499999999999
+3 ihp_055:4 ihp_055:5 0.7467499999999998
+4 ihp_055:6 ihp_055:7 1.4394249999999997
+5 ihp_055:5 ihp_055:26 1.3531624999999998
+6 ihp_055:26 ihp_055:8 1.3531624999999998
+7 ihp_055:9 ihp_055:10 0.33732499999999993
+8 ihp_055:11 ihp_055:12 0.270375
+9 ihp_055:13 ihp_055:14 2.15785
 10 drv:Y ihp_055:15 20.0
 11 ihp_055:15 ihp_055:16 20.0
 12 ihp_055:16 ihp_055:1 20.0

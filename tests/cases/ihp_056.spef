@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_056 1.8184178624495335
+*D_NET ihp_056 1.8179543000000002
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,31 +23,31 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 ihp_056:2 0.06185457199846521
-2 ihp_056:4 0.010014422853086933
-3 ihp_056:6 0.245663761399333
-4 ihp_056:8 0.1225963497195716
-5 ihp_056:9 0.03286859393190947
-6 ihp_056:11 0.2479140856548724
-7 ihp_056:12 0.10875016160737715
-8 ihp_056:13 0.11712148731572439
-9 ihp_056:15 0.3512032888435666
-10 ihp_056:17 0.10182913811733547
-11 ihp_056:19 0.06166860500730364
-12 ihp_056:21 0.35693339600098767
+1 ihp_056:2 0.061956900000000016
+2 ihp_056:4 0.01021499
+3 ihp_056:6 0.24560389000000002
+4 ihp_056:8 0.12253698000000002
+5 ihp_056:9 0.03286562
+6 ihp_056:11 0.24782760000000006
+7 ihp_056:12 0.10876878000000001
+8 ihp_056:13 0.11725032
+9 ihp_056:15 0.35108910000000004
+10 ihp_056:17 0.10170577
+11 ihp_056:19 0.06149796000000001
+12 ihp_056:21 0.35663638999999997
 *RES
-1 ihp_056:1 ihp_056:2 0.34705086263138507
-2 ihp_056:3 ihp_056:4 0.058062141370091754
-3 ihp_056:5 ihp_056:6 1.4243221255111844
-4 ihp_056:7 ihp_056:8 0.6878581089639099
-5 ihp_056:4 ihp_056:9 0.1905672424170105
-6 ihp_056:10 ihp_056:11 1.3909852498394042
-7 ihp_056:11 ihp_056:12 0.6101705367564302
-8 ihp_056:5 ihp_056:13 0.6790530471663482
-9 ihp_056:14 ihp_056:15 1.9705156856499406
-10 ihp_056:16 ihp_056:17 0.5903902700833963
-11 ihp_056:18 ihp_056:19 0.3460074473652478
-12 ihp_056:20 ihp_056:21 2.06944699683098
+1 ihp_056:1 ihp_056:2 0.34762499999999996
+2 ihp_056:3 ihp_056:4 0.05922499999999999
+3 ihp_056:5 ihp_056:6 1.4239749999999998
+4 ihp_056:7 ihp_056:8 0.6875249999999998
+5 ihp_056:4 ihp_056:9 0.19054999999999997
+6 ihp_056:10 ihp_056:11 1.3904999999999998
+7 ihp_056:11 ihp_056:12 0.6102749999999999
+8 ihp_056:5 ihp_056:13 0.6797999999999998
+9 ihp_056:14 ihp_056:15 1.9698749999999998
+10 ihp_056:16 ihp_056:17 0.589675
+11 ihp_056:18 ihp_056:19 0.34504999999999997
+12 ihp_056:20 ihp_056:21 2.0677249999999994
 13 drv:Y ihp_056:22 20.0
 14 ihp_056:22 ihp_056:23 20.0
 15 ihp_056:23 ihp_056:1 20.0

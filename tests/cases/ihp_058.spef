@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_058 2.079523987981594
+*D_NET ihp_058 2.0795254000000005
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,41 +25,41 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 ihp_058:2 0.013977642620727837
-2 ihp_058:4 0.11154300145366923
-3 ld1:A 0.09868042131505997
-4 ihp_058:6 0.1341487716081118
-5 ihp_058:7 0.05006440636453321
-6 ld7:A 0.07664767683996389
-7 ihp_058:9 0.07900445160453355
-8 ihp_058:10 0.1400499626861683
-9 ihp_058:12 0.08463528216757608
-10 ihp_058:14 0.13459314025727523
-11 ld2:A 0.07200557374651954
-12 ihp_058:23 0.24380224094504702
-13 ihp_058:17 0.24380224094504702
-14 ihp_058:18 0.28221507498772425
-15 ld5:A 0.014879139682915312
-16 ihp_058:21 0.2853359064371753
-17 ld4:A 0.014139054319546315
+1 ihp_058:2 0.013953
+2 ihp_058:4 0.11143008000000003
+3 ld1:A 0.09870504000000002
+4 ihp_058:6 0.1339488
+5 ihp_058:7 0.050230800000000006
+6 ld7:A 0.07669416000000001
+7 ihp_058:9 0.07910160000000001
+8 ihp_058:10 0.13997544000000003
+9 ihp_058:12 0.0846482
+10 ihp_058:14 0.1344139
+11 ld2:A 0.07222320000000002
+12 ihp_058:23 0.24371240000000002
+13 ihp_058:17 0.24371240000000002
+14 ihp_058:18 0.28231570000000006
+15 ld5:A 0.014788560000000003
+16 ihp_058:21 0.28557140000000003
+17 ld4:A 0.01410072
 *RES
-1 ihp_058:1 ihp_058:2 0.07738643248414141
-2 ihp_058:3 ihp_058:4 1.368260169175003
-3 ihp_058:4 ld1:A 1.210479260941234
-4 ihp_058:5 ihp_058:6 0.7427071315650137
-5 ihp_058:6 ihp_058:7 0.2771787709926316
-6 ihp_058:8 ld7:A 0.9402110568405373
-7 drv:Y ihp_058:9 0.9691208135805591
-8 ihp_058:9 ihp_058:10 1.7179453945169587
-9 ihp_058:11 ihp_058:12 0.46857848114708317
-10 ihp_058:13 ihp_058:14 0.7451673536067162
-11 ihp_058:15 ld2:A 0.8832679525562027
-12 ihp_058:16 ihp_058:23 1.349797399340993
-13 ihp_058:23 ihp_058:17 1.349797399340993
-14 ihp_058:12 ihp_058:18 1.562467895277123
-15 ihp_058:19 ld5:A 0.1825173602503459
-16 ihp_058:20 ihp_058:21 1.579746203129921
-17 ihp_058:22 ld4:A 0.17343898409684227
+1 ihp_058:1 ihp_058:2 0.07724999999999999
+2 ihp_058:3 ihp_058:4 1.366875
+3 ihp_058:4 ld1:A 1.2107812500000001
+4 ihp_058:5 ihp_058:6 0.7415999999999998
+5 ihp_058:6 ihp_058:7 0.27809999999999996
+6 ihp_058:8 ld7:A 0.94078125
+7 drv:Y ihp_058:9 0.9703124999999999
+8 ihp_058:9 ihp_058:10 1.7170312500000002
+9 ihp_058:11 ihp_058:12 0.4686499999999999
+10 ihp_058:13 ihp_058:14 0.7441749999999999
+11 ihp_058:15 ld2:A 0.8859375
+12 ihp_058:16 ihp_058:23 1.3492999999999997
+13 ihp_058:23 ihp_058:17 1.3492999999999997
+14 ihp_058:12 ihp_058:18 1.5630249999999999
+15 ihp_058:19 ld5:A 0.18140625
+16 ihp_058:20 ihp_058:21 1.5810499999999996
+17 ihp_058:22 ld4:A 0.17296874999999998
 18 drv:Y ihp_058:1 20.0
 19 ld1:A ihp_058:13 20.0
 20 ld3:A ihp_058:17 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ihp_060 0.8486275942380065
+*D_NET ihp_060 0.8486924800000001
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,39 +25,39 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 ihp_060:2 0.02648933405079565
-2 ld6:A 0.05868622473353565
-3 ihp_060:4 0.10889427245057531
-4 ld8:A 0.006457060094359332
-5 ihp_060:6 0.06688122925369322
-6 ihp_060:8 0.04799679252351901
-7 ihp_060:9 0.011951108960657514
-8 ihp_060:11 0.04398938472730305
-9 ihp_060:12 0.009078479991653414
-10 ihp_060:13 0.016354299939398624
-11 ihp_060:15 0.06330678045132887
-12 ihp_060:16 0.15509613824220267
-13 ld2:A 0.07879990343485493
-14 ihp_060:18 0.06588860522205424
-15 ihp_060:20 0.0005248730206385897
-16 ld7:A 0.08823310714143635
+1 ihp_060:2 0.026576000000000002
+2 ld6:A 0.05875072000000001
+3 ihp_060:4 0.10872000000000001
+4 ld8:A 0.006321280000000001
+5 ihp_060:6 0.06693120000000001
+6 ihp_060:8 0.04832
+7 ihp_060:9 0.01189888
+8 ihp_060:11 0.0439712
+9 ihp_060:12 0.0091808
+10 ihp_060:13 0.01636096
+11 ihp_060:15 0.06329920000000001
+12 ihp_060:16 0.1551072
+13 ld2:A 0.07883008000000001
+14 ihp_060:18 0.06581568
+15 ihp_060:20 0.00048320000000000004
+16 ld7:A 0.08812608000000001
 *RES
-1 ihp_060:1 ihp_060:2 0.0705815761390716
-2 ihp_060:3 ld6:A 0.3329153810706265
-3 ihp_060:2 ihp_060:4 0.2901518538495772
-4 ihp_060:5 ld8:A 0.036629628701966475
-5 ld6:A ihp_060:6 0.37940402580951255
-6 ihp_060:7 ihp_060:8 0.1278888045820172
-7 ihp_060:5 ihp_060:9 0.06779628459522091
-8 ihp_060:10 ihp_060:11 0.11721095371772075
-9 ihp_060:11 ihp_060:12 0.024189865457892732
-10 ld1:A ihp_060:13 0.09277471878944966
-11 ihp_060:14 ihp_060:15 0.16868269832592284
-12 ihp_060:1 ihp_060:16 0.413258025635008
-13 ihp_060:17 ld2:A 0.4470163142961949
-14 ld4:A ihp_060:18 0.3737730654052029
-15 ihp_060:19 ihp_060:20 0.0013985389364076658
-16 ihp_060:21 ld7:A 0.5005290188695872
+1 ihp_060:1 ihp_060:2 0.07081249999999999
+2 ihp_060:3 ld6:A 0.33328125000000003
+3 ihp_060:2 ihp_060:4 0.28968749999999993
+4 ihp_060:5 ld8:A 0.035859375000000006
+5 ld6:A ihp_060:6 0.3796875
+6 ihp_060:7 ihp_060:8 0.12874999999999998
+7 ihp_060:5 ihp_060:9 0.0675
+8 ihp_060:10 ihp_060:11 0.11716249999999997
+9 ihp_060:11 ihp_060:12 0.024462499999999995
+10 ld1:A ihp_060:13 0.0928125
+11 ihp_060:14 ihp_060:15 0.16866249999999997
+12 ihp_060:1 ihp_060:16 0.4132874999999999
+13 ihp_060:17 ld2:A 0.4471875
+14 ld4:A ihp_060:18 0.373359375
+15 ihp_060:19 ihp_060:20 0.0012874999999999998
+16 ihp_060:21 ld7:A 0.499921875
 17 drv:Y ihp_060:1 20.0
 18 ld1:A ihp_060:8 20.0
 19 ld3:A ihp_060:20 20.0

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_003 3.144818193638924
+*D_NET sky130_003 3.1446400273000004
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -24,41 +24,41 @@
 *I ld6:A I
 *I ld7:A I
 *CAP
-1 sky130_003:1 0.02651244463156156
-2 sky130_003:3 0.030494692365004867
-3 sky130_003:4 0.07048899581018542
-4 ld2:A 0.132423373707147
-5 sky130_003:6 0.3462166870771745
-6 ld6:A 0.11095572829120702
-7 sky130_003:8 0.057353706242802366
-8 sky130_003:9 0.1557975418872521
-9 sky130_003:10 0.2766855487946668
-10 ld1:A 0.1036125654261523
-11 sky130_003:17 0.2827023027440427
-12 sky130_003:13 0.2827023027440427
-13 ld4:A 0.07295894095794643
-14 sky130_003:18 0.24990381283033153
-15 sky130_003:15 0.24990381283033153
-16 sky130_003:19 0.3480528686495374
-17 ld7:A 0.3480528686495374
+1 sky130_003:1 0.02669403744
+2 sky130_003:3 0.030377069580000006
+3 sky130_003:4 0.07049037941000001
+4 ld2:A 0.13262275744
+5 sky130_003:6 0.3462207032900001
+6 ld6:A 0.11058958367999999
+7 sky130_003:8 0.05763854228000001
+8 sky130_003:9 0.15577984400000003
+9 sky130_003:10 0.27650922310000003
+10 ld1:A 0.10338643071999999
+11 sky130_003:17 0.2828296824
+12 sky130_003:13 0.2828296824
+13 ld4:A 0.07287895936
+14 sky130_003:18 0.25002664962000004
+15 sky130_003:15 0.25002664962000004
+16 sky130_003:19 0.34786991648000004
+17 ld7:A 0.34786991648000004
 *RES
-1 drv:Y sky130_003:1 0.27933672713941804
-2 sky130_003:2 sky130_003:3 0.34956260319949695
-3 sky130_003:3 sky130_003:4 0.8080198539928085
-4 sky130_003:5 ld2:A 1.3952207094505027
-5 sky130_003:2 sky130_003:6 3.96870396189627
-6 sky130_003:7 ld6:A 1.1690362932937421
-7 sky130_003:4 sky130_003:8 0.6574491920561479
-8 sky130_003:8 sky130_003:9 1.7859171577244346
-9 sky130_003:9 sky130_003:10 3.1716640898249544
-10 sky130_003:11 ld1:A 1.0916682832863118
-11 sky130_003:12 sky130_003:17 2.978568634492857
-12 sky130_003:17 sky130_003:13 2.978568634492857
-13 sky130_003:13 ld4:A 0.7686998338315972
-14 sky130_003:14 sky130_003:18 2.8646633426182655
-15 sky130_003:18 sky130_003:15 2.8646633426182655
-16 sky130_003:16 sky130_003:19 3.667106166600266
-17 sky130_003:19 ld7:A 3.667106166600266
+1 drv:Y sky130_003:1 0.28125
+2 sky130_003:2 sky130_003:3 0.3482142857142857
+3 sky130_003:3 sky130_003:4 0.8080357142857143
+4 sky130_003:5 ld2:A 1.3973214285714284
+5 sky130_003:2 sky130_003:6 3.96875
+6 sky130_003:7 ld6:A 1.1651785714285714
+7 sky130_003:4 sky130_003:8 0.6607142857142857
+8 sky130_003:8 sky130_003:9 1.7857142857142856
+9 sky130_003:9 sky130_003:10 3.1696428571428568
+10 sky130_003:11 ld1:A 1.0892857142857142
+11 sky130_003:12 sky130_003:17 2.979910714285714
+12 sky130_003:17 sky130_003:13 2.979910714285714
+13 sky130_003:13 ld4:A 0.7678571428571428
+14 sky130_003:14 sky130_003:18 2.8660714285714284
+15 sky130_003:18 sky130_003:15 2.8660714285714284
+16 sky130_003:16 sky130_003:19 3.6651785714285716
+17 sky130_003:19 ld7:A 3.6651785714285716
 18 ld3:A sky130_003:15 4.5
 19 ld5:A sky130_003:4 4.5
 20 sky130_003:1 sky130_003:2 4.5

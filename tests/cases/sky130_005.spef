@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_005 81.37769655566213
+*D_NET sky130_005 81.37782211720982
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,419 +23,419 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 sky130_005:32 0.41008567567696924
-2 sky130_005:33 0.41008567567696924
-3 sky130_005:34 0.41008567567696924
-4 sky130_005:35 0.41008567567696924
-5 sky130_005:36 0.41008567567696924
-6 sky130_005:37 0.41008567567696924
-7 sky130_005:38 0.41008567567696924
-8 sky130_005:39 0.41008567567696924
-9 sky130_005:40 0.41008567567696924
-10 sky130_005:41 0.41008567567696924
-11 sky130_005:42 0.41008567567696924
-12 sky130_005:43 0.41008567567696924
-13 sky130_005:2 0.41008567567696924
-14 sky130_005:44 0.3761382957613075
-15 sky130_005:45 0.3761382957613075
-16 sky130_005:46 0.3761382957613075
-17 sky130_005:47 0.3761382957613075
-18 sky130_005:48 0.3761382957613075
-19 sky130_005:49 0.3761382957613075
-20 sky130_005:4 0.3761382957613075
-21 sky130_005:50 0.3571790260786249
-22 sky130_005:51 0.3571790260786249
-23 sky130_005:5 0.3571790260786249
-24 sky130_005:52 0.40543011420962366
-25 sky130_005:53 0.40543011420962366
-26 sky130_005:54 0.40543011420962366
-27 sky130_005:55 0.40543011420962366
-28 sky130_005:56 0.40543011420962366
-29 sky130_005:57 0.40543011420962366
-30 sky130_005:58 0.40543011420962366
-31 sky130_005:59 0.40543011420962366
-32 sky130_005:60 0.40543011420962366
-33 sky130_005:61 0.40543011420962366
-34 sky130_005:7 0.40543011420962366
-35 sky130_005:62 0.39074635496783855
-36 sky130_005:63 0.39074635496783855
-37 sky130_005:64 0.39074635496783855
-38 sky130_005:65 0.39074635496783855
-39 sky130_005:66 0.39074635496783855
-40 sky130_005:8 0.39074635496783855
-41 sky130_005:67 0.3627688295125461
-42 sky130_005:68 0.3627688295125461
-43 sky130_005:69 0.3627688295125461
-44 sky130_005:70 0.3627688295125461
-45 sky130_005:71 0.3627688295125461
-46 sky130_005:72 0.3627688295125461
-47 sky130_005:73 0.3627688295125461
-48 sky130_005:74 0.3627688295125461
-49 sky130_005:75 0.3627688295125461
-50 sky130_005:76 0.3627688295125461
-51 sky130_005:77 0.3627688295125461
-52 sky130_005:78 0.3627688295125461
-53 sky130_005:79 0.3627688295125461
-54 sky130_005:80 0.3627688295125461
-55 sky130_005:81 0.3627688295125461
-56 sky130_005:82 0.3627688295125461
-57 sky130_005:10 0.3627688295125461
-58 sky130_005:83 0.4249934504411147
-59 sky130_005:84 0.4249934504411147
-60 sky130_005:85 0.4249934504411147
-61 sky130_005:86 0.4249934504411147
-62 sky130_005:87 0.4249934504411147
-63 sky130_005:88 0.4249934504411147
-64 sky130_005:89 0.4249934504411147
-65 sky130_005:90 0.4249934504411147
-66 sky130_005:91 0.4249934504411147
-67 sky130_005:92 0.4249934504411147
-68 sky130_005:93 0.4249934504411147
-69 sky130_005:94 0.4249934504411147
-70 sky130_005:95 0.4249934504411147
-71 sky130_005:96 0.4249934504411147
-72 sky130_005:97 0.4249934504411147
-73 sky130_005:98 0.4249934504411147
-74 sky130_005:99 0.4249934504411147
-75 sky130_005:100 0.4249934504411147
-76 sky130_005:101 0.4249934504411147
-77 sky130_005:102 0.4249934504411147
-78 sky130_005:103 0.4249934504411147
-79 sky130_005:104 0.4249934504411147
-80 sky130_005:105 0.4249934504411147
-81 sky130_005:106 0.4249934504411147
-82 sky130_005:107 0.4249934504411147
-83 sky130_005:108 0.4249934504411147
-84 sky130_005:109 0.4249934504411147
-85 sky130_005:110 0.4249934504411147
-86 sky130_005:111 0.4249934504411147
-87 sky130_005:112 0.4249934504411147
-88 sky130_005:113 0.4249934504411147
-89 sky130_005:114 0.4249934504411147
-90 sky130_005:115 0.4249934504411147
-91 sky130_005:116 0.4249934504411147
-92 sky130_005:117 0.4249934504411147
-93 sky130_005:118 0.4249934504411147
-94 sky130_005:119 0.4249934504411147
-95 sky130_005:120 0.4249934504411147
-96 sky130_005:121 0.4249934504411147
-97 sky130_005:122 0.4249934504411147
-98 sky130_005:123 0.4249934504411147
-99 sky130_005:124 0.4249934504411147
-100 sky130_005:125 0.4249934504411147
-101 sky130_005:126 0.4249934504411147
-102 sky130_005:127 0.4249934504411147
-103 sky130_005:128 0.4249934504411147
-104 sky130_005:129 0.4249934504411147
-105 sky130_005:130 0.4249934504411147
-106 sky130_005:131 0.4249934504411147
-107 sky130_005:132 0.4249934504411147
-108 sky130_005:12 0.4249934504411147
-109 sky130_005:133 0.38075634671191905
-110 sky130_005:134 0.38075634671191905
-111 sky130_005:13 0.38075634671191905
-112 sky130_005:135 0.3761337251186127
-113 sky130_005:136 0.3761337251186127
-114 sky130_005:137 0.3761337251186127
-115 sky130_005:138 0.3761337251186127
-116 sky130_005:139 0.3761337251186127
-117 sky130_005:140 0.3761337251186127
-118 sky130_005:141 0.3761337251186127
-119 sky130_005:142 0.3761337251186127
-120 sky130_005:143 0.3761337251186127
-121 sky130_005:144 0.3761337251186127
-122 sky130_005:145 0.3761337251186127
-123 sky130_005:146 0.3761337251186127
-124 sky130_005:147 0.3761337251186127
-125 sky130_005:148 0.3761337251186127
-126 sky130_005:149 0.3761337251186127
-127 sky130_005:150 0.3761337251186127
-128 sky130_005:151 0.3761337251186127
-129 sky130_005:152 0.3761337251186127
-130 sky130_005:153 0.3761337251186127
-131 sky130_005:154 0.3761337251186127
-132 sky130_005:155 0.3761337251186127
-133 sky130_005:156 0.3761337251186127
-134 sky130_005:157 0.3761337251186127
-135 sky130_005:158 0.3761337251186127
-136 sky130_005:159 0.3761337251186127
-137 sky130_005:160 0.3761337251186127
-138 sky130_005:161 0.3761337251186127
-139 sky130_005:162 0.3761337251186127
-140 sky130_005:163 0.3761337251186127
-141 sky130_005:164 0.3761337251186127
-142 sky130_005:165 0.3761337251186127
-143 sky130_005:166 0.3761337251186127
-144 sky130_005:167 0.3761337251186127
-145 sky130_005:168 0.3761337251186127
-146 sky130_005:169 0.3761337251186127
-147 sky130_005:170 0.3761337251186127
-148 sky130_005:171 0.3761337251186127
-149 sky130_005:172 0.3761337251186127
-150 sky130_005:173 0.3761337251186127
-151 sky130_005:174 0.3761337251186127
-152 sky130_005:15 0.3761337251186127
-153 sky130_005:175 0.3677314518042689
-154 sky130_005:176 0.3677314518042689
-155 sky130_005:177 0.3677314518042689
-156 sky130_005:178 0.3677314518042689
-157 sky130_005:179 0.3677314518042689
-158 sky130_005:180 0.3677314518042689
-159 sky130_005:181 0.3677314518042689
-160 sky130_005:182 0.3677314518042689
-161 sky130_005:183 0.3677314518042689
-162 sky130_005:184 0.3677314518042689
-163 sky130_005:185 0.3677314518042689
-164 sky130_005:186 0.3677314518042689
-165 sky130_005:187 0.3677314518042689
-166 sky130_005:188 0.3677314518042689
-167 sky130_005:189 0.3677314518042689
-168 sky130_005:190 0.3677314518042689
-169 sky130_005:191 0.3677314518042689
-170 sky130_005:192 0.3677314518042689
-171 sky130_005:193 0.3677314518042689
-172 sky130_005:194 0.3677314518042689
-173 sky130_005:195 0.3677314518042689
-174 sky130_005:196 0.3677314518042689
-175 sky130_005:197 0.3677314518042689
-176 sky130_005:198 0.3677314518042689
-177 sky130_005:199 0.3677314518042689
-178 sky130_005:200 0.3677314518042689
-179 sky130_005:17 0.3677314518042689
-180 sky130_005:201 0.4228560278092505
-181 sky130_005:202 0.4228560278092505
-182 sky130_005:203 0.4228560278092505
-183 sky130_005:204 0.4228560278092505
-184 sky130_005:205 0.4228560278092505
-185 sky130_005:206 0.4228560278092505
-186 sky130_005:207 0.4228560278092505
-187 sky130_005:208 0.4228560278092505
-188 sky130_005:209 0.4228560278092505
-189 sky130_005:210 0.4228560278092505
-190 sky130_005:211 0.4228560278092505
-191 sky130_005:212 0.4228560278092505
-192 sky130_005:213 0.4228560278092505
-193 sky130_005:214 0.4228560278092505
-194 sky130_005:215 0.4228560278092505
-195 sky130_005:216 0.4228560278092505
-196 sky130_005:217 0.4228560278092505
-197 sky130_005:218 0.4228560278092505
-198 sky130_005:219 0.4228560278092505
-199 sky130_005:220 0.4228560278092505
-200 sky130_005:221 0.4228560278092505
-201 sky130_005:222 0.4228560278092505
-202 sky130_005:223 0.4228560278092505
-203 sky130_005:224 0.4228560278092505
-204 sky130_005:225 0.4228560278092505
-205 sky130_005:19 0.4228560278092505
-206 sky130_005:21 0.20937447121876251
+1 sky130_005:32 0.41009194323461534
+2 sky130_005:33 0.41009194323461534
+3 sky130_005:34 0.41009194323461534
+4 sky130_005:35 0.41009194323461534
+5 sky130_005:36 0.41009194323461534
+6 sky130_005:37 0.41009194323461534
+7 sky130_005:38 0.41009194323461534
+8 sky130_005:39 0.41009194323461534
+9 sky130_005:40 0.41009194323461534
+10 sky130_005:41 0.41009194323461534
+11 sky130_005:42 0.41009194323461534
+12 sky130_005:43 0.41009194323461534
+13 sky130_005:2 0.41009194323461534
+14 sky130_005:44 0.3761312002428571
+15 sky130_005:45 0.3761312002428571
+16 sky130_005:46 0.3761312002428571
+17 sky130_005:47 0.3761312002428571
+18 sky130_005:48 0.3761312002428571
+19 sky130_005:49 0.3761312002428571
+20 sky130_005:4 0.3761312002428571
+21 sky130_005:50 0.35725237679166666
+22 sky130_005:51 0.35725237679166666
+23 sky130_005:5 0.35725237679166666
+24 sky130_005:52 0.4054299349227273
+25 sky130_005:53 0.4054299349227273
+26 sky130_005:54 0.4054299349227273
+27 sky130_005:55 0.4054299349227273
+28 sky130_005:56 0.4054299349227273
+29 sky130_005:57 0.4054299349227273
+30 sky130_005:58 0.4054299349227273
+31 sky130_005:59 0.4054299349227273
+32 sky130_005:60 0.4054299349227273
+33 sky130_005:61 0.4054299349227273
+34 sky130_005:7 0.4054299349227273
+35 sky130_005:62 0.39074580719999996
+36 sky130_005:63 0.39074580719999996
+37 sky130_005:64 0.39074580719999996
+38 sky130_005:65 0.39074580719999996
+39 sky130_005:66 0.39074580719999996
+40 sky130_005:8 0.39074580719999996
+41 sky130_005:67 0.36277946718117643
+42 sky130_005:68 0.36277946718117643
+43 sky130_005:69 0.36277946718117643
+44 sky130_005:70 0.36277946718117643
+45 sky130_005:71 0.36277946718117643
+46 sky130_005:72 0.36277946718117643
+47 sky130_005:73 0.36277946718117643
+48 sky130_005:74 0.36277946718117643
+49 sky130_005:75 0.36277946718117643
+50 sky130_005:76 0.36277946718117643
+51 sky130_005:77 0.36277946718117643
+52 sky130_005:78 0.36277946718117643
+53 sky130_005:79 0.36277946718117643
+54 sky130_005:80 0.36277946718117643
+55 sky130_005:81 0.36277946718117643
+56 sky130_005:82 0.36277946718117643
+57 sky130_005:10 0.36277946718117643
+58 sky130_005:83 0.4249965522970588
+59 sky130_005:84 0.4249965522970588
+60 sky130_005:85 0.4249965522970588
+61 sky130_005:86 0.4249965522970588
+62 sky130_005:87 0.4249965522970588
+63 sky130_005:88 0.4249965522970588
+64 sky130_005:89 0.4249965522970588
+65 sky130_005:90 0.4249965522970588
+66 sky130_005:91 0.4249965522970588
+67 sky130_005:92 0.4249965522970588
+68 sky130_005:93 0.4249965522970588
+69 sky130_005:94 0.4249965522970588
+70 sky130_005:95 0.4249965522970588
+71 sky130_005:96 0.4249965522970588
+72 sky130_005:97 0.4249965522970588
+73 sky130_005:98 0.4249965522970588
+74 sky130_005:99 0.4249965522970588
+75 sky130_005:100 0.4249965522970588
+76 sky130_005:101 0.4249965522970588
+77 sky130_005:102 0.4249965522970588
+78 sky130_005:103 0.4249965522970588
+79 sky130_005:104 0.4249965522970588
+80 sky130_005:105 0.4249965522970588
+81 sky130_005:106 0.4249965522970588
+82 sky130_005:107 0.4249965522970588
+83 sky130_005:108 0.4249965522970588
+84 sky130_005:109 0.4249965522970588
+85 sky130_005:110 0.4249965522970588
+86 sky130_005:111 0.4249965522970588
+87 sky130_005:112 0.4249965522970588
+88 sky130_005:113 0.4249965522970588
+89 sky130_005:114 0.4249965522970588
+90 sky130_005:115 0.4249965522970588
+91 sky130_005:116 0.4249965522970588
+92 sky130_005:117 0.4249965522970588
+93 sky130_005:118 0.4249965522970588
+94 sky130_005:119 0.4249965522970588
+95 sky130_005:120 0.4249965522970588
+96 sky130_005:121 0.4249965522970588
+97 sky130_005:122 0.4249965522970588
+98 sky130_005:123 0.4249965522970588
+99 sky130_005:124 0.4249965522970588
+100 sky130_005:125 0.4249965522970588
+101 sky130_005:126 0.4249965522970588
+102 sky130_005:127 0.4249965522970588
+103 sky130_005:128 0.4249965522970588
+104 sky130_005:129 0.4249965522970588
+105 sky130_005:130 0.4249965522970588
+106 sky130_005:131 0.4249965522970588
+107 sky130_005:132 0.4249965522970588
+108 sky130_005:12 0.4249965522970588
+109 sky130_005:133 0.3807486557
+110 sky130_005:134 0.3807486557
+111 sky130_005:13 0.3807486557
+112 sky130_005:135 0.3761351659193902
+113 sky130_005:136 0.3761351659193902
+114 sky130_005:137 0.3761351659193902
+115 sky130_005:138 0.3761351659193902
+116 sky130_005:139 0.3761351659193902
+117 sky130_005:140 0.3761351659193902
+118 sky130_005:141 0.3761351659193902
+119 sky130_005:142 0.3761351659193902
+120 sky130_005:143 0.3761351659193902
+121 sky130_005:144 0.3761351659193902
+122 sky130_005:145 0.3761351659193902
+123 sky130_005:146 0.3761351659193902
+124 sky130_005:147 0.3761351659193902
+125 sky130_005:148 0.3761351659193902
+126 sky130_005:149 0.3761351659193902
+127 sky130_005:150 0.3761351659193902
+128 sky130_005:151 0.3761351659193902
+129 sky130_005:152 0.3761351659193902
+130 sky130_005:153 0.3761351659193902
+131 sky130_005:154 0.3761351659193902
+132 sky130_005:155 0.3761351659193902
+133 sky130_005:156 0.3761351659193902
+134 sky130_005:157 0.3761351659193902
+135 sky130_005:158 0.3761351659193902
+136 sky130_005:159 0.3761351659193902
+137 sky130_005:160 0.3761351659193902
+138 sky130_005:161 0.3761351659193902
+139 sky130_005:162 0.3761351659193902
+140 sky130_005:163 0.3761351659193902
+141 sky130_005:164 0.3761351659193902
+142 sky130_005:165 0.3761351659193902
+143 sky130_005:166 0.3761351659193902
+144 sky130_005:167 0.3761351659193902
+145 sky130_005:168 0.3761351659193902
+146 sky130_005:169 0.3761351659193902
+147 sky130_005:170 0.3761351659193902
+148 sky130_005:171 0.3761351659193902
+149 sky130_005:172 0.3761351659193902
+150 sky130_005:173 0.3761351659193902
+151 sky130_005:174 0.3761351659193902
+152 sky130_005:15 0.3761351659193902
+153 sky130_005:175 0.3677205388648148
+154 sky130_005:176 0.3677205388648148
+155 sky130_005:177 0.3677205388648148
+156 sky130_005:178 0.3677205388648148
+157 sky130_005:179 0.3677205388648148
+158 sky130_005:180 0.3677205388648148
+159 sky130_005:181 0.3677205388648148
+160 sky130_005:182 0.3677205388648148
+161 sky130_005:183 0.3677205388648148
+162 sky130_005:184 0.3677205388648148
+163 sky130_005:185 0.3677205388648148
+164 sky130_005:186 0.3677205388648148
+165 sky130_005:187 0.3677205388648148
+166 sky130_005:188 0.3677205388648148
+167 sky130_005:189 0.3677205388648148
+168 sky130_005:190 0.3677205388648148
+169 sky130_005:191 0.3677205388648148
+170 sky130_005:192 0.3677205388648148
+171 sky130_005:193 0.3677205388648148
+172 sky130_005:194 0.3677205388648148
+173 sky130_005:195 0.3677205388648148
+174 sky130_005:196 0.3677205388648148
+175 sky130_005:197 0.3677205388648148
+176 sky130_005:198 0.3677205388648148
+177 sky130_005:199 0.3677205388648148
+178 sky130_005:200 0.3677205388648148
+179 sky130_005:17 0.3677205388648148
+180 sky130_005:201 0.4228465508076923
+181 sky130_005:202 0.4228465508076923
+182 sky130_005:203 0.4228465508076923
+183 sky130_005:204 0.4228465508076923
+184 sky130_005:205 0.4228465508076923
+185 sky130_005:206 0.4228465508076923
+186 sky130_005:207 0.4228465508076923
+187 sky130_005:208 0.4228465508076923
+188 sky130_005:209 0.4228465508076923
+189 sky130_005:210 0.4228465508076923
+190 sky130_005:211 0.4228465508076923
+191 sky130_005:212 0.4228465508076923
+192 sky130_005:213 0.4228465508076923
+193 sky130_005:214 0.4228465508076923
+194 sky130_005:215 0.4228465508076923
+195 sky130_005:216 0.4228465508076923
+196 sky130_005:217 0.4228465508076923
+197 sky130_005:218 0.4228465508076923
+198 sky130_005:219 0.4228465508076923
+199 sky130_005:220 0.4228465508076923
+200 sky130_005:221 0.4228465508076923
+201 sky130_005:222 0.4228465508076923
+202 sky130_005:223 0.4228465508076923
+203 sky130_005:224 0.4228465508076923
+204 sky130_005:225 0.4228465508076923
+205 sky130_005:19 0.4228465508076923
+206 sky130_005:21 0.20941944635999998
 *RES
-1 sky130_005:1 sky130_005:32 0.7497590538538397
-2 sky130_005:32 sky130_005:33 0.7497590538538397
-3 sky130_005:33 sky130_005:34 0.7497590538538397
-4 sky130_005:34 sky130_005:35 0.7497590538538397
-5 sky130_005:35 sky130_005:36 0.7497590538538397
-6 sky130_005:36 sky130_005:37 0.7497590538538397
-7 sky130_005:37 sky130_005:38 0.7497590538538397
-8 sky130_005:38 sky130_005:39 0.7497590538538397
-9 sky130_005:39 sky130_005:40 0.7497590538538397
-10 sky130_005:40 sky130_005:41 0.7497590538538397
-11 sky130_005:41 sky130_005:42 0.7497590538538397
-12 sky130_005:42 sky130_005:43 0.7497590538538397
-13 sky130_005:43 sky130_005:2 0.7497590538538397
-14 sky130_005:3 sky130_005:44 0.7766336981313628
-15 sky130_005:44 sky130_005:45 0.7766336981313628
-16 sky130_005:45 sky130_005:46 0.7766336981313628
-17 sky130_005:46 sky130_005:47 0.7766336981313628
-18 sky130_005:47 sky130_005:48 0.7766336981313628
-19 sky130_005:48 sky130_005:49 0.7766336981313628
-20 sky130_005:49 sky130_005:4 0.7766336981313628
-21 sky130_005:4 sky130_005:50 0.7374874375844827
-22 sky130_005:50 sky130_005:51 0.7374874375844827
-23 sky130_005:51 sky130_005:5 0.7374874375844827
-24 sky130_005:6 sky130_005:52 0.7412472974869458
-25 sky130_005:52 sky130_005:53 0.7412472974869458
-26 sky130_005:53 sky130_005:54 0.7412472974869458
-27 sky130_005:54 sky130_005:55 0.7412472974869458
-28 sky130_005:55 sky130_005:56 0.7412472974869458
-29 sky130_005:56 sky130_005:57 0.7412472974869458
-30 sky130_005:57 sky130_005:58 0.7412472974869458
-31 sky130_005:58 sky130_005:59 0.7412472974869458
-32 sky130_005:59 sky130_005:60 0.7412472974869458
-33 sky130_005:60 sky130_005:61 0.7412472974869458
-34 sky130_005:61 sky130_005:7 0.7412472974869458
-35 sky130_005:7 sky130_005:62 0.7144010014831553
-36 sky130_005:62 sky130_005:63 0.7144010014831553
-37 sky130_005:63 sky130_005:64 0.7144010014831553
-38 sky130_005:64 sky130_005:65 0.7144010014831553
-39 sky130_005:65 sky130_005:66 0.7144010014831553
-40 sky130_005:66 sky130_005:8 0.7144010014831553
-41 sky130_005:9 sky130_005:67 0.7490290162049922
-42 sky130_005:67 sky130_005:68 0.7490290162049922
-43 sky130_005:68 sky130_005:69 0.7490290162049922
-44 sky130_005:69 sky130_005:70 0.7490290162049922
-45 sky130_005:70 sky130_005:71 0.7490290162049922
-46 sky130_005:71 sky130_005:72 0.7490290162049922
-47 sky130_005:72 sky130_005:73 0.7490290162049922
-48 sky130_005:73 sky130_005:74 0.7490290162049922
-49 sky130_005:74 sky130_005:75 0.7490290162049922
-50 sky130_005:75 sky130_005:76 0.7490290162049922
-51 sky130_005:76 sky130_005:77 0.7490290162049922
-52 sky130_005:77 sky130_005:78 0.7490290162049922
-53 sky130_005:78 sky130_005:79 0.7490290162049922
-54 sky130_005:79 sky130_005:80 0.7490290162049922
-55 sky130_005:80 sky130_005:81 0.7490290162049922
-56 sky130_005:81 sky130_005:82 0.7490290162049922
-57 sky130_005:82 sky130_005:10 0.7490290162049922
-58 sky130_005:11 sky130_005:83 0.7770149171165116
-59 sky130_005:83 sky130_005:84 0.7770149171165116
-60 sky130_005:84 sky130_005:85 0.7770149171165116
-61 sky130_005:85 sky130_005:86 0.7770149171165116
-62 sky130_005:86 sky130_005:87 0.7770149171165116
-63 sky130_005:87 sky130_005:88 0.7770149171165116
-64 sky130_005:88 sky130_005:89 0.7770149171165116
-65 sky130_005:89 sky130_005:90 0.7770149171165116
-66 sky130_005:90 sky130_005:91 0.7770149171165116
-67 sky130_005:91 sky130_005:92 0.7770149171165116
-68 sky130_005:92 sky130_005:93 0.7770149171165116
-69 sky130_005:93 sky130_005:94 0.7770149171165116
-70 sky130_005:94 sky130_005:95 0.7770149171165116
-71 sky130_005:95 sky130_005:96 0.7770149171165116
-72 sky130_005:96 sky130_005:97 0.7770149171165116
-73 sky130_005:97 sky130_005:98 0.7770149171165116
-74 sky130_005:98 sky130_005:99 0.7770149171165116
-75 sky130_005:99 sky130_005:100 0.7770149171165116
-76 sky130_005:100 sky130_005:101 0.7770149171165116
-77 sky130_005:101 sky130_005:102 0.7770149171165116
-78 sky130_005:102 sky130_005:103 0.7770149171165116
-79 sky130_005:103 sky130_005:104 0.7770149171165116
-80 sky130_005:104 sky130_005:105 0.7770149171165116
-81 sky130_005:105 sky130_005:106 0.7770149171165116
-82 sky130_005:106 sky130_005:107 0.7770149171165116
-83 sky130_005:107 sky130_005:108 0.7770149171165116
-84 sky130_005:108 sky130_005:109 0.7770149171165116
-85 sky130_005:109 sky130_005:110 0.7770149171165116
-86 sky130_005:110 sky130_005:111 0.7770149171165116
-87 sky130_005:111 sky130_005:112 0.7770149171165116
-88 sky130_005:112 sky130_005:113 0.7770149171165116
-89 sky130_005:113 sky130_005:114 0.7770149171165116
-90 sky130_005:114 sky130_005:115 0.7770149171165116
-91 sky130_005:115 sky130_005:116 0.7770149171165116
-92 sky130_005:116 sky130_005:117 0.7770149171165116
-93 sky130_005:117 sky130_005:118 0.7770149171165116
-94 sky130_005:118 sky130_005:119 0.7770149171165116
-95 sky130_005:119 sky130_005:120 0.7770149171165116
-96 sky130_005:120 sky130_005:121 0.7770149171165116
-97 sky130_005:121 sky130_005:122 0.7770149171165116
-98 sky130_005:122 sky130_005:123 0.7770149171165116
-99 sky130_005:123 sky130_005:124 0.7770149171165116
-100 sky130_005:124 sky130_005:125 0.7770149171165116
-101 sky130_005:125 sky130_005:126 0.7770149171165116
-102 sky130_005:126 sky130_005:127 0.7770149171165116
-103 sky130_005:127 sky130_005:128 0.7770149171165116
-104 sky130_005:128 sky130_005:129 0.7770149171165116
-105 sky130_005:129 sky130_005:130 0.7770149171165116
-106 sky130_005:130 sky130_005:131 0.7770149171165116
-107 sky130_005:131 sky130_005:132 0.7770149171165116
-108 sky130_005:132 sky130_005:12 0.7770149171165116
-109 sky130_005:12 sky130_005:133 0.696136283688305
-110 sky130_005:133 sky130_005:134 0.696136283688305
-111 sky130_005:134 sky130_005:13 0.696136283688305
-112 sky130_005:14 sky130_005:135 0.7766242608707092
-113 sky130_005:135 sky130_005:136 0.7766242608707092
-114 sky130_005:136 sky130_005:137 0.7766242608707092
-115 sky130_005:137 sky130_005:138 0.7766242608707092
-116 sky130_005:138 sky130_005:139 0.7766242608707092
-117 sky130_005:139 sky130_005:140 0.7766242608707092
-118 sky130_005:140 sky130_005:141 0.7766242608707092
-119 sky130_005:141 sky130_005:142 0.7766242608707092
-120 sky130_005:142 sky130_005:143 0.7766242608707092
-121 sky130_005:143 sky130_005:144 0.7766242608707092
-122 sky130_005:144 sky130_005:145 0.7766242608707092
-123 sky130_005:145 sky130_005:146 0.7766242608707092
-124 sky130_005:146 sky130_005:147 0.7766242608707092
-125 sky130_005:147 sky130_005:148 0.7766242608707092
-126 sky130_005:148 sky130_005:149 0.7766242608707092
-127 sky130_005:149 sky130_005:150 0.7766242608707092
-128 sky130_005:150 sky130_005:151 0.7766242608707092
-129 sky130_005:151 sky130_005:152 0.7766242608707092
-130 sky130_005:152 sky130_005:153 0.7766242608707092
-131 sky130_005:153 sky130_005:154 0.7766242608707092
-132 sky130_005:154 sky130_005:155 0.7766242608707092
-133 sky130_005:155 sky130_005:156 0.7766242608707092
-134 sky130_005:156 sky130_005:157 0.7766242608707092
-135 sky130_005:157 sky130_005:158 0.7766242608707092
-136 sky130_005:158 sky130_005:159 0.7766242608707092
-137 sky130_005:159 sky130_005:160 0.7766242608707092
-138 sky130_005:160 sky130_005:161 0.7766242608707092
-139 sky130_005:161 sky130_005:162 0.7766242608707092
-140 sky130_005:162 sky130_005:163 0.7766242608707092
-141 sky130_005:163 sky130_005:164 0.7766242608707092
-142 sky130_005:164 sky130_005:165 0.7766242608707092
-143 sky130_005:165 sky130_005:166 0.7766242608707092
-144 sky130_005:166 sky130_005:167 0.7766242608707092
-145 sky130_005:167 sky130_005:168 0.7766242608707092
-146 sky130_005:168 sky130_005:169 0.7766242608707092
-147 sky130_005:169 sky130_005:170 0.7766242608707092
-148 sky130_005:170 sky130_005:171 0.7766242608707092
-149 sky130_005:171 sky130_005:172 0.7766242608707092
-150 sky130_005:172 sky130_005:173 0.7766242608707092
-151 sky130_005:173 sky130_005:174 0.7766242608707092
-152 sky130_005:174 sky130_005:15 0.7766242608707092
-153 sky130_005:16 sky130_005:175 0.7592756189739259
-154 sky130_005:175 sky130_005:176 0.7592756189739259
-155 sky130_005:176 sky130_005:177 0.7592756189739259
-156 sky130_005:177 sky130_005:178 0.7592756189739259
-157 sky130_005:178 sky130_005:179 0.7592756189739259
-158 sky130_005:179 sky130_005:180 0.7592756189739259
-159 sky130_005:180 sky130_005:181 0.7592756189739259
-160 sky130_005:181 sky130_005:182 0.7592756189739259
-161 sky130_005:182 sky130_005:183 0.7592756189739259
-162 sky130_005:183 sky130_005:184 0.7592756189739259
-163 sky130_005:184 sky130_005:185 0.7592756189739259
-164 sky130_005:185 sky130_005:186 0.7592756189739259
-165 sky130_005:186 sky130_005:187 0.7592756189739259
-166 sky130_005:187 sky130_005:188 0.7592756189739259
-167 sky130_005:188 sky130_005:189 0.7592756189739259
-168 sky130_005:189 sky130_005:190 0.7592756189739259
-169 sky130_005:190 sky130_005:191 0.7592756189739259
-170 sky130_005:191 sky130_005:192 0.7592756189739259
-171 sky130_005:192 sky130_005:193 0.7592756189739259
-172 sky130_005:193 sky130_005:194 0.7592756189739259
-173 sky130_005:194 sky130_005:195 0.7592756189739259
-174 sky130_005:195 sky130_005:196 0.7592756189739259
-175 sky130_005:196 sky130_005:197 0.7592756189739259
-176 sky130_005:197 sky130_005:198 0.7592756189739259
-177 sky130_005:198 sky130_005:199 0.7592756189739259
-178 sky130_005:199 sky130_005:200 0.7592756189739259
-179 sky130_005:200 sky130_005:17 0.7592756189739259
-180 sky130_005:18 sky130_005:201 0.7731070703781275
-181 sky130_005:201 sky130_005:202 0.7731070703781275
-182 sky130_005:202 sky130_005:203 0.7731070703781275
-183 sky130_005:203 sky130_005:204 0.7731070703781275
-184 sky130_005:204 sky130_005:205 0.7731070703781275
-185 sky130_005:205 sky130_005:206 0.7731070703781275
-186 sky130_005:206 sky130_005:207 0.7731070703781275
-187 sky130_005:207 sky130_005:208 0.7731070703781275
-188 sky130_005:208 sky130_005:209 0.7731070703781275
-189 sky130_005:209 sky130_005:210 0.7731070703781275
-190 sky130_005:210 sky130_005:211 0.7731070703781275
-191 sky130_005:211 sky130_005:212 0.7731070703781275
-192 sky130_005:212 sky130_005:213 0.7731070703781275
-193 sky130_005:213 sky130_005:214 0.7731070703781275
-194 sky130_005:214 sky130_005:215 0.7731070703781275
-195 sky130_005:215 sky130_005:216 0.7731070703781275
-196 sky130_005:216 sky130_005:217 0.7731070703781275
-197 sky130_005:217 sky130_005:218 0.7731070703781275
-198 sky130_005:218 sky130_005:219 0.7731070703781275
-199 sky130_005:219 sky130_005:220 0.7731070703781275
-200 sky130_005:220 sky130_005:221 0.7731070703781275
-201 sky130_005:221 sky130_005:222 0.7731070703781275
-202 sky130_005:222 sky130_005:223 0.7731070703781275
-203 sky130_005:223 sky130_005:224 0.7731070703781275
-204 sky130_005:224 sky130_005:225 0.7731070703781275
-205 sky130_005:225 sky130_005:19 0.7731070703781275
-206 sky130_005:20 sky130_005:21 0.4323071373198186
+1 sky130_005:1 sky130_005:32 0.7497705128205129
+2 sky130_005:32 sky130_005:33 0.7497705128205129
+3 sky130_005:33 sky130_005:34 0.7497705128205129
+4 sky130_005:34 sky130_005:35 0.7497705128205129
+5 sky130_005:35 sky130_005:36 0.7497705128205129
+6 sky130_005:36 sky130_005:37 0.7497705128205129
+7 sky130_005:37 sky130_005:38 0.7497705128205129
+8 sky130_005:38 sky130_005:39 0.7497705128205129
+9 sky130_005:39 sky130_005:40 0.7497705128205129
+10 sky130_005:40 sky130_005:41 0.7497705128205129
+11 sky130_005:41 sky130_005:42 0.7497705128205129
+12 sky130_005:42 sky130_005:43 0.7497705128205129
+13 sky130_005:43 sky130_005:2 0.7497705128205129
+14 sky130_005:3 sky130_005:44 0.7766190476190477
+15 sky130_005:44 sky130_005:45 0.7766190476190477
+16 sky130_005:45 sky130_005:46 0.7766190476190477
+17 sky130_005:46 sky130_005:47 0.7766190476190477
+18 sky130_005:47 sky130_005:48 0.7766190476190477
+19 sky130_005:48 sky130_005:49 0.7766190476190477
+20 sky130_005:49 sky130_005:4 0.7766190476190477
+21 sky130_005:4 sky130_005:50 0.7376388888888888
+22 sky130_005:50 sky130_005:51 0.7376388888888888
+23 sky130_005:51 sky130_005:5 0.7376388888888888
+24 sky130_005:6 sky130_005:52 0.7412469696969698
+25 sky130_005:52 sky130_005:53 0.7412469696969698
+26 sky130_005:53 sky130_005:54 0.7412469696969698
+27 sky130_005:54 sky130_005:55 0.7412469696969698
+28 sky130_005:55 sky130_005:56 0.7412469696969698
+29 sky130_005:56 sky130_005:57 0.7412469696969698
+30 sky130_005:57 sky130_005:58 0.7412469696969698
+31 sky130_005:58 sky130_005:59 0.7412469696969698
+32 sky130_005:59 sky130_005:60 0.7412469696969698
+33 sky130_005:60 sky130_005:61 0.7412469696969698
+34 sky130_005:61 sky130_005:7 0.7412469696969698
+35 sky130_005:7 sky130_005:62 0.7144
+36 sky130_005:62 sky130_005:63 0.7144
+37 sky130_005:63 sky130_005:64 0.7144
+38 sky130_005:64 sky130_005:65 0.7144
+39 sky130_005:65 sky130_005:66 0.7144
+40 sky130_005:66 sky130_005:8 0.7144
+41 sky130_005:9 sky130_005:67 0.7490509803921569
+42 sky130_005:67 sky130_005:68 0.7490509803921569
+43 sky130_005:68 sky130_005:69 0.7490509803921569
+44 sky130_005:69 sky130_005:70 0.7490509803921569
+45 sky130_005:70 sky130_005:71 0.7490509803921569
+46 sky130_005:71 sky130_005:72 0.7490509803921569
+47 sky130_005:72 sky130_005:73 0.7490509803921569
+48 sky130_005:73 sky130_005:74 0.7490509803921569
+49 sky130_005:74 sky130_005:75 0.7490509803921569
+50 sky130_005:75 sky130_005:76 0.7490509803921569
+51 sky130_005:76 sky130_005:77 0.7490509803921569
+52 sky130_005:77 sky130_005:78 0.7490509803921569
+53 sky130_005:78 sky130_005:79 0.7490509803921569
+54 sky130_005:79 sky130_005:80 0.7490509803921569
+55 sky130_005:80 sky130_005:81 0.7490509803921569
+56 sky130_005:81 sky130_005:82 0.7490509803921569
+57 sky130_005:82 sky130_005:10 0.7490509803921569
+58 sky130_005:11 sky130_005:83 0.7770205882352942
+59 sky130_005:83 sky130_005:84 0.7770205882352942
+60 sky130_005:84 sky130_005:85 0.7770205882352942
+61 sky130_005:85 sky130_005:86 0.7770205882352942
+62 sky130_005:86 sky130_005:87 0.7770205882352942
+63 sky130_005:87 sky130_005:88 0.7770205882352942
+64 sky130_005:88 sky130_005:89 0.7770205882352942
+65 sky130_005:89 sky130_005:90 0.7770205882352942
+66 sky130_005:90 sky130_005:91 0.7770205882352942
+67 sky130_005:91 sky130_005:92 0.7770205882352942
+68 sky130_005:92 sky130_005:93 0.7770205882352942
+69 sky130_005:93 sky130_005:94 0.7770205882352942
+70 sky130_005:94 sky130_005:95 0.7770205882352942
+71 sky130_005:95 sky130_005:96 0.7770205882352942
+72 sky130_005:96 sky130_005:97 0.7770205882352942
+73 sky130_005:97 sky130_005:98 0.7770205882352942
+74 sky130_005:98 sky130_005:99 0.7770205882352942
+75 sky130_005:99 sky130_005:100 0.7770205882352942
+76 sky130_005:100 sky130_005:101 0.7770205882352942
+77 sky130_005:101 sky130_005:102 0.7770205882352942
+78 sky130_005:102 sky130_005:103 0.7770205882352942
+79 sky130_005:103 sky130_005:104 0.7770205882352942
+80 sky130_005:104 sky130_005:105 0.7770205882352942
+81 sky130_005:105 sky130_005:106 0.7770205882352942
+82 sky130_005:106 sky130_005:107 0.7770205882352942
+83 sky130_005:107 sky130_005:108 0.7770205882352942
+84 sky130_005:108 sky130_005:109 0.7770205882352942
+85 sky130_005:109 sky130_005:110 0.7770205882352942
+86 sky130_005:110 sky130_005:111 0.7770205882352942
+87 sky130_005:111 sky130_005:112 0.7770205882352942
+88 sky130_005:112 sky130_005:113 0.7770205882352942
+89 sky130_005:113 sky130_005:114 0.7770205882352942
+90 sky130_005:114 sky130_005:115 0.7770205882352942
+91 sky130_005:115 sky130_005:116 0.7770205882352942
+92 sky130_005:116 sky130_005:117 0.7770205882352942
+93 sky130_005:117 sky130_005:118 0.7770205882352942
+94 sky130_005:118 sky130_005:119 0.7770205882352942
+95 sky130_005:119 sky130_005:120 0.7770205882352942
+96 sky130_005:120 sky130_005:121 0.7770205882352942
+97 sky130_005:121 sky130_005:122 0.7770205882352942
+98 sky130_005:122 sky130_005:123 0.7770205882352942
+99 sky130_005:123 sky130_005:124 0.7770205882352942
+100 sky130_005:124 sky130_005:125 0.7770205882352942
+101 sky130_005:125 sky130_005:126 0.7770205882352942
+102 sky130_005:126 sky130_005:127 0.7770205882352942
+103 sky130_005:127 sky130_005:128 0.7770205882352942
+104 sky130_005:128 sky130_005:129 0.7770205882352942
+105 sky130_005:129 sky130_005:130 0.7770205882352942
+106 sky130_005:130 sky130_005:131 0.7770205882352942
+107 sky130_005:131 sky130_005:132 0.7770205882352942
+108 sky130_005:132 sky130_005:12 0.7770205882352942
+109 sky130_005:12 sky130_005:133 0.6961222222222223
+110 sky130_005:133 sky130_005:134 0.6961222222222223
+111 sky130_005:134 sky130_005:13 0.6961222222222223
+112 sky130_005:14 sky130_005:135 0.7766272357723578
+113 sky130_005:135 sky130_005:136 0.7766272357723578
+114 sky130_005:136 sky130_005:137 0.7766272357723578
+115 sky130_005:137 sky130_005:138 0.7766272357723578
+116 sky130_005:138 sky130_005:139 0.7766272357723578
+117 sky130_005:139 sky130_005:140 0.7766272357723578
+118 sky130_005:140 sky130_005:141 0.7766272357723578
+119 sky130_005:141 sky130_005:142 0.7766272357723578
+120 sky130_005:142 sky130_005:143 0.7766272357723578
+121 sky130_005:143 sky130_005:144 0.7766272357723578
+122 sky130_005:144 sky130_005:145 0.7766272357723578
+123 sky130_005:145 sky130_005:146 0.7766272357723578
+124 sky130_005:146 sky130_005:147 0.7766272357723578
+125 sky130_005:147 sky130_005:148 0.7766272357723578
+126 sky130_005:148 sky130_005:149 0.7766272357723578
+127 sky130_005:149 sky130_005:150 0.7766272357723578
+128 sky130_005:150 sky130_005:151 0.7766272357723578
+129 sky130_005:151 sky130_005:152 0.7766272357723578
+130 sky130_005:152 sky130_005:153 0.7766272357723578
+131 sky130_005:153 sky130_005:154 0.7766272357723578
+132 sky130_005:154 sky130_005:155 0.7766272357723578
+133 sky130_005:155 sky130_005:156 0.7766272357723578
+134 sky130_005:156 sky130_005:157 0.7766272357723578
+135 sky130_005:157 sky130_005:158 0.7766272357723578
+136 sky130_005:158 sky130_005:159 0.7766272357723578
+137 sky130_005:159 sky130_005:160 0.7766272357723578
+138 sky130_005:160 sky130_005:161 0.7766272357723578
+139 sky130_005:161 sky130_005:162 0.7766272357723578
+140 sky130_005:162 sky130_005:163 0.7766272357723578
+141 sky130_005:163 sky130_005:164 0.7766272357723578
+142 sky130_005:164 sky130_005:165 0.7766272357723578
+143 sky130_005:165 sky130_005:166 0.7766272357723578
+144 sky130_005:166 sky130_005:167 0.7766272357723578
+145 sky130_005:167 sky130_005:168 0.7766272357723578
+146 sky130_005:168 sky130_005:169 0.7766272357723578
+147 sky130_005:169 sky130_005:170 0.7766272357723578
+148 sky130_005:170 sky130_005:171 0.7766272357723578
+149 sky130_005:171 sky130_005:172 0.7766272357723578
+150 sky130_005:172 sky130_005:173 0.7766272357723578
+151 sky130_005:173 sky130_005:174 0.7766272357723578
+152 sky130_005:174 sky130_005:15 0.7766272357723578
+153 sky130_005:16 sky130_005:175 0.7592530864197532
+154 sky130_005:175 sky130_005:176 0.7592530864197532
+155 sky130_005:176 sky130_005:177 0.7592530864197532
+156 sky130_005:177 sky130_005:178 0.7592530864197532
+157 sky130_005:178 sky130_005:179 0.7592530864197532
+158 sky130_005:179 sky130_005:180 0.7592530864197532
+159 sky130_005:180 sky130_005:181 0.7592530864197532
+160 sky130_005:181 sky130_005:182 0.7592530864197532
+161 sky130_005:182 sky130_005:183 0.7592530864197532
+162 sky130_005:183 sky130_005:184 0.7592530864197532
+163 sky130_005:184 sky130_005:185 0.7592530864197532
+164 sky130_005:185 sky130_005:186 0.7592530864197532
+165 sky130_005:186 sky130_005:187 0.7592530864197532
+166 sky130_005:187 sky130_005:188 0.7592530864197532
+167 sky130_005:188 sky130_005:189 0.7592530864197532
+168 sky130_005:189 sky130_005:190 0.7592530864197532
+169 sky130_005:190 sky130_005:191 0.7592530864197532
+170 sky130_005:191 sky130_005:192 0.7592530864197532
+171 sky130_005:192 sky130_005:193 0.7592530864197532
+172 sky130_005:193 sky130_005:194 0.7592530864197532
+173 sky130_005:194 sky130_005:195 0.7592530864197532
+174 sky130_005:195 sky130_005:196 0.7592530864197532
+175 sky130_005:196 sky130_005:197 0.7592530864197532
+176 sky130_005:197 sky130_005:198 0.7592530864197532
+177 sky130_005:198 sky130_005:199 0.7592530864197532
+178 sky130_005:199 sky130_005:200 0.7592530864197532
+179 sky130_005:200 sky130_005:17 0.7592530864197532
+180 sky130_005:18 sky130_005:201 0.7730897435897437
+181 sky130_005:201 sky130_005:202 0.7730897435897437
+182 sky130_005:202 sky130_005:203 0.7730897435897437
+183 sky130_005:203 sky130_005:204 0.7730897435897437
+184 sky130_005:204 sky130_005:205 0.7730897435897437
+185 sky130_005:205 sky130_005:206 0.7730897435897437
+186 sky130_005:206 sky130_005:207 0.7730897435897437
+187 sky130_005:207 sky130_005:208 0.7730897435897437
+188 sky130_005:208 sky130_005:209 0.7730897435897437
+189 sky130_005:209 sky130_005:210 0.7730897435897437
+190 sky130_005:210 sky130_005:211 0.7730897435897437
+191 sky130_005:211 sky130_005:212 0.7730897435897437
+192 sky130_005:212 sky130_005:213 0.7730897435897437
+193 sky130_005:213 sky130_005:214 0.7730897435897437
+194 sky130_005:214 sky130_005:215 0.7730897435897437
+195 sky130_005:215 sky130_005:216 0.7730897435897437
+196 sky130_005:216 sky130_005:217 0.7730897435897437
+197 sky130_005:217 sky130_005:218 0.7730897435897437
+198 sky130_005:218 sky130_005:219 0.7730897435897437
+199 sky130_005:219 sky130_005:220 0.7730897435897437
+200 sky130_005:220 sky130_005:221 0.7730897435897437
+201 sky130_005:221 sky130_005:222 0.7730897435897437
+202 sky130_005:222 sky130_005:223 0.7730897435897437
+203 sky130_005:223 sky130_005:224 0.7730897435897437
+204 sky130_005:224 sky130_005:225 0.7730897435897437
+205 sky130_005:225 sky130_005:19 0.7730897435897437
+206 sky130_005:20 sky130_005:21 0.4324
 207 drv:Y sky130_005:22 4.5
 208 sky130_005:22 sky130_005:1 3.41
 209 sky130_005:1 sky130_005:9 3.41

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_009 4.052492908277982
+*D_NET sky130_009 4.05265140432
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -21,35 +21,35 @@
 *I ld3:A I
 *I ld4:A I
 *CAP
-1 sky130_009:2 0.03794027251109413
-2 sky130_009:4 0.17858681902306683
-3 sky130_009:22 0.27225386462385864
-4 sky130_009:5 0.27225386462385864
-5 sky130_009:23 0.3949191192431295
-6 sky130_009:7 0.3949191192431295
-7 sky130_009:8 0.39229802102602596
-8 sky130_009:10 0.363683704017306
-9 sky130_009:11 0.008132224706831902
-10 sky130_009:24 0.347501179851936
-11 sky130_009:25 0.347501179851936
-12 sky130_009:26 0.347501179851936
-13 sky130_009:27 0.347501179851936
-14 sky130_009:13 0.347501179851936
+1 sky130_009:2 0.0379383055
+2 sky130_009:4 0.17866337894999998
+3 sky130_009:22 0.27220734196249996
+4 sky130_009:5 0.27220734196249996
+5 sky130_009:23 0.3950303007
+6 sky130_009:7 0.3950303007
+7 sky130_009:8 0.39203115525
+8 sky130_009:10 0.363828349745
+9 sky130_009:11 0.00814053765
+10 sky130_009:24 0.34751487838
+11 sky130_009:25 0.34751487838
+12 sky130_009:26 0.34751487838
+13 sky130_009:27 0.34751487838
+14 sky130_009:13 0.34751487838
 *RES
-1 sky130_009:1 sky130_009:2 0.07833739473074358
-2 sky130_009:3 sky130_009:4 0.32651002559517406
-3 sky130_009:1 sky130_009:22 0.5621377245978719
-4 sky130_009:22 sky130_009:5 0.5621377245978719
-5 sky130_009:6 sky130_009:23 0.7220300604348794
-6 sky130_009:23 sky130_009:7 0.7220300604348794
-7 sky130_009:7 sky130_009:8 0.7172379103163233
-8 sky130_009:9 sky130_009:10 0.750918008572865
-9 sky130_009:8 sky130_009:11 0.014868134791238042
-10 sky130_009:12 sky130_009:24 0.7175050492191414
-11 sky130_009:24 sky130_009:25 0.7175050492191414
-12 sky130_009:25 sky130_009:26 0.7175050492191414
-13 sky130_009:26 sky130_009:27 0.7175050492191414
-14 sky130_009:27 sky130_009:13 0.7175050492191414
+1 sky130_009:1 sky130_009:2 0.07833333333333334
+2 sky130_009:3 sky130_009:4 0.32665
+3 sky130_009:1 sky130_009:22 0.5620416666666667
+4 sky130_009:22 sky130_009:5 0.5620416666666667
+5 sky130_009:6 sky130_009:23 0.7222333333333334
+6 sky130_009:23 sky130_009:7 0.7222333333333334
+7 sky130_009:7 sky130_009:8 0.7167500000000001
+8 sky130_009:9 sky130_009:10 0.7512166666666668
+9 sky130_009:8 sky130_009:11 0.014883333333333335
+10 sky130_009:12 sky130_009:24 0.7175333333333334
+11 sky130_009:24 sky130_009:25 0.7175333333333334
+12 sky130_009:25 sky130_009:26 0.7175333333333334
+13 sky130_009:26 sky130_009:27 0.7175333333333334
+14 sky130_009:27 sky130_009:13 0.7175333333333334
 15 drv:Y sky130_009:14 4.5
 16 sky130_009:14 sky130_009:15 3.41
 17 sky130_009:15 sky130_009:1 3.41

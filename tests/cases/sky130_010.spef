@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_010 2.64659288422491
+*D_NET sky130_010 2.647156455685
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -24,37 +24,37 @@
 *I ld6:A I
 *I ld7:A I
 *CAP
-1 sky130_010:2 0.23419846639790956
-2 sky130_010:4 0.01641313898794405
-3 sky130_010:5 0.08069780606662667
-4 sky130_010:7 0.2734984619537979
-5 sky130_010:8 0.3666781396727278
-6 sky130_010:9 0.1280336538327586
-7 sky130_010:11 0.09548362381649146
-8 sky130_010:13 0.22589650236760406
-9 sky130_010:15 0.019343496094891614
-10 sky130_010:36 0.20850816720278137
-11 sky130_010:17 0.20850816720278137
-12 sky130_010:18 0.00227013219725771
-13 sky130_010:20 0.2947649851427987
-14 sky130_010:22 0.1327309311557147
-15 sky130_010:24 0.35956721213282455
+1 sky130_010:2 0.23436179444999997
+2 sky130_010:4 0.016313471365
+3 sky130_010:5 0.080808590715
+4 sky130_010:7 0.27335068529999995
+5 sky130_010:8 0.3667526436
+6 sky130_010:9 0.12810635565
+7 sky130_010:11 0.09560452986000001
+8 sky130_010:13 0.22611230078
+9 sky130_010:15 0.01928022075
+10 sky130_010:36 0.2084709887225
+11 sky130_010:17 0.2084709887225
+12 sky130_010:18 0.00227629833
+13 sky130_010:20 0.2947731528
+14 sky130_010:22 0.1328192985
+15 sky130_010:24 0.35965513614
 *RES
-1 sky130_010:1 sky130_010:2 0.4281847208894802
-2 sky130_010:3 sky130_010:4 0.03388912262802435
-3 sky130_010:4 sky130_010:5 0.16662125676345127
-4 sky130_010:6 sky130_010:7 0.5000368465112817
-5 sky130_010:1 sky130_010:8 0.6703971179097447
-6 sky130_010:8 sky130_010:9 0.23408374603826781
-7 sky130_010:10 sky130_010:11 0.19715035855493945
-8 sky130_010:12 sky130_010:13 0.4664210956600487
-9 sky130_010:14 sky130_010:15 0.0353656862224946
-10 sky130_010:16 sky130_010:36 0.4305184311465327
-11 sky130_010:36 sky130_010:17 0.4305184311465327
-12 sky130_010:17 sky130_010:18 0.0046872684421427465
-13 sky130_010:19 sky130_010:20 0.5389184004173633
-14 sky130_010:21 sky130_010:22 0.24267177144426338
-15 sky130_010:23 sky130_010:24 0.7424184584031547
+1 sky130_010:1 sky130_010:2 0.4284833333333333
+2 sky130_010:3 sky130_010:4 0.033683333333333336
+3 sky130_010:4 sky130_010:5 0.16685
+4 sky130_010:6 sky130_010:7 0.4997666666666667
+5 sky130_010:1 sky130_010:8 0.6705333333333334
+6 sky130_010:8 sky130_010:9 0.23421666666666668
+7 sky130_010:10 sky130_010:11 0.19740000000000002
+8 sky130_010:12 sky130_010:13 0.4668666666666667
+9 sky130_010:14 sky130_010:15 0.035250000000000004
+10 sky130_010:16 sky130_010:36 0.4304416666666667
+11 sky130_010:36 sky130_010:17 0.4304416666666667
+12 sky130_010:17 sky130_010:18 0.0047
+13 sky130_010:19 sky130_010:20 0.5389333333333334
+14 sky130_010:21 sky130_010:22 0.24283333333333335
+15 sky130_010:23 sky130_010:24 0.7426
 16 drv:Y sky130_010:25 4.5
 17 sky130_010:25 sky130_010:1 3.41
 18 ld1:A sky130_010:26 4.5

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_017 2.0527087695052693
+*D_NET sky130_017 2.0521539865299996
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -23,31 +23,31 @@
 *I ld5:A I
 *I ld6:A I
 *CAP
-1 sky130_017:2 0.06940001712104737
-2 sky130_017:4 0.12457092609411118
-3 sky130_017:6 0.12148015963299592
-4 sky130_017:8 0.22837153293012144
-5 sky130_017:9 0.019359578105573417
-6 sky130_017:11 0.16822016480141538
-7 sky130_017:12 0.03777335413827378
-8 sky130_017:13 0.12675693482162997
-9 sky130_017:15 0.2575581476892396
-10 sky130_017:17 0.3849094993370845
-11 sky130_017:18 0.09270685365366858
-12 sky130_017:20 0.421601601180108
+1 sky130_017:2 0.06942709906500001
+2 sky130_017:4 0.12467876085
+3 sky130_017:6 0.1216796154
+4 sky130_017:8 0.22838859910999998
+5 sky130_017:9 0.01928022075
+6 sky130_017:11 0.168066693365
+7 sky130_017:12 0.0379383055
+8 sky130_017:13 0.12671394037
+9 sky130_017:15 0.25749805935
+10 sky130_017:17 0.3847475163
+11 sky130_017:18 0.09256946542
+12 sky130_017:20 0.42116571105
 *RES
-1 sky130_017:1 sky130_017:2 0.1432940824012829
-2 sky130_017:3 sky130_017:4 0.22775284587016048
-3 sky130_017:5 sky130_017:6 0.22210200197334912
-4 sky130_017:7 sky130_017:8 0.4715314291741236
-5 sky130_017:4 sky130_017:9 0.035395088939604746
-6 sky130_017:10 sky130_017:11 0.3473335476930444
-7 sky130_017:11 sky130_017:12 0.07799274906549124
-8 sky130_017:12 sky130_017:13 0.2617221063733157
-9 sky130_017:14 sky130_017:15 0.47089319275795627
-10 sky130_017:16 sky130_017:17 0.7037294866881766
-11 sky130_017:8 sky130_017:18 0.19141700647482457
-12 sky130_017:19 sky130_017:20 0.770813603967621
+1 sky130_017:1 sky130_017:2 0.14335
+2 sky130_017:3 sky130_017:4 0.22795
+3 sky130_017:5 sky130_017:6 0.22246666666666667
+4 sky130_017:7 sky130_017:8 0.4715666666666667
+5 sky130_017:4 sky130_017:9 0.035250000000000004
+6 sky130_017:10 sky130_017:11 0.34701666666666664
+7 sky130_017:11 sky130_017:12 0.07833333333333334
+8 sky130_017:12 sky130_017:13 0.26163333333333333
+9 sky130_017:14 sky130_017:15 0.47078333333333333
+10 sky130_017:16 sky130_017:17 0.7034333333333334
+11 sky130_017:8 sky130_017:18 0.19113333333333335
+12 sky130_017:19 sky130_017:20 0.7700166666666667
 13 drv:Y sky130_017:21 4.5
 14 sky130_017:21 sky130_017:5 3.41
 15 sky130_017:5 sky130_017:1 3.41

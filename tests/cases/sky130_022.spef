@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_022 2.6445768103188816
+*D_NET sky130_022 2.6449381483199996
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -24,39 +24,39 @@
 *I ld6:A I
 *I ld7:A I
 *CAP
-1 sky130_022:2 0.11226958283228027
-2 sky130_022:4 0.06440408715070484
-3 sky130_022:5 0.023685781512309923
-4 sky130_022:6 0.018795334612866834
-5 sky130_022:8 0.178266204775517
-6 sky130_022:9 0.16736642405040653
-7 sky130_022:11 0.04015683848099441
-8 sky130_022:12 0.253709964904743
-9 sky130_022:14 0.1983332995895479
-10 sky130_022:28 0.261745938270051
-11 sky130_022:16 0.261745938270051
-12 sky130_022:17 0.3859797759091059
-13 sky130_022:19 0.04648274760422311
-14 sky130_022:20 0.2218660592608766
-15 sky130_022:29 0.20488441654760176
-16 sky130_022:22 0.20488441654760176
+1 sky130_022:2 0.1123665816
+2 sky130_022:4 0.06436925279999998
+3 sky130_022:5 0.02367724398
+4 sky130_022:6 0.01886153334
+5 sky130_022:8 0.17835647129999999
+6 sky130_022:9 0.16718125379999998
+7 sky130_022:11 0.040130922
+8 sky130_022:12 0.25362742704
+9 sky130_022:14 0.19847186279999998
+10 sky130_022:28 0.26172359385
+11 sky130_022:16 0.26172359385
+12 sky130_022:17 0.38605946964
+13 sky130_022:19 0.046488904799999994
+14 sky130_022:20 0.22216332389999996
+15 sky130_022:29 0.20486835681
+16 sky130_022:22 0.20486835681
 *RES
-1 sky130_022:1 sky130_022:2 0.6244604781158098
-2 sky130_022:3 sky130_022:4 0.05643052167446868
-3 sky130_022:1 sky130_022:5 0.13174391562334137
-4 sky130_022:5 sky130_022:6 0.10454250690706934
-5 sky130_022:7 sky130_022:8 0.15619590894706112
-6 sky130_022:8 sky130_022:9 0.14664557853066967
-7 sky130_022:10 sky130_022:11 0.22335843711936418
-8 sky130_022:6 sky130_022:12 1.4111733738589087
-9 sky130_022:13 sky130_022:14 0.17377859164539664
-10 sky130_022:15 sky130_022:28 0.2293404113964001
-11 sky130_022:28 sky130_022:16 0.2293404113964001
-12 sky130_022:11 sky130_022:17 2.146878159931415
-13 sky130_022:18 sky130_022:19 0.04072793843084945
-14 sky130_022:9 sky130_022:20 0.19439787162347552
-15 sky130_022:21 sky130_022:29 1.1395982552721091
-16 sky130_022:29 sky130_022:22 1.1395982552721091
+1 sky130_022:1 sky130_022:2 0.6249999999999999
+2 sky130_022:3 sky130_022:4 0.0564
+3 sky130_022:1 sky130_022:5 0.13169642857142855
+4 sky130_022:5 sky130_022:6 0.10491071428571427
+5 sky130_022:7 sky130_022:8 0.15627500000000003
+6 sky130_022:8 sky130_022:9 0.14648333333333335
+7 sky130_022:10 sky130_022:11 0.2232142857142857
+8 sky130_022:6 sky130_022:12 1.4107142857142856
+9 sky130_022:13 sky130_022:14 0.17390000000000003
+10 sky130_022:15 sky130_022:28 0.22932083333333336
+11 sky130_022:28 sky130_022:16 0.22932083333333336
+12 sky130_022:11 sky130_022:17 2.1473214285714284
+13 sky130_022:18 sky130_022:19 0.04073333333333334
+14 sky130_022:9 sky130_022:20 0.19465833333333332
+15 sky130_022:21 sky130_022:29 1.1395089285714286
+16 sky130_022:29 sky130_022:22 1.1395089285714286
 17 drv:Y sky130_022:1 4.5
 18 ld1:A sky130_022:23 4.5
 19 sky130_022:23 sky130_022:8 3.41

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_025 0.8085702733968044
+*D_NET sky130_025 0.8083364165800001
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,27 +22,27 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 sky130_025:1 0.11208089466278982
-2 sky130_025:3 0.10023636517714428
-3 sky130_025:5 0.05491350065376093
-4 sky130_025:7 0.11727384041232525
-5 ld5:A 0.05309346511254985
-6 sky130_025:8 0.05393817380539117
-7 sky130_025:10 0.1321558989531759
-8 sky130_025:12 0.08735646066285287
-9 sky130_025:13 0.013360196162866312
-10 sky130_025:15 0.08416147779394816
+1 sky130_025:1 0.1122844432
+2 sky130_025:3 0.10008854977000001
+3 sky130_025:5 0.054912395010000004
+4 sky130_025:7 0.11736902176000001
+5 ld5:A 0.05296436
+6 sky130_025:8 0.05381178976
+7 sky130_025:10 0.13202341779000004
+8 sky130_025:12 0.08723671264000002
+9 sky130_025:13 0.01313516128
+10 sky130_025:15 0.08451056537000001
 *RES
-1 drv:Y sky130_025:1 1.18089111453309
-2 sky130_025:2 sky130_025:3 1.1490158460095805
-3 sky130_025:4 sky130_025:5 0.629476959779223
-4 sky130_025:6 sky130_025:7 1.2356043063962405
-5 sky130_025:7 ld5:A 0.5593959735940434
-6 sky130_025:6 sky130_025:8 0.5682958756937394
-7 sky130_025:9 sky130_025:10 1.5149114971645483
-8 sky130_025:11 sky130_025:12 1.001372679222187
-9 ld4:A sky130_025:13 0.14076383833850464
-10 sky130_025:14 sky130_025:15 0.9647483868547129
+1 drv:Y sky130_025:1 1.1830357142857142
+2 sky130_025:2 sky130_025:3 1.1473214285714284
+3 sky130_025:4 sky130_025:5 0.6294642857142856
+4 sky130_025:6 sky130_025:7 1.2366071428571428
+5 sky130_025:7 ld5:A 0.5580357142857142
+6 sky130_025:6 sky130_025:8 0.5669642857142857
+7 sky130_025:9 sky130_025:10 1.513392857142857
+8 sky130_025:11 sky130_025:12 1.0
+9 ld4:A sky130_025:13 0.13839285714285712
+10 sky130_025:14 sky130_025:15 0.9687499999999999
 11 drv:Y sky130_025:4 4.5
 12 ld1:A sky130_025:10 4.5
 13 ld2:A sky130_025:15 4.5

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_026 3.1766749894684887
+*D_NET sky130_026 3.17670773646
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -24,39 +24,39 @@
 *I ld6:A I
 *I ld7:A I
 *CAP
-1 sky130_026:2 0.03946785689992359
-2 sky130_026:3 0.05695672585412711
-3 sky130_026:5 0.09025164965856562
-4 sky130_026:6 0.15028350266037221
-5 sky130_026:8 0.4115998520262996
-6 sky130_026:9 0.16896718818758646
-7 sky130_026:27 0.26652236033825755
-8 sky130_026:11 0.26652236033825755
-9 sky130_026:13 0.07848801923356083
-10 sky130_026:15 0.16256502970713863
-11 sky130_026:16 0.013190070386738638
-12 sky130_026:18 0.08553971404710045
-13 sky130_026:20 0.32819625484331905
-14 sky130_026:22 0.32022639313055073
-15 sky130_026:28 0.36894900607834513
-16 sky130_026:24 0.36894900607834513
+1 sky130_026:2 0.0393367656
+2 sky130_026:3 0.057217113599999994
+3 sky130_026:5 0.0902945745
+4 sky130_026:6 0.15008964828000002
+5 sky130_026:8 0.4116950127
+6 sky130_026:9 0.16896928859999996
+7 sky130_026:27 0.26646932208
+8 sky130_026:11 0.26646932208
+9 sky130_026:13 0.07865660712000001
+10 sky130_026:15 0.16271116679999997
+11 sky130_026:16 0.012963252299999999
+12 sky130_026:18 0.08547886386
+13 sky130_026:20 0.32810438579999995
+14 sky130_026:22 0.32024475756
+15 sky130_026:28 0.36900382779
+16 sky130_026:24 0.36900382779
 *RES
-1 sky130_026:1 sky130_026:2 0.03458152817265094
-2 sky130_026:2 sky130_026:3 0.04990518296295602
-3 sky130_026:4 sky130_026:5 0.5019933883670223
-4 sky130_026:5 sky130_026:6 0.8358996760895733
-5 sky130_026:7 sky130_026:8 0.36064162071931494
-6 sky130_026:8 sky130_026:9 0.148048159629715
-7 sky130_026:10 sky130_026:27 1.4824378639939952
-8 sky130_026:27 sky130_026:11 1.4824378639939952
-9 sky130_026:12 sky130_026:13 0.4365622885601382
-10 sky130_026:14 sky130_026:15 0.14243862211621974
-11 sky130_026:15 sky130_026:16 0.011557070145329685
-12 sky130_026:17 sky130_026:18 0.47578488655774664
-13 sky130_026:19 sky130_026:20 0.2875638285048292
-14 sky130_026:21 sky130_026:22 1.7811478542530852
-15 sky130_026:23 sky130_026:28 2.0521504304529423
-16 sky130_026:28 sky130_026:24 2.0521504304529423
+1 sky130_026:1 sky130_026:2 0.034466666666666666
+2 sky130_026:2 sky130_026:3 0.050133333333333335
+3 sky130_026:4 sky130_026:5 0.5022321428571428
+4 sky130_026:5 sky130_026:6 0.8348214285714286
+5 sky130_026:7 sky130_026:8 0.3607250000000001
+6 sky130_026:8 sky130_026:9 0.14805000000000001
+7 sky130_026:10 sky130_026:27 1.482142857142857
+8 sky130_026:27 sky130_026:11 1.482142857142857
+9 sky130_026:12 sky130_026:13 0.43749999999999994
+10 sky130_026:14 sky130_026:15 0.14256666666666667
+11 sky130_026:15 sky130_026:16 0.011358333333333333
+12 sky130_026:17 sky130_026:18 0.4754464285714285
+13 sky130_026:19 sky130_026:20 0.28748333333333337
+14 sky130_026:21 sky130_026:22 1.78125
+15 sky130_026:23 sky130_026:28 2.052455357142857
+16 sky130_026:28 sky130_026:24 2.052455357142857
 17 drv:Y sky130_026:25 4.5
 18 sky130_026:25 sky130_026:1 3.41
 19 ld1:A sky130_026:22 4.5

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_029 14.496312160011135
+*D_NET sky130_029 14.49673183749
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,95 +25,95 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 sky130_029:22 0.3404539573129562
-2 sky130_029:1 0.3404539573129562
-3 sky130_029:23 0.3525059993512648
-4 sky130_029:24 0.3525059993512648
-5 sky130_029:25 0.3525059993512648
-6 sky130_029:2 0.3525059993512648
-7 sky130_029:26 0.3497337380444461
-8 sky130_029:4 0.3497337380444461
-9 sky130_029:27 0.22798234699643072
-10 sky130_029:5 0.22798234699643072
-11 sky130_029:28 0.3532858600467688
-12 sky130_029:29 0.3532858600467688
-13 sky130_029:6 0.3532858600467688
-14 sky130_029:30 0.3833262656605745
-15 sky130_029:31 0.3833262656605745
-16 sky130_029:32 0.3833262656605745
-17 sky130_029:8 0.3833262656605745
-18 sky130_029:33 0.32888100906716083
-19 sky130_029:34 0.32888100906716083
-20 sky130_029:35 0.32888100906716083
-21 sky130_029:36 0.32888100906716083
-22 sky130_029:37 0.32888100906716083
-23 sky130_029:10 0.32888100906716083
-24 sky130_029:38 0.2682695567896022
-25 sky130_029:11 0.2682695567896022
-26 sky130_029:39 0.28252431832644453
-27 sky130_029:12 0.28252431832644453
-28 sky130_029:40 0.419756659760923
-29 sky130_029:41 0.419756659760923
-30 ld2:A 0.419756659760923
-31 sky130_029:14 0.026368225376434472
-32 ld3:A 0.23754292220055961
-33 sky130_029:42 0.3670615476909488
-34 sky130_029:43 0.3670615476909488
-35 sky130_029:44 0.3670615476909488
-36 sky130_029:45 0.3670615476909488
-37 sky130_029:46 0.3670615476909488
-38 sky130_029:47 0.3670615476909488
-39 sky130_029:17 0.3670615476909488
-40 sky130_029:48 0.3011899674253333
-41 sky130_029:49 0.3011899674253333
-42 ld1:A 0.3011899674253333
-43 sky130_029:19 0.2994702072749871
-44 sky130_029:21 0.2862595602333613
+1 sky130_029:22 0.34045490608
+2 sky130_029:1 0.34045490608
+3 sky130_029:23 0.35253078016
+4 sky130_029:24 0.35253078016
+5 sky130_029:25 0.35253078016
+6 sky130_029:2 0.35253078016
+7 sky130_029:26 0.34972574978000004
+8 sky130_029:4 0.34972574978000004
+9 sky130_029:27 0.22795860544000002
+10 sky130_029:5 0.22795860544000002
+11 sky130_029:28 0.3532369716266667
+12 sky130_029:29 0.3532369716266667
+13 sky130_029:6 0.3532369716266667
+14 sky130_029:30 0.3833157786425
+15 sky130_029:31 0.3833157786425
+16 sky130_029:32 0.3833157786425
+17 sky130_029:8 0.3833157786425
+18 sky130_029:33 0.328890195645
+19 sky130_029:34 0.328890195645
+20 sky130_029:35 0.328890195645
+21 sky130_029:36 0.328890195645
+22 sky130_029:37 0.328890195645
+23 sky130_029:10 0.328890195645
+24 sky130_029:38 0.26833078129
+25 sky130_029:11 0.26833078129
+26 sky130_029:39 0.282545692055
+27 sky130_029:12 0.282545692055
+28 sky130_029:40 0.4197602077866666
+29 sky130_029:41 0.4197602077866666
+30 ld2:A 0.4197602077866666
+31 sky130_029:14 0.026093123870000005
+32 ld3:A 0.23770404768000003
+33 sky130_029:42 0.3670840752542858
+34 sky130_029:43 0.3670840752542858
+35 sky130_029:44 0.3670840752542858
+36 sky130_029:45 0.3670840752542858
+37 sky130_029:46 0.3670840752542858
+38 sky130_029:47 0.3670840752542858
+39 sky130_029:17 0.3670840752542858
+40 sky130_029:48 0.30126127967999994
+41 sky130_029:49 0.30126127967999994
+42 ld1:A 0.30126127967999994
+43 sky130_029:19 0.29956642016
+44 sky130_029:21 0.28624546335000006
 *RES
-1 drv:Y sky130_029:22 3.587043575161365
-2 sky130_029:22 sky130_029:1 3.587043575161365
-3 sky130_029:1 sky130_029:23 3.714024622179567
-4 sky130_029:23 sky130_029:24 3.714024622179567
-5 sky130_029:24 sky130_029:25 3.714024622179567
-6 sky130_029:25 sky130_029:2 3.714024622179567
-7 sky130_029:3 sky130_029:26 4.009020141413321
-8 sky130_029:26 sky130_029:4 4.009020141413321
-9 drv:Y sky130_029:27 2.4020358567664517
-10 sky130_029:27 sky130_029:5 2.4020358567664517
-11 sky130_029:5 sky130_029:28 3.722241281840119
-12 sky130_029:28 sky130_029:29 3.722241281840119
-13 sky130_029:29 sky130_029:6 3.722241281840119
-14 sky130_029:7 sky130_029:30 4.394093427642648
-15 sky130_029:30 sky130_029:31 4.394093427642648
-16 sky130_029:31 sky130_029:32 4.394093427642648
-17 sky130_029:32 sky130_029:8 4.394093427642648
-18 sky130_029:9 sky130_029:33 3.7699839793866947
-19 sky130_029:33 sky130_029:34 3.7699839793866947
-20 sky130_029:34 sky130_029:35 3.7699839793866947
-21 sky130_029:35 sky130_029:36 3.7699839793866947
-22 sky130_029:36 sky130_029:37 3.7699839793866947
-23 sky130_029:37 sky130_029:10 3.7699839793866947
-24 sky130_029:10 sky130_029:38 3.0751910367905646
-25 sky130_029:38 sky130_029:11 3.0751910367905646
-26 sky130_029:7 sky130_029:39 3.23859427730087
-27 sky130_029:39 sky130_029:12 3.23859427730087
-28 sky130_029:13 sky130_029:40 4.422581665404286
-29 sky130_029:40 sky130_029:41 4.422581665404286
-30 sky130_029:41 ld2:A 4.422581665404286
-31 sky130_029:11 sky130_029:14 0.3022606489683799
-32 sky130_029:15 ld3:A 2.502766657875317
-33 sky130_029:16 sky130_029:42 4.207649928370211
-34 sky130_029:42 sky130_029:43 4.207649928370211
-35 sky130_029:43 sky130_029:44 4.207649928370211
-36 sky130_029:44 sky130_029:45 4.207649928370211
-37 sky130_029:45 sky130_029:46 4.207649928370211
-38 sky130_029:46 sky130_029:47 4.207649928370211
-39 sky130_029:47 sky130_029:17 4.207649928370211
-40 sky130_029:18 sky130_029:48 3.173355792610104
-41 sky130_029:48 sky130_029:49 3.173355792610104
-42 sky130_029:49 ld1:A 3.173355792610104
-43 ld4:A sky130_029:19 3.1552362951990416
-44 sky130_029:20 sky130_029:21 3.2814115934729156
+1 drv:Y sky130_029:22 3.587053571428571
+2 sky130_029:22 sky130_029:1 3.587053571428571
+3 sky130_029:1 sky130_029:23 3.714285714285714
+4 sky130_029:23 sky130_029:24 3.714285714285714
+5 sky130_029:24 sky130_029:25 3.714285714285714
+6 sky130_029:25 sky130_029:2 3.714285714285714
+7 sky130_029:3 sky130_029:26 4.008928571428571
+8 sky130_029:26 sky130_029:4 4.008928571428571
+9 drv:Y sky130_029:27 2.401785714285714
+10 sky130_029:27 sky130_029:5 2.401785714285714
+11 sky130_029:5 sky130_029:28 3.7217261904761902
+12 sky130_029:28 sky130_029:29 3.7217261904761902
+13 sky130_029:29 sky130_029:6 3.7217261904761902
+14 sky130_029:7 sky130_029:30 4.3939732142857135
+15 sky130_029:30 sky130_029:31 4.3939732142857135
+16 sky130_029:31 sky130_029:32 4.3939732142857135
+17 sky130_029:32 sky130_029:8 4.3939732142857135
+18 sky130_029:9 sky130_029:33 3.770089285714285
+19 sky130_029:33 sky130_029:34 3.770089285714285
+20 sky130_029:34 sky130_029:35 3.770089285714285
+21 sky130_029:35 sky130_029:36 3.770089285714285
+22 sky130_029:36 sky130_029:37 3.770089285714285
+23 sky130_029:37 sky130_029:10 3.770089285714285
+24 sky130_029:10 sky130_029:38 3.0758928571428568
+25 sky130_029:38 sky130_029:11 3.0758928571428568
+26 sky130_029:7 sky130_029:39 3.2388392857142856
+27 sky130_029:39 sky130_029:12 3.2388392857142856
+28 sky130_029:13 sky130_029:40 4.422619047619047
+29 sky130_029:40 sky130_029:41 4.422619047619047
+30 sky130_029:41 ld2:A 4.422619047619047
+31 sky130_029:11 sky130_029:14 0.29910714285714285
+32 sky130_029:15 ld3:A 2.5044642857142856
+33 sky130_029:16 sky130_029:42 4.207908163265306
+34 sky130_029:42 sky130_029:43 4.207908163265306
+35 sky130_029:43 sky130_029:44 4.207908163265306
+36 sky130_029:44 sky130_029:45 4.207908163265306
+37 sky130_029:45 sky130_029:46 4.207908163265306
+38 sky130_029:46 sky130_029:47 4.207908163265306
+39 sky130_029:47 sky130_029:17 4.207908163265306
+40 sky130_029:18 sky130_029:48 3.1741071428571423
+41 sky130_029:48 sky130_029:49 3.1741071428571423
+42 sky130_029:49 ld1:A 3.1741071428571423
+43 ld4:A sky130_029:19 3.15625
+44 sky130_029:20 sky130_029:21 3.2812499999999996
 45 ld4:A sky130_029:8 4.5
 46 ld5:A sky130_029:17 4.5
 47 ld6:A sky130_029:4 4.5

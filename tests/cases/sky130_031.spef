@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_031 1.1872737670747697
+*D_NET sky130_031 1.187143876675
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,27 +22,27 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 sky130_031:2 0.04519300223197505
-2 sky130_031:3 0.04362699822278355
-3 sky130_031:5 0.015521611813998042
-4 sky130_031:7 0.11184801332983663
-5 sky130_031:8 0.013845573033770481
-6 sky130_031:10 0.2735293583665328
-7 sky130_031:12 0.1944280989287152
-8 sky130_031:14 0.07102286062832201
-9 sky130_031:15 0.2698559469165954
-10 sky130_031:17 0.14840230360224088
+1 sky130_031:2 0.045146583545
+2 sky130_031:3 0.043629051325
+3 sky130_031:5 0.015424176599999997
+4 sky130_031:7 0.11182528034999997
+5 sky130_031:8 0.014037173035
+6 sky130_031:10 0.27335068529999995
+7 sky130_031:12 0.194623507215
+8 sky130_031:14 0.07112259209999999
+9 sky130_031:15 0.269741352105
+10 sky130_031:17 0.1482434751
 *RES
-1 sky130_031:1 sky130_031:2 0.09331250991616849
-2 sky130_031:2 sky130_031:3 0.09007909417878573
-3 sky130_031:4 sky130_031:5 0.028378140662286302
-4 sky130_031:6 sky130_031:7 0.20449156267449592
-5 sky130_031:3 sky130_031:8 0.028587726134614907
-6 sky130_031:9 sky130_031:10 0.5000933343784605
-7 sky130_031:11 sky130_031:12 0.4014465296229258
-8 sky130_031:13 sky130_031:14 0.12985099442641762
-9 sky130_031:11 sky130_031:15 0.5571866102928602
-10 sky130_031:16 sky130_031:17 0.27132371925663723
+1 sky130_031:1 sky130_031:2 0.09321666666666667
+2 sky130_031:2 sky130_031:3 0.09008333333333333
+3 sky130_031:4 sky130_031:5 0.0282
+4 sky130_031:6 sky130_031:7 0.20445
+5 sky130_031:3 sky130_031:8 0.028983333333333333
+6 sky130_031:9 sky130_031:10 0.4997666666666667
+7 sky130_031:11 sky130_031:12 0.40185000000000004
+8 sky130_031:13 sky130_031:14 0.13003333333333333
+9 sky130_031:11 sky130_031:15 0.5569500000000001
+10 sky130_031:16 sky130_031:17 0.27103333333333335
 11 drv:Y sky130_031:18 4.5
 12 sky130_031:18 sky130_031:19 3.41
 13 sky130_031:19 sky130_031:1 3.41

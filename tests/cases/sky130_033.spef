@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_033 21.13022165367567
+*D_NET sky130_033 21.13028819107998
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,129 +25,129 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 sky130_033:33 0.3646396164884675
-2 sky130_033:34 0.3646396164884675
-3 sky130_033:35 0.3646396164884675
-4 sky130_033:36 0.3646396164884675
-5 sky130_033:37 0.3646396164884675
-6 sky130_033:2 0.3646396164884675
-7 sky130_033:4 0.15028170944755517
-8 sky130_033:38 0.376513757024573
-9 sky130_033:5 0.376513757024573
-10 sky130_033:39 0.32863727342457405
-11 sky130_033:40 0.32863727342457405
-12 sky130_033:41 0.32863727342457405
-13 sky130_033:7 0.32863727342457405
-14 sky130_033:42 0.32619951981268314
-15 sky130_033:43 0.32619951981268314
-16 sky130_033:8 0.32619951981268314
-17 sky130_033:10 0.3390308480097615
-18 sky130_033:12 0.2515093335409142
-19 sky130_033:44 0.35537238679618816
-20 sky130_033:45 0.35537238679618816
-21 sky130_033:46 0.35537238679618816
-22 sky130_033:14 0.35537238679618816
-23 sky130_033:47 0.2655085200626533
-24 sky130_033:16 0.2655085200626533
-25 sky130_033:48 0.363374924740353
-26 sky130_033:49 0.363374924740353
-27 sky130_033:50 0.363374924740353
-28 sky130_033:51 0.363374924740353
-29 sky130_033:52 0.363374924740353
-30 sky130_033:18 0.363374924740353
-31 sky130_033:53 0.38584436794588634
-32 sky130_033:54 0.38584436794588634
-33 sky130_033:55 0.38584436794588634
-34 sky130_033:56 0.38584436794588634
-35 sky130_033:57 0.38584436794588634
-36 sky130_033:58 0.38584436794588634
-37 sky130_033:59 0.38584436794588634
-38 sky130_033:60 0.38584436794588634
-39 sky130_033:61 0.38584436794588634
-40 sky130_033:20 0.38584436794588634
-41 sky130_033:62 0.2004609743607037
-42 sky130_033:22 0.2004609743607037
-43 sky130_033:63 0.3166234748175486
-44 sky130_033:64 0.3166234748175486
-45 sky130_033:65 0.3166234748175486
-46 sky130_033:66 0.3166234748175486
-47 sky130_033:23 0.3166234748175486
-48 sky130_033:67 0.40431448840715134
-49 sky130_033:68 0.40431448840715134
-50 sky130_033:69 0.40431448840715134
-51 sky130_033:25 0.40431448840715134
-52 sky130_033:70 0.2756087793423993
-53 sky130_033:71 0.2756087793423993
-54 sky130_033:27 0.2756087793423993
-55 sky130_033:72 0.3908662095550227
-56 sky130_033:73 0.3908662095550227
-57 sky130_033:74 0.3908662095550227
-58 sky130_033:75 0.3908662095550227
-59 sky130_033:76 0.3908662095550227
-60 sky130_033:77 0.3908662095550227
-61 sky130_033:29 0.3908662095550227
+1 sky130_033:33 0.36465465149666665
+2 sky130_033:34 0.36465465149666665
+3 sky130_033:35 0.36465465149666665
+4 sky130_033:36 0.36465465149666665
+5 sky130_033:37 0.36465465149666665
+6 sky130_033:2 0.36465465149666665
+7 sky130_033:4 0.15038572185
+8 sky130_033:38 0.37659777287000007
+9 sky130_033:5 0.37659777287000007
+10 sky130_033:39 0.32862065144999997
+11 sky130_033:40 0.32862065144999997
+12 sky130_033:41 0.32862065144999997
+13 sky130_033:7 0.32862065144999997
+14 sky130_033:42 0.32619277179999995
+15 sky130_033:43 0.32619277179999995
+16 sky130_033:8 0.32619277179999995
+17 sky130_033:10 0.3388211607
+18 sky130_033:12 0.25149976845
+19 sky130_033:44 0.35537276912500004
+20 sky130_033:45 0.35537276912500004
+21 sky130_033:46 0.35537276912500004
+22 sky130_033:14 0.35537276912500004
+23 sky130_033:47 0.26560463402000006
+24 sky130_033:16 0.26560463402000006
+25 sky130_033:48 0.36339645702499995
+26 sky130_033:49 0.36339645702499995
+27 sky130_033:50 0.36339645702499995
+28 sky130_033:51 0.36339645702499995
+29 sky130_033:52 0.36339645702499995
+30 sky130_033:18 0.36339645702499995
+31 sky130_033:53 0.38581863967499996
+32 sky130_033:54 0.38581863967499996
+33 sky130_033:55 0.38581863967499996
+34 sky130_033:56 0.38581863967499996
+35 sky130_033:57 0.38581863967499996
+36 sky130_033:58 0.38581863967499996
+37 sky130_033:59 0.38581863967499996
+38 sky130_033:60 0.38581863967499996
+39 sky130_033:61 0.38581863967499996
+40 sky130_033:20 0.38581863967499996
+41 sky130_033:62 0.20037182434500003
+42 sky130_033:22 0.20037182434500003
+43 sky130_033:63 0.31662253293000003
+44 sky130_033:64 0.31662253293000003
+45 sky130_033:65 0.31662253293000003
+46 sky130_033:66 0.31662253293000003
+47 sky130_033:23 0.31662253293000003
+48 sky130_033:67 0.4043490740625
+49 sky130_033:68 0.4043490740625
+50 sky130_033:69 0.4043490740625
+51 sky130_033:25 0.4043490740625
+52 sky130_033:70 0.27560050734333336
+53 sky130_033:71 0.27560050734333336
+54 sky130_033:27 0.27560050734333336
+55 sky130_033:72 0.3908682213
+56 sky130_033:73 0.3908682213
+57 sky130_033:74 0.3908682213
+58 sky130_033:75 0.3908682213
+59 sky130_033:76 0.3908682213
+60 sky130_033:77 0.3908682213
+61 sky130_033:29 0.3908682213
 *RES
-1 sky130_033:1 sky130_033:33 4.179887176551766
-2 sky130_033:33 sky130_033:34 4.179887176551766
-3 sky130_033:34 sky130_033:35 4.179887176551766
-4 sky130_033:35 sky130_033:36 4.179887176551766
-5 sky130_033:36 sky130_033:37 4.179887176551766
-6 sky130_033:37 sky130_033:2 4.179887176551766
-7 sky130_033:3 sky130_033:4 0.27475983427349093
-8 sky130_033:1 sky130_033:38 4.316001206720539
-9 sky130_033:38 sky130_033:5 4.316001206720539
-10 sky130_033:6 sky130_033:39 0.6008470565989882
-11 sky130_033:39 sky130_033:40 0.6008470565989882
-12 sky130_033:40 sky130_033:41 0.6008470565989882
-13 sky130_033:41 sky130_033:7 0.6008470565989882
-14 sky130_033:7 sky130_033:42 0.5963901151597075
-15 sky130_033:42 sky130_033:43 0.5963901151597075
-16 sky130_033:43 sky130_033:8 0.5963901151597075
-17 sky130_033:9 sky130_033:10 3.88633223043194
-18 sky130_033:11 sky130_033:12 0.45983415450869386
-19 sky130_033:13 sky130_033:44 4.073656331626163
-20 sky130_033:44 sky130_033:45 4.073656331626163
-21 sky130_033:45 sky130_033:46 4.073656331626163
-22 sky130_033:46 sky130_033:14 4.073656331626163
-23 sky130_033:15 sky130_033:47 3.043541096720689
-24 sky130_033:47 sky130_033:16 3.043541096720689
-25 sky130_033:17 sky130_033:48 0.664357854777023
-26 sky130_033:48 sky130_033:49 0.664357854777023
-27 sky130_033:49 sky130_033:50 0.664357854777023
-28 sky130_033:50 sky130_033:51 0.664357854777023
-29 sky130_033:51 sky130_033:52 0.664357854777023
-30 sky130_033:52 sky130_033:18 0.664357854777023
-31 sky130_033:19 sky130_033:53 0.7054387056275014
-32 sky130_033:53 sky130_033:54 0.7054387056275014
-33 sky130_033:54 sky130_033:55 0.7054387056275014
-34 sky130_033:55 sky130_033:56 0.7054387056275014
-35 sky130_033:56 sky130_033:57 0.7054387056275014
-36 sky130_033:57 sky130_033:58 0.7054387056275014
-37 sky130_033:58 sky130_033:59 0.7054387056275014
-38 sky130_033:59 sky130_033:60 0.7054387056275014
-39 sky130_033:60 sky130_033:61 0.7054387056275014
-40 sky130_033:61 sky130_033:20 0.7054387056275014
-41 sky130_033:21 sky130_033:62 2.2978969323150285
-42 sky130_033:62 sky130_033:22 2.2978969323150285
-43 sky130_033:10 sky130_033:63 3.6294750826313176
-44 sky130_033:63 sky130_033:64 3.6294750826313176
-45 sky130_033:64 sky130_033:65 3.6294750826313176
-46 sky130_033:65 sky130_033:66 3.6294750826313176
-47 sky130_033:66 sky130_033:23 3.6294750826313176
-48 sky130_033:24 sky130_033:67 0.7392076004291646
-49 sky130_033:67 sky130_033:68 0.7392076004291646
-50 sky130_033:68 sky130_033:69 0.7392076004291646
-51 sky130_033:69 sky130_033:25 0.7392076004291646
-52 sky130_033:26 sky130_033:70 3.159321012928981
-53 sky130_033:70 sky130_033:71 3.159321012928981
-54 sky130_033:71 sky130_033:27 3.159321012928981
-55 sky130_033:28 sky130_033:72 0.7146201314533471
-56 sky130_033:72 sky130_033:73 0.7146201314533471
-57 sky130_033:73 sky130_033:74 0.7146201314533471
-58 sky130_033:74 sky130_033:75 0.7146201314533471
-59 sky130_033:75 sky130_033:76 0.7146201314533471
-60 sky130_033:76 sky130_033:77 0.7146201314533471
-61 sky130_033:77 sky130_033:29 0.7146201314533471
+1 sky130_033:1 sky130_033:33 4.180059523809524
+2 sky130_033:33 sky130_033:34 4.180059523809524
+3 sky130_033:34 sky130_033:35 4.180059523809524
+4 sky130_033:35 sky130_033:36 4.180059523809524
+5 sky130_033:36 sky130_033:37 4.180059523809524
+6 sky130_033:37 sky130_033:2 4.180059523809524
+7 sky130_033:3 sky130_033:4 0.27495
+8 sky130_033:1 sky130_033:38 4.316964285714286
+9 sky130_033:38 sky130_033:5 4.316964285714286
+10 sky130_033:6 sky130_033:39 0.6008166666666667
+11 sky130_033:39 sky130_033:40 0.6008166666666667
+12 sky130_033:40 sky130_033:41 0.6008166666666667
+13 sky130_033:41 sky130_033:7 0.6008166666666667
+14 sky130_033:7 sky130_033:42 0.5963777777777778
+15 sky130_033:42 sky130_033:43 0.5963777777777778
+16 sky130_033:43 sky130_033:8 0.5963777777777778
+17 sky130_033:9 sky130_033:10 3.8839285714285707
+18 sky130_033:11 sky130_033:12 0.4598166666666667
+19 sky130_033:13 sky130_033:44 4.073660714285714
+20 sky130_033:44 sky130_033:45 4.073660714285714
+21 sky130_033:45 sky130_033:46 4.073660714285714
+22 sky130_033:46 sky130_033:14 4.073660714285714
+23 sky130_033:15 sky130_033:47 3.044642857142857
+24 sky130_033:47 sky130_033:16 3.044642857142857
+25 sky130_033:17 sky130_033:48 0.6643972222222223
+26 sky130_033:48 sky130_033:49 0.6643972222222223
+27 sky130_033:49 sky130_033:50 0.6643972222222223
+28 sky130_033:50 sky130_033:51 0.6643972222222223
+29 sky130_033:51 sky130_033:52 0.6643972222222223
+30 sky130_033:52 sky130_033:18 0.6643972222222223
+31 sky130_033:19 sky130_033:53 0.7053916666666666
+32 sky130_033:53 sky130_033:54 0.7053916666666666
+33 sky130_033:54 sky130_033:55 0.7053916666666666
+34 sky130_033:55 sky130_033:56 0.7053916666666666
+35 sky130_033:56 sky130_033:57 0.7053916666666666
+36 sky130_033:57 sky130_033:58 0.7053916666666666
+37 sky130_033:58 sky130_033:59 0.7053916666666666
+38 sky130_033:59 sky130_033:60 0.7053916666666666
+39 sky130_033:60 sky130_033:61 0.7053916666666666
+40 sky130_033:61 sky130_033:20 0.7053916666666666
+41 sky130_033:21 sky130_033:62 2.2968749999999996
+42 sky130_033:62 sky130_033:22 2.2968749999999996
+43 sky130_033:10 sky130_033:63 3.6294642857142856
+44 sky130_033:63 sky130_033:64 3.6294642857142856
+45 sky130_033:64 sky130_033:65 3.6294642857142856
+46 sky130_033:65 sky130_033:66 3.6294642857142856
+47 sky130_033:66 sky130_033:23 3.6294642857142856
+48 sky130_033:24 sky130_033:67 0.7392708333333334
+49 sky130_033:67 sky130_033:68 0.7392708333333334
+50 sky130_033:68 sky130_033:69 0.7392708333333334
+51 sky130_033:69 sky130_033:25 0.7392708333333334
+52 sky130_033:26 sky130_033:70 3.1592261904761902
+53 sky130_033:70 sky130_033:71 3.1592261904761902
+54 sky130_033:71 sky130_033:27 3.1592261904761902
+55 sky130_033:28 sky130_033:72 0.7146238095238096
+56 sky130_033:72 sky130_033:73 0.7146238095238096
+57 sky130_033:73 sky130_033:74 0.7146238095238096
+58 sky130_033:74 sky130_033:75 0.7146238095238096
+59 sky130_033:75 sky130_033:76 0.7146238095238096
+60 sky130_033:76 sky130_033:77 0.7146238095238096
+61 sky130_033:77 sky130_033:29 0.7146238095238096
 62 drv:Y sky130_033:1 4.5
 63 ld1:A sky130_033:15 4.5
 64 sky130_033:15 sky130_033:8 3.41

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_036 7.906468469923655
+*D_NET sky130_036 7.906870785599997
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -21,55 +21,55 @@
 *I ld3:A I
 *I ld4:A I
 *CAP
-1 sky130_036:2 0.1927023131490825
-2 ld2:A 0.06557768837504815
-3 sky130_036:12 0.28588443146372144
-4 sky130_036:4 0.28588443146372144
-5 sky130_036:13 0.2675830506996335
-6 sky130_036:14 0.2675830506996335
-7 sky130_036:6 0.2675830506996335
-8 sky130_036:15 0.3865076193839573
-9 sky130_036:16 0.3865076193839573
-10 sky130_036:17 0.3865076193839573
-11 sky130_036:7 0.3865076193839573
-12 sky130_036:18 0.37497223088588805
-13 sky130_036:19 0.37497223088588805
-14 sky130_036:9 0.37497223088588805
-15 sky130_036:20 0.34533685495201805
-16 sky130_036:21 0.34533685495201805
-17 sky130_036:22 0.34533685495201805
-18 sky130_036:10 0.34533685495201805
-19 sky130_036:23 0.3702293105619355
-20 sky130_036:24 0.3702293105619355
-21 sky130_036:25 0.3702293105619355
-22 sky130_036:26 0.3702293105619355
-23 sky130_036:27 0.3702293105619355
-24 ld3:A 0.3702293105619355
+1 sky130_036:2 0.19277755695000004
+2 ld2:A 0.0656758064
+3 sky130_036:12 0.28579568656000004
+4 sky130_036:4 0.28579568656000004
+5 sky130_036:13 0.26755188207
+6 sky130_036:14 0.26755188207
+7 sky130_036:6 0.26755188207
+8 sky130_036:15 0.38653389928000004
+9 sky130_036:16 0.38653389928000004
+10 sky130_036:17 0.38653389928000004
+11 sky130_036:7 0.38653389928000004
+12 sky130_036:18 0.3750399744300001
+13 sky130_036:19 0.3750399744300001
+14 sky130_036:9 0.3750399744300001
+15 sky130_036:20 0.34534444166750006
+16 sky130_036:21 0.34534444166750006
+17 sky130_036:22 0.34534444166750006
+18 sky130_036:10 0.34534444166750006
+19 sky130_036:23 0.3702561859733333
+20 sky130_036:24 0.3702561859733333
+21 sky130_036:25 0.3702561859733333
+22 sky130_036:26 0.3702561859733333
+23 sky130_036:27 0.3702561859733333
+24 ld3:A 0.3702561859733333
 *RES
-1 sky130_036:1 sky130_036:2 2.2089589040832807
-2 sky130_036:3 ld2:A 0.6909305082432031
-3 sky130_036:3 sky130_036:12 3.012095735982142
-4 sky130_036:12 sky130_036:4 3.012095735982142
-5 sky130_036:5 sky130_036:13 3.0673215737033694
-6 sky130_036:13 sky130_036:14 3.0673215737033694
-7 sky130_036:14 sky130_036:6 3.0673215737033694
-8 sky130_036:4 sky130_036:15 4.072267756276061
-9 sky130_036:15 sky130_036:16 4.072267756276061
-10 sky130_036:16 sky130_036:17 4.072267756276061
-11 sky130_036:17 sky130_036:7 4.072267756276061
-12 sky130_036:8 sky130_036:18 4.29833059429104
-13 sky130_036:18 sky130_036:19 4.29833059429104
-14 sky130_036:19 sky130_036:9 4.29833059429104
-15 sky130_036:1 sky130_036:20 3.958618390139489
-16 sky130_036:20 sky130_036:21 3.958618390139489
-17 sky130_036:21 sky130_036:22 3.958618390139489
-18 sky130_036:22 sky130_036:10 3.958618390139489
-19 sky130_036:11 sky130_036:23 3.900758505699629
-20 sky130_036:23 sky130_036:24 3.900758505699629
-21 sky130_036:24 sky130_036:25 3.900758505699629
-22 sky130_036:25 sky130_036:26 3.900758505699629
-23 sky130_036:26 sky130_036:27 3.900758505699629
-24 sky130_036:27 ld3:A 3.900758505699629
+1 sky130_036:1 sky130_036:2 2.2098214285714284
+2 sky130_036:3 ld2:A 0.6919642857142857
+3 sky130_036:3 sky130_036:12 3.011160714285714
+4 sky130_036:12 sky130_036:4 3.011160714285714
+5 sky130_036:5 sky130_036:13 3.066964285714285
+6 sky130_036:13 sky130_036:14 3.066964285714285
+7 sky130_036:14 sky130_036:6 3.066964285714285
+8 sky130_036:4 sky130_036:15 4.072544642857142
+9 sky130_036:15 sky130_036:16 4.072544642857142
+10 sky130_036:16 sky130_036:17 4.072544642857142
+11 sky130_036:17 sky130_036:7 4.072544642857142
+12 sky130_036:8 sky130_036:18 4.299107142857142
+13 sky130_036:18 sky130_036:19 4.299107142857142
+14 sky130_036:19 sky130_036:9 4.299107142857142
+15 sky130_036:1 sky130_036:20 3.9587053571428568
+16 sky130_036:20 sky130_036:21 3.9587053571428568
+17 sky130_036:21 sky130_036:22 3.9587053571428568
+18 sky130_036:22 sky130_036:10 3.9587053571428568
+19 sky130_036:11 sky130_036:23 3.901041666666666
+20 sky130_036:23 sky130_036:24 3.901041666666666
+21 sky130_036:24 sky130_036:25 3.901041666666666
+22 sky130_036:25 sky130_036:26 3.901041666666666
+23 sky130_036:26 sky130_036:27 3.901041666666666
+24 sky130_036:27 ld3:A 3.901041666666666
 25 drv:Y sky130_036:1 4.5
 26 ld1:A sky130_036:6 4.5
 27 ld4:A sky130_036:9 4.5

@@ -13,33 +13,33 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_038 3.424429719774031
+*D_NET sky130_038 3.4244214573300003
 *CONN
 *I drv:Y O
 *I ld1:A I
 *I ld2:A I
 *CAP
-1 sky130_038:10 0.3518019167673209
-2 sky130_038:11 0.3518019167673209
-3 sky130_038:2 0.3518019167673209
-4 sky130_038:3 0.30702901005704425
-5 sky130_038:12 0.23322013307801825
-6 sky130_038:5 0.23322013307801825
-7 sky130_038:13 0.398888673314747
-8 sky130_038:14 0.398888673314747
-9 sky130_038:15 0.398888673314747
-10 sky130_038:7 0.398888673314747
+1 sky130_038:10 0.3518028143666667
+2 sky130_038:11 0.3518028143666667
+3 sky130_038:2 0.3518028143666667
+4 sky130_038:3 0.30688629268
+5 sky130_038:12 0.233290671075
+6 sky130_038:5 0.233290671075
+7 sky130_038:13 0.39888634485
+8 sky130_038:14 0.39888634485
+9 sky130_038:15 0.39888634485
+10 sky130_038:7 0.39888634485
 *RES
-1 sky130_038:1 sky130_038:10 4.032727805999555
-2 sky130_038:10 sky130_038:11 4.032727805999555
-3 sky130_038:11 sky130_038:2 4.032727805999555
-4 sky130_038:2 sky130_038:3 3.519493121251161
-5 sky130_038:4 sky130_038:12 0.4263960354810847
-6 sky130_038:12 sky130_038:5 0.4263960354810847
-7 sky130_038:6 sky130_038:13 0.7292875904620975
-8 sky130_038:13 sky130_038:14 0.7292875904620975
-9 sky130_038:14 sky130_038:15 0.7292875904620975
-10 sky130_038:15 sky130_038:7 0.7292875904620975
+1 sky130_038:1 sky130_038:10 4.032738095238095
+2 sky130_038:10 sky130_038:11 4.032738095238095
+3 sky130_038:11 sky130_038:2 4.032738095238095
+4 sky130_038:2 sky130_038:3 3.5178571428571423
+5 sky130_038:4 sky130_038:12 0.42652500000000004
+6 sky130_038:12 sky130_038:5 0.42652500000000004
+7 sky130_038:6 sky130_038:13 0.7292833333333334
+8 sky130_038:13 sky130_038:14 0.7292833333333334
+9 sky130_038:14 sky130_038:15 0.7292833333333334
+10 sky130_038:15 sky130_038:7 0.7292833333333334
 11 drv:Y sky130_038:1 4.5
 12 ld1:A sky130_038:8 4.5
 13 sky130_038:8 sky130_038:5 3.41

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_043 1.0924659322101027
+*D_NET sky130_043 1.09235776002
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,27 +22,27 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 sky130_043:2 0.04589572281127299
-2 sky130_043:4 0.15096533049154176
-3 sky130_043:5 0.04997986359579233
-4 sky130_043:7 0.21670608875041567
-5 sky130_043:8 0.09443261391427327
-6 sky130_043:9 0.11672781070004577
-7 sky130_043:11 0.03128361724075313
-8 sky130_043:13 0.17587216952389653
-9 sky130_043:14 0.03366044327719549
-10 sky130_043:16 0.17694227190491568
+1 sky130_043:2 0.04574925108
+2 sky130_043:4 0.1510889406
+3 sky130_043:5 0.0501636525
+4 sky130_043:7 0.21679921949999995
+5 sky130_043:8 0.09430766670000001
+6 sky130_043:9 0.11678098302000002
+7 sky130_043:11 0.03129060899999999
+8 sky130_043:13 0.17567441909999998
+9 sky130_043:14 0.033525652499999996
+10 sky130_043:16 0.17697736602
 *RES
-1 sky130_043:1 sky130_043:2 0.2552789837387526
-2 sky130_043:3 sky130_043:4 0.13227502680787614
-3 sky130_043:1 sky130_043:5 0.27799559533250234
-4 sky130_043:6 sky130_043:7 0.1898767326614586
-5 sky130_043:5 sky130_043:8 0.5252485468190196
-6 sky130_043:8 sky130_043:9 0.6492578189059068
-7 sky130_043:10 sky130_043:11 0.027410540524069542
-8 sky130_043:12 sky130_043:13 0.15409826787903566
-9 sky130_043:7 sky130_043:14 0.02949310296846922
-10 sky130_043:15 sky130_043:16 0.9841798011996503
+1 sky130_043:1 sky130_043:2 0.2544642857142857
+2 sky130_043:3 sky130_043:4 0.13238333333333333
+3 sky130_043:1 sky130_043:5 0.2790178571428571
+4 sky130_043:6 sky130_043:7 0.18995833333333334
+5 sky130_043:5 sky130_043:8 0.5245535714285714
+6 sky130_043:8 sky130_043:9 0.6495535714285714
+7 sky130_043:10 sky130_043:11 0.027416666666666666
+8 sky130_043:12 sky130_043:13 0.153925
+9 sky130_043:7 sky130_043:14 0.029375000000000002
+10 sky130_043:15 sky130_043:16 0.984375
 11 drv:Y sky130_043:1 4.5
 12 ld1:A sky130_043:17 4.5
 13 sky130_043:17 sky130_043:7 3.41

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_046 1.2790919949183526
+*D_NET sky130_046 1.2795121745099998
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -22,27 +22,27 @@
 *I ld4:A I
 *I ld5:A I
 *CAP
-1 sky130_046:2 0.009448777937741496
-2 sky130_046:4 0.25696416133758326
-3 sky130_046:5 0.0007957363882094972
-4 sky130_046:7 0.09725477231377277
-5 sky130_046:8 0.1367962538798243
-6 sky130_046:10 0.386231606470061
-7 sky130_046:11 0.1148725217429297
-8 sky130_046:13 0.1144184403829461
-9 sky130_046:15 0.044204835450080505
-10 sky130_046:17 0.11810488901520398
+1 sky130_046:2 0.009484576375
+2 sky130_046:4 0.25706960999999995
+3 sky130_046:5 0.0008568987
+4 sky130_046:7 0.09712206208
+5 sky130_046:8 0.13695728285499997
+6 sky130_046:10 0.38603286434999995
+7 sky130_046:11 0.11495306566499999
+8 sky130_046:13 0.11439597644999998
+9 sky130_046:15 0.044387817435
+10 sky130_046:17 0.1182520206
 *RES
-1 sky130_046:1 sky130_046:2 0.019509418305194218
-2 sky130_046:3 sky130_046:4 0.46980720836144013
-3 sky130_046:3 sky130_046:5 0.0014548436995662915
-4 sky130_046:6 sky130_046:7 0.200807347547776
-5 sky130_046:7 sky130_046:8 0.2824508478355621
-6 sky130_046:9 sky130_046:10 0.7061466932669666
-7 sky130_046:8 sky130_046:11 0.23718369647609835
-8 sky130_046:12 sky130_046:13 0.20919107077645108
-9 sky130_046:14 sky130_046:15 0.09127218689976299
-10 sky130_046:16 sky130_046:17 0.21593099953411796
+1 sky130_046:1 sky130_046:2 0.019583333333333335
+2 sky130_046:3 sky130_046:4 0.47000000000000003
+3 sky130_046:3 sky130_046:5 0.0015666666666666667
+4 sky130_046:6 sky130_046:7 0.20053333333333334
+5 sky130_046:7 sky130_046:8 0.28278333333333333
+6 sky130_046:9 sky130_046:10 0.7057833333333333
+7 sky130_046:8 sky130_046:11 0.23735
+8 sky130_046:12 sky130_046:13 0.20915
+9 sky130_046:14 sky130_046:15 0.09165
+10 sky130_046:16 sky130_046:17 0.2162
 11 drv:Y sky130_046:18 4.5
 12 sky130_046:18 sky130_046:19 3.41
 13 sky130_046:19 sky130_046:1 3.41

@@ -13,26 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_056 0.9242793100913572
+*D_NET sky130_056 0.92368489912
 *CONN
 *I drv:Y O
 *I ld1:A I
 *I ld2:A I
 *I ld3:A I
 *CAP
-1 sky130_056:2 0.062023220572836026
-2 sky130_056:3 0.06283115192835274
-3 sky130_056:5 0.22295447356601883
-4 sky130_056:7 0.3558377713344709
-5 sky130_056:8 0.1958990613001068
-6 sky130_056:10 0.024733631389572106
+1 sky130_056:2 0.061839437965
+2 sky130_056:3 0.06297758713
+3 sky130_056:5 0.22279366199999998
+4 sky130_056:7 0.3556129605
+5 sky130_056:8 0.19580135294999998
+6 sky130_056:10 0.024659898575000002
 *RES
-1 sky130_056:1 sky130_056:2 0.12806279952431776
-2 sky130_056:2 sky130_056:3 0.12973098041294873
-3 sky130_056:4 sky130_056:5 0.407627344889304
-4 sky130_056:6 sky130_056:7 0.6505776879935413
-5 sky130_056:5 sky130_056:8 0.3581619733699764
-6 sky130_056:9 sky130_056:10 0.05106890691739378
+1 sky130_056:1 sky130_056:2 0.12768333333333334
+2 sky130_056:2 sky130_056:3 0.13003333333333333
+3 sky130_056:4 sky130_056:5 0.4073333333333334
+4 sky130_056:6 sky130_056:7 0.6501666666666668
+5 sky130_056:5 sky130_056:8 0.3579833333333334
+6 sky130_056:9 sky130_056:10 0.05091666666666667
 7 drv:Y sky130_056:11 4.5
 8 sky130_056:11 sky130_056:12 3.41
 9 sky130_056:12 sky130_056:1 3.41

@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET sky130_060 0.8405869098626317
+*D_NET sky130_060 0.8410028062799998
 *CONN
 *I drv:Y O
 *I ld1:A I
@@ -25,39 +25,39 @@
 *I ld7:A I
 *I ld8:A I
 *CAP
-1 sky130_060:2 0.02152798164708817
-2 sky130_060:4 0.022200751649551063
-3 ld7:A 0.011573550003412472
-4 sky130_060:5 0.05363586581944609
-5 ld4:A 0.03493220724702157
-6 sky130_060:7 0.03271416700760339
-7 ld8:A 0.007858124265839221
-8 sky130_060:10 0.061565609083045106
-9 sky130_060:12 0.006506243805175982
-10 ld2:A 0.08511145948819653
-11 sky130_060:14 0.050733232749724654
-12 sky130_060:16 0.05615963378038051
-13 sky130_060:17 0.167917265147052
-14 sky130_060:19 0.06272098444768806
-15 sky130_060:20 0.034326517518549
-16 sky130_060:22 0.13110331620285792
+1 sky130_060:2 0.021670697880000003
+2 sky130_060:4 0.022087988
+3 ld7:A 0.01148575376
+4 sky130_060:5 0.05377543548
+5 ld4:A 0.03489902104
+6 sky130_060:7 0.03250604682
+7 ld8:A 0.007951675679999999
+8 sky130_060:10 0.06140031066
+9 sky130_060:12 0.00682225674
+10 ld2:A 0.08525963367999999
+11 sky130_060:14 0.05080237239999999
+12 sky130_060:16 0.0561832908
+13 sky130_060:17 0.16786870879999996
+14 sky130_060:19 0.06260423832
+15 sky130_060:20 0.03445726128
+16 sky130_060:22 0.13122811494
 *RES
-1 sky130_060:1 sky130_060:2 0.11974190491374799
-2 sky130_060:3 sky130_060:4 0.11217691991173645
-3 sky130_060:4 ld7:A 0.058479334948712484
-4 sky130_060:1 sky130_060:5 0.29833083519872605
-5 sky130_060:6 ld4:A 0.17650697041911004
-6 sky130_060:5 sky130_060:7 0.18196116753410355
-7 sky130_060:8 ld8:A 0.03970587078943989
-8 sky130_060:9 sky130_060:10 0.34243727208751523
-9 sky130_060:11 sky130_060:12 0.036188716612475365
-10 sky130_060:13 ld2:A 0.43005487045171686
-11 ld8:A sky130_060:14 0.2563470767506392
-12 sky130_060:15 sky130_060:16 0.3123684160623946
-13 ld6:A sky130_060:17 0.8484596333286566
-14 sky130_060:18 sky130_060:19 0.3488636454150621
-15 ld2:A sky130_060:20 0.1734465151140482
-16 sky130_060:21 sky130_060:22 0.7292165647476294
+1 sky130_060:1 sky130_060:2 0.12053571428571429
+2 sky130_060:3 sky130_060:4 0.11160714285714285
+3 sky130_060:4 ld7:A 0.05803571428571428
+4 sky130_060:1 sky130_060:5 0.29910714285714285
+5 sky130_060:6 ld4:A 0.1763392857142857
+6 sky130_060:5 sky130_060:7 0.18080357142857142
+7 sky130_060:8 ld8:A 0.040178571428571425
+8 sky130_060:9 sky130_060:10 0.34151785714285715
+9 sky130_060:11 sky130_060:12 0.03794642857142857
+10 sky130_060:13 ld2:A 0.4308035714285714
+11 ld8:A sky130_060:14 0.25669642857142855
+12 sky130_060:15 sky130_060:16 0.31249999999999994
+13 ld6:A sky130_060:17 0.8482142857142856
+14 sky130_060:18 sky130_060:19 0.3482142857142857
+15 ld2:A sky130_060:20 0.17410714285714285
+16 sky130_060:21 sky130_060:22 0.7299107142857142
 17 drv:Y sky130_060:1 4.5
 18 ld1:A sky130_060:19 4.5
 19 ld3:A sky130_060:22 4.5

@@ -14,8 +14,9 @@ parts of the specification that are not built yet are listed, each with its reas
 ## Running
 
 Two commands do all set-up on a fresh machine. The first runs the main job on the bundled cases and
-prints, for every node, the Elmore delay by both forms, the exact 50% delay and ngspice's 50% delay and
-first moment. The second sets up and runs the tests.
+prints a line per net: its tree nodes and sinks, the worst Elmore delay and exact 50% delay over its
+nodes, the worst disagreement with ngspice (the 50% delay against ngspice's, and both Elmore forms
+against ngspice's first moment) and both proofs. The second sets up and runs the tests.
 
 ```
 make run
@@ -27,6 +28,27 @@ with numpy and scipy (and pytest for the tests). ngspice 45 with its shared libr
 must be installed; set `PARE_LIBNGSPICE` to the library's path if the loader can't find it.
 `.venv/bin/pare check FILE.toml ...` runs the main job on other case descriptions, from any folder.
 The installed package is `pare` alone. The signoff benches in `benches/` run from the repository.
+
+The main job's output on the bundled cases (`pare check tests/cases --workers 6`, 1 min 19 s on an
+8-core AMD EPYC host, 2026-12-21), cut short:
+
+```
+net               nodes sinks   elmore_ns    delay_ns delay_err_% elmore_err_% monotone bound
+branch3               3     2   15.000000   11.077365    9.33e-03     5.56e-06     pass  pass
+ihp_001              49     8    0.001099    0.000767    5.64e-03     5.10e-03     pass  pass
+...
+sky130_102        18778     8    0.286272    0.204849    9.73e-03     8.66e-03     pass  pass
+via_junction          9     3    0.027041    0.018856    1.13e-05     1.22e-06     pass  pass
+coupling.spef: refused: net victim: coupling capacitor 3 joins victim:1 of net victim to aggressor:1 of net aggressor
+...
+zero_resistance.spef: refused: net zero_resistance: resistor 2 (zero_resistance:1 ld:A) has resistance 0.0 ohm, not positive
+128 nets, 0 refused, 0 with a refusal or a failed proof
+worst net sky130_034: 50% delay 2.44e-01% and Elmore 1.08e-01% from ngspice
+```
+
+While ngspice runs, a count of the nets done goes to stderr. `--nodes` adds the table of every node
+of every net (Elmore by both forms, exact 50% delay, ngspice's 50% delay and first moment), and
+`--net NAME` runs that net alone and prints its table.
 
 ## Tools
 
@@ -61,6 +83,14 @@ capacitance come from the kit's tech LEF through `pare/tech.py` (r = RPERSQ / wi
 c = CPERSQDIST x width + 2 x EDGECAPACITANCE), and a fifth of the nets are routed at twice the
 minimum width. `pare/wires.py` cuts every wire into L sections no longer than 5 um.
 
+The drawn length and every route point are snapped to the tech LEF's MANUFACTURINGGRID (0.005 um
+on both kits) before any wire is built, and a segment that snaps to nothing is kept at one grid
+step. Every written value then follows from IEEE basic operations on grid numbers. The lengths are
+drawn through `numpy.exp` and `numpy.log`, whose last bit differs between hosts (numpy picks its
+kernels by processor), and a test regenerates the whole set with every result of those two
+functions moved by one unit in the last place, up and then down, and finds it byte for byte equal
+to the committed files.
+
 | Role | Nets per kit | Use |
 |---|---|---|
 | `fit` | 22 | tuning of any constant, and the two large nets (about 3,000 and 19,000 nodes, cut at 1 um and 0.16 um) |
@@ -80,10 +110,15 @@ Elmore delays and three moments are summed by pointer doubling in `pare/moments.
 any depth takes about log2(depth) vector passes. `python -m benches.million` times them on a
 one-million-node random tree and a one-million-section chain (no test is timed).
 
-| Tree | Depth | Elmore and three moments | Run |
-|---|---|---|---|
-| random, 1,000,000 nodes | 31 | 0.20 s | `benches.million` on one core of an AMD EPYC host, OMP_NUM_THREADS=1, 2026-12-20 |
-| chain, 1,000,000 sections | 1,000,001 | 0.45 s | same run |
+| Tree | Depth | Figure | Time | Run |
+|---|---|---|---|---|
+| random, 1,000,000 nodes | 31 | Elmore delay (`random_elmore_s`) | 0.167 s | M1 |
+| random, 1,000,000 nodes | 31 | Elmore delay and three moments (`random_elmore_moments_s`) | 0.310 s | M1 |
+| chain, 1,000,000 sections | 1,000,001 | Elmore delay (`chain_elmore_s`) | 0.310 s | M1 |
+| chain, 1,000,000 sections | 1,000,001 | Elmore delay and three moments (`chain_elmore_moments_s`) | 0.595 s | M1 |
+
+M1 is `python -m benches.million` pinned to one core of an AMD EPYC host with OMP_NUM_THREADS=1, on
+2026-12-21, best of three repeats.
 
 ## Reduction
 
