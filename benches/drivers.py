@@ -6,11 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
+from pare.characterise import cell_grid
 from pare.drivers import RECEIVER_LOAD, arc_deck
+from pare.liberty import kit_cells, kit_liberty, read_cells, read_header
+from pare.library import max_transition, output_limits
 from pare.ngspice import NgspiceError, Session, crossing
 
 KITS = {"ss_n40C_1v28": "sky130A", "slow_1p08V_125C": "ihp-sg13g2"}
 POINT = {"sky130A": ("sky130_fd_sc_hd__nor2_2", "A", 3, -3), "ihp-sg13g2": ("sg13g2_nand2b_1", "B", 3, -3)}
+LIBRARY = {"sky130A": "lib/pare_sky130hd_ss_n40C_1v28.lib", "ihp-sg13g2": "lib/pare_sg13g2_slow_1p08V_125C.lib"}
 CHARGING_RESISTANCE = 10e3       # ohm, so the pin charges over a few tens of ps
 
 WAVEFORM = """* {cell} {pin} into one load, a deck of its own
@@ -33,6 +37,37 @@ def direct_deck(arc, setup, netlist_text, **values):
     ports = next(line for line in lines if line.startswith("X1 ")).split(None, 1)[1].rsplit(" ", 1)[0]
     return WAVEFORM.format(cell=arc.cell, pin=arc.pin, header=os.environ["SIGNOFF_HEADER"],
                            netlist=os.environ["SIGNOFF_NETLIST"], vdd=setup.vdd, sides=sides, ports=ports, **values)
+
+
+def max_capacitance_point(kit, cell_name, results, setup, netlist_text, session):
+    """The written max_capacitance of a cell's output, run again at the arc, edge and slew that set it."""
+    _, header = kit_liberty(kit)
+    cell = kit_cells(kit, [cell_name])[cell_name]
+    output = next(name for name, pin in cell.pins.items() if pin.direction == "output")
+    own = [result for result in results if result.arc.cell == cell_name]
+    limit = output_limits(cell, own, setup, cell_grid(cell), max_transition(header))[output]
+    if not limit.reached:
+        raise SystemExit(f"drivers: {cell_name} {output} keeps its slew below the limit on the whole grid")
+    written = read_cells(LIBRARY[kit], [cell_name], read_header(LIBRARY[kit]))[cell_name].pins[output]
+    if abs(written.max_capacitance - limit.load) > 1e-6 * limit.load:
+        raise SystemExit(f"drivers: {LIBRARY[kit]} gives {cell_name} {output} a max_capacitance of "
+                         f"{written.max_capacitance * 1e15:.6g} fF, and these tables {limit.load * 1e15:.6g} fF")
+
+    table = limit.table
+    ramp = setup.ramp(limit.slew)
+    start, end = (0.0, setup.vdd) if table.input_edge == "rise" else (setup.vdd, 0.0)
+    stop = ramp + 4.0 * float(table.waveform(limit.slew, limit.load)[-1])
+    deck = direct_deck(table.arc, setup, netlist_text, start=start, ramp=float(ramp), end=end,
+                       load=float(limit.load), step=float(stop / 20000), stop=float(stop))
+    wave = session.run(table.arc.name, deck, ["out"])
+    rising = table.output_edge == "rise"
+    low, high = (crossing(wave["time"], wave["out"], (share if rising else 1.0 - share) * setup.vdd,
+                          table.arc.name, "out", rising) for share in (setup.slew_lower, setup.slew_upper))
+    slew = abs(high - low) / setup.slew_derate
+    target = max_transition(header)
+    print(f"# max_capacitance of {cell_name} {output}: {limit.load * 1e15:.4f} fF, set by {limit.row}; "
+          f"ngspice there {slew * 1e9:.4f} ns against the limit {target * 1e9:.4g} ns")
+    return abs(slew - target) / target * 100.0
 
 
 def main():
@@ -92,7 +127,10 @@ def main():
           f"table {receiver * 1e15:.4f} fF, from the {CHARGING_RESISTANCE / 1e3:g} kohm charging delay "
           f"{charged * 1e15:.4f} fF")
 
+    limit_pct = max_capacitance_point(kit, cell, saved["results"], setup, netlist_text, session)
+
     print(f"waveform_point_pct = {max(errors):.6g}")
+    print(f"max_capacitance_slew_pct = {limit_pct:.6g}")
     print(f"receiver_capacitance_pct = {abs(charged - receiver) / receiver * 100.0:.6g}")
     return 0
 

@@ -8,7 +8,7 @@ import numpy as np
 from pare.cases import find_cases, load_case
 from pare.drivers import ABSTOL, ARCS, GMIN, INVERTERS, CharacteriseError, Setup, characterise_arc
 from pare.kits import cell_netlists, init_lines, kit, model_header
-from pare.library import library_text
+from pare.library import library_text, max_transition, output_limits
 from pare.liberty import kit_cells, kit_liberty
 from pare.ngspice import Job, run_pool
 
@@ -34,6 +34,12 @@ def corner_name(kit_name, conditions):
         if name.startswith(prefix):
             return name[len(prefix):]
     return name
+
+
+def library_name(kit_name):
+    """Name of PARE's Liberty of a kit's driver cells at its lowest-voltage corner."""
+    _, header = kit_liberty(kit_name)
+    return f"pare_{PREFIX[kit_name]}_{corner_name(kit_name, header.conditions)}"
 
 
 def process_word(corner):
@@ -157,4 +163,6 @@ def characterise(kit_name, liberty_path, tables_path, folder, workers, left_out_
     text = library_text(plan.library, header, setup, entries, command)
     Path(liberty_path).parent.mkdir(parents=True, exist_ok=True)
     Path(liberty_path).write_text(text)
-    return plan, outcomes
+    limits = {(cell.name, pin): limit for cell, results, _, grid in entries
+              for pin, limit in output_limits(cell, results, setup, grid, max_transition(header)).items()}
+    return plan, outcomes, limits

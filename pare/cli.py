@@ -142,18 +142,18 @@ def cases(args):
 
 
 def characterise_command(args):
-    from pare.characterise import PREFIX, characterise, corner_name
-    from pare.liberty import kit_liberty
+    from pare.characterise import characterise, library_name
 
-    _, header = kit_liberty(args.kit)
-    name = f"pare_{PREFIX[args.kit]}_{corner_name(args.kit, header.conditions)}"
-    liberty = args.liberty or f"lib/{name}.lib"
+    liberty = args.liberty or f"lib/{library_name(args.kit)}.lib"
     tables = args.tables or f"build/drivers/{args.kit}.pickle"
     folder = args.folder or f"build/kits/{args.kit}"
-    plan, outcomes = characterise(args.kit, liberty, tables, folder, args.workers, args.left_out, args.cases,
-                                  f"pare characterise --kit {args.kit}")
+    plan, outcomes, limits = characterise(args.kit, liberty, tables, folder, args.workers, args.left_out, args.cases,
+                                          f"pare characterise --kit {args.kit}")
     runs = sum(table.runs for result in outcomes for table in result.tables.values())
     print(f"{len(outcomes)} arcs of kit {args.kit} at {plan.corner}: {runs} transients")
+    for (cell, pin), limit in limits.items():
+        reason = f"set by {limit.row}" if limit.reached else "the last load of the table, below the slew limit there"
+        print(f"{cell} {pin}: max_capacitance {limit.load * 1e15:.4g} fF, {reason}")
     print(f"Liberty {liberty}, driver tables {tables}")
     return 0
 

@@ -28,6 +28,7 @@ class Arc:
     pin: str
     output: str
     side: tuple = ()      # (pin, 0 or 1) held on the other inputs
+    drives_nets: bool = field(default=True, compare=False)   # False: a side state for the Liberty alone
 
     @property
     def state(self):
@@ -38,7 +39,12 @@ class Arc:
         return f"{self.cell} {self.pin} to {self.output}" + (f" ({self.state})" if self.side else "")
 
     def when(self):
-        return "&".join(pin if level else f"!{pin}" for pin, level in self.side)
+        return when_text(self.side)
+
+
+def when_text(side):
+    """Liberty's form of a side state, as when wants it."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in side)
 
 
 ARCS = {
@@ -50,6 +56,7 @@ ARCS = {
         Arc("sky130_fd_sc_hd__o21ai_1", "A2", "Y", (("A1", 0), ("B1", 1))),
         Arc("sky130_fd_sc_hd__o21ai_1", "B1", "Y", (("A1", 1), ("A2", 0))),
         Arc("sky130_fd_sc_hd__o21ai_1", "B1", "Y", (("A1", 0), ("A2", 1))),
+        Arc("sky130_fd_sc_hd__o21ai_1", "B1", "Y", (("A1", 1), ("A2", 1)), drives_nets=False),
         Arc("sky130_fd_sc_hd__inv_1", "A", "Y"),
     ],
     "ihp-sg13g2": [
@@ -57,7 +64,9 @@ ARCS = {
         Arc("sg13g2_nand2b_1", "A_N", "Y", (("B", 1),)),
         Arc("sg13g2_nand2b_1", "B", "Y", (("A_N", 0),)),
         Arc("sg13g2_mux2_1", "A0", "X", (("A1", 0), ("S", 0))),
+        Arc("sg13g2_mux2_1", "A0", "X", (("A1", 1), ("S", 0)), drives_nets=False),
         Arc("sg13g2_mux2_1", "A1", "X", (("A0", 0), ("S", 1))),
+        Arc("sg13g2_mux2_1", "A1", "X", (("A0", 1), ("S", 1)), drives_nets=False),
         Arc("sg13g2_mux2_1", "S", "X", (("A0", 0), ("A1", 1))),
         Arc("sg13g2_mux2_1", "S", "X", (("A0", 1), ("A1", 0))),
         Arc("sg13g2_inv_1", "A", "Y"),
@@ -165,13 +174,13 @@ def subckt_ports(netlist_text, cell):
     raise CharacteriseError(f"the netlist has no .subckt {cell}")
 
 
-def port_nodes(ports, supplies, inputs, output):
+def port_nodes(ports, supplies, inputs, output, out="out"):
     nodes = []
     for port in ports:
         if port in supplies:
             nodes.append("vdd" if supplies[port] == "vdd" else "0")
         elif port == output:
-            nodes.append("out")
+            nodes.append(out)
         elif port in inputs:
             nodes.append(inputs[port])
         else:

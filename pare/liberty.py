@@ -101,6 +101,7 @@ class Header:
     nom_process: float
     thresholds: dict      # threshold attribute -> percent
     slew_derate_from_library: float
+    default_max_transition: float | None    # s
     voltage_map: dict     # supply name -> V
     templates: dict       # name -> Template
     driver_waveforms: tuple
@@ -382,6 +383,10 @@ def number(parser, group, name, required=True):
     return None if value is None else to_float(parser, group.simple[name][1], name, value)
 
 
+def scaled(value, scale):
+    return None if value is None else value * scale
+
+
 def complex_attributes(group, name):
     return [(args, offset) for key, args, offset in group.complex if key == name]
 
@@ -553,6 +558,8 @@ def read_header(path):
         nom_process=number(parser, library, "nom_process"),
         thresholds={name: number(parser, library, name) for name in THRESHOLDS},
         slew_derate_from_library=number(parser, library, "slew_derate_from_library"),
+        default_max_transition=scaled(number(parser, library, "default_max_transition", required=False),
+                                      scales["time_unit"]),
         voltage_map=voltage_map,
         templates=templates,
         driver_waveforms=waveforms,

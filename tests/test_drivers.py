@@ -37,11 +37,10 @@ def test_arc_senses_of_both_kits():
                  "sg13g2_buf_8": "A", "sg13g2_nand2b_1": "!(!A_N&B)", "sg13g2_mux2_1": "(!S*A0)+(S*A1)",
                  "sg13g2_inv_1": "!A", "sg13g2_nand2_1": "!(A&B)"}
     senses = [arc_sense(arc, functions[arc.cell]) for kit in ARCS for arc in ARCS[kit]]
-    assert senses == ["positive_unate"] + ["negative_unate"] * 7 + ["positive_unate", "positive_unate",
-                                                                   "negative_unate", "positive_unate",
-                                                                   "positive_unate", "positive_unate",
-                                                                   "negative_unate", "negative_unate",
-                                                                   "negative_unate", "negative_unate"]
+    positive, negative = "positive_unate", "negative_unate"
+    sky130 = [positive] + [negative] * 8
+    ihp = [positive, positive, negative] + [positive] * 5 + [negative] * 4
+    assert senses == sky130 + ihp
 
 
 def test_side_state_that_blocks_the_arc_is_refused():

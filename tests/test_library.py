@@ -1,12 +1,17 @@
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pare.drivers import LEVELS, Arc, ArcResult, EdgeTable, PinCharge, Setup
-from pare.library import LibraryError, library_text, spelt, timing_tables
+from pare.library import (LibraryError, capacitance_limit, crossing_load, library_text, sdf_condition,
+                          spelt, timing_tables)
 from pare.liberty import Cell, Pin, kit_liberty, read_cells, read_header
 
+ROOT = Path(__file__).resolve().parent.parent
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.25, 0.2, 0.8, 1.0, 0.5)
 SLEWS = np.array([10e-12, 100e-12])
 LOADS = np.array([1e-15, 4e-15, 16e-15])     # the last is a driver-table load beyond the Liberty grid
@@ -121,3 +126,91 @@ def test_units_are_spelt_as_each_kit_gives_them():
     _, ihp = kit_liberty("ihp-sg13g2")
     assert (spelt(sky130, "leakage_power_unit"), spelt(sky130, "current_unit")) == ("1nW", "1mA")
     assert (spelt(ihp, "leakage_power_unit"), spelt(ihp, "current_unit")) == ("1pW", "1uA")
+
+
+# MAX_CAPACITANCE
+
+LIMIT = 5e-9
+GRID_LOADS = np.array([1e-15, 4e-15, 16e-15])
+
+
+def slew_table(output_edge, transitions, cell="inv"):
+    """An edge table whose 20/80 output slew is transitions[slew, load]."""
+    transitions = np.asarray(transitions, dtype=float)
+    crossings = np.zeros(transitions.shape + (len(LEVELS),))
+    for k, level in enumerate(LEVELS):
+        crossings[:, :, k] = 1e-10 + (level - 0.2) / 0.6 * transitions
+    return EdgeTable(Arc(cell, "A", "Y"), "rise", output_edge, SLEWS, GRID_LOADS, crossings,
+                     np.zeros(transitions.shape))
+
+
+def test_max_capacitance_is_where_the_slew_table_reaches_the_limit():
+    rise = slew_table("rise", [[1e-9, 3e-9, 9e-9], [2e-9, 4e-9, 10e-9]])
+    fall = slew_table("fall", [[1e-9, 2e-9, 6e-9], [1e-9, 2e-9, 6e-9]])
+    limit = capacitance_limit([rise, fall], SETUP, GRID_LOADS, LIMIT, "inv Y")
+    # the slower input slew reaches 5 ns a sixth of the way from 4 fF to 16 fF
+    assert limit.load == pytest.approx(6e-15, rel=1e-12) and limit.reached
+    assert limit.row == "inv A to Y, rise output, input slew 0.1 ns"
+    slews = rise.transition(SETUP)[1]
+    assert np.interp(limit.load, GRID_LOADS, slews) == pytest.approx(LIMIT, rel=1e-12)
+    assert np.all([np.interp(limit.load, GRID_LOADS, row) <= LIMIT * (1 + 1e-12)
+                   for table in (rise, fall) for row in table.transition(SETUP)])
+    assert capacitance_limit([fall, rise], SETUP, GRID_LOADS, LIMIT, "inv Y").row == limit.row
+
+
+def test_max_capacitance_of_a_table_that_never_reaches_the_limit_is_its_last_load():
+    fall = slew_table("fall", [[1e-9, 2e-9, 4.9e-9], [1e-9, 2e-9, 4.99e-9]])
+    limit = capacitance_limit([fall], SETUP, GRID_LOADS, LIMIT, "inv Y")
+    assert (limit.load, limit.reached, limit.row) == (16e-15, False, "")
+
+
+def test_a_slew_just_past_the_limit():
+    assert crossing_load(GRID_LOADS, np.array([1e-9, 2e-9, 5e-9]), LIMIT) == 16e-15
+    assert crossing_load(GRID_LOADS, np.array([1e-9, 2e-9, 5e-9 * (1 - 1e-12)]), LIMIT) is None
+    assert crossing_load(GRID_LOADS, np.array([5e-9, 6e-9, 7e-9]), LIMIT) == 1e-15
+
+
+def test_a_table_past_the_limit_at_its_first_load_is_an_error():
+    rise = slew_table("rise", [[1e-9, 3e-9, 9e-9], [5.01e-9, 6e-9, 10e-9]])
+    with pytest.raises(LibraryError, match=r"inv Y: inv A to Y, rise output, input slew 0.1 ns gives an output "
+                                           r"slew of 5.01 ns at the first load 1 fF, past the limit of 5 ns"):
+        capacitance_limit([rise], SETUP, GRID_LOADS, LIMIT, "inv Y")
+
+
+def test_written_limits_and_conditions():
+    _, text = written(mux_results())
+    assert "default_max_transition : 5;" in text
+    assert text.count("max_transition : 5;") == 1 + 2 + 1
+    assert 'sdf_cond : "A0 == 1\'b0";' in text and 'sdf_cond : "A0 == 1\'b1";' in text
+    assert sdf_condition((("A1", 0), ("A2", 1))) == "A1 == 1'b0 && A2 == 1'b1"
+
+
+# SDF CONDITIONS THROUGH OPENSTA
+
+CONDITION_DESIGN = {
+    "lib/pare_sky130hd_ss_n40C_1v28.lib": ("sky130_fd_sc_hd__o21ai_1", ["A1", "A2", "B1"], "Y",
+                                           ["A1 == 1'b1 && A2 == 1'b0", "A1 == 1'b0 && A2 == 1'b1",
+                                            "A1 == 1'b1 && A2 == 1'b1"]),
+    "lib/pare_sg13g2_slow_1p08V_125C.lib": ("sg13g2_mux2_1", ["A0", "A1", "S"], "X",
+                                            ["A1 == 1'b0 && S == 1'b0", "A1 == 1'b1 && S == 1'b0",
+                                             "A0 == 1'b0 && S == 1'b1", "A0 == 1'b1 && S == 1'b1",
+                                             "A0 == 1'b0 && A1 == 1'b1", "A0 == 1'b1 && A1 == 1'b0"]),
+}
+
+
+@pytest.mark.parametrize("library", sorted(CONDITION_DESIGN))
+def test_opensta_writes_each_sdf_cond_of_the_committed_library(library, tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    cell, inputs, output, conditions = CONDITION_DESIGN[library]
+    ports = ", ".join(inputs + ["y"])
+    (tmp_path / "one.v").write_text(
+        f"module one ({ports});\n  input {', '.join(inputs)};\n  output y;\n"
+        f"  {cell} u1 ({', '.join(f'.{pin}({pin})' for pin in inputs)}, .{output}(y));\nendmodule\n")
+    (tmp_path / "write.tcl").write_text(f"read_liberty {ROOT / library}\nread_verilog one.v\nlink_design one\n"
+                                        "write_sdf -no_timestamp one.sdf\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "-threads", "1", "write.tcl"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0 and "Warning" not in run.stdout + run.stderr, run.stdout + run.stderr
+    written = re.findall(r"\(COND ([^\n(]+?)\s+\(IOPATH", (tmp_path / "one.sdf").read_text())
+    assert sorted(written) == sorted(conditions)

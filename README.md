@@ -171,12 +171,81 @@ Liberty only the corner, units, thresholds, index grids and each cell's function
 | leakage | operating point of every input state |
 | internal energy | supply energy of each edge, less leakage and the load's C V^2 on a rising output |
 
-An arc whose side state changes its delay (o21ai_1 B1, mux2_1 S) is written once per state with its
-`when`, and once more without one, holding the slower state at every table entry. A cell or arc
-that signoff finds out of bounds is listed in `lib/left_out.csv` and left out of the next library.
+An arc whose side state can change its delay is written once per state with its `when` and its
+`sdf_cond` (in SDF's own form, `A1 == 1'b0 && A2 == 1'b1`), and once more without either, holding
+the slowest state at every table entry. Internal energy has a group for every state. The states are
+o21ai_1 B1 with (A1, A2) at (1, 0), (0, 1) and (1, 1), mux2_1 A0 with A1 at 0 and 1, A1 with A0 at
+0 and 1, and S with (A0, A1) at (0, 1) and (1, 0). At the point of largest spread in the tables
+(the characterisation of 2026-12-21 on this project's host), o21ai_1 B1 falls in 35.75, 30.62 and
+24.49 ps at 10 ps and 0.5 fF, and mux2_1 A0 rises with a 92.5 ps slew with A1 = 0 against 126.5 ps
+with A1 = 1 at 2.51 ns and 1 fF. A cell or arc that signoff finds out of bounds is listed in
+`lib/left_out.csv` and left out of the next library.
+
+### Limits
+
+Every input and output pin carries `max_transition`, and the header `default_max_transition`, equal
+to the kit's own `default_max_transition` of the corner (5 ns on sky130A, 2.5074 ns on ihp-sg13g2),
+which is a rule of the library and not a table. `max_capacitance` of each output is the largest load
+at which every arc, edge and input slew of the written tables keeps PARE's own output slew within
+that limit, linear between the table's loads. An output whose slew stays below the limit up to the
+table's last load takes that load, and `pare characterise` says so. A table that is past the limit
+at its first load is an error naming the cell, arc, edge and slew.
+
+| Output | max_capacitance | Set by |
+|---|---|---|
+| sky130_fd_sc_hd__clkbuf_4 X | 257.9 fF | the table's last load |
+| sky130_fd_sc_hd__nor2_2 Y | 62.30 fF | B to Y (A = 0), rising, 5 ns input |
+| sky130_fd_sc_hd__o21ai_1 Y | 30.67 fF | A2 to Y (A1 = 0, B1 = 1), rising, 0.224 ns input |
+| sky130_fd_sc_hd__inv_1 Y | 74.40 fF | rising, 0.028 ns input |
+| sg13g2_buf_8 X | 2400 fF | the table's last load |
+| sg13g2_nand2b_1 Y | 275.0 fF | B to Y (A_N = 0), falling, 2.51 ns input |
+| sg13g2_mux2_1 X | 300 fF | the table's last load |
+| sg13g2_inv_1 Y | 300 fF | the table's last load |
+| sg13g2_nand2_1 Y | 274.7 fF | A to Y (B = 1), falling, 2.51 ns input |
+
+The table comes from `pare characterise` of both kits on 2026-12-21, which wrote the committed
+libraries. The `drivers` bench of each cells configuration runs one output again at its
+`max_capacitance`, at the arc, edge and input slew that set it: nor2_2 gave 5.0000 ns against 5 ns
+and nand2b_1 2.5050 ns against 2.5074 ns (row `drivers_max_capacitance_slew`, 2% at most).
+
+### Plain netlists against the kit's tables
+
+Both libraries are characterised on the kit's plain transistor netlists, which carry no layout
+parasitics, while the kit's tables were made from extracted cells. The `chain` bench of each cells
+configuration times two chains of four cells with OpenSTA, once with PARE's library and once with
+the kit's, at a 0.05 ns input slew into 10 fF and at 0.2 ns into 50 fF, both input edges. The
+figures below are from `signoff run` of both cells configurations on 2026-12-21 with the committed
+libraries.
+
+| Kit | Chain | Path ratio, PARE over kit |
+|---|---|---|
+| sky130A | inv_1, nor2_2 A, o21ai_1 A1, clkbuf_4 | 0.694 to 0.849 |
+| sky130A | clkbuf_4, o21ai_1 B1, nor2_2 B, inv_1 | 0.643 to 1.192 |
+| ihp-sg13g2 | inv_1, nand2_1 A, mux2_1 A0, buf_8 | 0.962 to 1.010 |
+| ihp-sg13g2 | buf_8, mux2_1 S, nand2b_1 B, inv_1 | 0.960 to 0.967 |
+
+On sky130A every stage of these chains is faster than the kit's tables but sky130_fd_sc_hd__inv_1
+rising, which is 1.15 to 1.57 times the kit's stage delay in these chains. signoff's reference check
+of the same run puts the median error of the whole library at 19.84% (the bound for plain netlists
+is 25%), with clkbuf_4 at -21.6%, nor2_2 at -16.4% and o21ai_1 at -18.7% (signed medians) and inv_1
+furthest at 32.4% in magnitude, though its signed median is only -7.1% because its rising tables are
+slow and its falling tables fast. The kit's inv_1 netlist pulls up through one pfet of W = 1.0 um,
+the same strength as nor2_2's two series pairs of 1.0 um, while the kit's inv_1 table is about twice
+as strong as its nor2_2. The `plain` bench of `signoff/pare_cells_sky130.toml` is the second
+simulation of this, a one-cell ngspice run of the netlists that signoff simulates, rising from a
+0.01 ns input into the last load of each kit table:
+
+| Cell | Load | ngspice, plain netlist | Kit table | Ratio |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 119.79 fF | 8.028 ns | 4.977 ns | 1.613 |
+| sky130_fd_sc_hd__nor2_2 | 62.57 fF | 5.021 ns | 4.973 ns | 1.010 |
+
+On ihp-sg13g2 the library is within 5% of its kit on the same chains, and the median error is
+1.52%.
+
 `signoff/pare_cells_sky130.toml` and `signoff/pare_cells_ihp.toml` judge the libraries, and their
-`kit`, `drivers` and `map` benches hold
-the simulation files to signoff's, two table figures to decks of their own, and a design mapped
+`kit`, `drivers`, `chain`, `plain` and `map` benches hold the simulation files to signoff's, three
+table figures to decks of their own, chain timing to OpenSTA with no warning, and a design mapped
 onto the library by Yosys and proved equal.
 
 ## Layout
