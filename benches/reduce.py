@@ -46,12 +46,15 @@ class BenchError(Exception):
 # NETS
 
 def renamed(net, driver_cell, load_cell):
-    """The net with its instances made unique in the shared design (drv becomes NET_drv)."""
+    """The net with its instances made unique in the shared design (drv becomes NET_drv), driven by the
+    bench's own driver cell at its Y and loaded by its own load cell at each A."""
+    ports = {pin.name: "Y" if pin.direction == "O" else LOAD_PIN for pin in net.pins}
+
     def rename(node):
         instance, delimiter, pin = node.rpartition(":")
         if not delimiter or instance == net.name:
             return node
-        return f"{net.name}_{instance}:{pin}"
+        return f"{net.name}_{instance}:{ports.get(node, pin)}"
 
     for pin in net.pins:
         pin.name = rename(pin.name)

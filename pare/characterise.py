@@ -5,16 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
-from pare.cases import find_cases, load_case
-from pare.drivers import ABSTOL, ARCS, GMIN, INVERTERS, CharacteriseError, Setup, characterise_arc
+from pare.drivers import ABSTOL, ARCS, GMIN, CharacteriseError, Setup, characterise_arc
 from pare.kits import cell_netlists, init_lines, kit, model_header
 from pare.library import library_text, max_transition, output_limits
 from pare.liberty import kit_cells, kit_liberty
 from pare.ngspice import Job, run_pool
 
 OPTIONS = f"gmin={GMIN:g} abstol={ABSTOL:g}"      # also [spice] options of the cells configurations
-TOP_LOAD_FACTOR = 1.5         # driver tables reach this times the largest net capacitance of the cases
-LOAD_RATIO = 1.5              # spacing of the loads above the Liberty grid
+LOAD_RATIO = 1.5              # largest ratio of neighbouring loads of a driver table
+BOTTOM_LOAD = 0.5e-15         # F, the driver tables start here or at the Liberty grid's first load if lower
+SLEW_RATIO = 2 ** 0.5         # largest ratio of neighbouring slews past the Liberty grid
+
+# s, the top of the receivers' slew axis, at least 1.5 times the largest sink slew of the reference runs
+# (4.99 ns on sky130A, 1.90 ns on ihp-sg13g2), which the references bench holds it to
+RECEIVER_SLEW_TOP = {"sky130A": 10e-9, "ihp-sg13g2": 3.6e-9}
 PREFIX = {"sky130A": "sky130hd", "ihp-sg13g2": "sg13g2"}
 PROCESS_WORDS = {"ss": "ss", "slow": "ss", "tt": "tt", "typ": "tt", "ff": "ff", "fast": "ff"}
 
@@ -49,6 +53,12 @@ def process_word(corner):
     return PROCESS_WORDS[word]
 
 
+def written(path, text):
+    """Write a file only where its text changes, so that a run reading it at the time is not disturbed."""
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+
+
 def simulation_files(kit_name, folder):
     """Model header, cell netlists and start-up lines of the kit's lowest-voltage corner, written to folder."""
     _, header = kit_liberty(kit_name)
@@ -58,10 +68,10 @@ def simulation_files(kit_name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = list(dict.fromkeys(arc.cell for arc in ARCS[kit_name]))
-    (folder / "header.spice").write_text(model_header(kit_name, corner, process, conditions.temperature,
-                                                      conditions.voltage, OPTIONS))
-    (folder / "cells.spice").write_text("".join(cell_netlists(kit_name, cells).values()))
-    (folder / "spiceinit").write_text("\n".join(init_lines(kit_name)) + "\n")
+    written(folder / "header.spice", model_header(kit_name, corner, process, conditions.temperature,
+                                                  conditions.voltage, OPTIONS))
+    written(folder / "cells.spice", "".join(cell_netlists(kit_name, cells).values()))
+    written(folder / "spiceinit", "\n".join(init_lines(kit_name)) + "\n")
     thresholds = header.thresholds
     for edge in ("rise", "fall"):
         if thresholds[f"input_threshold_pct_{edge}"] != thresholds[f"output_threshold_pct_{edge}"]:
@@ -85,14 +95,6 @@ def with_midpoints(values):
     return np.sort(np.concatenate([values, middles]))
 
 
-def largest_net_capacitance(folder):
-    totals = [sum(wire.capacitance * wire.length for wire in case.wires)
-              for case in map(load_case, find_cases(folder)) if case.wires]
-    if not totals:
-        raise CharacteriseError(f"{folder}: no generated net to size the driver tables by")
-    return max(totals)
-
-
 def cell_grid(cell):
     """The shipped index grid of a cell's delay tables, with middles added, and the Liberty grid itself."""
     grids = {(tuple(t.tables["cell_rise"].indexes[0]), tuple(t.tables["cell_rise"].indexes[1]))
@@ -103,12 +105,29 @@ def cell_grid(cell):
     return with_midpoints(slews), with_midpoints(loads)
 
 
-def driver_loads(liberty_loads, top):
-    """The Liberty grid's loads, then loads spaced by LOAD_RATIO up to the top load."""
-    loads = list(liberty_loads)
-    while loads[-1] < top:
-        loads.append(min(loads[-1] * LOAD_RATIO, top) if top / loads[-1] > 1.1 else top)
-    return np.array(loads)
+def filled(values, ratio, bottom=None):
+    """The increasing grid with points spaced evenly in log between any two that are more than ratio
+    apart, from bottom when that is below its first point."""
+    values = list(np.asarray(values, dtype=float))
+    if bottom is not None and bottom < values[0]:
+        values.insert(0, bottom)
+    grid = [values[0]]
+    for low, high in zip(values, values[1:]):
+        count = int(np.ceil(np.log(high / low) / np.log(ratio) - 1e-9))
+        grid += [low * (high / low) ** (k / count) for k in range(1, count)] + [high]
+    return np.array(grid)
+
+
+def driver_loads(liberty_loads):
+    """The Liberty grid's loads, filled so that no two neighbours are more than LOAD_RATIO apart."""
+    return filled(liberty_loads, LOAD_RATIO, BOTTOM_LOAD)
+
+
+def receiver_slews(liberty_slews, top):
+    """Slews past the Liberty grid up to top, no two neighbours more than SLEW_RATIO apart."""
+    if top <= liberty_slews[-1]:
+        raise CharacteriseError(f"receiver slew top {top * 1e9:g} ns is not past the grid's {liberty_slews[-1] * 1e9:g} ns")
+    return filled([liberty_slews[-1], top], SLEW_RATIO)[1:]
 
 
 # RUNS
@@ -125,24 +144,24 @@ def read_left_out(path):
     return rows
 
 
-def characterise(kit_name, liberty_path, tables_path, folder, workers, left_out_path, cases, command):
+def characterise(kit_name, liberty_path, tables_path, folder, workers, left_out_path, command):
     left = [row for row in read_left_out(left_out_path) if row["kit"] == kit_name]
     plan, header = simulation_files(kit_name, folder)
     setup = plan.setup
     arcs = ARCS[kit_name]
     cells = kit_cells(kit_name, list(dict.fromkeys(arc.cell for arc in arcs)))
     netlist_text = Path(setup.netlist).read_text()
-    top = TOP_LOAD_FACTOR * largest_net_capacitance(cases)
 
     jobs, grids = [], {}
     for arc in arcs:
         cell = cells[arc.cell]
         slews, loads = cell_grid(cell)
         grids[arc.cell] = (slews, loads)
-        sweep = loads if arc.cell == INVERTERS[kit_name] else driver_loads(loads, top)
+        sweep = driver_loads(loads) if arc.drives_nets else loads
         inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
         function = cell.pins[arc.output].function
-        jobs.append(Job(arc.name, characterise_arc, (arc, function, setup, netlist_text, slews, sweep, inputs)))
+        jobs.append(Job(arc.name, characterise_arc, (arc, function, setup, netlist_text, slews, sweep, inputs,
+                                                     receiver_slews(slews, RECEIVER_SLEW_TOP[kit_name]))))
     outcomes = run_pool(jobs, workers, Path(folder) / "runs")
 
     # left out by the committed list

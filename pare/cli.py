@@ -23,7 +23,7 @@ def check(args):
     if not paths:
         print("pare check: no case descriptions given", file=sys.stderr)
         return 2
-    results = run_cases(paths, args.workers, args.run_root, progress_counter(len(paths)))
+    results = run_cases(paths, args.workers, args.run_root, progress_counter())
     print(SUMMARY)
     failed = 0
     for result in results:
@@ -43,15 +43,14 @@ def check(args):
     return 1 if failed else 0
 
 
-def progress_counter(total):
+def progress_counter():
     """Count of nets back from ngspice on stderr, on one line at a terminal and every tenth otherwise."""
     terminal = sys.stderr.isatty()
-    step = max(1, total // 10)
 
     def report(done, jobs):
         if terminal:
             print(f"\rngspice: {done} of {jobs} nets", end="\n" if done == jobs else "", file=sys.stderr, flush=True)
-        elif done % step == 0 or done == jobs:
+        elif done % max(1, jobs // 10) == 0 or done == jobs:
             print(f"ngspice: {done} of {jobs} nets", file=sys.stderr, flush=True)
     return report
 
@@ -132,11 +131,12 @@ def reduction(args):
 
 
 def cases(args):
-    from pare.cases import LAYER_PAIRS, default_plan, write_cases
+    from pare.cases import LAYER_PAIRS, default_plan, kit_cells, write_cases
     from pare.tech import kit_technology
 
     technologies = {name: kit_technology(name) for name in LAYER_PAIRS}
-    rows = write_cases(args.folder, default_plan(), technologies)
+    cells = {name: kit_cells(name, args.liberty_folder) for name in LAYER_PAIRS}
+    rows = write_cases(args.folder, default_plan(), technologies, cells)
     print(f"{len(rows)} nets written to {args.folder}, listed in {Path(args.folder) / 'index.csv'}")
     return 0
 
@@ -147,7 +147,7 @@ def characterise_command(args):
     liberty = args.liberty or f"lib/{library_name(args.kit)}.lib"
     tables = args.tables or f"build/drivers/{args.kit}.pickle"
     folder = args.folder or f"build/kits/{args.kit}"
-    plan, outcomes, limits = characterise(args.kit, liberty, tables, folder, args.workers, args.left_out, args.cases,
+    plan, outcomes, limits = characterise(args.kit, liberty, tables, folder, args.workers, args.left_out,
                                           f"pare characterise --kit {args.kit}")
     runs = sum(table.runs for result in outcomes for table in result.tables.values())
     print(f"{len(outcomes)} arcs of kit {args.kit} at {plan.corner}: {runs} transients")
@@ -155,6 +155,22 @@ def characterise_command(args):
         reason = f"set by {limit.row}" if limit.reached else "the last load of the table, below the slew limit there"
         print(f"{cell} {pin}: max_capacitance {limit.load * 1e15:.4g} fF, {reason}")
     print(f"Liberty {liberty}, driver tables {tables}")
+    return 0
+
+
+def reference_command(args):
+    import time
+
+    from pare.reference import CHECK_STEP, STEP_LIMIT, kit_references
+
+    for step, roles in ((STEP_LIMIT, ("fit", "unseen")), (CHECK_STEP, ("fit",))):
+        start = time.perf_counter()
+        _, _, slews, nets = kit_references(args.kit, args.cases, args.folder, args.workers, step, roles,
+                                                  progress_counter())
+        transients = sum(net.transients for net in nets)
+        print(f"{args.kit}: {len(nets)} nets ({', '.join(roles)}) at a {step * 1e12:g} ps step limit, "
+              f"slews {', '.join(f'{slew * 1e9:.4g}' for slew in slews)} ns: {transients} transients, "
+              f"{time.perf_counter() - start:.1f} s")
     return 0
 
 
@@ -190,6 +206,9 @@ def main(argv=None):
 
     generated = commands.add_parser("cases", help="generate the nets of both kits with fixed seeds")
     generated.add_argument("folder", help="where the descriptions, SPEF files and index.csv go")
+    generated.add_argument("--liberty-folder", default="lib",
+                           help="PARE's own Liberty of each kit, for the drivers' max_capacitance and the "
+                                "receivers' pin capacitance")
     generated.set_defaults(handler=cases)
 
     cells = commands.add_parser("characterise", help="driver tables and the Liberty of a kit's driver cells")
@@ -198,9 +217,16 @@ def main(argv=None):
     cells.add_argument("--tables", help="default build/drivers/KIT.pickle")
     cells.add_argument("--folder", help="model header, netlists and run folders; default build/kits/KIT")
     cells.add_argument("--left-out", default="lib/left_out.csv")
-    cells.add_argument("--cases", default="tests/cases", help="generated nets that size the driver tables")
     cells.add_argument("--workers", type=int, default=2)
     cells.set_defaults(handler=characterise_command)
+
+    reference = commands.add_parser("reference", help="ngspice runs of each generated net with its driver and "
+                                                       "receiver cells, cached for the benches")
+    reference.add_argument("--kit", required=True)
+    reference.add_argument("--cases", default="tests/cases")
+    reference.add_argument("--folder", default="build", help="kits/ and references/ go here")
+    reference.add_argument("--workers", type=int, default=2)
+    reference.set_defaults(handler=reference_command)
 
     args = parser.parse_args(argv)
     try:

@@ -226,6 +226,9 @@ class Setup:
 
 # INTERPOLATION
 
+UNITS = {"slew": (1e-9, "ns"), "load": (1e-15, "fF")}
+
+
 def bracket(grid, value, what):
     """(low, high, fraction) of the interval of an increasing grid that holds value.
 
@@ -236,7 +239,9 @@ def bracket(grid, value, what):
     if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
         raise CharacteriseError(f"{what} grid {list(grid)} is not increasing")
     if not grid[0] <= value <= grid[-1]:
-        raise CharacteriseError(f"{what} {value:.6g} is outside the table, {grid[0]:.6g} to {grid[-1]:.6g}")
+        scale, unit = UNITS.get(what.split()[-1], (1.0, ""))
+        raise CharacteriseError(f"{what} {value / scale:.6g}{' ' + unit if unit else ''} is outside the table, "
+                                f"{grid[0] / scale:.6g} to {grid[-1] / scale:.6g}{' ' + unit if unit else ''}")
     high = min(int(np.searchsorted(grid, value, side="right")), grid.size - 1)
     return high - 1, high, (value - grid[high - 1]) / (grid[high] - grid[high - 1])
 
@@ -272,14 +277,63 @@ class EdgeTable:
         """Crossing times of the 2% ... 98% levels from the input's delay threshold, between grid points."""
         return interpolate(self.slews, self.loads, self.crossings, slew, load, self.arc.name)
 
+    def transition_at(self, slew, load, setup, where):
+        """20/80 output slew at a slew and load between grid points."""
+        try:
+            crossings = self.waveform(slew, load)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        return (crossings[setup.level_index(setup.slew_upper)]
+                - crossings[setup.level_index(setup.slew_lower)]) / setup.slew_derate
+
+    def pin_waveform(self, slew, load, where):
+        """The output edge at a slew and load as (times, shares of the swing), from 0 to 1 - 1e-6."""
+        try:
+            return whole_edge(self.waveform(slew, load))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+
+
+TAIL_POINTS = 28          # above 98%, points every half time constant, to 0.02 exp(-14) of the swing
+
+
+def whole_edge(crossings):
+    """The stored 2% ... 98% crossings with both ends: below 2% the 2% to 4% slope carried back to 0,
+    above 98% an exponential whose time constant is the 96% to 98% segment's."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.shape != LEVELS.shape or np.any(np.diff(crossings) <= 0):
+        raise CharacteriseError("an edge's crossings must rise through every stored level")
+    step = crossings[1] - crossings[0]
+    tau = crossings[-1] - crossings[-2]
+    tail = np.arange(1, TAIL_POINTS + 1) * 0.5
+    times = np.concatenate([[crossings[0] - step], crossings, crossings[-1] + tau * tail])
+    shares = np.concatenate([[0.0], LEVELS, 1.0 - (1.0 - LEVELS[-1]) * np.exp(-tail)])
+    return times, shares
+
 
 @dataclass
 class PinCharge:
     arc: Arc
     input_edge: str
-    slews: np.ndarray
+    slews: np.ndarray      # s, the table's slews and those past them that receivers need
     threshold: np.ndarray  # C delivered until the input reaches the delay threshold
     full: np.ndarray       # C delivered over the whole run
+    crossings: np.ndarray = None   # s, (slews, levels) of the output into RECEIVER_LOAD, from the input's threshold
+
+    def capacitance(self, slew, setup, where):
+        """Charge up to the delay threshold over the threshold voltage at an input slew, linear between slews."""
+        return abs(self.at(self.threshold, slew, where)) / (setup.delay_threshold * setup.vdd)
+
+    def receiver_crossings(self, slew, where):
+        """Output crossings of the 2% ... 98% levels into RECEIVER_LOAD at an input slew."""
+        return self.at(self.crossings, slew, where)
+
+    def at(self, values, slew, where):
+        try:
+            i, k, u = bracket(self.slews, slew, f"{self.arc.name} pin {self.arc.pin} slew")
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        return (1 - u) * values[i] + u * values[k]
 
 
 @dataclass
@@ -368,11 +422,12 @@ def next_stop(setup, slew, settle, load, following):
     return ramp + max(FIRST_STOP, 1.5 * (settle - ramp) * max(1.0, following / load))
 
 
-def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs):
+def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, receiver_slews=()):
     """Every edge, slew and load of one arc in one ngspice session, loads swept in rising order.
 
-    The first run of each slew drives the receiver load and gives the input pin's charge, and
-    operating points first give the supply current of every input state.
+    The first run of each slew drives the receiver load and gives the input pin's charge and the
+    receiver's own output, and operating points first give the supply current of every input state.
+    Past the table's slews, receiver_slews are run into the receiver load alone.
     """
     sense = arc_sense(arc, function)
     result = ArcResult(arc, sense)
@@ -392,11 +447,13 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs):
             before, after = state_current(int(not rises)), state_current(int(rises))
             crossings = np.zeros((len(slews), len(loads), len(LEVELS)))
             energy = np.zeros((len(slews), len(loads)))
-            threshold, full = np.zeros(len(slews)), np.zeros(len(slews))
-            for s, slew in enumerate(slews):
+            every = np.concatenate([slews, np.asarray(receiver_slews, dtype=float)])
+            threshold, full = np.zeros(len(every)), np.zeros(len(every))
+            received = np.zeros((len(every), len(LEVELS)))
+            for s, slew in enumerate(every):
                 middle = setup.ramp(slew) * setup.delay_threshold
                 stop = setup.ramp(slew) + FIRST_STOP
-                for c, load in enumerate(sweep):
+                for c, load in enumerate(sweep if s < len(slews) else sweep[:1]):
                     what = (f"{arc.name}, {output_edge} output, slew {slew * 1e9:.6g} ns, "
                             f"load {load * 1e15:.6g} fF")
                     times, supplied, time, current, settle = run_edge(
@@ -406,6 +463,7 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs):
                     if c == 0:
                         threshold[s] = integral(time, current, until=middle)
                         full[s] = integral(time, current)
+                        received[s] = times
                         continue
 
                     crossed = middle + times[setup.level_index(setup.delay_threshold)]
@@ -413,7 +471,7 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs):
                     stored = load * setup.vdd ** 2 if output_edge == "rise" else 0.0
                     crossings[s, c - 1] = times
                     energy[s, c - 1] = supplied - leakage - stored
-            runs = len(slews) * len(sweep)
+            runs = len(slews) * len(sweep) + len(receiver_slews)
             result.tables[output_edge] = EdgeTable(arc, input_edge, output_edge, slews, loads, crossings, energy, runs)
-            result.charges[input_edge] = PinCharge(arc, input_edge, slews, threshold, full)
+            result.charges[input_edge] = PinCharge(arc, input_edge, every, threshold, full, received)
     return result

@@ -213,8 +213,9 @@ def cell_text(cell, results, leakage, setup, grid, header):
         charges = [charge for result in results if result.arc.pin == name for charge in result.charges.values()]
         if not charges:
             raise LibraryError(f"{cell.name}: pin {name} has no characterised arc")
-        rise = np.mean([np.mean(c.full) for c in charges if c.input_edge == "rise"]) / setup.vdd
-        fall = -np.mean([np.mean(c.full) for c in charges if c.input_edge == "fall"]) / setup.vdd
+        # the receivers' slews past the table take no part in the Liberty's figures
+        rise = np.mean([np.mean(c.full[np.isin(c.slews, slews)]) for c in charges if c.input_edge == "rise"]) / setup.vdd
+        fall = -np.mean([np.mean(c.full[np.isin(c.slews, slews)]) for c in charges if c.input_edge == "fall"]) / setup.vdd
         body = (f"            capacitance : {(rise + fall) / 2 / units['capacitance']:.6g};\n"
                 f"            rise_capacitance : {rise / units['capacitance']:.6g};\n"
                 f"            fall_capacitance : {fall / units['capacitance']:.6g};\n"

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from pare.cases import (LAYER_PAIRS, LENGTHS, MAX_SINKS, CaseError, default_plan, generate, load_case, on_grid,
-                        read_index, route_steps, write_cases)
+from pare.cases import (LAYER_PAIRS, LENGTHS, MAX_SINKS, CaseError, assign_drivers, default_plan, generate, kit_cells,
+                        load_case, on_grid, read_index, route_steps, write_cases)
+from pare.drivers import ARCS, Arc
 from pare.elmore import elmore_downstream
 from pare.kits import kit
 from pare.playback import deck_elements, playback_deck
@@ -18,9 +19,17 @@ from pare.wires import ViaCut, Wire, WireError, cut_route, sections
 INDEX = read_index(CASES / "index.csv")
 
 
+ROOT = CASES.parent.parent
+
+
 @pytest.fixture(scope="module")
 def technologies():
     return {name: kit_technology(name) for name in LAYER_PAIRS}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {name: kit_cells(name, ROOT / "lib") for name in LAYER_PAIRS}
 
 
 # CUTTER
@@ -47,8 +56,8 @@ def test_cut_route_keeps_totals_and_puts_each_section_capacitance_at_its_far_end
 
 # GENERATED CASES
 
-def test_committed_cases_are_what_the_generator_writes(tmp_path, technologies):
-    write_cases(tmp_path, default_plan(), technologies)
+def test_committed_cases_are_what_the_generator_writes(tmp_path, technologies, cells):
+    write_cases(tmp_path, default_plan(), technologies, cells)
     written = sorted(path.name for path in tmp_path.iterdir())
     committed = sorted(path.name for path in CASES.iterdir() if path.name in written)
     assert written == committed
@@ -57,14 +66,14 @@ def test_committed_cases_are_what_the_generator_writes(tmp_path, technologies):
 
 
 @pytest.mark.parametrize("direction", [np.inf, -np.inf], ids=["up", "down"])
-def test_cases_are_the_same_when_exp_and_log_move_by_one_unit_in_the_last_place(tmp_path, technologies, monkeypatch,
-                                                                              direction):
+def test_cases_are_the_same_when_exp_and_log_move_by_one_unit_in_the_last_place(tmp_path, technologies, cells,
+                                                                              monkeypatch, direction):
     # another host's numpy kernels may round exp and log the other way
     exact_exp, exact_log = np.exp, np.log
     monkeypatch.setattr(np, "exp", lambda x: np.nextafter(exact_exp(x), direction))
     monkeypatch.setattr(np, "log", lambda x: np.nextafter(exact_log(x), direction))
     assert np.exp(1.0) != exact_exp(1.0)
-    write_cases(tmp_path, default_plan(), technologies)
+    write_cases(tmp_path, default_plan(), technologies, cells)
     written = sorted(path.name for path in tmp_path.iterdir())
     match, mismatch, errors = filecmp.cmpfiles(tmp_path, CASES, written, shallow=False)
     assert not mismatch and not errors
@@ -149,6 +158,61 @@ def test_vias_leave_uncharged_nodes():
     assert uncharged > 20
 
 
+# DRIVERS AND RECEIVERS
+
+def test_every_arc_drives_four_unseen_nets_within_its_max_capacitance(cells):
+    for kit_name in LAYER_PAIRS:
+        rows = [row for row in INDEX if row["kit"] == kit_name]
+        limits = {arc.name: limit for arc, limit in cells[kit_name].drivers}
+        assert len(limits) == {"sky130A": 8, "ihp-sg13g2": 10}[kit_name]
+        unseen = [row["driver"] for row in rows if row["role"] == "unseen"]
+        assert {name: unseen.count(name) >= 4 for name in limits} == dict.fromkeys(limits, True)
+        pins = {(arc.cell, arc.pin) for arc, _ in cells[kit_name].receivers}
+        seen = set()
+        for row in rows:
+            case = load_case(CASES / f"{row['name']}.toml")
+            assert case.driver_arc.name == row["driver"] and case.driver_arc.drives_nets is True
+            assert case.driver == f"drv:{case.driver_arc.output}"
+            wire = sum(w.capacitance * w.length for w in case.wires)
+            receivers = dict((arc, load) for arc, load in cells[kit_name].receivers)
+            load = wire + sum(receivers[next(a for a in receivers if (a.cell, a.pin) == (arc.cell, arc.pin))]
+                              for arc in case.receivers.values())
+            assert float(row["load_ff"]) == pytest.approx(load * 1e15, abs=1e-3)
+            assert load <= limits[case.driver_arc.name]
+            assert all(sink.endswith(":" + arc.pin) for sink, arc in case.receivers.items())
+            if row["role"] == "unseen":
+                seen |= {(arc.cell, arc.pin) for arc in case.receivers.values()}
+            pins_of_spef = {pin.name: pin.cell for pin in read_spef(case.spef).nets[0].pins}
+            assert pins_of_spef == {case.driver: case.driver_arc.cell} | {
+                sink: arc.cell for sink, arc in case.receivers.items()}
+        assert seen == pins
+
+
+def test_side_states_for_the_liberty_alone_drive_no_net(cells):
+    held = [arc for kit_name in ARCS for arc in ARCS[kit_name] if not arc.drives_nets]
+    assert [arc.name for arc in held] == ["sky130_fd_sc_hd__o21ai_1 B1 to Y (A1=1 A2=1)",
+                                          "sg13g2_mux2_1 A0 to X (A1=1 S=0)", "sg13g2_mux2_1 A1 to X (A0=1 S=1)"]
+    assert not {arc for arc in held} & {arc for kit in cells.values() for arc, _ in kit.drivers}
+
+
+STRONG, WEAK = Arc("buf", "A", "X"), Arc("nand", "A", "Y", (("B", 1),))
+
+
+def test_drivers_go_in_turn_among_those_that_hold_the_load():
+    drivers = [(STRONG, 100e-15), (WEAK, 10e-15)]
+    loads = [("a", 5e-15), ("b", 5e-15), ("c", 50e-15), ("d", 5e-15), ("e", 10e-15)]
+    assert assign_drivers(loads, drivers) == [STRONG, WEAK, STRONG, WEAK, STRONG]
+    assert assign_drivers(loads, drivers[::-1]) == [WEAK, STRONG, STRONG, WEAK, WEAK]
+
+
+def test_a_load_just_past_every_limit_is_named():
+    drivers = [(STRONG, 100e-15), (WEAK, 10e-15)]
+    assert assign_drivers([("n", 100e-15)], drivers) == [STRONG]
+    with pytest.raises(CaseError, match=r"net n: its load of 100 fF is above the max_capacitance of every arc, "
+                                        r"100 fF at most \(buf A to X\)"):
+        assign_drivers([("n", 100e-15 * (1 + 1e-9))], drivers)
+
+
 # GARBLED INPUT
 
 def test_garbled_index(tmp_path):
@@ -169,4 +233,21 @@ def test_garbled_wire_row(tmp_path):
     path = tmp_path / "broken.toml"
     path.write_text(text.replace(first, first.replace('"met3", ', "").replace('"met2", ', "")))
     with pytest.raises(CaseError, match="wire .* is not"):
+        load_case(path)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('driver_arc = ["sky130_fd_sc_hd__nor2_2", "A", "Y", [["B", 0]]]',
+     'driver_arc = ["sky130_fd_sc_hd__nor2_2", "A", [["B", 0]]]', "is not .cell, pin, output"),
+    ('driver_arc = ["sky130_fd_sc_hd__nor2_2", "A", "Y", [["B", 0]]]',
+     'driver_arc = ["sky130_fd_sc_hd__nor2_2", "A", "Y", [["B", 2]]]', "is not .cell, pin, output"),
+    ('    ["ld1:A", ["sky130_fd_sc_hd__clkbuf_4", "A", "X", []]],\n', "", "have no receiver"),
+    ('["ld1:A", ["sky130_fd_sc_hd__clkbuf_4"', '["ld9:A", ["sky130_fd_sc_hd__clkbuf_4"', "at a sink of the net"),
+])
+def test_garbled_driver_or_receiver(tmp_path, old, new, match):
+    text = (CASES / "sky130_030.toml").read_text()
+    assert old in text
+    path = tmp_path / "broken.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CaseError, match=match):
         load_case(path)

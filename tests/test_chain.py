@@ -60,7 +60,7 @@ def test_kit_table_and_pull_up_of_the_plain_bench():
     corner, _ = kit_liberty("sky130A")
     text = Path(corner.path).read_text()
     # the kit's inv_1 rise_transition at 0.01 ns and its last load, 0.1197910 pF
-    assert kit_rise_transition(text, "sky130_fd_sc_hd__inv_1", "A", 0.1197910e-12) == pytest.approx(4.9766316e-9)
+    assert kit_rise_transition(text, "sky130_fd_sc_hd__inv_1", "A", 0.1197910e-12) == pytest.approx(4.9766316e-9, rel=1e-9)
     with pytest.raises(SystemExit, match="no table point"):
         kit_rise_transition(text, "sky130_fd_sc_hd__inv_1", "A", 0.1e-12)
     netlist = "".join(cell_netlists("sky130A", ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_2"]).values())

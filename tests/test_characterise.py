@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from pare.characterise import (OPTIONS, cell_grid, corner_name, driver_loads, largest_net_capacitance,
-                               process_word, read_left_out, simulation_files, with_midpoints)
+from pare.characterise import (OPTIONS, cell_grid, corner_name, driver_loads, process_word, read_left_out,
+                               receiver_slews, simulation_files, with_midpoints)
 from pare.drivers import ABSTOL, GMIN, CharacteriseError
 from pare.kits import model_header
 from pare.liberty import OperatingConditions, kit_cells
@@ -32,13 +32,23 @@ def test_midpoints_are_geometric():
     assert with_midpoints([1.0, 4.0, 16.0]) == pytest.approx([1.0, 2.0, 4.0, 8.0, 16.0])
 
 
-def test_driver_loads_reach_the_top_exactly():
-    loads = driver_loads([1e-15, 2e-15, 4e-15], 20e-15)
-    assert loads[:3] == pytest.approx([1e-15, 2e-15, 4e-15])
-    assert loads[-1] == 20e-15
-    assert np.all(loads[3:] / loads[2:-1] <= 1.5 + 1e-12)
-    assert list(driver_loads([1e-15, 2e-15], 2e-15)) == [1e-15, 2e-15]
-    assert list(driver_loads([1e-15, 2e-15], 1.5e-15)) == [1e-15, 2e-15]
+def test_driver_loads_keep_the_liberty_loads_and_are_never_more_than_one_and_a_half_apart():
+    loads = driver_loads([1e-15, 1.5e-15, 4e-15, 4.5e-15])
+    assert loads[0] == 0.5e-15 and loads[-1] == 4.5e-15
+    assert all(np.any(loads == value) for value in (1e-15, 1.5e-15, 4e-15, 4.5e-15))
+    assert np.all(np.diff(loads) > 0) and np.all(loads[1:] / loads[:-1] <= 1.5 * (1 + 1e-12))
+    # 0.5 fF to 1 fF takes two intervals, and 1.5 fF to 4 fF (2.67 times) three
+    assert len(loads) == 8
+    # a ratio of exactly 1.5 is kept, and a grid from 0.5 fF gains no bottom
+    assert list(driver_loads([0.5e-15, 0.75e-15])) == [0.5e-15, 0.75e-15]
+    assert len(driver_loads([0.5e-15, 0.75e-15 * (1 + 1e-9)])) == 3
+
+
+def test_receiver_slews_run_past_the_grid_to_the_top():
+    assert receiver_slews([1e-9, 5e-9], 10e-9) == pytest.approx([5e-9 * 2 ** 0.5, 10e-9], rel=1e-12)
+    assert receiver_slews([1e-9, 2.5074e-9], 3.6e-9) == pytest.approx([3.6e-9 * (2.5074 / 3.6) ** 0.5, 3.6e-9], rel=1e-12)
+    with pytest.raises(CharacteriseError, match="not past the grid"):
+        receiver_slews([1e-9, 5e-9], 5e-9)
 
 
 def test_cell_grid_holds_the_kit_grid():
@@ -46,14 +56,7 @@ def test_cell_grid_holds_the_kit_grid():
     shipped = cell.pins["Y"].timing[0].tables["cell_rise"].indexes
     slews, loads = cell_grid(cell)
     assert (len(slews), len(loads)) == (13, 13)
-    assert slews[::2] == pytest.approx(shipped[0]) and loads[::2] == pytest.approx(shipped[1])
-
-
-def test_largest_net_capacitance(tmp_path):
-    largest = largest_net_capacitance(CASES)
-    assert 250e-15 < largest < 300e-15
-    with pytest.raises(CharacteriseError, match="no generated net"):
-        largest_net_capacitance(tmp_path)
+    assert slews[::2] == pytest.approx(shipped[0], rel=1e-12) and loads[::2] == pytest.approx(shipped[1], rel=1e-12)
 
 
 # CORNERS

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pare.drivers import (ARCS, LEVELS, Arc, CharacteriseError, EdgeTable, Setup, arc_sense, bracket, evaluate,
-                          interpolate, kit_arcs, number, state_currents)
+from pare.drivers import (ARCS, LEVELS, Arc, CharacteriseError, EdgeTable, PinCharge, Setup, arc_sense, bracket,
+                          evaluate, interpolate, kit_arcs, number, state_currents)
 
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.28, 0.2, 0.8, 1.0, 0.5)
 
@@ -120,3 +120,54 @@ def test_edge_table_waveform_and_figures():
 def test_leakage_states_must_cover_the_cells_inputs():
     with pytest.raises(CharacteriseError, match="not the cell's inputs"):
         state_currents(None, Arc("nor", "A", "Y", (("B", 0),)), SETUP, ["A", "B", "C"])
+
+
+# LOOK-UPS FOR A NET
+
+def ramp_table(bottom, top):
+    """A falling-output table whose 2% to 4% step is bottom and whose 96% to 98% step is top, in s."""
+    steps = np.linspace(bottom, top, len(LEVELS) - 1)
+    crossings = np.concatenate([[0.0], np.cumsum(steps)])
+    grid = np.broadcast_to(crossings, (3, 3, len(LEVELS))).copy()
+    return EdgeTable(Arc("c", "A", "Y"), "rise", "fall", SLEWS * 1e-9, LOADS * 1e-15, grid, np.zeros((3, 3)))
+
+
+def test_pin_waveform_ends_on_a_table_whose_ends_differ():
+    table = ramp_table(1e-12, 5e-12)
+    times, shares = table.pin_waveform(2e-9, 20e-15, "net n")
+    crossings = table.waveform(2e-9, 20e-15)
+    # below 2%: the 2% to 4% slope, 0.02 of the swing in 1 ps, carried back to 0
+    assert (times[0], shares[0]) == (pytest.approx(crossings[0] - 1e-12, rel=1e-12), 0.0)
+    assert (shares[2] - shares[1]) / (times[2] - times[1]) == pytest.approx(0.02 / 1e-12, rel=1e-9)
+    # above 98%: 1 - 0.02 exp(-(t - t98) / tau) with tau the 96% to 98% step, 5 ps
+    assert times[49] == crossings[-1] and shares[49] == pytest.approx(0.98)
+    k = np.flatnonzero(np.isclose(times, crossings[-1] + 5e-12, rtol=0, atol=1e-18))[0]
+    assert shares[k] == pytest.approx(1.0 - 0.02 / np.e, rel=1e-12)
+    assert 1.0 - shares[-1] < 1e-7 and np.all(np.diff(times) > 0) and np.all(np.diff(shares) > 0)
+
+
+@pytest.mark.parametrize("slew, load, match", [
+    (4.0001e-9, 20e-15, r"net n: c A to Y slew 4.0001 ns is outside the table, 1 to 4 ns"),
+    (2e-9, 50.001e-15, r"net n: c A to Y load 50.001 fF is outside the table, 10 to 50 fF"),
+    (2e-9, 9.999e-15, r"net n: c A to Y load 9.999 fF is outside the table, 10 to 50 fF"),
+])
+def test_a_look_up_just_past_a_table_names_the_net_and_value(slew, load, match):
+    table = ramp_table(1e-12, 1e-12)
+    table.pin_waveform(4e-9, 50e-15, "net n")
+    with pytest.raises(CharacteriseError, match=match):
+        table.pin_waveform(slew, load, "net n")
+
+
+def test_receiver_look_ups_at_a_sink_slew():
+    slews = np.array([1e-9, 2e-9, 10e-9])
+    charge = PinCharge(Arc("c", "B", "Y"), "rise", slews, np.array([1e-15, 2e-15, 4e-15]), np.zeros(3),
+                       np.outer([10e-12, 20e-12, 60e-12], LEVELS / 0.5))
+    # 6 ns is halfway from 2 to 10 ns: 3 fC over half of 1.28 V
+    assert charge.capacitance(6e-9, SETUP, "net n, sink ld1:B") == pytest.approx(3e-15 / 0.64, rel=1e-12)
+    assert charge.receiver_crossings(6e-9, "net n, sink ld1:B")[24] == pytest.approx(40e-12, rel=1e-12)
+    assert charge.capacitance(10e-9, SETUP, "net n, sink ld1:B") == pytest.approx(4e-15 / 0.64, rel=1e-12)
+    with pytest.raises(CharacteriseError, match=r"net n, sink ld1:B: c B to Y pin B slew 10.001 ns is outside "
+                                                r"the table, 1 to 10 ns"):
+        charge.capacitance(10.001e-9, SETUP, "net n, sink ld1:B")
+    with pytest.raises(CharacteriseError, match="slew 10.001 ns is outside"):
+        charge.receiver_crossings(10.001e-9, "net n, sink ld1:B")

@@ -72,8 +72,8 @@ def test_forms_agree_within_rounding(seed):
 def test_tolerance_grows_with_spread_and_size():
     small = make_tree([-1, 0, 1], [0, 1.0, 1.0], [0, 1.0, 1.0])
     spread = make_tree([-1, 0, 1], [0, 1.0, 1e4], [0, 1.0, 1.0])
-    assert agreement_tolerance(small) == pytest.approx(8 * EPS * 3 * 2)
-    assert agreement_tolerance(spread) == pytest.approx(8 * EPS * 3 * (1 + 1e4))
+    assert agreement_tolerance(small) == pytest.approx(8 * EPS * 3 * 2, rel=1e-12)
+    assert agreement_tolerance(spread) == pytest.approx(8 * EPS * 3 * (1 + 1e4), rel=1e-12)
 
 
 def test_compare_forms_picks_worst_in_both_orders(ladder):

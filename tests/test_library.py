@@ -96,7 +96,7 @@ def test_written_library_reads_back(tmp_path):
     assert arcs == [("S", "!A0", "positive_unate"), ("S", "A0", "negative_unate"), ("S", None, "non_unate"),
                     ("A0", None, "positive_unate")]
     grid = cell.pins["X"].timing[0].tables["cell_rise"].indexes
-    assert grid[0] == pytest.approx(SLEWS) and grid[1] == pytest.approx(LOADS[:2])
+    assert grid[0] == pytest.approx(SLEWS, rel=1e-6) and grid[1] == pytest.approx(LOADS[:2], rel=1e-6)
     assert cell.leakage_when == ("!S&!A0", "!S&A0", "S&!A0", "S&A0")
 
 

@@ -182,7 +182,7 @@ def test_falling_pwl_warning_is_an_error_past_the_deck_check(session, monkeypatc
 
 
 def test_spice_value_scales():
-    assert spice_value("1.5p") == pytest.approx(1.5e-12)
+    assert spice_value("1.5p") == pytest.approx(1.5e-12, rel=1e-12)
     assert spice_value("2meg") == pytest.approx(2e6)
     assert spice_value("-3e-2") == pytest.approx(-0.03)
     assert spice_value("1M") == pytest.approx(1e-3)

@@ -195,11 +195,11 @@ def test_liberty_pins_in_farad_with_both_edges(tmp_path):
 
     receiver = pins[("rcv", "A")]
     assert receiver.direction == "input"
-    assert receiver.capacitance == pytest.approx(3e-15)
-    assert receiver.edge_capacitance("rise") == pytest.approx(3.25e-15)
-    assert receiver.edge_capacitance("fall") == pytest.approx(2.75e-15)
-    assert pins[("rcv", "B")].edge_capacitance("fall") == pytest.approx(4e-15)
-    assert pins[("rcv", "C")].capacitance == pytest.approx(4e-15)
+    assert receiver.capacitance == pytest.approx(3e-15, rel=1e-12)
+    assert receiver.edge_capacitance("rise") == pytest.approx(3.25e-15, rel=1e-12)
+    assert receiver.edge_capacitance("fall") == pytest.approx(2.75e-15, rel=1e-12)
+    assert pins[("rcv", "B")].edge_capacitance("fall") == pytest.approx(4e-15, rel=1e-12)
+    assert pins[("rcv", "C")].capacitance == pytest.approx(4e-15, rel=1e-12)
     assert pins[("drv", "Y")].capacitance is None
 
 
@@ -231,8 +231,8 @@ def test_load_pin_capacitance_sources(tmp_path):
     net = parse_spef(net_text(second=" *L 7.0")).nets[0]
 
     pins = load_pin_capacitance(net, liberty=liberty)
-    assert pins["rise"] == pytest.approx({"u1:A": 3.25e-15, "u2:A": 7e-15})
-    assert pins["fall"] == pytest.approx({"u1:A": 2.75e-15, "u2:A": 7e-15})
+    assert pins["rise"] == pytest.approx({"u1:A": 3.25e-15, "u2:A": 7e-15}, rel=1e-12)
+    assert pins["fall"] == pytest.approx({"u1:A": 2.75e-15, "u2:A": 7e-15}, rel=1e-12)
     assert load_pin_capacitance(net, pin_cap_included=True) == {"rise": {}, "fall": {}}
 
 

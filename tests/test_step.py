@@ -150,7 +150,7 @@ def test_monotone_report_fails_when_a_hypothesis_fails():
 
 def test_monotone_tolerance_is_eps_cond_n(ladder):
     response = step_response(ladder)
-    assert monotone_tolerance(response) == pytest.approx(np.finfo(float).eps * response.condition * 4)
+    assert monotone_tolerance(response) == pytest.approx(np.finfo(float).eps * response.condition * 4, rel=1e-12)
 
 
 # ELMORE BOUND
@@ -321,7 +321,7 @@ def test_projected_model_is_monotone_and_its_tolerance_carries_its_error():
     response = krylov_response(tree)
     report = check_monotone(response)
     assert 0.0 < response.projection_error < 1e-7
-    assert report.tolerance == pytest.approx(monotone_tolerance(response))
+    assert report.tolerance == pytest.approx(monotone_tolerance(response), rel=1e-12)
     assert report.tolerance > response.projection_error
     assert report.passed
 

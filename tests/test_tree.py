@@ -66,7 +66,7 @@ def test_ladder_tree():
     assert tree.names == ["<source>", "drv:Y", "ladder3:1", "ld:A"]
     assert list(tree.parent) == [-1, 0, 1, 2]
     assert tree.resistance[1:] == pytest.approx([1000.0, 1000.0, 1000.0])
-    assert tree.capacitance[1:] == pytest.approx([1e-12, 1e-12, 1e-12])
+    assert tree.capacitance[1:] == pytest.approx([1e-12, 1e-12, 1e-12], rel=1e-12)
     assert [tree.names[i] for i in tree.sinks] == ["ld:A"]
 
 

@@ -15,15 +15,15 @@
 
 *D_NET ihp_001 1.0273199999999998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sg13g2_buf_8
+*I ld1:S I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_buf_8
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:A0 I *D sg13g2_mux2_1
+*I ld5:A I *D sg13g2_inv_1
+*I ld6:B I *D sg13g2_nand2_1
+*I ld7:A0 I *D sg13g2_mux2_1
+*I ld8:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_001:2 0.004210920000000001
 2 ihp_001:4 0.11563999999999999
@@ -58,29 +58,29 @@
 14 ihp_001:23 ihp_001:24 0.5420374999999998
 15 ihp_001:24 ihp_001:25 0.0167375
 16 ihp_001:26 ihp_001:27 0.07081249999999999
-17 drv:Y ihp_001:28 20.0
+17 drv:X ihp_001:28 20.0
 18 ihp_001:28 ihp_001:18 20.0
 19 ihp_001:18 ihp_001:1 20.0
-20 ld1:A ihp_001:29 20.0
+20 ld1:S ihp_001:29 20.0
 21 ihp_001:29 ihp_001:30 20.0
 22 ihp_001:30 ihp_001:24 20.0
 23 ld2:A ihp_001:31 20.0
 24 ihp_001:31 ihp_001:32 20.0
 25 ihp_001:32 ihp_001:11 20.0
-26 ld3:A ihp_001:33 20.0
+26 ld3:A_N ihp_001:33 20.0
 27 ihp_001:33 ihp_001:17 20.0
-28 ld4:A ihp_001:34 20.0
+28 ld4:A0 ihp_001:34 20.0
 29 ihp_001:34 ihp_001:35 20.0
 30 ihp_001:35 ihp_001:15 20.0
 31 ld5:A ihp_001:36 20.0
 32 ihp_001:36 ihp_001:37 20.0
 33 ihp_001:37 ihp_001:22 20.0
-34 ld6:A ihp_001:38 20.0
+34 ld6:B ihp_001:38 20.0
 35 ihp_001:38 ihp_001:4 20.0
 36 ihp_001:4 ihp_001:5 20.0
-37 ld7:A ihp_001:39 20.0
+37 ld7:A0 ihp_001:39 20.0
 38 ihp_001:39 ihp_001:8 20.0
-39 ld8:A ihp_001:40 20.0
+39 ld8:A0 ihp_001:40 20.0
 40 ihp_001:40 ihp_001:27 20.0
 41 ihp_001:3 ihp_001:2 20.0
 42 ihp_001:7 ihp_001:6 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_002 7.099167599999999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A I *D sg13g2_inv_1
+*I ld2:A_N I *D sg13g2_nand2b_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:A_N I *D sg13g2_nand2b_1
+*I ld5:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_002:21 0.25575999999999993
 2 ihp_002:2 0.25575999999999993
@@ -68,12 +68,12 @@
 22 drv:Y ihp_002:17 20.0
 23 ihp_002:17 ihp_002:1 20.0
 24 ld1:A ihp_002:6 20.0
-25 ld2:A ihp_002:18 20.0
+25 ld2:A_N ihp_002:18 20.0
 26 ihp_002:18 ihp_002:11 20.0
-27 ld3:A ihp_002:19 20.0
+27 ld3:S ihp_002:19 20.0
 28 ihp_002:19 ihp_002:16 20.0
-29 ld4:A ihp_002:14 20.0
-30 ld5:A ihp_002:20 20.0
+29 ld4:A_N ihp_002:14 20.0
+30 ld5:A0 ihp_002:20 20.0
 31 ihp_002:20 ihp_002:8 20.0
 32 ihp_002:4 ihp_002:3 20.0
 33 ihp_002:5 ihp_002:7 20.0

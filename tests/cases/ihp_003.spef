@@ -15,10 +15,10 @@
 
 *D_NET ihp_003 3.694756440000001
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_inv_1
+*I ld3:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_003:9 0.26086332000000007
 2 ihp_003:1 0.26086332000000007
@@ -31,7 +31,7 @@
 9 ihp_003:13 0.3195237
 10 ihp_003:14 0.3195237
 11 ihp_003:7 0.3195237
-12 ld3:A 0.20532024000000004
+12 ld3:A_N 0.20532024000000004
 *RES
 1 drv:Y ihp_003:9 3.199921875
 2 ihp_003:9 ihp_003:1 3.199921875
@@ -44,8 +44,8 @@
 9 ihp_003:6 ihp_003:13 1.7690249999999994
 10 ihp_003:13 ihp_003:14 1.7690249999999994
 11 ihp_003:14 ihp_003:7 1.7690249999999994
-12 ihp_003:8 ld3:A 2.51859375
-13 ld1:A ihp_003:6 20.0
+12 ihp_003:8 ld3:A_N 2.51859375
+13 ld1:A1 ihp_003:6 20.0
 14 ld2:A ihp_003:4 20.0
 15 ihp_003:2 ihp_003:3 20.0
 16 ihp_003:1 ihp_003:5 20.0

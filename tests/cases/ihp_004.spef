@@ -15,13 +15,13 @@
 
 *D_NET ihp_004 1.7502604800000001
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:B I *D sg13g2_nand2_1
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:B I *D sg13g2_nand2_1
+*I ld4:A0 I *D sg13g2_mux2_1
+*I ld5:S I *D sg13g2_mux2_1
+*I ld6:A I *D sg13g2_buf_8
 *CAP
 1 ihp_004:1 0.0066931199999999995
 2 ihp_004:3 0.17926720000000002
@@ -36,23 +36,23 @@
 11 ihp_004:16 0.21752639999999998
 12 ihp_004:18 0.29040320000000003
 *RES
-1 drv:Y ihp_004:1 0.037968749999999996
+1 drv:X ihp_004:1 0.037968749999999996
 2 ihp_004:2 ihp_004:3 0.4776624999999999
 3 ihp_004:1 ihp_004:4 0.49359374999999994
 4 ihp_004:5 ihp_004:6 0.3283124999999999
 5 ld6:A ihp_004:7 0.30796875
 6 ihp_004:8 ihp_004:9 0.13776249999999998
-7 ld1:A ihp_004:10 1.9807031250000002
+7 ld1:B ihp_004:10 1.9807031250000002
 8 ihp_004:11 ihp_004:12 0.05793749999999999
-9 ld3:A ihp_004:13 1.233984375
+9 ld3:B ihp_004:13 1.233984375
 10 ihp_004:14 ihp_004:15 0.40427499999999994
 11 ld6:A ihp_004:16 1.233984375
 12 ihp_004:17 ihp_004:18 0.7737874999999999
-13 ld1:A ihp_004:6 20.0
-14 ld2:A ihp_004:15 20.0
-15 ld3:A ihp_004:9 20.0
-16 ld4:A ihp_004:12 20.0
-17 ld5:A ihp_004:18 20.0
+13 ld1:B ihp_004:6 20.0
+14 ld2:A1 ihp_004:15 20.0
+15 ld3:B ihp_004:9 20.0
+16 ld4:A0 ihp_004:12 20.0
+17 ld5:S ihp_004:18 20.0
 18 ld6:A ihp_004:3 20.0
 19 ihp_004:1 ihp_004:2 20.0
 20 ihp_004:4 ihp_004:5 20.0

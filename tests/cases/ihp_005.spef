@@ -15,11 +15,11 @@
 
 *D_NET ihp_005 165.1584017600013
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_nand2_1
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:A I *D sg13g2_inv_1
 *CAP
 1 ihp_005:12 0.4585183962264151
 2 ihp_005:13 0.4585183962264151
@@ -74,7 +74,7 @@
 51 ihp_005:62 0.4585183962264151
 52 ihp_005:63 0.4585183962264151
 53 ihp_005:2 0.4585183962264151
-54 ld3:A 0.26481840000000006
+54 ld3:A_N 0.26481840000000006
 55 ihp_005:64 0.3377395552941177
 56 ihp_005:65 0.3377395552941177
 57 ihp_005:66 0.3377395552941177
@@ -427,7 +427,7 @@
 404 ihp_005:408 0.34355813634782617
 405 ihp_005:409 0.34355813634782617
 406 ihp_005:410 0.34355813634782617
-407 ld2:A 0.34355813634782617
+407 ld2:B 0.34355813634782617
 *RES
 1 ihp_005:1 ihp_005:12 2.5385613207547166
 2 ihp_005:12 ihp_005:13 2.5385613207547166
@@ -482,7 +482,7 @@
 51 ihp_005:61 ihp_005:62 2.5385613207547166
 52 ihp_005:62 ihp_005:63 2.5385613207547166
 53 ihp_005:63 ihp_005:2 2.5385613207547166
-54 ihp_005:3 ld3:A 3.2484375
+54 ihp_005:3 ld3:A_N 3.2484375
 55 ihp_005:3 ihp_005:64 4.142936580882353
 56 ihp_005:64 ihp_005:65 4.142936580882353
 57 ihp_005:65 ihp_005:66 4.142936580882353
@@ -835,10 +835,10 @@
 404 ihp_005:407 ihp_005:408 4.214311141304347
 405 ihp_005:408 ihp_005:409 4.214311141304347
 406 ihp_005:409 ihp_005:410 4.214311141304347
-407 ihp_005:410 ld2:A 4.214311141304347
-408 drv:Y ihp_005:1 20.0
+407 ihp_005:410 ld2:B 4.214311141304347
+408 drv:X ihp_005:1 20.0
 409 ld1:A ihp_005:6 20.0
-410 ld3:A ihp_005:7 20.0
+410 ld3:A_N ihp_005:7 20.0
 411 ihp_005:3 ihp_005:2 20.0
 412 ihp_005:4 ihp_005:5 20.0
 413 ihp_005:9 ihp_005:8 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_006 28.501130300000014
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:B I *D sg13g2_nand2_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:A I *D sg13g2_nand2_1
 *CAP
 1 ihp_006:20 0.43184535000000007
 2 ihp_006:21 0.43184535000000007
@@ -153,13 +153,13 @@
 63 ihp_006:72 ihp_006:73 2.5197365384615376
 64 ihp_006:73 ihp_006:74 2.5197365384615376
 65 ihp_006:74 ihp_006:16 2.5197365384615376
-66 drv:Y ihp_006:1 20.0
-67 ld1:A ihp_006:17 20.0
+66 drv:X ihp_006:1 20.0
+67 ld1:B ihp_006:17 20.0
 68 ihp_006:17 ihp_006:13 20.0
-69 ld2:A ihp_006:18 20.0
+69 ld2:A1 ihp_006:18 20.0
 70 ihp_006:18 ihp_006:5 20.0
-71 ld3:A ihp_006:7 20.0
-72 ld4:A ihp_006:19 20.0
+71 ld3:B ihp_006:7 20.0
+72 ld4:B ihp_006:19 20.0
 73 ihp_006:19 ihp_006:11 20.0
 74 ld5:A ihp_006:16 20.0
 75 ihp_006:2 ihp_006:3 20.0

@@ -15,8 +15,8 @@
 
 *D_NET ihp_007 78.00260310000024
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_nand2_1
 *CAP
 1 ihp_007:4 0.34282283190184054
 2 ihp_007:5 0.34282283190184054
@@ -230,7 +230,7 @@
 210 ihp_007:212 0.46088503124999997
 211 ihp_007:3 0.46088503124999997
 *RES
-1 drv:Y ihp_007:4 4.2052914110429445
+1 drv:X ihp_007:4 4.2052914110429445
 2 ihp_007:4 ihp_007:5 4.2052914110429445
 3 ihp_007:5 ihp_007:6 4.2052914110429445
 4 ihp_007:6 ihp_007:7 4.2052914110429445

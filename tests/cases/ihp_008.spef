@@ -15,10 +15,10 @@
 
 *D_NET ihp_008 82.52729481999987
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_inv_1
+*I ld1:B I *D sg13g2_nand2_1
+*I ld2:A0 I *D sg13g2_mux2_1
+*I ld3:A I *D sg13g2_buf_8
 *CAP
 1 ihp_008:9 0.4558755166666667
 2 ihp_008:10 0.4558755166666667
@@ -72,7 +72,7 @@
 50 ihp_008:57 0.335900792195122
 51 ihp_008:58 0.335900792195122
 52 ihp_008:59 0.335900792195122
-53 ld2:A 0.335900792195122
+53 ld2:A0 0.335900792195122
 54 ihp_008:60 0.4377172375
 55 ihp_008:61 0.4377172375
 56 ihp_008:62 0.4377172375
@@ -229,7 +229,7 @@
 207 ihp_008:210 0.32824129411764713
 208 ihp_008:211 0.32824129411764713
 209 ihp_008:212 0.32824129411764713
-210 ld1:A 0.32824129411764713
+210 ld1:B 0.32824129411764713
 *RES
 1 ihp_008:1 ihp_008:9 2.5239291666666666
 2 ihp_008:9 ihp_008:10 2.5239291666666666
@@ -283,7 +283,7 @@
 50 ihp_008:56 ihp_008:57 4.120381097560975
 51 ihp_008:57 ihp_008:58 4.120381097560975
 52 ihp_008:58 ihp_008:59 4.120381097560975
-53 ihp_008:59 ld2:A 4.120381097560975
+53 ihp_008:59 ld2:A0 4.120381097560975
 54 ihp_008:2 ihp_008:60 2.423396875
 55 ihp_008:60 ihp_008:61 2.423396875
 56 ihp_008:61 ihp_008:62 2.423396875
@@ -440,9 +440,9 @@
 207 ihp_008:209 ihp_008:210 4.026424632352941
 208 ihp_008:210 ihp_008:211 4.026424632352941
 209 ihp_008:211 ihp_008:212 4.026424632352941
-210 ihp_008:212 ld1:A 4.026424632352941
+210 ihp_008:212 ld1:B 4.026424632352941
 211 drv:Y ihp_008:1 20.0
-212 ld2:A ihp_008:6 20.0
+212 ld2:A0 ihp_008:6 20.0
 213 ihp_008:3 ihp_008:2 20.0
 214 ihp_008:5 ihp_008:4 20.0
 215 ihp_008:8 ihp_008:7 20.0

@@ -15,13 +15,13 @@
 
 *D_NET ihp_009 5.79311552
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:B I *D sg13g2_nand2_1
+*I ld2:A0 I *D sg13g2_mux2_1
+*I ld3:A I *D sg13g2_nand2_1
+*I ld4:A I *D sg13g2_inv_1
+*I ld5:A0 I *D sg13g2_mux2_1
+*I ld6:B I *D sg13g2_nand2_1
 *CAP
 1 ihp_009:1 0.28743232
 2 ihp_009:3 0.2135744
@@ -39,7 +39,7 @@
 14 ihp_009:12 0.4387456
 15 ihp_009:13 0.23966720000000002
 16 ihp_009:15 0.3402336
-17 ld5:A 0.25136384
+17 ld5:A0 0.25136384
 18 ihp_009:24 0.30175840000000004
 19 ihp_009:17 0.30175840000000004
 *RES
@@ -59,14 +59,14 @@
 14 ihp_009:23 ihp_009:12 1.1690499999999997
 15 ihp_009:12 ihp_009:13 0.6385999999999998
 16 ihp_009:14 ihp_009:15 1.930078125
-17 ihp_009:15 ld5:A 1.4259374999999999
+17 ihp_009:15 ld5:A0 1.4259374999999999
 18 ihp_009:16 ihp_009:24 0.8040437499999998
 19 ihp_009:24 ihp_009:17 0.8040437499999998
-20 ld1:A ihp_009:13 20.0
-21 ld2:A ihp_009:3 20.0
+20 ld1:B ihp_009:13 20.0
+21 ld2:A0 ihp_009:3 20.0
 22 ld3:A ihp_009:10 20.0
 23 ld4:A ihp_009:17 20.0
-24 ld6:A ihp_009:8 20.0
+24 ld6:B ihp_009:8 20.0
 25 ihp_009:1 ihp_009:2 20.0
 26 ihp_009:6 ihp_009:7 20.0
 27 ihp_009:4 ihp_009:9 20.0

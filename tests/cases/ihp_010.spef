@@ -15,13 +15,13 @@
 
 *D_NET ihp_010 17.338842919999994
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A I *D sg13g2_buf_8
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:B I *D sg13g2_nand2b_1
+*I ld4:A I *D sg13g2_buf_8
+*I ld5:B I *D sg13g2_nand2_1
+*I ld6:A I *D sg13g2_buf_8
 *CAP
 1 ihp_010:17 0.3158905200000001
 2 ihp_010:18 0.3158905200000001
@@ -46,7 +46,7 @@
 21 ihp_010:7 0.41226463999999996
 22 ihp_010:33 0.23512664000000005
 23 ihp_010:34 0.23512664000000005
-24 ld3:A 0.23512664000000005
+24 ld3:B 0.23512664000000005
 25 ihp_010:35 0.4492866
 26 ihp_010:36 0.4492866
 27 ihp_010:37 0.4492866
@@ -95,7 +95,7 @@
 21 ihp_010:32 ihp_010:7 2.2824799999999996
 22 ihp_010:8 ihp_010:33 2.8842187500000005
 23 ihp_010:33 ihp_010:34 2.8842187500000005
-24 ihp_010:34 ld3:A 2.8842187500000005
+24 ihp_010:34 ld3:B 2.8842187500000005
 25 ihp_010:3 ihp_010:35 2.4874499999999995
 26 ihp_010:35 ihp_010:36 2.4874499999999995
 27 ihp_010:36 ihp_010:37 2.4874499999999995
@@ -121,9 +121,9 @@
 47 ihp_010:15 ihp_010:52 1.4098124999999997
 48 ihp_010:52 ihp_010:16 1.4098124999999997
 49 ld1:A ihp_010:13 20.0
-50 ld2:A ihp_010:4 20.0
+50 ld2:B ihp_010:4 20.0
 51 ld4:A ihp_010:6 20.0
-52 ld5:A ihp_010:16 20.0
+52 ld5:B ihp_010:16 20.0
 53 ihp_010:2 ihp_010:3 20.0
 54 ihp_010:1 ihp_010:5 20.0
 55 ihp_010:8 ihp_010:7 20.0

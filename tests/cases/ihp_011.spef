@@ -15,10 +15,10 @@
 
 *D_NET ihp_011 22.99265770000001
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:X O *D sg13g2_buf_8
+*I ld1:B I *D sg13g2_nand2_1
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:A I *D sg13g2_inv_1
 *CAP
 1 ihp_011:14 0.43715333333333334
 2 ihp_011:15 0.43715333333333334
@@ -125,11 +125,11 @@
 50 ihp_011:57 ihp_011:58 2.472
 51 ihp_011:58 ihp_011:59 2.472
 52 ihp_011:59 ihp_011:11 2.472
-53 drv:Y ihp_011:8 20.0
+53 drv:X ihp_011:8 20.0
 54 ihp_011:8 ihp_011:1 20.0
-55 ld1:A ihp_011:12 20.0
+55 ld1:B ihp_011:12 20.0
 56 ihp_011:12 ihp_011:7 20.0
-57 ld2:A ihp_011:4 20.0
+57 ld2:A1 ihp_011:4 20.0
 58 ld3:A ihp_011:13 20.0
 59 ihp_011:13 ihp_011:11 20.0
 60 ihp_011:3 ihp_011:2 20.0

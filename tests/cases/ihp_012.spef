@@ -15,13 +15,13 @@
 
 *D_NET ihp_012 79.3167444999999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:S I *D sg13g2_mux2_1
+*I ld3:B I *D sg13g2_nand2_1
+*I ld4:A1 I *D sg13g2_mux2_1
+*I ld5:A1 I *D sg13g2_mux2_1
+*I ld6:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_012:25 0.4504825714285714
 2 ihp_012:26 0.4504825714285714
@@ -383,16 +383,16 @@
 178 ihp_012:190 ihp_012:191 2.4345194444444442
 179 ihp_012:191 ihp_012:21 2.4345194444444442
 180 drv:Y ihp_012:1 20.0
-181 ld1:A ihp_012:22 20.0
+181 ld1:A0 ihp_012:22 20.0
 182 ihp_012:22 ihp_012:8 20.0
-183 ld2:A ihp_012:5 20.0
+183 ld2:S ihp_012:5 20.0
 184 ihp_012:5 ihp_012:4 20.0
-185 ld3:A ihp_012:21 20.0
-186 ld4:A ihp_012:23 20.0
+185 ld3:B ihp_012:21 20.0
+186 ld4:A1 ihp_012:23 20.0
 187 ihp_012:23 ihp_012:11 20.0
-188 ld5:A ihp_012:24 20.0
+188 ld5:A1 ihp_012:24 20.0
 189 ihp_012:24 ihp_012:14 20.0
-190 ld6:A ihp_012:17 20.0
+190 ld6:B ihp_012:17 20.0
 191 ihp_012:17 ihp_012:18 20.0
 192 ihp_012:2 ihp_012:3 20.0
 193 ihp_012:6 ihp_012:7 20.0

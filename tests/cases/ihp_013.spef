@@ -15,9 +15,9 @@
 
 *D_NET ihp_013 1.4145324200000002
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_013:2 0.15455723999999998
 2 ihp_013:4 0.07297146000000002
@@ -36,10 +36,10 @@
 8 ihp_013:8 ihp_013:9 20.0
 9 ihp_013:9 ihp_013:10 20.0
 10 ihp_013:10 ihp_013:1 20.0
-11 ld1:A ihp_013:11 20.0
+11 ld1:A0 ihp_013:11 20.0
 12 ihp_013:11 ihp_013:12 20.0
 13 ihp_013:12 ihp_013:5 20.0
-14 ld2:A ihp_013:13 20.0
+14 ld2:A1 ihp_013:13 20.0
 15 ihp_013:13 ihp_013:14 20.0
 16 ihp_013:14 ihp_013:15 20.0
 17 ihp_013:15 ihp_013:7 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_014 26.080370399999993
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_buf_8
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:B I *D sg13g2_nand2_1
+*I ld4:A0 I *D sg13g2_mux2_1
+*I ld5:S I *D sg13g2_mux2_1
 *CAP
 1 ihp_014:20 0.31372
 2 ihp_014:2 0.31372
@@ -147,15 +147,15 @@
 60 ihp_014:69 ihp_014:70 2.134674999999999
 61 ihp_014:70 ihp_014:71 2.134674999999999
 62 ihp_014:71 ihp_014:16 2.134674999999999
-63 drv:Y ihp_014:17 20.0
+63 drv:X ihp_014:17 20.0
 64 ihp_014:17 ihp_014:1 20.0
 65 ld1:A ihp_014:18 20.0
 66 ihp_014:18 ihp_014:13 20.0
-67 ld2:A ihp_014:16 20.0
-68 ld3:A ihp_014:8 20.0
-69 ld4:A ihp_014:19 20.0
+67 ld2:A1 ihp_014:16 20.0
+68 ld3:B ihp_014:8 20.0
+69 ld4:A0 ihp_014:19 20.0
 70 ihp_014:19 ihp_014:11 20.0
-71 ld5:A ihp_014:4 20.0
+71 ld5:S ihp_014:4 20.0
 72 ihp_014:3 ihp_014:2 20.0
 73 ihp_014:6 ihp_014:5 20.0
 74 ihp_014:9 ihp_014:10 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_015 29.572322499999977
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_nand2_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:A I *D sg13g2_nand2_1
+*I ld5:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_015:20 0.41813999999999996
 2 ihp_015:21 0.41813999999999996
@@ -161,15 +161,15 @@
 67 ihp_015:77 ihp_015:14 2.465913636363636
 68 ihp_015:15 ihp_015:78 1.4883499999999998
 69 ihp_015:78 ihp_015:16 1.4883499999999998
-70 drv:Y ihp_015:17 20.0
+70 drv:X ihp_015:17 20.0
 71 ihp_015:17 ihp_015:1 20.0
-72 ld1:A ihp_015:18 20.0
+72 ld1:A0 ihp_015:18 20.0
 73 ihp_015:18 ihp_015:16 20.0
 74 ld2:A ihp_015:19 20.0
 75 ihp_015:19 ihp_015:10 20.0
-76 ld3:A ihp_015:4 20.0
+76 ld3:S ihp_015:4 20.0
 77 ld4:A ihp_015:8 20.0
-78 ld5:A ihp_015:13 20.0
+78 ld5:A0 ihp_015:13 20.0
 79 ihp_015:3 ihp_015:2 20.0
 80 ihp_015:6 ihp_015:5 20.0
 81 ihp_015:7 ihp_015:9 20.0

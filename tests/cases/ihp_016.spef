@@ -15,13 +15,13 @@
 
 *D_NET ihp_016 9.788805859999997
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:A I *D sg13g2_buf_8
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:B I *D sg13g2_nand2b_1
+*I ld5:B I *D sg13g2_nand2_1
+*I ld6:A I *D sg13g2_buf_8
 *CAP
 1 ihp_016:16 0.22681524000000003
 2 ihp_016:1 0.22681524000000003
@@ -54,9 +54,9 @@
 29 ihp_016:33 0.32988806400000004
 30 ihp_016:34 0.32988806400000004
 31 ihp_016:35 0.32988806400000004
-32 ld5:A 0.32988806400000004
+32 ld5:B 0.32988806400000004
 *RES
-1 drv:Y ihp_016:16 2.782265625
+1 drv:X ihp_016:16 2.782265625
 2 ihp_016:16 ihp_016:1 2.782265625
 3 ihp_016:1 ihp_016:2 0.135
 4 ihp_016:3 ihp_016:17 1.8552874999999998
@@ -65,7 +65,7 @@
 7 ihp_016:18 ihp_016:19 2.1758749999999996
 8 ihp_016:19 ihp_016:20 2.1758749999999996
 9 ihp_016:20 ihp_016:6 2.1758749999999996
-10 ld1:A ihp_016:21 3.5029687500000004
+10 ld1:B ihp_016:21 3.5029687500000004
 11 ihp_016:21 ihp_016:22 3.5029687500000004
 12 ihp_016:22 ihp_016:7 3.5029687500000004
 13 ihp_016:8 ihp_016:23 1.3171125
@@ -87,10 +87,10 @@
 29 ihp_016:32 ihp_016:33 4.046625000000001
 30 ihp_016:33 ihp_016:34 4.046625000000001
 31 ihp_016:34 ihp_016:35 4.046625000000001
-32 ihp_016:35 ld5:A 4.046625000000001
-33 ld1:A ihp_016:4 20.0
-34 ld3:A ihp_016:6 20.0
-35 ld4:A ihp_016:9 20.0
+32 ihp_016:35 ld5:B 4.046625000000001
+33 ld1:B ihp_016:4 20.0
+34 ld3:A_N ihp_016:6 20.0
+35 ld4:B ihp_016:9 20.0
 36 ihp_016:2 ihp_016:3 20.0
 37 ihp_016:1 ihp_016:5 20.0
 38 ihp_016:7 ihp_016:8 20.0

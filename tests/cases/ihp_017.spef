@@ -15,15 +15,15 @@
 
 *D_NET ihp_017 97.62762697999982
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_buf_8
+*I ld2:A I *D sg13g2_buf_8
+*I ld3:B I *D sg13g2_nand2b_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:S I *D sg13g2_mux2_1
+*I ld6:A1 I *D sg13g2_mux2_1
+*I ld7:S I *D sg13g2_mux2_1
+*I ld8:S I *D sg13g2_mux2_1
 *CAP
 1 ihp_017:52 0.44308570909090916
 2 ihp_017:53 0.44308570909090916
@@ -476,7 +476,7 @@
 223 ihp_017:258 ihp_017:259 2.462987499999999
 224 ihp_017:259 ihp_017:260 2.462987499999999
 225 ihp_017:260 ihp_017:28 2.462987499999999
-226 drv:Y ihp_017:29 20.0
+226 drv:X ihp_017:29 20.0
 227 ihp_017:29 ihp_017:30 20.0
 228 ihp_017:30 ihp_017:1 20.0
 229 ihp_017:1 ihp_017:5 20.0
@@ -488,26 +488,26 @@
 235 ihp_017:34 ihp_017:35 20.0
 236 ihp_017:35 ihp_017:12 20.0
 237 ihp_017:12 ihp_017:4 20.0
-238 ld3:A ihp_017:36 20.0
+238 ld3:B ihp_017:36 20.0
 239 ihp_017:36 ihp_017:37 20.0
 240 ihp_017:37 ihp_017:8 20.0
-241 ld4:A ihp_017:38 20.0
+241 ld4:B ihp_017:38 20.0
 242 ihp_017:38 ihp_017:39 20.0
 243 ihp_017:39 ihp_017:25 20.0
 244 ihp_017:25 ihp_017:21 20.0
-245 ld5:A ihp_017:40 20.0
+245 ld5:S ihp_017:40 20.0
 246 ihp_017:40 ihp_017:41 20.0
 247 ihp_017:41 ihp_017:42 20.0
 248 ihp_017:42 ihp_017:24 20.0
-249 ld6:A ihp_017:43 20.0
+249 ld6:A1 ihp_017:43 20.0
 250 ihp_017:43 ihp_017:44 20.0
 251 ihp_017:44 ihp_017:45 20.0
 252 ihp_017:45 ihp_017:15 20.0
-253 ld7:A ihp_017:46 20.0
+253 ld7:S ihp_017:46 20.0
 254 ihp_017:46 ihp_017:47 20.0
 255 ihp_017:47 ihp_017:48 20.0
 256 ihp_017:48 ihp_017:11 20.0
-257 ld8:A ihp_017:49 20.0
+257 ld8:S ihp_017:49 20.0
 258 ihp_017:49 ihp_017:50 20.0
 259 ihp_017:50 ihp_017:51 20.0
 260 ihp_017:51 ihp_017:28 20.0

@@ -15,15 +15,15 @@
 
 *D_NET ihp_018 12.313166600000004
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sg13g2_inv_1
+*I ld1:S I *D sg13g2_mux2_1
+*I ld2:B I *D sg13g2_nand2b_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:A_N I *D sg13g2_nand2b_1
+*I ld5:A I *D sg13g2_buf_8
+*I ld6:A I *D sg13g2_buf_8
+*I ld7:B I *D sg13g2_nand2b_1
+*I ld8:A I *D sg13g2_inv_1
 *CAP
 1 ihp_018:2 0.08949330000000001
 2 ihp_018:40 0.29141
@@ -103,13 +103,13 @@
 38 drv:Y ihp_018:28 20.0
 39 ihp_018:28 ihp_018:29 20.0
 40 ihp_018:29 ihp_018:1 20.0
-41 ld1:A ihp_018:30 20.0
+41 ld1:S ihp_018:30 20.0
 42 ihp_018:30 ihp_018:10 20.0
-43 ld2:A ihp_018:31 20.0
+43 ld2:B ihp_018:31 20.0
 44 ihp_018:31 ihp_018:14 20.0
-45 ld3:A ihp_018:32 20.0
+45 ld3:S ihp_018:32 20.0
 46 ihp_018:32 ihp_018:4 20.0
-47 ld4:A ihp_018:33 20.0
+47 ld4:A_N ihp_018:33 20.0
 48 ihp_018:33 ihp_018:17 20.0
 49 ihp_018:17 ihp_018:24 20.0
 50 ld5:A ihp_018:34 20.0
@@ -118,7 +118,7 @@
 53 ld6:A ihp_018:35 20.0
 54 ihp_018:35 ihp_018:36 20.0
 55 ihp_018:36 ihp_018:7 20.0
-56 ld7:A ihp_018:37 20.0
+56 ld7:B ihp_018:37 20.0
 57 ihp_018:37 ihp_018:38 20.0
 58 ihp_018:38 ihp_018:23 20.0
 59 ld8:A ihp_018:39 20.0

@@ -15,10 +15,10 @@
 
 *D_NET ihp_019 7.249947440000004
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A I *D sg13g2_buf_8
+*I ld2:B I *D sg13g2_nand2b_1
+*I ld3:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_019:9 0.32160819
 2 ihp_019:10 0.32160819
@@ -67,8 +67,8 @@
 21 ihp_019:8 ihp_019:24 3.2624999999999997
 22 ihp_019:24 ihp_019:25 3.2624999999999997
 23 ihp_019:25 ld1:A 3.2624999999999997
-24 ld2:A ihp_019:6 20.0
-25 ld3:A ihp_019:3 20.0
+24 ld2:B ihp_019:6 20.0
+25 ld3:A1 ihp_019:3 20.0
 26 ihp_019:1 ihp_019:2 20.0
 27 ihp_019:4 ihp_019:5 20.0
 28 ihp_019:8 ihp_019:7 20.0

@@ -15,14 +15,14 @@
 
 *D_NET ihp_020 4.737540599999999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A I *D sg13g2_nand2_1
+*I ld2:A I *D sg13g2_inv_1
+*I ld3:A0 I *D sg13g2_mux2_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:A I *D sg13g2_buf_8
+*I ld6:B I *D sg13g2_nand2_1
+*I ld7:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_020:2 0.17416799999999996
 2 ihp_020:4 0.02760492
@@ -71,18 +71,18 @@
 25 ld2:A ihp_020:27 20.0
 26 ihp_020:27 ihp_020:28 20.0
 27 ihp_020:28 ihp_020:4 20.0
-28 ld3:A ihp_020:29 20.0
+28 ld3:A0 ihp_020:29 20.0
 29 ihp_020:29 ihp_020:8 20.0
 30 ihp_020:8 ihp_020:9 20.0
-31 ld4:A ihp_020:30 20.0
+31 ld4:B ihp_020:30 20.0
 32 ihp_020:30 ihp_020:15 20.0
 33 ld5:A ihp_020:31 20.0
 34 ihp_020:31 ihp_020:32 20.0
 35 ihp_020:32 ihp_020:24 20.0
-36 ld6:A ihp_020:33 20.0
+36 ld6:B ihp_020:33 20.0
 37 ihp_020:33 ihp_020:34 20.0
 38 ihp_020:34 ihp_020:18 20.0
-39 ld7:A ihp_020:35 20.0
+39 ld7:B ihp_020:35 20.0
 40 ihp_020:35 ihp_020:12 20.0
 41 ihp_020:2 ihp_020:3 20.0
 42 ihp_020:7 ihp_020:6 20.0

@@ -15,9 +15,9 @@
 
 *D_NET ihp_021 1.4653725999999998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:X O *D sg13g2_buf_8
+*I ld1:A I *D sg13g2_inv_1
+*I ld2:A I *D sg13g2_inv_1
 *CAP
 1 ihp_021:10 0.24126999999999998
 2 ihp_021:2 0.24126999999999998
@@ -30,7 +30,7 @@
 3 ihp_021:3 ihp_021:4 1.2153999999999998
 4 ihp_021:5 ihp_021:6 1.9415499999999997
 5 ihp_021:7 ihp_021:8 2.3097749999999997
-6 drv:Y ihp_021:5 20.0
+6 drv:X ihp_021:5 20.0
 7 ihp_021:5 ihp_021:1 20.0
 8 ld1:A ihp_021:9 20.0
 9 ihp_021:9 ihp_021:8 20.0

@@ -15,14 +15,14 @@
 
 *D_NET ihp_022 154.02513919999996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A_N I *D sg13g2_nand2b_1
+*I ld3:A0 I *D sg13g2_mux2_1
+*I ld4:A I *D sg13g2_nand2_1
+*I ld5:A I *D sg13g2_inv_1
+*I ld6:A I *D sg13g2_nand2_1
+*I ld7:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_022:20 0.39126537499999997
 2 ihp_022:21 0.39126537499999997
@@ -62,7 +62,7 @@
 36 ihp_022:54 0.3423772731428572
 37 ihp_022:55 0.3423772731428572
 38 ihp_022:56 0.3423772731428572
-39 ld1:A 0.3423772731428572
+39 ld1:A1 0.3423772731428572
 40 ihp_022:57 0.3403303350000001
 41 ihp_022:58 0.3403303350000001
 42 ihp_022:59 0.3403303350000001
@@ -292,7 +292,7 @@
 266 ihp_022:277 0.33968622620689665
 267 ihp_022:278 0.33968622620689665
 268 ihp_022:279 0.33968622620689665
-269 ld3:A 0.33968622620689665
+269 ld3:A0 0.33968622620689665
 270 ihp_022:280 0.3091840800000001
 271 ihp_022:281 0.3091840800000001
 272 ihp_022:282 0.3091840800000001
@@ -446,8 +446,8 @@
 36 ihp_022:53 ihp_022:54 4.1998258928571435
 37 ihp_022:54 ihp_022:55 4.1998258928571435
 38 ihp_022:55 ihp_022:56 4.1998258928571435
-39 ihp_022:56 ld1:A 4.1998258928571435
-40 ld1:A ihp_022:57 4.174716796875001
+39 ihp_022:56 ld1:A1 4.1998258928571435
+40 ld1:A1 ihp_022:57 4.174716796875001
 41 ihp_022:57 ihp_022:58 4.174716796875001
 42 ihp_022:58 ihp_022:59 4.174716796875001
 43 ihp_022:59 ihp_022:60 4.174716796875001
@@ -676,8 +676,8 @@
 266 ihp_022:276 ihp_022:277 4.166815732758621
 267 ihp_022:277 ihp_022:278 4.166815732758621
 268 ihp_022:278 ihp_022:279 4.166815732758621
-269 ihp_022:279 ld3:A 4.166815732758621
-270 ld7:A ihp_022:280 3.7926562500000003
+269 ihp_022:279 ld3:A0 4.166815732758621
+270 ld7:A_N ihp_022:280 3.7926562500000003
 271 ihp_022:280 ihp_022:281 3.7926562500000003
 272 ihp_022:281 ihp_022:282 3.7926562500000003
 273 ihp_022:282 ihp_022:283 3.7926562500000003
@@ -741,7 +741,7 @@
 331 ihp_022:338 ihp_022:339 4.201259765625
 332 ihp_022:339 ihp_022:340 4.201259765625
 333 ihp_022:340 ld6:A 4.201259765625
-334 ld2:A ihp_022:341 4.1371435546875
+334 ld2:A_N ihp_022:341 4.1371435546875
 335 ihp_022:341 ihp_022:342 4.1371435546875
 336 ihp_022:342 ihp_022:343 4.1371435546875
 337 ihp_022:343 ihp_022:344 4.1371435546875
@@ -792,10 +792,10 @@
 382 ihp_022:387 ihp_022:388 2.4905972222222217
 383 ihp_022:388 ihp_022:19 2.4905972222222217
 384 drv:Y ihp_022:1 20.0
-385 ld2:A ihp_022:15 20.0
+385 ld2:A_N ihp_022:15 20.0
 386 ld4:A ihp_022:7 20.0
 387 ld5:A ihp_022:19 20.0
-388 ld7:A ihp_022:9 20.0
+388 ld7:A_N ihp_022:9 20.0
 389 ihp_022:3 ihp_022:2 20.0
 390 ihp_022:5 ihp_022:6 20.0
 391 ihp_022:4 ihp_022:8 20.0

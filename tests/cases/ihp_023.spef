@@ -15,10 +15,10 @@
 
 *D_NET ihp_023 162.5478983999997
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A I *D sg13g2_nand2_1
+*I ld2:B I *D sg13g2_nand2b_1
+*I ld3:A I *D sg13g2_buf_8
 *CAP
 1 ihp_023:13 0.4562406896551723
 2 ihp_023:14 0.4562406896551723
@@ -733,7 +733,7 @@
 356 ihp_023:6 ihp_023:1 20.0
 357 ld1:A ihp_023:12 20.0
 358 ihp_023:12 ihp_023:9 20.0
-359 ld2:A ihp_023:11 20.0
+359 ld2:B ihp_023:11 20.0
 360 ld3:A ihp_023:5 20.0
 361 ihp_023:4 ihp_023:3 20.0
 362 ihp_023:7 ihp_023:8 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_024 4.0331349
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_nand2_1
+*I ld3:A0 I *D sg13g2_mux2_1
+*I ld4:A I *D sg13g2_buf_8
+*I ld5:S I *D sg13g2_mux2_1
 *CAP
 1 ihp_024:20 0.24394495000000002
 2 ihp_024:2 0.24394495000000002
@@ -51,14 +51,14 @@
 12 ihp_024:13 ihp_024:23 1.4085249999999996
 13 ihp_024:23 ihp_024:14 1.4085249999999996
 14 ihp_024:15 ihp_024:16 0.6591999999999999
-15 drv:Y ihp_024:1 20.0
-16 ld1:A ihp_024:7 20.0
+15 drv:X ihp_024:1 20.0
+16 ld1:A1 ihp_024:7 20.0
 17 ld2:A ihp_024:16 20.0
-18 ld3:A ihp_024:17 20.0
+18 ld3:A0 ihp_024:17 20.0
 19 ihp_024:17 ihp_024:4 20.0
 20 ld4:A ihp_024:18 20.0
 21 ihp_024:18 ihp_024:13 20.0
-22 ld5:A ihp_024:19 20.0
+22 ld5:S ihp_024:19 20.0
 23 ihp_024:19 ihp_024:11 20.0
 24 ihp_024:2 ihp_024:3 20.0
 25 ihp_024:6 ihp_024:5 20.0

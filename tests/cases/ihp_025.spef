@@ -15,13 +15,13 @@
 
 *D_NET ihp_025 33.17911944000003
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_nand2_1
+*I ld2:A0 I *D sg13g2_mux2_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:A_N I *D sg13g2_nand2b_1
+*I ld5:B I *D sg13g2_nand2_1
+*I ld6:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_025:37 0.3964503200000001
 2 ihp_025:38 0.3964503200000001
@@ -182,28 +182,28 @@
 77 ihp_025:101 ihp_025:102 1.2329421874999997
 78 ihp_025:102 ihp_025:103 1.2329421874999997
 79 ihp_025:103 ihp_025:20 1.2329421874999997
-80 drv:Y ihp_025:21 20.0
+80 drv:X ihp_025:21 20.0
 81 ihp_025:21 ihp_025:22 20.0
 82 ihp_025:22 ihp_025:1 20.0
 83 ld1:A ihp_025:23 20.0
 84 ihp_025:23 ihp_025:24 20.0
 85 ihp_025:24 ihp_025:10 20.0
-86 ld2:A ihp_025:25 20.0
+86 ld2:A0 ihp_025:25 20.0
 87 ihp_025:25 ihp_025:26 20.0
 88 ihp_025:26 ihp_025:27 20.0
 89 ihp_025:27 ihp_025:4 20.0
-90 ld3:A ihp_025:28 20.0
+90 ld3:S ihp_025:28 20.0
 91 ihp_025:28 ihp_025:29 20.0
 92 ihp_025:29 ihp_025:13 20.0
-93 ld4:A ihp_025:30 20.0
+93 ld4:A_N ihp_025:30 20.0
 94 ihp_025:30 ihp_025:31 20.0
 95 ihp_025:31 ihp_025:32 20.0
 96 ihp_025:32 ihp_025:17 20.0
-97 ld5:A ihp_025:33 20.0
+97 ld5:B ihp_025:33 20.0
 98 ihp_025:33 ihp_025:34 20.0
 99 ihp_025:34 ihp_025:14 20.0
 100 ihp_025:14 ihp_025:7 20.0
-101 ld6:A ihp_025:35 20.0
+101 ld6:B ihp_025:35 20.0
 102 ihp_025:35 ihp_025:36 20.0
 103 ihp_025:36 ihp_025:20 20.0
 104 ihp_025:2 ihp_025:3 20.0

@@ -15,18 +15,18 @@
 
 *D_NET ihp_026 25.861560319999985
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:B I *D sg13g2_nand2b_1
+*I ld5:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_026:14 0.424612
 2 ihp_026:15 0.424612
 3 ihp_026:16 0.424612
 4 ihp_026:2 0.424612
-5 ld2:A 0.17216192
+5 ld2:A1 0.17216192
 6 ihp_026:17 0.339638656
 7 ihp_026:18 0.339638656
 8 ihp_026:19 0.339638656
@@ -58,7 +58,7 @@
 34 ihp_026:42 0.4423212800000001
 35 ihp_026:8 0.4423212800000001
 36 ihp_026:43 0.24002272
-37 ld5:A 0.24002272
+37 ld5:A_N 0.24002272
 38 ihp_026:44 0.36531849846153847
 39 ihp_026:45 0.36531849846153847
 40 ihp_026:46 0.36531849846153847
@@ -71,7 +71,7 @@
 47 ihp_026:53 0.36531849846153847
 48 ihp_026:54 0.36531849846153847
 49 ihp_026:55 0.36531849846153847
-50 ld3:A 0.36531849846153847
+50 ld3:A_N 0.36531849846153847
 51 ihp_026:56 0.33767720000000007
 52 ihp_026:57 0.33767720000000007
 53 ihp_026:58 0.33767720000000007
@@ -92,8 +92,8 @@
 2 ihp_026:14 ihp_026:15 1.1313906249999997
 3 ihp_026:15 ihp_026:16 1.1313906249999997
 4 ihp_026:16 ihp_026:2 1.1313906249999997
-5 ihp_026:3 ld2:A 0.9766406249999999
-6 drv:Y ihp_026:17 1.9267031250000002
+5 ihp_026:3 ld2:A1 0.9766406249999999
+6 drv:X ihp_026:17 1.9267031250000002
 7 ihp_026:17 ihp_026:18 1.9267031250000002
 8 ihp_026:18 ihp_026:19 1.9267031250000002
 9 ihp_026:19 ihp_026:20 1.9267031250000002
@@ -124,7 +124,7 @@
 34 ihp_026:41 ihp_026:42 1.1785774999999998
 35 ihp_026:42 ihp_026:8 1.1785774999999998
 36 ihp_026:9 ihp_026:43 1.3616015625
-37 ihp_026:43 ld5:A 1.3616015625
+37 ihp_026:43 ld5:A_N 1.3616015625
 38 ihp_026:10 ihp_026:44 2.072379807692308
 39 ihp_026:44 ihp_026:45 2.072379807692308
 40 ihp_026:45 ihp_026:46 2.072379807692308
@@ -137,8 +137,8 @@
 47 ihp_026:52 ihp_026:53 2.072379807692308
 48 ihp_026:53 ihp_026:54 2.072379807692308
 49 ihp_026:54 ihp_026:55 2.072379807692308
-50 ihp_026:55 ld3:A 2.072379807692308
-51 ld3:A ihp_026:56 1.9155761718750002
+50 ihp_026:55 ld3:A_N 2.072379807692308
+51 ld3:A_N ihp_026:56 1.9155761718750002
 52 ihp_026:56 ihp_026:57 1.9155761718750002
 53 ihp_026:57 ihp_026:58 1.9155761718750002
 54 ihp_026:58 ihp_026:59 1.9155761718750002
@@ -153,9 +153,9 @@
 63 ihp_026:66 ihp_026:67 1.2069392857142855
 64 ihp_026:67 ihp_026:68 1.2069392857142855
 65 ihp_026:68 ihp_026:13 1.2069392857142855
-66 drv:Y ihp_026:1 20.0
-67 ld1:A ihp_026:13 20.0
-68 ld4:A ihp_026:7 20.0
+66 drv:X ihp_026:1 20.0
+67 ld1:A0 ihp_026:13 20.0
+68 ld4:B ihp_026:7 20.0
 69 ihp_026:3 ihp_026:2 20.0
 70 ihp_026:4 ihp_026:5 20.0
 71 ihp_026:9 ihp_026:8 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_027 20.047713019999993
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_nand2_1
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:B I *D sg13g2_nand2_1
 *CAP
 1 ihp_027:15 0.29460187200000004
 2 ihp_027:16 0.29460187200000004
@@ -33,7 +33,7 @@
 9 ihp_027:20 0.29061240000000005
 10 ihp_027:21 0.29061240000000005
 11 ihp_027:22 0.29061240000000005
-12 ld4:A 0.29061240000000005
+12 ld4:B 0.29061240000000005
 13 ihp_027:23 0.30712056000000004
 14 ihp_027:24 0.30712056000000004
 15 ihp_027:25 0.30712056000000004
@@ -78,7 +78,7 @@
 54 ihp_027:59 0.46351866
 55 ihp_027:14 0.46351866
 *RES
-1 drv:Y ihp_027:15 3.6137812499999997
+1 drv:X ihp_027:15 3.6137812499999997
 2 ihp_027:15 ihp_027:16 3.6137812499999997
 3 ihp_027:16 ihp_027:17 3.6137812499999997
 4 ihp_027:17 ihp_027:18 3.6137812499999997
@@ -89,8 +89,8 @@
 9 ihp_027:19 ihp_027:20 3.56484375
 10 ihp_027:20 ihp_027:21 3.56484375
 11 ihp_027:21 ihp_027:22 3.56484375
-12 ihp_027:22 ld4:A 3.56484375
-13 ld4:A ihp_027:23 3.7673437499999998
+12 ihp_027:22 ld4:B 3.56484375
+13 ld4:B ihp_027:23 3.7673437499999998
 14 ihp_027:23 ihp_027:24 3.7673437499999998
 15 ihp_027:24 ihp_027:25 3.7673437499999998
 16 ihp_027:25 ihp_027:6 3.7673437499999998
@@ -98,7 +98,7 @@
 18 ihp_027:26 ihp_027:27 2.3657812499999995
 19 ihp_027:27 ihp_027:28 2.3657812499999995
 20 ihp_027:28 ihp_027:8 2.3657812499999995
-21 drv:Y ihp_027:29 4.033546875
+21 drv:X ihp_027:29 4.033546875
 22 ihp_027:29 ihp_027:30 4.033546875
 23 ihp_027:30 ihp_027:31 4.033546875
 24 ihp_027:31 ihp_027:32 4.033546875
@@ -134,9 +134,9 @@
 54 ihp_027:58 ihp_027:59 2.5662449999999994
 55 ihp_027:59 ihp_027:14 2.5662449999999994
 56 ld1:A ihp_027:14 20.0
-57 ld2:A ihp_027:8 20.0
-58 ld3:A ihp_027:11 20.0
-59 ld5:A ihp_027:4 20.0
+57 ld2:B ihp_027:8 20.0
+58 ld3:S ihp_027:11 20.0
+59 ld5:B ihp_027:4 20.0
 60 ihp_027:1 ihp_027:2 20.0
 61 ihp_027:5 ihp_027:3 20.0
 62 ihp_027:6 ihp_027:7 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_028 8.18629328
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sg13g2_inv_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:A0 I *D sg13g2_mux2_1
+*I ld3:A1 I *D sg13g2_mux2_1
+*I ld4:A I *D sg13g2_buf_8
+*I ld5:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_028:32 0.4566453
 2 ihp_028:2 0.4566453
@@ -72,14 +72,14 @@
 24 drv:Y ihp_028:17 20.0
 25 ihp_028:17 ihp_028:18 20.0
 26 ihp_028:18 ihp_028:1 20.0
-27 ld1:A ihp_028:19 20.0
+27 ld1:B ihp_028:19 20.0
 28 ihp_028:19 ihp_028:20 20.0
 29 ihp_028:20 ihp_028:21 20.0
 30 ihp_028:21 ihp_028:16 20.0
-31 ld2:A ihp_028:22 20.0
+31 ld2:A0 ihp_028:22 20.0
 32 ihp_028:22 ihp_028:23 20.0
 33 ihp_028:23 ihp_028:12 20.0
-34 ld3:A ihp_028:24 20.0
+34 ld3:A1 ihp_028:24 20.0
 35 ihp_028:24 ihp_028:25 20.0
 36 ihp_028:25 ihp_028:26 20.0
 37 ihp_028:26 ihp_028:5 20.0
@@ -87,7 +87,7 @@
 39 ihp_028:27 ihp_028:28 20.0
 40 ihp_028:28 ihp_028:29 20.0
 41 ihp_028:29 ihp_028:9 20.0
-42 ld5:A ihp_028:30 20.0
+42 ld5:A1 ihp_028:30 20.0
 43 ihp_028:30 ihp_028:31 20.0
 44 ihp_028:31 ihp_028:14 20.0
 45 ihp_028:2 ihp_028:3 20.0

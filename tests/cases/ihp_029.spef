@@ -15,12 +15,12 @@
 
 *D_NET ihp_029 100.43100510000015
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A I *D sg13g2_inv_1
+*I ld2:A0 I *D sg13g2_mux2_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_029:32 0.29986227
 2 ihp_029:2 0.29986227
@@ -479,17 +479,17 @@
 230 ihp_029:20 ihp_029:21 20.0
 231 ihp_029:21 ihp_029:22 20.0
 232 ihp_029:22 ihp_029:8 20.0
-233 ld2:A ihp_029:23 20.0
+233 ld2:A0 ihp_029:23 20.0
 234 ihp_029:23 ihp_029:24 20.0
 235 ihp_029:24 ihp_029:4 20.0
-236 ld3:A ihp_029:25 20.0
+236 ld3:A_N ihp_029:25 20.0
 237 ihp_029:25 ihp_029:26 20.0
 238 ihp_029:26 ihp_029:11 20.0
-239 ld4:A ihp_029:27 20.0
+239 ld4:B ihp_029:27 20.0
 240 ihp_029:27 ihp_029:28 20.0
 241 ihp_029:28 ihp_029:29 20.0
 242 ihp_029:29 ihp_029:13 20.0
-243 ld5:A ihp_029:30 20.0
+243 ld5:B ihp_029:30 20.0
 244 ihp_029:30 ihp_029:31 20.0
 245 ihp_029:31 ihp_029:16 20.0
 246 ihp_029:3 ihp_029:2 20.0

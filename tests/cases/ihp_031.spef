@@ -15,15 +15,15 @@
 
 *D_NET ihp_031 207.8653426599996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sg13g2_buf_8
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_nand2_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:B I *D sg13g2_nand2b_1
+*I ld5:A I *D sg13g2_buf_8
+*I ld6:S I *D sg13g2_mux2_1
+*I ld7:A I *D sg13g2_nand2_1
+*I ld8:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_031:40 0.45312676000000013
 2 ihp_031:41 0.45312676000000013
@@ -950,27 +950,27 @@
 460 ihp_031:483 ihp_031:484 2.5421944999999995
 461 ihp_031:484 ihp_031:485 2.5421944999999995
 462 ihp_031:485 ihp_031:28 2.5421944999999995
-463 drv:Y ihp_031:29 20.0
+463 drv:X ihp_031:29 20.0
 464 ihp_031:29 ihp_031:6 20.0
 465 ihp_031:6 ihp_031:1 20.0
-466 ld1:A ihp_031:30 20.0
+466 ld1:A1 ihp_031:30 20.0
 467 ihp_031:30 ihp_031:5 20.0
 468 ihp_031:5 ihp_031:15 20.0
 469 ld2:A ihp_031:31 20.0
 470 ihp_031:31 ihp_031:19 20.0
-471 ld3:A ihp_031:32 20.0
+471 ld3:S ihp_031:32 20.0
 472 ihp_031:32 ihp_031:14 20.0
-473 ld4:A ihp_031:33 20.0
+473 ld4:B ihp_031:33 20.0
 474 ihp_031:33 ihp_031:23 20.0
 475 ld5:A ihp_031:34 20.0
 476 ihp_031:34 ihp_031:12 20.0
 477 ihp_031:12 ihp_031:20 20.0
-478 ld6:A ihp_031:35 20.0
+478 ld6:S ihp_031:35 20.0
 479 ihp_031:35 ihp_031:28 20.0
 480 ld7:A ihp_031:36 20.0
 481 ihp_031:36 ihp_031:37 20.0
 482 ihp_031:37 ihp_031:10 20.0
-483 ld8:A ihp_031:38 20.0
+483 ld8:A0 ihp_031:38 20.0
 484 ihp_031:38 ihp_031:39 20.0
 485 ihp_031:39 ihp_031:26 20.0
 486 ihp_031:4 ihp_031:3 20.0

@@ -15,11 +15,11 @@
 
 *D_NET ihp_032 3.4517732199999998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A_N I *D sg13g2_nand2b_1
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:A I *D sg13g2_buf_8
+*I ld4:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_032:2 0.00367152
 2 ihp_032:27 0.25293203500000006
@@ -52,17 +52,17 @@
 15 ihp_032:15 ihp_032:16 20.0
 16 ihp_032:16 ihp_032:1 20.0
 17 ihp_032:1 ihp_032:11 20.0
-18 ld1:A ihp_032:17 20.0
+18 ld1:A_N ihp_032:17 20.0
 19 ihp_032:17 ihp_032:18 20.0
 20 ihp_032:18 ihp_032:7 20.0
-21 ld2:A ihp_032:19 20.0
+21 ld2:A1 ihp_032:19 20.0
 22 ihp_032:19 ihp_032:20 20.0
 23 ihp_032:20 ihp_032:14 20.0
 24 ld3:A ihp_032:21 20.0
 25 ihp_032:21 ihp_032:22 20.0
 26 ihp_032:22 ihp_032:23 20.0
 27 ihp_032:23 ihp_032:10 20.0
-28 ld4:A ihp_032:24 20.0
+28 ld4:A0 ihp_032:24 20.0
 29 ihp_032:24 ihp_032:25 20.0
 30 ihp_032:25 ihp_032:26 20.0
 31 ihp_032:26 ihp_032:5 20.0

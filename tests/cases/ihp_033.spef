@@ -15,12 +15,12 @@
 
 *D_NET ihp_033 131.00033428000077
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:S I *D sg13g2_mux2_1
+*I ld3:B I *D sg13g2_nand2_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_033:32 0.4310505692307693
 2 ihp_033:33 0.4310505692307693
@@ -616,21 +616,21 @@
 296 drv:Y ihp_033:17 20.0
 297 ihp_033:17 ihp_033:18 20.0
 298 ihp_033:18 ihp_033:1 20.0
-299 ld1:A ihp_033:19 20.0
+299 ld1:B ihp_033:19 20.0
 300 ihp_033:19 ihp_033:20 20.0
 301 ihp_033:20 ihp_033:21 20.0
 302 ihp_033:21 ihp_033:4 20.0
-303 ld2:A ihp_033:22 20.0
+303 ld2:S ihp_033:22 20.0
 304 ihp_033:22 ihp_033:23 20.0
 305 ihp_033:23 ihp_033:16 20.0
-306 ld3:A ihp_033:24 20.0
+306 ld3:B ihp_033:24 20.0
 307 ihp_033:24 ihp_033:25 20.0
 308 ihp_033:25 ihp_033:26 20.0
 309 ihp_033:26 ihp_033:7 20.0
-310 ld4:A ihp_033:27 20.0
+310 ld4:B ihp_033:27 20.0
 311 ihp_033:27 ihp_033:28 20.0
 312 ihp_033:28 ihp_033:10 20.0
-313 ld5:A ihp_033:29 20.0
+313 ld5:A1 ihp_033:29 20.0
 314 ihp_033:29 ihp_033:30 20.0
 315 ihp_033:30 ihp_033:31 20.0
 316 ihp_033:31 ihp_033:13 20.0

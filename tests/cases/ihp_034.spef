@@ -15,12 +15,12 @@
 
 *D_NET ihp_034 2.30153916
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:S I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_nand2_1
+*I ld3:A1 I *D sg13g2_mux2_1
+*I ld4:B I *D sg13g2_nand2b_1
+*I ld5:A I *D sg13g2_nand2_1
 *CAP
 1 ihp_034:2 0.33212736000000004
 2 ihp_034:4 0.012632760000000002
@@ -43,21 +43,21 @@
 8 ihp_034:13 ihp_034:14 0.17767499999999994
 9 ihp_034:3 ihp_034:15 1.1368624999999999
 10 ihp_034:16 ihp_034:17 0.04248749999999999
-11 drv:Y ihp_034:18 20.0
+11 drv:X ihp_034:18 20.0
 12 ihp_034:18 ihp_034:19 20.0
 13 ihp_034:19 ihp_034:5 20.0
 14 ihp_034:5 ihp_034:1 20.0
-15 ld1:A ihp_034:20 20.0
+15 ld1:S ihp_034:20 20.0
 16 ihp_034:20 ihp_034:21 20.0
 17 ihp_034:21 ihp_034:14 20.0
 18 ld2:A ihp_034:22 20.0
 19 ihp_034:22 ihp_034:23 20.0
 20 ihp_034:23 ihp_034:24 20.0
 21 ihp_034:24 ihp_034:17 20.0
-22 ld3:A ihp_034:25 20.0
+22 ld3:A1 ihp_034:25 20.0
 23 ihp_034:25 ihp_034:26 20.0
 24 ihp_034:26 ihp_034:4 20.0
-25 ld4:A ihp_034:27 20.0
+25 ld4:B ihp_034:27 20.0
 26 ihp_034:27 ihp_034:28 20.0
 27 ihp_034:28 ihp_034:29 20.0
 28 ihp_034:29 ihp_034:8 20.0

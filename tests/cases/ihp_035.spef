@@ -15,9 +15,9 @@
 
 *D_NET ihp_035 8.0684623
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:B I *D sg13g2_nand2_1
+*I ld2:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_035:2 0.1269723
 2 ihp_035:9 0.4533299999999999
@@ -58,10 +58,10 @@
 17 ihp_035:21 ihp_035:22 2.4204999999999997
 18 ihp_035:22 ihp_035:23 2.4204999999999997
 19 ihp_035:23 ihp_035:7 2.4204999999999997
-20 drv:Y ihp_035:1 20.0
-21 ld1:A ihp_035:8 20.0
+20 drv:X ihp_035:1 20.0
+21 ld1:B ihp_035:8 20.0
 22 ihp_035:8 ihp_035:4 20.0
-23 ld2:A ihp_035:7 20.0
+23 ld2:B ihp_035:7 20.0
 24 ihp_035:2 ihp_035:3 20.0
 25 ihp_035:6 ihp_035:5 20.0
 *END

@@ -15,11 +15,11 @@
 
 *D_NET ihp_036 89.0319886999998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:B I *D sg13g2_nand2b_1
+*I ld3:B I *D sg13g2_nand2_1
+*I ld4:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_036:17 0.4500923076923077
 2 ihp_036:18 0.4500923076923077
@@ -418,13 +418,13 @@
 196 ihp_036:204 ihp_036:205 2.5314645348837206
 197 ihp_036:205 ihp_036:206 2.5314645348837206
 198 ihp_036:206 ihp_036:13 2.5314645348837206
-199 drv:Y ihp_036:14 20.0
+199 drv:X ihp_036:14 20.0
 200 ihp_036:14 ihp_036:1 20.0
-201 ld1:A ihp_036:15 20.0
+201 ld1:A0 ihp_036:15 20.0
 202 ihp_036:15 ihp_036:13 20.0
-203 ld2:A ihp_036:9 20.0
-204 ld3:A ihp_036:5 20.0
-205 ld4:A ihp_036:16 20.0
+203 ld2:B ihp_036:9 20.0
+204 ld3:B ihp_036:5 20.0
+205 ld4:A1 ihp_036:16 20.0
 206 ihp_036:16 ihp_036:11 20.0
 207 ihp_036:3 ihp_036:2 20.0
 208 ihp_036:7 ihp_036:6 20.0

@@ -15,11 +15,11 @@
 
 *D_NET ihp_037 5.396476699999999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:S I *D sg13g2_mux2_1
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:A I *D sg13g2_buf_8
+*I ld4:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_037:2 0.19411999999999996
 2 ihp_037:4 0.34417400000000004
@@ -52,12 +52,12 @@
 13 ihp_037:19 ihp_037:20 2.3973249999999995
 14 ihp_037:20 ihp_037:21 2.3973249999999995
 15 ihp_037:21 ihp_037:13 2.3973249999999995
-16 drv:Y ihp_037:14 20.0
+16 drv:X ihp_037:14 20.0
 17 ihp_037:14 ihp_037:1 20.0
-18 ld1:A ihp_037:4 20.0
-19 ld2:A ihp_037:13 20.0
+18 ld1:S ihp_037:4 20.0
+19 ld2:B ihp_037:13 20.0
 20 ld3:A ihp_037:11 20.0
-21 ld4:A ihp_037:7 20.0
+21 ld4:A0 ihp_037:7 20.0
 22 ihp_037:3 ihp_037:2 20.0
 23 ihp_037:6 ihp_037:5 20.0
 24 ihp_037:10 ihp_037:9 20.0

@@ -15,11 +15,11 @@
 
 *D_NET ihp_038 1.6199479
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sg13g2_inv_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:A_N I *D sg13g2_nand2b_1
+*I ld3:A I *D sg13g2_nand2_1
+*I ld4:A I *D sg13g2_inv_1
 *CAP
 1 ihp_038:2 0.08046230000000001
 2 ihp_038:4 0.16376
@@ -39,9 +39,9 @@
 7 ihp_038:11 ihp_038:12 0.9630499999999999
 8 ihp_038:13 ihp_038:14 2.4719999999999995
 9 drv:Y ihp_038:1 20.0
-10 ld1:A ihp_038:15 20.0
+10 ld1:A0 ihp_038:15 20.0
 11 ihp_038:15 ihp_038:4 20.0
-12 ld2:A ihp_038:11 20.0
+12 ld2:A_N ihp_038:11 20.0
 13 ihp_038:11 ihp_038:7 20.0
 14 ld3:A ihp_038:16 20.0
 15 ihp_038:16 ihp_038:14 20.0

@@ -15,12 +15,12 @@
 
 *D_NET ihp_039 14.031985739999994
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:B I *D sg13g2_nand2_1
+*I ld2:A I *D sg13g2_nand2_1
+*I ld3:A0 I *D sg13g2_mux2_1
+*I ld4:A I *D sg13g2_nand2_1
+*I ld5:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_039:2 0.07594622999999999
 2 ihp_039:33 0.40680441600000006
@@ -101,7 +101,7 @@
 39 ihp_039:18 ihp_039:19 20.0
 40 ihp_039:19 ihp_039:20 20.0
 41 ihp_039:20 ihp_039:1 20.0
-42 ld1:A ihp_039:21 20.0
+42 ld1:B ihp_039:21 20.0
 43 ihp_039:21 ihp_039:22 20.0
 44 ihp_039:22 ihp_039:14 20.0
 45 ihp_039:14 ihp_039:10 20.0
@@ -109,13 +109,13 @@
 47 ihp_039:23 ihp_039:24 20.0
 48 ihp_039:24 ihp_039:25 20.0
 49 ihp_039:25 ihp_039:17 20.0
-50 ld3:A ihp_039:26 20.0
+50 ld3:A0 ihp_039:26 20.0
 51 ihp_039:26 ihp_039:27 20.0
 52 ihp_039:27 ihp_039:8 20.0
 53 ld4:A ihp_039:28 20.0
 54 ihp_039:28 ihp_039:29 20.0
 55 ihp_039:29 ihp_039:4 20.0
-56 ld5:A ihp_039:30 20.0
+56 ld5:A_N ihp_039:30 20.0
 57 ihp_039:30 ihp_039:31 20.0
 58 ihp_039:31 ihp_039:32 20.0
 59 ihp_039:32 ihp_039:13 20.0

@@ -15,10 +15,10 @@
 
 *D_NET ihp_040 78.27097297000022
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_040:21 0.4267828047058824
 2 ihp_040:22 0.4267828047058824
@@ -375,14 +375,14 @@
 177 ihp_040:11 ihp_040:12 20.0
 178 ihp_040:12 ihp_040:13 20.0
 179 ihp_040:13 ihp_040:1 20.0
-180 ld1:A ihp_040:14 20.0
+180 ld1:A0 ihp_040:14 20.0
 181 ihp_040:14 ihp_040:15 20.0
 182 ihp_040:15 ihp_040:7 20.0
-183 ld2:A ihp_040:16 20.0
+183 ld2:B ihp_040:16 20.0
 184 ihp_040:16 ihp_040:17 20.0
 185 ihp_040:17 ihp_040:18 20.0
 186 ihp_040:18 ihp_040:10 20.0
-187 ld3:A ihp_040:19 20.0
+187 ld3:B ihp_040:19 20.0
 188 ihp_040:19 ihp_040:20 20.0
 189 ihp_040:20 ihp_040:4 20.0
 190 ihp_040:3 ihp_040:2 20.0

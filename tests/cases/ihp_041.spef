@@ -15,15 +15,15 @@
 
 *D_NET ihp_041 8.911356540000002
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sg13g2_buf_8
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:S I *D sg13g2_mux2_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:S I *D sg13g2_mux2_1
+*I ld5:A_N I *D sg13g2_nand2b_1
+*I ld6:B I *D sg13g2_nand2_1
+*I ld7:S I *D sg13g2_mux2_1
+*I ld8:S I *D sg13g2_mux2_1
 *CAP
 1 ihp_041:2 0.42236763
 2 ihp_041:4 0.29831100000000005
@@ -78,35 +78,35 @@
 24 ihp_041:57 ihp_041:58 1.8153749999999995
 25 ihp_041:58 ihp_041:24 1.8153749999999995
 26 ihp_041:25 ihp_041:26 1.0016749999999999
-27 drv:Y ihp_041:27 20.0
+27 drv:X ihp_041:27 20.0
 28 ihp_041:27 ihp_041:28 20.0
 29 ihp_041:28 ihp_041:29 20.0
 30 ihp_041:29 ihp_041:1 20.0
-31 ld1:A ihp_041:30 20.0
+31 ld1:A1 ihp_041:30 20.0
 32 ihp_041:30 ihp_041:31 20.0
 33 ihp_041:31 ihp_041:11 20.0
 34 ihp_041:11 ihp_041:8 20.0
-35 ld2:A ihp_041:32 20.0
+35 ld2:S ihp_041:32 20.0
 36 ihp_041:32 ihp_041:33 20.0
 37 ihp_041:33 ihp_041:34 20.0
 38 ihp_041:34 ihp_041:15 20.0
-39 ld3:A ihp_041:35 20.0
+39 ld3:A_N ihp_041:35 20.0
 40 ihp_041:35 ihp_041:36 20.0
 41 ihp_041:36 ihp_041:26 20.0
-42 ld4:A ihp_041:37 20.0
+42 ld4:S ihp_041:37 20.0
 43 ihp_041:37 ihp_041:38 20.0
 44 ihp_041:38 ihp_041:39 20.0
 45 ihp_041:39 ihp_041:17 20.0
-46 ld5:A ihp_041:40 20.0
+46 ld5:A_N ihp_041:40 20.0
 47 ihp_041:40 ihp_041:41 20.0
 48 ihp_041:41 ihp_041:20 20.0
-49 ld6:A ihp_041:42 20.0
+49 ld6:B ihp_041:42 20.0
 50 ihp_041:42 ihp_041:43 20.0
 51 ihp_041:43 ihp_041:23 20.0
-52 ld7:A ihp_041:44 20.0
+52 ld7:S ihp_041:44 20.0
 53 ihp_041:44 ihp_041:45 20.0
 54 ihp_041:45 ihp_041:5 20.0
-55 ld8:A ihp_041:46 20.0
+55 ld8:S ihp_041:46 20.0
 56 ihp_041:46 ihp_041:47 20.0
 57 ihp_041:47 ihp_041:48 20.0
 58 ihp_041:48 ihp_041:10 20.0

@@ -15,14 +15,14 @@
 
 *D_NET ihp_042 7.7265136000000005
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_buf_8
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:A I *D sg13g2_nand2_1
+*I ld5:A I *D sg13g2_inv_1
+*I ld6:A0 I *D sg13g2_mux2_1
+*I ld7:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_042:2 0.3114199999999999
 2 ihp_042:4 0.1292978
@@ -77,17 +77,17 @@
 25 ihp_042:22 ihp_042:23 1.7226749999999997
 26 drv:Y ihp_042:24 20.0
 27 ihp_042:24 ihp_042:1 20.0
-28 ld1:A ihp_042:13 20.0
+28 ld1:A1 ihp_042:13 20.0
 29 ld2:A ihp_042:4 20.0
-30 ld3:A ihp_042:25 20.0
+30 ld3:S ihp_042:25 20.0
 31 ihp_042:25 ihp_042:8 20.0
 32 ld4:A ihp_042:26 20.0
 33 ihp_042:26 ihp_042:17 20.0
 34 ld5:A ihp_042:27 20.0
 35 ihp_042:27 ihp_042:21 20.0
-36 ld6:A ihp_042:14 20.0
+36 ld6:A0 ihp_042:14 20.0
 37 ihp_042:14 ihp_042:10 20.0
-38 ld7:A ihp_042:23 20.0
+38 ld7:A0 ihp_042:23 20.0
 39 ihp_042:3 ihp_042:2 20.0
 40 ihp_042:6 ihp_042:7 20.0
 41 ihp_042:5 ihp_042:9 20.0

@@ -15,13 +15,13 @@
 
 *D_NET ihp_043 1.3952720799999998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:A I *D sg13g2_buf_8
+*I ld3:A I *D sg13g2_inv_1
+*I ld4:A I *D sg13g2_nand2_1
+*I ld5:S I *D sg13g2_mux2_1
+*I ld6:A I *D sg13g2_inv_1
 *CAP
 1 ihp_043:2 0.21627150000000003
 2 ld2:A 0.07325496000000001
@@ -49,9 +49,9 @@
 11 ld4:A ihp_043:15 1.2825
 12 ihp_043:16 ihp_043:17 0.38109999999999994
 13 drv:Y ihp_043:1 20.0
-14 ld1:A ihp_043:17 20.0
+14 ld1:B ihp_043:17 20.0
 15 ld4:A ihp_043:14 20.0
-16 ld5:A ihp_043:6 20.0
+16 ld5:S ihp_043:6 20.0
 17 ld6:A ihp_043:11 20.0
 18 ihp_043:3 ihp_043:2 20.0
 19 ihp_043:4 ihp_043:5 20.0

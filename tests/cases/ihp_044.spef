@@ -15,10 +15,10 @@
 
 *D_NET ihp_044 111.39732672000058
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:S I *D sg13g2_mux2_1
+*I ld3:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_044:10 0.47974512
 2 ihp_044:11 0.47974512
@@ -137,7 +137,7 @@
 115 ihp_044:123 0.3657751613793103
 116 ihp_044:124 0.3657751613793103
 117 ihp_044:125 0.3657751613793103
-118 ld3:A 0.3657751613793103
+118 ld3:A1 0.3657751613793103
 119 ihp_044:5 0.164288
 120 ihp_044:126 0.36741848436363644
 121 ihp_044:127 0.36741848436363644
@@ -193,7 +193,7 @@
 171 ihp_044:177 0.36741848436363644
 172 ihp_044:178 0.36741848436363644
 173 ihp_044:179 0.36741848436363644
-174 ld2:A 0.36741848436363644
+174 ld2:S 0.36741848436363644
 175 ihp_044:180 0.48048585531914895
 176 ihp_044:181 0.48048585531914895
 177 ihp_044:182 0.48048585531914895
@@ -290,7 +290,7 @@
 268 ihp_044:272 0.3688504064
 269 ihp_044:273 0.3688504064
 270 ihp_044:274 0.3688504064
-271 ld1:A 0.3688504064
+271 ld1:B 0.3688504064
 *RES
 1 ihp_044:1 ihp_044:10 1.278294375
 2 ihp_044:10 ihp_044:11 1.278294375
@@ -409,7 +409,7 @@
 115 ihp_044:122 ihp_044:123 2.07497036637931
 116 ihp_044:123 ihp_044:124 2.07497036637931
 117 ihp_044:124 ihp_044:125 2.07497036637931
-118 ihp_044:125 ld3:A 2.07497036637931
+118 ihp_044:125 ld3:A1 2.07497036637931
 119 ihp_044:4 ihp_044:5 0.4377499999999999
 120 ihp_044:6 ihp_044:126 2.084292613636364
 121 ihp_044:126 ihp_044:127 2.084292613636364
@@ -465,7 +465,7 @@
 171 ihp_044:176 ihp_044:177 2.084292613636364
 172 ihp_044:177 ihp_044:178 2.084292613636364
 173 ihp_044:178 ihp_044:179 2.084292613636364
-174 ihp_044:179 ld2:A 2.084292613636364
+174 ihp_044:179 ld2:S 2.084292613636364
 175 ihp_044:7 ihp_044:180 1.2802680851063828
 176 ihp_044:180 ihp_044:181 1.2802680851063828
 177 ihp_044:181 ihp_044:182 1.2802680851063828
@@ -562,10 +562,10 @@
 268 ihp_044:271 ihp_044:272 2.092415625
 269 ihp_044:272 ihp_044:273 2.092415625
 270 ihp_044:273 ihp_044:274 2.092415625
-271 ihp_044:274 ld1:A 2.092415625
-272 drv:Y ihp_044:1 20.0
-273 ld2:A ihp_044:7 20.0
-274 ld3:A ihp_044:4 20.0
+271 ihp_044:274 ld1:B 2.092415625
+272 drv:X ihp_044:1 20.0
+273 ld2:S ihp_044:7 20.0
+274 ld3:A1 ihp_044:4 20.0
 275 ihp_044:3 ihp_044:2 20.0
 276 ihp_044:6 ihp_044:5 20.0
 277 ihp_044:9 ihp_044:8 20.0

@@ -15,13 +15,13 @@
 
 *D_NET ihp_045 5.044155459999999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_buf_8
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:A1 I *D sg13g2_mux2_1
+*I ld5:B I *D sg13g2_nand2b_1
+*I ld6:A I *D sg13g2_inv_1
 *CAP
 1 ihp_045:2 0.11769444999999998
 2 ihp_045:4 0.3767897400000001
@@ -62,7 +62,7 @@
 17 ihp_045:43 ihp_045:44 2.21128125
 18 ihp_045:44 ihp_045:45 2.21128125
 19 ihp_045:45 ihp_045:19 2.21128125
-20 drv:Y ihp_045:20 20.0
+20 drv:X ihp_045:20 20.0
 21 ihp_045:20 ihp_045:21 20.0
 22 ihp_045:21 ihp_045:22 20.0
 23 ihp_045:22 ihp_045:1 20.0
@@ -70,18 +70,18 @@
 25 ihp_045:23 ihp_045:24 20.0
 26 ihp_045:24 ihp_045:25 20.0
 27 ihp_045:25 ihp_045:11 20.0
-28 ld2:A ihp_045:26 20.0
+28 ld2:A1 ihp_045:26 20.0
 29 ihp_045:26 ihp_045:27 20.0
 30 ihp_045:27 ihp_045:5 20.0
-31 ld3:A ihp_045:28 20.0
+31 ld3:A_N ihp_045:28 20.0
 32 ihp_045:28 ihp_045:29 20.0
 33 ihp_045:29 ihp_045:30 20.0
 34 ihp_045:30 ihp_045:19 20.0
-35 ld4:A ihp_045:31 20.0
+35 ld4:A1 ihp_045:31 20.0
 36 ihp_045:31 ihp_045:32 20.0
 37 ihp_045:32 ihp_045:33 20.0
 38 ihp_045:33 ihp_045:7 20.0
-39 ld5:A ihp_045:34 20.0
+39 ld5:B ihp_045:34 20.0
 40 ihp_045:34 ihp_045:35 20.0
 41 ihp_045:35 ihp_045:17 20.0
 42 ld6:A ihp_045:36 20.0

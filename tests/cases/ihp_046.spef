@@ -15,8 +15,8 @@
 
 *D_NET ihp_046 92.6027688800004
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_046:4 0.4627901775280899
 2 ihp_046:5 0.4627901775280899
@@ -225,7 +225,7 @@
 205 ihp_046:207 0.34087057600000004
 206 ihp_046:208 0.34087057600000004
 207 ihp_046:209 0.34087057600000004
-208 ld1:A 0.34087057600000004
+208 ld1:B 0.34087057600000004
 *RES
 1 ihp_046:1 ihp_046:4 2.5622117977528087
 2 ihp_046:4 ihp_046:5 2.5622117977528087
@@ -434,7 +434,7 @@
 205 ihp_046:206 ihp_046:207 4.18134375
 206 ihp_046:207 ihp_046:208 4.18134375
 207 ihp_046:208 ihp_046:209 4.18134375
-208 ihp_046:209 ld1:A 4.18134375
-209 drv:Y ihp_046:1 20.0
+208 ihp_046:209 ld1:B 4.18134375
+209 drv:X ihp_046:1 20.0
 210 ihp_046:3 ihp_046:2 20.0
 *END

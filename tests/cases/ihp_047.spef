@@ -15,9 +15,9 @@
 
 *D_NET ihp_047 10.373943959999998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A_N I *D sg13g2_nand2b_1
+*I ld2:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_047:13 0.35718999999999995
 2 ihp_047:2 0.35718999999999995
@@ -70,12 +70,12 @@
 23 ihp_047:31 ihp_047:32 2.5381774999999993
 24 ihp_047:32 ihp_047:33 2.5381774999999993
 25 ihp_047:33 ihp_047:7 2.5381774999999993
-26 drv:Y ihp_047:8 20.0
+26 drv:X ihp_047:8 20.0
 27 ihp_047:8 ihp_047:1 20.0
-28 ld1:A ihp_047:9 20.0
+28 ld1:A_N ihp_047:9 20.0
 29 ihp_047:9 ihp_047:10 20.0
 30 ihp_047:10 ihp_047:4 20.0
-31 ld2:A ihp_047:11 20.0
+31 ld2:A0 ihp_047:11 20.0
 32 ihp_047:11 ihp_047:12 20.0
 33 ihp_047:12 ihp_047:7 20.0
 34 ihp_047:2 ihp_047:3 20.0

@@ -15,13 +15,13 @@
 
 *D_NET ihp_048 1.80605944
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_inv_1
+*I ld1:S I *D sg13g2_mux2_1
+*I ld2:A_N I *D sg13g2_nand2b_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:A1 I *D sg13g2_mux2_1
+*I ld5:A I *D sg13g2_inv_1
+*I ld6:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_048:2 0.1242
 2 ihp_048:3 0.08647999999999999
@@ -50,21 +50,21 @@
 12 ihp_048:18 ihp_048:19 0.9784999999999998
 13 drv:Y ihp_048:20 20.0
 14 ihp_048:20 ihp_048:1 20.0
-15 ld1:A ihp_048:21 20.0
+15 ld1:S ihp_048:21 20.0
 16 ihp_048:21 ihp_048:22 20.0
 17 ihp_048:22 ihp_048:5 20.0
-18 ld2:A ihp_048:23 20.0
+18 ld2:A_N ihp_048:23 20.0
 19 ihp_048:23 ihp_048:19 20.0
-20 ld3:A ihp_048:24 20.0
+20 ld3:A_N ihp_048:24 20.0
 21 ihp_048:24 ihp_048:25 20.0
 22 ihp_048:25 ihp_048:10 20.0
-23 ld4:A ihp_048:26 20.0
+23 ld4:A1 ihp_048:26 20.0
 24 ihp_048:26 ihp_048:27 20.0
 25 ihp_048:27 ihp_048:7 20.0
 26 ld5:A ihp_048:28 20.0
 27 ihp_048:28 ihp_048:29 20.0
 28 ihp_048:29 ihp_048:13 20.0
-29 ld6:A ihp_048:30 20.0
+29 ld6:A0 ihp_048:30 20.0
 30 ihp_048:30 ihp_048:16 20.0
 31 ihp_048:3 ihp_048:4 20.0
 32 ihp_048:2 ihp_048:6 20.0

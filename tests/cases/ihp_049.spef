@@ -15,15 +15,15 @@
 
 *D_NET ihp_049 20.9366341
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A0 I *D sg13g2_mux2_1
+*I ld3:A I *D sg13g2_nand2_1
+*I ld4:S I *D sg13g2_mux2_1
+*I ld5:A_N I *D sg13g2_nand2b_1
+*I ld6:A0 I *D sg13g2_mux2_1
+*I ld7:A_N I *D sg13g2_nand2b_1
+*I ld8:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_049:2 0.28059999999999996
 2 ihp_049:4 0.45951880000000006
@@ -132,19 +132,19 @@
 52 ihp_049:67 ihp_049:27 2.468956818181818
 53 drv:Y ihp_049:28 20.0
 54 ihp_049:28 ihp_049:1 20.0
-55 ld1:A ihp_049:29 20.0
+55 ld1:A1 ihp_049:29 20.0
 56 ihp_049:29 ihp_049:12 20.0
-57 ld2:A ihp_049:4 20.0
+57 ld2:A0 ihp_049:4 20.0
 58 ld3:A ihp_049:30 20.0
 59 ihp_049:30 ihp_049:27 20.0
-60 ld4:A ihp_049:14 20.0
+60 ld4:S ihp_049:14 20.0
 61 ihp_049:14 ihp_049:15 20.0
-62 ld5:A ihp_049:19 20.0
-63 ld6:A ihp_049:31 20.0
+62 ld5:A_N ihp_049:19 20.0
+63 ld6:A0 ihp_049:31 20.0
 64 ihp_049:31 ihp_049:9 20.0
-65 ld7:A ihp_049:21 20.0
+65 ld7:A_N ihp_049:21 20.0
 66 ihp_049:21 ihp_049:22 20.0
-67 ld8:A ihp_049:25 20.0
+67 ld8:A_N ihp_049:25 20.0
 68 ihp_049:3 ihp_049:2 20.0
 69 ihp_049:6 ihp_049:7 20.0
 70 ihp_049:5 ihp_049:10 20.0

@@ -15,10 +15,10 @@
 
 *D_NET ihp_050 5.059960400000001
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:B I *D sg13g2_nand2b_1
+*I ld2:B I *D sg13g2_nand2b_1
+*I ld3:S I *D sg13g2_mux2_1
 *CAP
 1 ihp_050:14 0.44347285000000003
 2 ihp_050:2 0.44347285000000003
@@ -53,10 +53,10 @@
 15 ihp_050:22 ihp_050:12 2.0851062499999995
 16 drv:Y ihp_050:1 20.0
 17 ihp_050:1 ihp_050:9 20.0
-18 ld1:A ihp_050:13 20.0
+18 ld1:B ihp_050:13 20.0
 19 ihp_050:13 ihp_050:8 20.0
-20 ld2:A ihp_050:12 20.0
-21 ld3:A ihp_050:5 20.0
+20 ld2:B ihp_050:12 20.0
+21 ld3:S ihp_050:5 20.0
 22 ihp_050:5 ihp_050:4 20.0
 23 ihp_050:2 ihp_050:3 20.0
 24 ihp_050:6 ihp_050:7 20.0

@@ -15,8 +15,8 @@
 
 *D_NET ihp_051 2.84691204
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:X O *D sg13g2_buf_8
+*I ld1:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_051:10 0.41380542
 2 ihp_051:11 0.41380542
@@ -33,11 +33,11 @@
 5 ihp_051:3 ihp_051:13 1.0930874999999998
 6 ihp_051:13 ihp_051:14 1.0930874999999998
 7 ihp_051:14 ihp_051:4 1.0930874999999998
-8 drv:Y ihp_051:5 20.0
+8 drv:X ihp_051:5 20.0
 9 ihp_051:5 ihp_051:6 20.0
 10 ihp_051:6 ihp_051:7 20.0
 11 ihp_051:7 ihp_051:1 20.0
-12 ld1:A ihp_051:8 20.0
+12 ld1:A_N ihp_051:8 20.0
 13 ihp_051:8 ihp_051:9 20.0
 14 ihp_051:9 ihp_051:4 20.0
 15 ihp_051:3 ihp_051:2 20.0

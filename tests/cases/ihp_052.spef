@@ -15,13 +15,13 @@
 
 *D_NET ihp_052 14.4466966
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A I *D sg13g2_inv_1
+*I ld3:A0 I *D sg13g2_mux2_1
+*I ld4:A0 I *D sg13g2_mux2_1
+*I ld5:A I *D sg13g2_nand2_1
+*I ld6:A_N I *D sg13g2_nand2b_1
 *CAP
 1 ihp_052:22 0.29696635
 2 ihp_052:2 0.29696635
@@ -101,14 +101,14 @@
 37 ihp_052:46 ihp_052:47 2.568133333333333
 38 ihp_052:47 ihp_052:20 2.568133333333333
 39 drv:Y ihp_052:1 20.0
-40 ld1:A ihp_052:20 20.0
+40 ld1:A1 ihp_052:20 20.0
 41 ld2:A ihp_052:8 20.0
-42 ld3:A ihp_052:17 20.0
-43 ld4:A ihp_052:21 20.0
+42 ld3:A0 ihp_052:17 20.0
+43 ld4:A0 ihp_052:21 20.0
 44 ihp_052:21 ihp_052:5 20.0
 45 ld5:A ihp_052:10 20.0
 46 ihp_052:10 ihp_052:11 20.0
-47 ld6:A ihp_052:14 20.0
+47 ld6:A_N ihp_052:14 20.0
 48 ihp_052:2 ihp_052:3 20.0
 49 ihp_052:7 ihp_052:6 20.0
 50 ihp_052:9 ihp_052:4 20.0

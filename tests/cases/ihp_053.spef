@@ -15,10 +15,10 @@
 
 *D_NET ihp_053 5.1813727200000015
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sg13g2_nand2b_1
+*I ld1:A_N I *D sg13g2_nand2b_1
+*I ld2:S I *D sg13g2_mux2_1
+*I ld3:A I *D sg13g2_inv_1
 *CAP
 1 ihp_053:20 0.25930110000000006
 2 ihp_053:2 0.25930110000000006
@@ -52,10 +52,10 @@
 15 drv:Y ihp_053:11 20.0
 16 ihp_053:11 ihp_053:12 20.0
 17 ihp_053:12 ihp_053:1 20.0
-18 ld1:A ihp_053:13 20.0
+18 ld1:A_N ihp_053:13 20.0
 19 ihp_053:13 ihp_053:14 20.0
 20 ihp_053:14 ihp_053:10 20.0
-21 ld2:A ihp_053:15 20.0
+21 ld2:S ihp_053:15 20.0
 22 ihp_053:15 ihp_053:16 20.0
 23 ihp_053:16 ihp_053:17 20.0
 24 ihp_053:17 ihp_053:4 20.0

@@ -15,10 +15,10 @@
 
 *D_NET ihp_054 77.4040974399996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A0 I *D sg13g2_mux2_1
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:B I *D sg13g2_nand2b_1
 *CAP
 1 ihp_054:9 0.44286240625
 2 ihp_054:10 0.44286240625
@@ -70,7 +70,7 @@
 48 ihp_054:55 0.3416894331428572
 49 ihp_054:56 0.3416894331428572
 50 ihp_054:57 0.3416894331428572
-51 ld1:A 0.3416894331428572
+51 ld1:A0 0.3416894331428572
 52 ihp_054:58 0.43863158181818185
 53 ihp_054:59 0.43863158181818185
 54 ihp_054:60 0.43863158181818185
@@ -116,7 +116,7 @@
 94 ihp_054:99 0.3396160868571429
 95 ihp_054:100 0.3396160868571429
 96 ihp_054:101 0.3396160868571429
-97 ld3:A 0.3396160868571429
+97 ld3:B 0.3396160868571429
 98 ihp_054:102 0.4632664326923077
 99 ihp_054:103 0.4632664326923077
 100 ihp_054:104 0.4632664326923077
@@ -220,7 +220,7 @@
 198 ihp_054:201 0.3376500738461539
 199 ihp_054:202 0.3376500738461539
 200 ihp_054:203 0.3376500738461539
-201 ld2:A 0.3376500738461539
+201 ld2:B 0.3376500738461539
 *RES
 1 ihp_054:1 ihp_054:9 2.4518828124999996
 2 ihp_054:9 ihp_054:10 2.4518828124999996
@@ -272,7 +272,7 @@
 48 ihp_054:54 ihp_054:55 4.191388392857143
 49 ihp_054:55 ihp_054:56 4.191388392857143
 50 ihp_054:56 ihp_054:57 4.191388392857143
-51 ihp_054:57 ld1:A 4.191388392857143
+51 ihp_054:57 ld1:A0 4.191388392857143
 52 ihp_054:4 ihp_054:58 2.42845909090909
 53 ihp_054:58 ihp_054:59 2.42845909090909
 54 ihp_054:59 ihp_054:60 2.42845909090909
@@ -318,7 +318,7 @@
 94 ihp_054:98 ihp_054:99 4.165955357142857
 95 ihp_054:99 ihp_054:100 4.165955357142857
 96 ihp_054:100 ihp_054:101 4.165955357142857
-97 ihp_054:101 ld3:A 4.165955357142857
+97 ihp_054:101 ld3:B 4.165955357142857
 98 ihp_054:1 ihp_054:102 2.5648485576923075
 99 ihp_054:102 ihp_054:103 2.5648485576923075
 100 ihp_054:103 ihp_054:104 2.5648485576923075
@@ -422,9 +422,9 @@
 198 ihp_054:200 ihp_054:201 4.141838942307692
 199 ihp_054:201 ihp_054:202 4.141838942307692
 200 ihp_054:202 ihp_054:203 4.141838942307692
-201 ihp_054:203 ld2:A 4.141838942307692
-202 drv:Y ihp_054:1 20.0
-203 ld1:A ihp_054:4 20.0
+201 ihp_054:203 ld2:B 4.141838942307692
+202 drv:X ihp_054:1 20.0
+203 ld1:A0 ihp_054:4 20.0
 204 ihp_054:3 ihp_054:2 20.0
 205 ihp_054:6 ihp_054:5 20.0
 206 ihp_054:8 ihp_054:7 20.0

@@ -15,13 +15,13 @@
 
 *D_NET ihp_056 1.8179543000000002
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_inv_1
+*I ld2:A I *D sg13g2_inv_1
+*I ld3:A I *D sg13g2_nand2_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:B I *D sg13g2_nand2_1
+*I ld6:A I *D sg13g2_nand2_1
 *CAP
 1 ihp_056:2 0.061956900000000016
 2 ihp_056:4 0.01021499
@@ -48,7 +48,7 @@
 10 ihp_056:16 ihp_056:17 0.589675
 11 ihp_056:18 ihp_056:19 0.34504999999999997
 12 ihp_056:20 ihp_056:21 2.0677249999999994
-13 drv:Y ihp_056:22 20.0
+13 drv:X ihp_056:22 20.0
 14 ihp_056:22 ihp_056:23 20.0
 15 ihp_056:23 ihp_056:1 20.0
 16 ihp_056:1 ihp_056:5 20.0
@@ -63,11 +63,11 @@
 25 ihp_056:29 ihp_056:30 20.0
 26 ihp_056:30 ihp_056:8 20.0
 27 ihp_056:8 ihp_056:16 20.0
-28 ld4:A ihp_056:31 20.0
+28 ld4:B ihp_056:31 20.0
 29 ihp_056:31 ihp_056:32 20.0
 30 ihp_056:32 ihp_056:33 20.0
 31 ihp_056:33 ihp_056:4 20.0
-32 ld5:A ihp_056:34 20.0
+32 ld5:B ihp_056:34 20.0
 33 ihp_056:34 ihp_056:35 20.0
 34 ihp_056:35 ihp_056:12 20.0
 35 ld6:A ihp_056:36 20.0

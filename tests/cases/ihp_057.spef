@@ -15,14 +15,14 @@
 
 *D_NET ihp_057 15.120294600000003
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:X O *D sg13g2_mux2_1
+*I ld1:A I *D sg13g2_inv_1
+*I ld2:B I *D sg13g2_nand2_1
+*I ld3:A_N I *D sg13g2_nand2b_1
+*I ld4:A I *D sg13g2_inv_1
+*I ld5:A I *D sg13g2_inv_1
+*I ld6:A I *D sg13g2_buf_8
+*I ld7:A0 I *D sg13g2_mux2_1
 *CAP
 1 ihp_057:27 0.32637
 2 ihp_057:2 0.32637
@@ -105,18 +105,18 @@
 38 ihp_057:51 ihp_057:52 2.175016666666666
 39 ihp_057:52 ihp_057:21 2.175016666666666
 40 ihp_057:22 ihp_057:23 0.16222499999999998
-41 drv:Y ihp_057:8 20.0
+41 drv:X ihp_057:8 20.0
 42 ihp_057:8 ihp_057:1 20.0
 43 ld1:A ihp_057:5 20.0
-44 ld2:A ihp_057:20 20.0
-45 ld3:A ihp_057:24 20.0
+44 ld2:B ihp_057:20 20.0
+45 ld3:A_N ihp_057:24 20.0
 46 ihp_057:24 ihp_057:18 20.0
 47 ld4:A ihp_057:25 20.0
 48 ihp_057:25 ihp_057:23 20.0
 49 ld5:A ihp_057:15 20.0
 50 ld6:A ihp_057:26 20.0
 51 ihp_057:26 ihp_057:13 20.0
-52 ld7:A ihp_057:7 20.0
+52 ld7:A0 ihp_057:7 20.0
 53 ihp_057:4 ihp_057:3 20.0
 54 ihp_057:6 ihp_057:2 20.0
 55 ihp_057:9 ihp_057:10 20.0

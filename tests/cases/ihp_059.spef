@@ -15,13 +15,13 @@
 
 *D_NET ihp_059 5.939608099999999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sg13g2_nand2_1
+*I ld1:A1 I *D sg13g2_mux2_1
+*I ld2:A1 I *D sg13g2_mux2_1
+*I ld3:S I *D sg13g2_mux2_1
+*I ld4:B I *D sg13g2_nand2_1
+*I ld5:A1 I *D sg13g2_mux2_1
+*I ld6:A1 I *D sg13g2_mux2_1
 *CAP
 1 ihp_059:2 0.08511330000000002
 2 ihp_059:3 0.1985977
@@ -64,15 +64,15 @@
 19 ihp_059:20 ihp_059:21 0.4892499999999999
 20 drv:Y ihp_059:1 20.0
 21 ihp_059:1 ihp_059:6 20.0
-22 ld1:A ihp_059:22 20.0
+22 ld1:A1 ihp_059:22 20.0
 23 ihp_059:22 ihp_059:5 20.0
-24 ld2:A ihp_059:23 20.0
+24 ld2:A1 ihp_059:23 20.0
 25 ihp_059:23 ihp_059:21 20.0
-26 ld3:A ihp_059:15 20.0
-27 ld4:A ihp_059:24 20.0
+26 ld3:S ihp_059:15 20.0
+27 ld4:B ihp_059:24 20.0
 28 ihp_059:24 ihp_059:12 20.0
-29 ld5:A ihp_059:9 20.0
-30 ld6:A ihp_059:18 20.0
+29 ld5:A1 ihp_059:9 20.0
+30 ld6:A1 ihp_059:18 20.0
 31 ihp_059:18 ihp_059:17 20.0
 32 ihp_059:3 ihp_059:4 20.0
 33 ihp_059:8 ihp_059:7 20.0

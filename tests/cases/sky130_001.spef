@@ -15,11 +15,11 @@
 
 *D_NET sky130_001 194.84106637493744
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A I *D sky130_fd_sc_hd__inv_1
+*I ld4:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_001:17 0.43626507710689644
 2 sky130_001:18 0.43626507710689644
@@ -934,10 +934,10 @@
 454 sky130_001:462 sky130_001:463 0.39153830532212885
 455 sky130_001:463 sky130_001:464 0.39153830532212885
 456 sky130_001:464 sky130_001:13 0.39153830532212885
-457 drv:Y sky130_001:14 4.5
+457 drv:X sky130_001:14 4.5
 458 sky130_001:14 sky130_001:1 3.41
 459 ld1:A sky130_001:11 4.5
-460 ld2:A sky130_001:15 4.5
+460 ld2:A1 sky130_001:15 4.5
 461 sky130_001:15 sky130_001:8 3.41
 462 ld3:A sky130_001:4 4.5
 463 ld4:A sky130_001:16 4.5

@@ -15,13 +15,13 @@
 
 *D_NET sky130_004 14.946093064070004
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A I *D sky130_fd_sc_hd__inv_1
+*I ld3:A I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_004:32 0.29136618624
 2 sky130_004:2 0.29136618624
@@ -113,7 +113,7 @@
 44 drv:Y sky130_004:23 4.5
 45 sky130_004:23 sky130_004:5 3.41
 46 sky130_004:5 sky130_004:1 3.41
-47 ld1:A sky130_004:24 4.5
+47 ld1:B sky130_004:24 4.5
 48 sky130_004:24 sky130_004:16 3.41
 49 ld2:A sky130_004:25 4.5
 50 sky130_004:25 sky130_004:10 3.41
@@ -121,7 +121,7 @@
 52 ld3:A sky130_004:26 4.5
 53 sky130_004:26 sky130_004:27 3.41
 54 sky130_004:27 sky130_004:18 3.41
-55 ld4:A sky130_004:28 4.5
+55 ld4:A2 sky130_004:28 4.5
 56 sky130_004:28 sky130_004:19 3.41
 57 sky130_004:19 sky130_004:13 3.41
 58 ld5:A sky130_004:29 4.5

@@ -15,13 +15,13 @@
 
 *D_NET sky130_005 81.37782211720982
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__inv_1
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__inv_1
+*I ld5:A I *D sky130_fd_sc_hd__nor2_2
+*I ld6:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_005:32 0.41009194323461534
 2 sky130_005:33 0.41009194323461534
@@ -436,7 +436,7 @@
 204 sky130_005:224 sky130_005:225 0.7730897435897437
 205 sky130_005:225 sky130_005:19 0.7730897435897437
 206 sky130_005:20 sky130_005:21 0.4324
-207 drv:Y sky130_005:22 4.5
+207 drv:X sky130_005:22 4.5
 208 sky130_005:22 sky130_005:1 3.41
 209 sky130_005:1 sky130_005:9 3.41
 210 ld1:A sky130_005:23 4.5
@@ -445,7 +445,7 @@
 213 ld2:A sky130_005:24 4.5
 214 sky130_005:24 sky130_005:25 3.41
 215 sky130_005:25 sky130_005:5 3.41
-216 ld3:A sky130_005:26 4.5
+216 ld3:B sky130_005:26 4.5
 217 sky130_005:26 sky130_005:27 3.41
 218 sky130_005:27 sky130_005:21 3.41
 219 ld4:A sky130_005:28 4.5

@@ -15,11 +15,11 @@
 
 *D_NET sky130_006 5.774963811730002
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_006:16 0.23050575029999995
 2 sky130_006:2 0.23050575029999995
@@ -64,8 +64,8 @@
 20 sky130_006:27 sky130_006:13 4.054687499999999
 21 drv:Y sky130_006:14 4.5
 22 sky130_006:14 sky130_006:1 3.41
-23 ld1:A sky130_006:10 4.5
-24 ld2:A sky130_006:4 4.5
+23 ld1:B1 sky130_006:10 4.5
+24 ld2:B1 sky130_006:4 4.5
 25 ld3:A sky130_006:15 4.5
 26 sky130_006:15 sky130_006:8 3.41
 27 ld4:A sky130_006:13 4.5

@@ -15,15 +15,15 @@
 
 *D_NET sky130_007 133.97092796955022
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__inv_1
+*I ld3:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:A I *D sky130_fd_sc_hd__nor2_2
+*I ld8:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_007:31 0.41542448975999996
 2 sky130_007:32 0.41542448975999996
@@ -710,19 +710,19 @@
 340 sky130_007:354 sky130_007:355 0.77461875
 341 sky130_007:355 sky130_007:356 0.77461875
 342 sky130_007:356 sky130_007:27 0.77461875
-343 drv:Y sky130_007:8 4.5
+343 drv:X sky130_007:8 4.5
 344 sky130_007:8 sky130_007:1 3.41
-345 ld1:A sky130_007:28 4.5
+345 ld1:B1 sky130_007:28 4.5
 346 sky130_007:28 sky130_007:19 3.41
 347 ld2:A sky130_007:29 4.5
 348 sky130_007:29 sky130_007:27 3.41
-349 ld3:A sky130_007:24 4.5
-350 ld4:A sky130_007:7 4.5
+349 ld3:B1 sky130_007:24 4.5
+350 ld4:A2 sky130_007:7 4.5
 351 sky130_007:7 sky130_007:13 3.41
-352 ld5:A sky130_007:17 4.5
-353 ld6:A sky130_007:5 4.5
+352 ld5:A1 sky130_007:17 4.5
+353 ld6:A1 sky130_007:5 4.5
 354 ld7:A sky130_007:21 4.5
-355 ld8:A sky130_007:30 4.5
+355 ld8:A1 sky130_007:30 4.5
 356 sky130_007:30 sky130_007:12 3.41
 357 sky130_007:4 sky130_007:3 3.41
 358 sky130_007:6 sky130_007:2 3.41

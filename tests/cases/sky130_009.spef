@@ -15,11 +15,11 @@
 
 *D_NET sky130_009 4.05265140432
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B I *D sky130_fd_sc_hd__nor2_2
+*I ld2:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A I *D sky130_fd_sc_hd__inv_1
+*I ld4:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_009:2 0.0379383055
 2 sky130_009:4 0.17866337894999998
@@ -53,15 +53,15 @@
 15 drv:Y sky130_009:14 4.5
 16 sky130_009:14 sky130_009:15 3.41
 17 sky130_009:15 sky130_009:1 3.41
-18 ld1:A sky130_009:16 4.5
+18 ld1:B sky130_009:16 4.5
 19 sky130_009:16 sky130_009:7 3.41
-20 ld2:A sky130_009:17 4.5
+20 ld2:B1 sky130_009:17 4.5
 21 sky130_009:17 sky130_009:18 3.41
 22 sky130_009:18 sky130_009:10 3.41
 23 ld3:A sky130_009:19 4.5
 24 sky130_009:19 sky130_009:20 3.41
 25 sky130_009:20 sky130_009:13 3.41
-26 ld4:A sky130_009:21 4.5
+26 ld4:B sky130_009:21 4.5
 27 sky130_009:21 sky130_009:4 3.41
 28 sky130_009:3 sky130_009:2 3.41
 29 sky130_009:6 sky130_009:5 3.41

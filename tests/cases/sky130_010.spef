@@ -15,14 +15,14 @@
 
 *D_NET sky130_010 2.647156455685
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:B I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A I *D sky130_fd_sc_hd__nor2_2
+*I ld7:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_010:2 0.23436179444999997
 2 sky130_010:4 0.016313471365
@@ -60,20 +60,20 @@
 18 ld1:A sky130_010:26 4.5
 19 sky130_010:26 sky130_010:7 3.41
 20 sky130_010:7 sky130_010:12 3.41
-21 ld2:A sky130_010:27 4.5
+21 ld2:A1 sky130_010:27 4.5
 22 sky130_010:27 sky130_010:15 3.41
-23 ld3:A sky130_010:28 4.5
+23 ld3:A2 sky130_010:28 4.5
 24 sky130_010:28 sky130_010:21 3.41
 25 sky130_010:21 sky130_010:11 3.41
-26 ld4:A sky130_010:29 4.5
+26 ld4:B sky130_010:29 4.5
 27 sky130_010:29 sky130_010:20 3.41
-28 ld5:A sky130_010:30 4.5
+28 ld5:A1 sky130_010:30 4.5
 29 sky130_010:30 sky130_010:31 3.41
 30 sky130_010:31 sky130_010:5 3.41
 31 ld6:A sky130_010:32 4.5
 32 sky130_010:32 sky130_010:33 3.41
 33 sky130_010:33 sky130_010:18 3.41
-34 ld7:A sky130_010:34 4.5
+34 ld7:B1 sky130_010:34 4.5
 35 sky130_010:34 sky130_010:35 3.41
 36 sky130_010:35 sky130_010:24 3.41
 37 sky130_010:2 sky130_010:3 3.41

@@ -15,9 +15,9 @@
 
 *D_NET sky130_011 14.235681884619995
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:Y O *D sky130_fd_sc_hd__inv_1
+*I ld1:A I *D sky130_fd_sc_hd__inv_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_011:7 0.35591799857900003
 2 sky130_011:8 0.35591799857900003
@@ -97,7 +97,7 @@
 37 sky130_011:39 sky130_011:40 2.9925595238095237
 38 sky130_011:40 sky130_011:6 2.9925595238095237
 39 drv:Y sky130_011:1 4.5
-40 ld2:A sky130_011:6 4.5
+40 ld2:A2 sky130_011:6 4.5
 41 sky130_011:3 sky130_011:2 4.5
 42 sky130_011:4 sky130_011:5 4.5
 *END

@@ -15,12 +15,12 @@
 
 *D_NET sky130_012 187.45321844157996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A2 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_012:14 0.4008843043552941
 2 sky130_012:15 0.4008843043552941
@@ -120,7 +120,7 @@
 96 sky130_012:107 0.4144590068319999
 97 sky130_012:108 0.4144590068319999
 98 sky130_012:109 0.4144590068319999
-99 ld5:A 0.4144590068319999
+99 ld5:A2 0.4144590068319999
 100 sky130_012:110 0.3968330787
 101 sky130_012:111 0.3968330787
 102 sky130_012:112 0.3968330787
@@ -372,7 +372,7 @@
 348 sky130_012:354 0.4274271100088889
 349 sky130_012:355 0.4274271100088889
 350 sky130_012:356 0.4274271100088889
-351 ld3:A 0.4274271100088889
+351 ld3:A1 0.4274271100088889
 352 sky130_012:357 0.43960004561777777
 353 sky130_012:358 0.43960004561777777
 354 sky130_012:359 0.43960004561777777
@@ -568,7 +568,7 @@
 96 sky130_012:106 sky130_012:107 2.0941964285714283
 97 sky130_012:107 sky130_012:108 2.0941964285714283
 98 sky130_012:108 sky130_012:109 2.0941964285714283
-99 sky130_012:109 ld5:A 2.0941964285714283
+99 sky130_012:109 ld5:A2 2.0941964285714283
 100 sky130_012:1 sky130_012:110 2.207245879120879
 101 sky130_012:110 sky130_012:111 2.207245879120879
 102 sky130_012:111 sky130_012:112 2.207245879120879
@@ -820,8 +820,8 @@
 348 sky130_012:353 sky130_012:354 2.1597222222222223
 349 sky130_012:354 sky130_012:355 2.1597222222222223
 350 sky130_012:355 sky130_012:356 2.1597222222222223
-351 sky130_012:356 ld3:A 2.1597222222222223
-352 ld5:A sky130_012:357 2.2212301587301586
+351 sky130_012:356 ld3:A1 2.1597222222222223
+352 ld5:A2 sky130_012:357 2.2212301587301586
 353 sky130_012:357 sky130_012:358 2.2212301587301586
 354 sky130_012:358 sky130_012:359 2.2212301587301586
 355 sky130_012:359 sky130_012:360 2.2212301587301586
@@ -917,7 +917,7 @@
 445 sky130_012:448 sky130_012:449 2.1889880952380953
 446 sky130_012:449 sky130_012:450 2.1889880952380953
 447 sky130_012:450 sky130_012:13 2.1889880952380953
-448 drv:Y sky130_012:1 4.5
+448 drv:X sky130_012:1 4.5
 449 ld2:A sky130_012:8 4.5
 450 ld4:A sky130_012:13 4.5
 451 sky130_012:4 sky130_012:3 4.5

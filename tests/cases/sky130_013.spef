@@ -15,15 +15,15 @@
 
 *D_NET sky130_013 106.18533962175984
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__inv_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__inv_1
+*I ld5:A I *D sky130_fd_sc_hd__nor2_2
+*I ld6:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld7:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld8:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_013:41 0.31868176620000005
 2 sky130_013:2 0.31868176620000005
@@ -566,15 +566,15 @@
 268 sky130_013:292 sky130_013:293 0.7709424242424242
 269 sky130_013:293 sky130_013:294 0.7709424242424242
 270 sky130_013:294 sky130_013:27 0.7709424242424242
-271 drv:Y sky130_013:28 4.5
+271 drv:X sky130_013:28 4.5
 272 sky130_013:28 sky130_013:29 3.41
 273 sky130_013:29 sky130_013:1 3.41
 274 ld1:A sky130_013:30 4.5
 275 sky130_013:30 sky130_013:31 3.41
 276 sky130_013:31 sky130_013:14 3.41
-277 ld2:A sky130_013:32 4.5
+277 ld2:A2 sky130_013:32 4.5
 278 sky130_013:32 sky130_013:11 3.41
-279 ld3:A sky130_013:33 4.5
+279 ld3:A2 sky130_013:33 4.5
 280 sky130_013:33 sky130_013:27 3.41
 281 ld4:A sky130_013:34 4.5
 282 sky130_013:34 sky130_013:20 3.41
@@ -585,7 +585,7 @@
 287 ld6:A sky130_013:37 4.5
 288 sky130_013:37 sky130_013:38 3.41
 289 sky130_013:38 sky130_013:9 3.41
-290 ld7:A sky130_013:39 4.5
+290 ld7:A2 sky130_013:39 4.5
 291 sky130_013:39 sky130_013:5 3.41
 292 ld8:A sky130_013:40 4.5
 293 sky130_013:40 sky130_013:16 3.41

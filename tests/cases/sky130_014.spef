@@ -15,9 +15,9 @@
 
 *D_NET sky130_014 6.3910037840749965
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_014:12 0.26092565414999996
 2 sky130_014:2 0.26092565414999996
@@ -58,9 +58,9 @@
 18 sky130_014:25 sky130_014:7 0.7686458333333334
 19 drv:Y sky130_014:8 4.5
 20 sky130_014:8 sky130_014:1 3.41
-21 ld1:A sky130_014:9 4.5
+21 ld1:B1 sky130_014:9 4.5
 22 sky130_014:9 sky130_014:7 3.41
-23 ld2:A sky130_014:10 4.5
+23 ld2:A2 sky130_014:10 4.5
 24 sky130_014:10 sky130_014:11 3.41
 25 sky130_014:11 sky130_014:5 3.41
 26 sky130_014:2 sky130_014:3 3.41

@@ -15,15 +15,15 @@
 
 *D_NET sky130_015 84.67893249799023
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__inv_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld8:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_015:41 0.415569091415625
 2 sky130_015:42 0.415569091415625
@@ -464,15 +464,15 @@
 217 sky130_015:241 sky130_015:242 0.6871138888888889
 218 sky130_015:242 sky130_015:243 0.6871138888888889
 219 sky130_015:243 sky130_015:27 0.6871138888888889
-220 drv:Y sky130_015:28 4.5
+220 drv:X sky130_015:28 4.5
 221 sky130_015:28 sky130_015:1 3.41
 222 ld1:A sky130_015:29 4.5
 223 sky130_015:29 sky130_015:30 3.41
 224 sky130_015:30 sky130_015:17 3.41
-225 ld2:A sky130_015:31 4.5
+225 ld2:A2 sky130_015:31 4.5
 226 sky130_015:31 sky130_015:32 3.41
 227 sky130_015:32 sky130_015:19 3.41
-228 ld3:A sky130_015:33 4.5
+228 ld3:A1 sky130_015:33 4.5
 229 sky130_015:33 sky130_015:34 3.41
 230 sky130_015:34 sky130_015:4 3.41
 231 ld4:A sky130_015:35 4.5
@@ -481,7 +481,7 @@
 234 ld5:A sky130_015:37 4.5
 235 sky130_015:37 sky130_015:20 3.41
 236 sky130_015:20 sky130_015:10 3.41
-237 ld6:A sky130_015:38 4.5
+237 ld6:B1 sky130_015:38 4.5
 238 sky130_015:38 sky130_015:27 3.41
 239 ld7:A sky130_015:39 4.5
 240 sky130_015:39 sky130_015:13 3.41

@@ -15,12 +15,12 @@
 
 *D_NET sky130_016 9.889444889879998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A I *D sky130_fd_sc_hd__inv_1
+*I ld2:B I *D sky130_fd_sc_hd__nor2_2
+*I ld3:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_016:20 0.31216107549999994
 2 sky130_016:21 0.31216107549999994
@@ -82,9 +82,9 @@
 29 drv:Y sky130_016:17 4.5
 30 sky130_016:17 sky130_016:1 3.41
 31 ld1:A sky130_016:4 4.5
-32 ld2:A sky130_016:18 4.5
+32 ld2:B sky130_016:18 4.5
 33 sky130_016:18 sky130_016:16 3.41
-34 ld3:A sky130_016:13 4.5
+34 ld3:B1 sky130_016:13 4.5
 35 ld4:A sky130_016:19 4.5
 36 sky130_016:19 sky130_016:10 3.41
 37 ld5:A sky130_016:8 4.5

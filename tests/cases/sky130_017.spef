@@ -15,13 +15,13 @@
 
 *D_NET sky130_017 2.0521539865299996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_017:2 0.06942709906500001
 2 sky130_017:4 0.12467876085
@@ -51,19 +51,19 @@
 13 drv:Y sky130_017:21 4.5
 14 sky130_017:21 sky130_017:5 3.41
 15 sky130_017:5 sky130_017:1 3.41
-16 ld1:A sky130_017:22 4.5
+16 ld1:A2 sky130_017:22 4.5
 17 sky130_017:22 sky130_017:23 3.41
 18 sky130_017:23 sky130_017:12 3.41
-19 ld2:A sky130_017:24 4.5
+19 ld2:A1 sky130_017:24 4.5
 20 sky130_017:24 sky130_017:4 3.41
-21 ld3:A sky130_017:25 4.5
+21 ld3:B sky130_017:25 4.5
 22 sky130_017:25 sky130_017:26 3.41
 23 sky130_017:26 sky130_017:8 3.41
-24 ld4:A sky130_017:27 4.5
+24 ld4:A1 sky130_017:27 4.5
 25 sky130_017:27 sky130_017:17 3.41
 26 ld5:A sky130_017:28 4.5
 27 sky130_017:28 sky130_017:15 3.41
-28 ld6:A sky130_017:29 4.5
+28 ld6:A1 sky130_017:29 4.5
 29 sky130_017:29 sky130_017:20 3.41
 30 sky130_017:3 sky130_017:2 3.41
 31 sky130_017:6 sky130_017:7 3.41

@@ -15,15 +15,15 @@
 
 *D_NET sky130_018 48.71771245265998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__inv_1
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld8:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_018:31 0.3937449526499999
 2 sky130_018:32 0.3937449526499999
@@ -284,17 +284,17 @@
 128 sky130_018:142 sky130_018:27 0.6454666666666667
 129 drv:Y sky130_018:28 4.5
 130 sky130_018:28 sky130_018:1 3.41
-131 ld1:A sky130_018:29 4.5
+131 ld1:B1 sky130_018:29 4.5
 132 sky130_018:29 sky130_018:27 3.41
-133 ld2:A sky130_018:8 4.5
-134 ld3:A sky130_018:5 4.5
-135 ld4:A sky130_018:13 4.5
-136 ld5:A sky130_018:21 4.5
+133 ld2:A1 sky130_018:8 4.5
+134 ld3:B1 sky130_018:5 4.5
+135 ld4:A2 sky130_018:13 4.5
+136 ld5:A1 sky130_018:21 4.5
 137 sky130_018:21 sky130_018:17 3.41
-138 ld6:A sky130_018:30 4.5
+138 ld6:A1 sky130_018:30 4.5
 139 sky130_018:30 sky130_018:24 3.41
 140 ld7:A sky130_018:20 4.5
-141 ld8:A sky130_018:14 4.5
+141 ld8:B sky130_018:14 4.5
 142 sky130_018:14 sky130_018:10 3.41
 143 sky130_018:4 sky130_018:3 3.41
 144 sky130_018:6 sky130_018:2 3.41

@@ -15,12 +15,12 @@
 
 *D_NET sky130_019 161.87697336370024
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__inv_1
+*I ld5:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_019:21 0.42579296402999994
 2 sky130_019:22 0.42579296402999994
@@ -819,12 +819,12 @@
 396 sky130_019:406 sky130_019:407 0.7755833333333334
 397 sky130_019:407 sky130_019:408 0.7755833333333334
 398 sky130_019:408 sky130_019:17 0.7755833333333334
-399 drv:Y sky130_019:18 4.5
+399 drv:X sky130_019:18 4.5
 400 sky130_019:18 sky130_019:1 3.41
-401 ld1:A sky130_019:19 4.5
+401 ld1:A2 sky130_019:19 4.5
 402 sky130_019:19 sky130_019:14 3.41
-403 ld2:A sky130_019:11 4.5
-404 ld3:A sky130_019:8 4.5
+403 ld2:A2 sky130_019:11 4.5
+404 ld3:B sky130_019:8 4.5
 405 ld4:A sky130_019:20 4.5
 406 sky130_019:20 sky130_019:17 3.41
 407 ld5:A sky130_019:4 4.5

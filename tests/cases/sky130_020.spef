@@ -15,19 +15,19 @@
 
 *D_NET sky130_020 11.782060902299998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:B I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__inv_1
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld7:A I *D sky130_fd_sc_hd__nor2_2
+*I ld8:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_020:21 0.27409419726
 2 sky130_020:2 0.27409419726
-3 ld1:A 0.15019831839999997
+3 ld1:A1 0.15019831839999997
 4 sky130_020:22 0.28198661191999996
 5 sky130_020:23 0.28198661191999996
 6 sky130_020:4 0.28198661191999996
@@ -54,7 +54,7 @@
 27 ld8:A 0.22154251963999996
 28 sky130_020:36 0.3959639982133333
 29 sky130_020:37 0.3959639982133333
-30 ld3:A 0.3959639982133333
+30 ld3:A2 0.3959639982133333
 31 sky130_020:38 0.348637384875
 32 sky130_020:39 0.348637384875
 33 sky130_020:40 0.348637384875
@@ -64,7 +64,7 @@
 *RES
 1 sky130_020:1 sky130_020:21 1.5245535714285714
 2 sky130_020:21 sky130_020:2 1.5245535714285714
-3 sky130_020:3 ld1:A 0.7589285714285714
+3 sky130_020:3 ld1:A1 0.7589285714285714
 4 sky130_020:1 sky130_020:22 1.5684523809523807
 5 sky130_020:22 sky130_020:23 1.5684523809523807
 6 sky130_020:23 sky130_020:4 1.5684523809523807
@@ -91,7 +91,7 @@
 27 sky130_020:35 ld8:A 1.1194196428571428
 28 sky130_020:16 sky130_020:36 2.0007440476190474
 29 sky130_020:36 sky130_020:37 2.0007440476190474
-30 sky130_020:37 ld3:A 2.0007440476190474
+30 sky130_020:37 ld3:A2 2.0007440476190474
 31 sky130_020:17 sky130_020:38 1.939174107142857
 32 sky130_020:38 sky130_020:39 1.939174107142857
 33 sky130_020:39 sky130_020:40 1.939174107142857
@@ -99,7 +99,7 @@
 35 sky130_020:18 sky130_020:19 1.5580357142857142
 36 sky130_020:20 ld6:A 0.05803571428571428
 37 drv:Y sky130_020:1 4.5
-38 ld2:A sky130_020:18 4.5
+38 ld2:B sky130_020:18 4.5
 39 ld5:A sky130_020:9 4.5
 40 ld7:A sky130_020:13 4.5
 41 sky130_020:3 sky130_020:2 4.5

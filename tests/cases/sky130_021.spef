@@ -15,10 +15,10 @@
 
 *D_NET sky130_021 25.99763112250998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__inv_1
+*I ld3:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_021:18 0.42737822662499997
 2 sky130_021:19 0.42737822662499997
@@ -155,15 +155,15 @@
 65 sky130_021:76 sky130_021:77 0.7474566666666667
 66 sky130_021:77 sky130_021:78 0.7474566666666667
 67 sky130_021:78 sky130_021:12 0.7474566666666667
-68 drv:Y sky130_021:13 4.5
+68 drv:X sky130_021:13 4.5
 69 sky130_021:13 sky130_021:1 3.41
 70 sky130_021:1 sky130_021:5 3.41
-71 ld1:A sky130_021:14 4.5
+71 ld1:A1 sky130_021:14 4.5
 72 sky130_021:14 sky130_021:9 3.41
 73 sky130_021:9 sky130_021:4 3.41
 74 ld2:A sky130_021:15 4.5
 75 sky130_021:15 sky130_021:8 3.41
-76 ld3:A sky130_021:16 4.5
+76 ld3:B1 sky130_021:16 4.5
 77 sky130_021:16 sky130_021:17 3.41
 78 sky130_021:17 sky130_021:12 3.41
 79 sky130_021:2 sky130_021:3 3.41

@@ -15,14 +15,14 @@
 
 *D_NET sky130_022 2.6449381483199996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A I *D sky130_fd_sc_hd__inv_1
+*I ld4:B I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__inv_1
+*I ld6:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_022:2 0.1123665816
 2 sky130_022:4 0.06436925279999998
@@ -58,18 +58,18 @@
 15 sky130_022:21 sky130_022:29 1.1395089285714286
 16 sky130_022:29 sky130_022:22 1.1395089285714286
 17 drv:Y sky130_022:1 4.5
-18 ld1:A sky130_022:23 4.5
+18 ld1:A1 sky130_022:23 4.5
 19 sky130_022:23 sky130_022:8 3.41
-20 ld2:A sky130_022:22 4.5
+20 ld2:A2 sky130_022:22 4.5
 21 ld3:A sky130_022:24 4.5
 22 sky130_022:24 sky130_022:19 3.41
-23 ld4:A sky130_022:25 4.5
+23 ld4:B sky130_022:25 4.5
 24 sky130_022:25 sky130_022:4 3.41
 25 ld5:A sky130_022:26 4.5
 26 sky130_022:26 sky130_022:16 3.41
-27 ld6:A sky130_022:27 4.5
+27 ld6:B1 sky130_022:27 4.5
 28 sky130_022:27 sky130_022:14 3.41
-29 ld7:A sky130_022:11 4.5
+29 ld7:B sky130_022:11 4.5
 30 sky130_022:2 sky130_022:3 3.41
 31 sky130_022:6 sky130_022:7 3.41
 32 sky130_022:10 sky130_022:9 3.41

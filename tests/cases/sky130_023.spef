@@ -15,8 +15,8 @@
 
 *D_NET sky130_023 33.48580320727999
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_023:8 0.4435523648732142
 2 sky130_023:9 0.4435523648732142
@@ -179,7 +179,7 @@
 79 sky130_023:84 sky130_023:4 0.37562536231884064
 80 drv:Y sky130_023:5 4.5
 81 sky130_023:5 sky130_023:1 3.41
-82 ld1:A sky130_023:6 4.5
+82 ld1:A1 sky130_023:6 4.5
 83 sky130_023:6 sky130_023:7 3.41
 84 sky130_023:7 sky130_023:4 3.41
 85 sky130_023:2 sky130_023:3 3.41

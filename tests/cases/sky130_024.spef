@@ -15,11 +15,11 @@
 
 *D_NET sky130_024 8.32679154471
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_024:11 0.21419728550000003
 2 sky130_024:2 0.21419728550000003
@@ -46,7 +46,7 @@
 23 sky130_024:26 0.3896293718755556
 24 sky130_024:27 0.3896293718755556
 25 sky130_024:28 0.3896293718755556
-26 ld3:A 0.3896293718755556
+26 ld3:B1 0.3896293718755556
 *RES
 1 sky130_024:1 sky130_024:11 2.455357142857143
 2 sky130_024:11 sky130_024:2 2.455357142857143
@@ -73,9 +73,9 @@
 23 sky130_024:25 sky130_024:26 4.10515873015873
 24 sky130_024:26 sky130_024:27 4.10515873015873
 25 sky130_024:27 sky130_024:28 4.10515873015873
-26 sky130_024:28 ld3:A 4.10515873015873
+26 sky130_024:28 ld3:B1 4.10515873015873
 27 drv:Y sky130_024:1 4.5
-28 ld2:A sky130_024:8 4.5
+28 ld2:A2 sky130_024:8 4.5
 29 sky130_024:3 sky130_024:2 4.5
 30 sky130_024:4 sky130_024:5 4.5
 31 sky130_024:9 sky130_024:6 4.5

@@ -15,14 +15,14 @@
 
 *D_NET sky130_026 3.17670773646
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A I *D sky130_fd_sc_hd__inv_1
+*I ld3:A I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:A I *D sky130_fd_sc_hd__inv_1
 *CAP
 1 sky130_026:2 0.0393367656
 2 sky130_026:3 0.057217113599999994
@@ -65,8 +65,8 @@
 22 ld3:A sky130_026:18 4.5
 23 ld4:A sky130_026:26 4.5
 24 sky130_026:26 sky130_026:15 3.41
-25 ld5:A sky130_026:24 4.5
-26 ld6:A sky130_026:11 4.5
+25 ld5:B1 sky130_026:24 4.5
+26 ld6:A2 sky130_026:11 4.5
 27 ld7:A sky130_026:12 4.5
 28 sky130_026:12 sky130_026:9 3.41
 29 sky130_026:4 sky130_026:3 3.41

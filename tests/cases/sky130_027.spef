@@ -15,8 +15,8 @@
 
 *D_NET sky130_027 4.886748193600001
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_027:8 0.38867406465
 2 sky130_027:9 0.38867406465
@@ -47,7 +47,7 @@
 13 sky130_027:18 sky130_027:4 0.36990740740740746
 14 drv:Y sky130_027:5 4.5
 15 sky130_027:5 sky130_027:1 3.41
-16 ld1:A sky130_027:6 4.5
+16 ld1:B1 sky130_027:6 4.5
 17 sky130_027:6 sky130_027:7 3.41
 18 sky130_027:7 sky130_027:4 3.41
 19 sky130_027:2 sky130_027:3 3.41

@@ -15,13 +15,13 @@
 
 *D_NET sky130_028 125.542227975955
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:B I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:A2 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_028:31 0.3669013524905
 2 sky130_028:32 0.3669013524905
@@ -662,15 +662,15 @@
 317 sky130_028:335 sky130_028:336 0.7690737654320988
 318 sky130_028:336 sky130_028:337 0.7690737654320988
 319 sky130_028:337 sky130_028:21 0.7690737654320988
-320 drv:Y sky130_028:22 4.5
+320 drv:X sky130_028:22 4.5
 321 sky130_028:22 sky130_028:10 3.41
 322 sky130_028:10 sky130_028:1 3.41
-323 ld1:A sky130_028:23 4.5
+323 ld1:A2 sky130_028:23 4.5
 324 sky130_028:23 sky130_028:21 3.41
-325 ld2:A sky130_028:24 4.5
+325 ld2:B sky130_028:24 4.5
 326 sky130_028:24 sky130_028:25 3.41
 327 sky130_028:25 sky130_028:13 3.41
-328 ld3:A sky130_028:26 4.5
+328 ld3:A1 sky130_028:26 4.5
 329 sky130_028:26 sky130_028:9 3.41
 330 ld4:A sky130_028:27 4.5
 331 sky130_028:27 sky130_028:4 3.41
@@ -678,7 +678,7 @@
 333 ld5:A sky130_028:28 4.5
 334 sky130_028:28 sky130_028:29 3.41
 335 sky130_028:29 sky130_028:15 3.41
-336 ld6:A sky130_028:30 4.5
+336 ld6:A2 sky130_028:30 4.5
 337 sky130_028:30 sky130_028:18 3.41
 338 sky130_028:3 sky130_028:2 3.41
 339 sky130_028:7 sky130_028:6 3.41

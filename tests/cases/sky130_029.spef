@@ -15,15 +15,15 @@
 
 *D_NET sky130_029 14.49673183749
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__inv_1
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__nor2_2
+*I ld6:A I *D sky130_fd_sc_hd__nor2_2
+*I ld7:A I *D sky130_fd_sc_hd__inv_1
+*I ld8:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_029:22 0.34045490608
 2 sky130_029:1 0.34045490608
@@ -54,9 +54,9 @@
 27 sky130_029:12 0.282545692055
 28 sky130_029:40 0.4197602077866666
 29 sky130_029:41 0.4197602077866666
-30 ld2:A 0.4197602077866666
+30 ld2:A2 0.4197602077866666
 31 sky130_029:14 0.026093123870000005
-32 ld3:A 0.23770404768000003
+32 ld3:A1 0.23770404768000003
 33 sky130_029:42 0.3670840752542858
 34 sky130_029:43 0.3670840752542858
 35 sky130_029:44 0.3670840752542858
@@ -99,9 +99,9 @@
 27 sky130_029:39 sky130_029:12 3.2388392857142856
 28 sky130_029:13 sky130_029:40 4.422619047619047
 29 sky130_029:40 sky130_029:41 4.422619047619047
-30 sky130_029:41 ld2:A 4.422619047619047
+30 sky130_029:41 ld2:A2 4.422619047619047
 31 sky130_029:11 sky130_029:14 0.29910714285714285
-32 sky130_029:15 ld3:A 2.5044642857142856
+32 sky130_029:15 ld3:A1 2.5044642857142856
 33 sky130_029:16 sky130_029:42 4.207908163265306
 34 sky130_029:42 sky130_029:43 4.207908163265306
 35 sky130_029:43 sky130_029:44 4.207908163265306
@@ -118,7 +118,7 @@
 46 ld5:A sky130_029:17 4.5
 47 ld6:A sky130_029:4 4.5
 48 ld7:A sky130_029:21 4.5
-49 ld8:A sky130_029:11 4.5
+49 ld8:B sky130_029:11 4.5
 50 sky130_029:2 sky130_029:3 4.5
 51 sky130_029:6 sky130_029:7 4.5
 52 sky130_029:5 sky130_029:9 4.5

@@ -15,8 +15,8 @@
 
 *D_NET sky130_030 9.509039497100005
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_030:4 0.4200399051333333
 2 sky130_030:5 0.4200399051333333

@@ -15,12 +15,12 @@
 
 *D_NET sky130_031 1.187143876675
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A I *D sky130_fd_sc_hd__inv_1
 *CAP
 1 sky130_031:2 0.045146583545
 2 sky130_031:3 0.043629051325
@@ -46,13 +46,13 @@
 11 drv:Y sky130_031:18 4.5
 12 sky130_031:18 sky130_031:19 3.41
 13 sky130_031:19 sky130_031:1 3.41
-14 ld1:A sky130_031:20 4.5
+14 ld1:A1 sky130_031:20 4.5
 15 sky130_031:20 sky130_031:5 3.41
 16 ld2:A sky130_031:21 4.5
 17 sky130_031:21 sky130_031:17 3.41
-18 ld3:A sky130_031:22 4.5
+18 ld3:A2 sky130_031:22 4.5
 19 sky130_031:22 sky130_031:14 3.41
-20 ld4:A sky130_031:23 4.5
+20 ld4:B1 sky130_031:23 4.5
 21 sky130_031:23 sky130_031:7 3.41
 22 sky130_031:7 sky130_031:11 3.41
 23 ld5:A sky130_031:24 4.5

@@ -15,20 +15,20 @@
 
 *D_NET sky130_032 21.46194028776999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__inv_1
+*I ld1:B I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld3:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:B I *D sky130_fd_sc_hd__nor2_2
+*I ld7:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld8:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_032:23 0.38282896663000004
 2 sky130_032:2 0.38282896663000004
 3 sky130_032:24 0.23706847535999998
-4 ld7:A 0.23706847535999998
+4 ld7:A1 0.23706847535999998
 5 sky130_032:4 0.39617341279999996
 6 sky130_032:25 0.2887119775466667
 7 sky130_032:26 0.2887119775466667
@@ -43,7 +43,7 @@
 16 sky130_032:31 0.40888485920000006
 17 sky130_032:32 0.40888485920000006
 18 sky130_032:33 0.40888485920000006
-19 ld1:A 0.40888485920000006
+19 ld1:B 0.40888485920000006
 20 sky130_032:34 0.30698365508250003
 21 sky130_032:35 0.30698365508250003
 22 sky130_032:36 0.30698365508250003
@@ -89,7 +89,7 @@
 1 sky130_032:1 sky130_032:23 4.388392857142857
 2 sky130_032:23 sky130_032:2 4.388392857142857
 3 sky130_032:3 sky130_032:24 2.4977678571428568
-4 sky130_032:24 ld7:A 2.4977678571428568
+4 sky130_032:24 ld7:A1 2.4977678571428568
 5 drv:Y sky130_032:4 4.174107142857142
 6 sky130_032:5 sky130_032:25 3.309523809523809
 7 sky130_032:25 sky130_032:26 3.309523809523809
@@ -104,7 +104,7 @@
 16 sky130_032:30 sky130_032:31 4.3080357142857135
 17 sky130_032:31 sky130_032:32 4.3080357142857135
 18 sky130_032:32 sky130_032:33 4.3080357142857135
-19 sky130_032:33 ld1:A 4.3080357142857135
+19 sky130_032:33 ld1:B 4.3080357142857135
 20 sky130_032:10 sky130_032:34 3.518973214285714
 21 sky130_032:34 sky130_032:35 3.518973214285714
 22 sky130_032:35 sky130_032:36 3.518973214285714
@@ -112,7 +112,7 @@
 24 sky130_032:13 sky130_032:37 4.208333333333333
 25 sky130_032:37 sky130_032:38 4.208333333333333
 26 sky130_032:38 ld3:A 4.208333333333333
-27 ld7:A sky130_032:39 4.438616071428571
+27 ld7:A1 sky130_032:39 4.438616071428571
 28 sky130_032:39 sky130_032:40 4.438616071428571
 29 sky130_032:40 sky130_032:41 4.438616071428571
 30 sky130_032:41 sky130_032:42 4.438616071428571
@@ -150,8 +150,8 @@
 62 ld3:A sky130_032:20 4.5
 63 ld4:A sky130_032:9 4.5
 64 ld5:A sky130_032:6 4.5
-65 ld6:A sky130_032:16 4.5
-66 ld8:A sky130_032:19 4.5
+65 ld6:B sky130_032:16 4.5
+66 ld8:B sky130_032:19 4.5
 67 sky130_032:3 sky130_032:2 4.5
 68 sky130_032:4 sky130_032:5 4.5
 69 sky130_032:7 sky130_032:8 4.5

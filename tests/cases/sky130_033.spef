@@ -15,15 +15,15 @@
 
 *D_NET sky130_033 21.13028819107998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__nor2_2
+*I ld6:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld8:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_033:33 0.36465465149666665
 2 sky130_033:34 0.36465465149666665
@@ -148,8 +148,8 @@
 59 sky130_033:75 sky130_033:76 0.7146238095238096
 60 sky130_033:76 sky130_033:77 0.7146238095238096
 61 sky130_033:77 sky130_033:29 0.7146238095238096
-62 drv:Y sky130_033:1 4.5
-63 ld1:A sky130_033:15 4.5
+62 drv:X sky130_033:1 4.5
+63 ld1:A1 sky130_033:15 4.5
 64 sky130_033:15 sky130_033:8 3.41
 65 ld2:A sky130_033:14 4.5
 66 sky130_033:14 sky130_033:19 3.41
@@ -159,10 +159,10 @@
 70 sky130_033:9 sky130_033:4 3.41
 71 ld5:A sky130_033:31 4.5
 72 sky130_033:31 sky130_033:29 3.41
-73 ld6:A sky130_033:26 4.5
+73 ld6:B1 sky130_033:26 4.5
 74 sky130_033:26 sky130_033:25 3.41
-75 ld7:A sky130_033:22 4.5
-76 ld8:A sky130_033:32 4.5
+75 ld7:A1 sky130_033:22 4.5
+76 ld8:B1 sky130_033:32 4.5
 77 sky130_033:32 sky130_033:18 3.41
 78 sky130_033:2 sky130_033:3 3.41
 79 sky130_033:5 sky130_033:6 3.41

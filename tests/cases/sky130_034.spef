@@ -15,8 +15,8 @@
 
 *D_NET sky130_034 121.68379827572976
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_034:4 0.423456122821374
 2 sky130_034:5 0.423456122821374
@@ -309,7 +309,7 @@
 289 sky130_034:291 0.3835105034475001
 290 sky130_034:3 0.3835105034475001
 *RES
-1 drv:Y sky130_034:4 4.461559432933479
+1 drv:X sky130_034:4 4.461559432933479
 2 sky130_034:4 sky130_034:5 4.461559432933479
 3 sky130_034:5 sky130_034:6 4.461559432933479
 4 sky130_034:6 sky130_034:7 4.461559432933479

@@ -15,8 +15,8 @@
 
 *D_NET sky130_035 11.20762815133
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_035:6 0.38849096480615397
 2 sky130_035:7 0.38849096480615397
@@ -76,7 +76,7 @@
 27 sky130_035:30 sky130_035:31 0.7504855555555557
 28 sky130_035:31 sky130_035:4 0.7504855555555557
 29 drv:Y sky130_035:1 4.5
-30 ld1:A sky130_035:5 4.5
+30 ld1:B sky130_035:5 4.5
 31 sky130_035:5 sky130_035:4 3.41
 32 sky130_035:2 sky130_035:3 3.41
 *END

@@ -15,11 +15,11 @@
 
 *D_NET sky130_036 7.906870785599997
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_036:2 0.19277755695000004
 2 ld2:A 0.0656758064
@@ -44,7 +44,7 @@
 21 sky130_036:25 0.3702561859733333
 22 sky130_036:26 0.3702561859733333
 23 sky130_036:27 0.3702561859733333
-24 ld3:A 0.3702561859733333
+24 ld3:B 0.3702561859733333
 *RES
 1 sky130_036:1 sky130_036:2 2.2098214285714284
 2 sky130_036:3 ld2:A 0.6919642857142857
@@ -69,9 +69,9 @@
 21 sky130_036:24 sky130_036:25 3.901041666666666
 22 sky130_036:25 sky130_036:26 3.901041666666666
 23 sky130_036:26 sky130_036:27 3.901041666666666
-24 sky130_036:27 ld3:A 3.901041666666666
+24 sky130_036:27 ld3:B 3.901041666666666
 25 drv:Y sky130_036:1 4.5
-26 ld1:A sky130_036:6 4.5
+26 ld1:B sky130_036:6 4.5
 27 ld4:A sky130_036:9 4.5
 28 sky130_036:3 sky130_036:2 4.5
 29 sky130_036:4 sky130_036:5 4.5

@@ -15,9 +15,9 @@
 
 *D_NET sky130_037 35.47100058153999
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_037:12 0.3756071877316666
 2 sky130_037:13 0.3756071877316666
@@ -201,7 +201,7 @@
 90 drv:Y sky130_037:8 4.5
 91 sky130_037:8 sky130_037:9 3.41
 92 sky130_037:9 sky130_037:1 3.41
-93 ld1:A sky130_037:10 4.5
+93 ld1:A1 sky130_037:10 4.5
 94 sky130_037:10 sky130_037:4 3.41
 95 ld2:A sky130_037:11 4.5
 96 sky130_037:11 sky130_037:7 3.41

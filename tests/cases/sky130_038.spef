@@ -15,9 +15,9 @@
 
 *D_NET sky130_038 3.4244214573300003
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_038:10 0.3518028143666667
 2 sky130_038:11 0.3518028143666667
@@ -41,9 +41,9 @@
 9 sky130_038:14 sky130_038:15 0.7292833333333334
 10 sky130_038:15 sky130_038:7 0.7292833333333334
 11 drv:Y sky130_038:1 4.5
-12 ld1:A sky130_038:8 4.5
+12 ld1:A2 sky130_038:8 4.5
 13 sky130_038:8 sky130_038:5 3.41
-14 ld2:A sky130_038:9 4.5
+14 ld2:A1 sky130_038:9 4.5
 15 sky130_038:9 sky130_038:7 3.41
 16 sky130_038:3 sky130_038:4 3.41
 17 sky130_038:2 sky130_038:6 3.41

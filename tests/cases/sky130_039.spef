@@ -15,15 +15,15 @@
 
 *D_NET sky130_039 18.511792040700012
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:B I *D sky130_fd_sc_hd__nor2_2
+*I ld7:B I *D sky130_fd_sc_hd__nor2_2
+*I ld8:A2 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_039:31 0.24259142349000004
 2 sky130_039:2 0.24259142349000004
@@ -135,17 +135,17 @@
 54 drv:Y sky130_039:1 4.5
 55 ld1:A sky130_039:7 4.5
 56 sky130_039:7 sky130_039:20 3.41
-57 ld2:A sky130_039:19 4.5
-58 ld3:A sky130_039:23 4.5
+57 ld2:A1 sky130_039:19 4.5
+58 ld3:B sky130_039:23 4.5
 59 ld4:A sky130_039:27 4.5
 60 sky130_039:27 sky130_039:10 3.41
-61 ld5:A sky130_039:28 4.5
+61 ld5:A1 sky130_039:28 4.5
 62 sky130_039:28 sky130_039:14 3.41
-63 ld6:A sky130_039:29 4.5
+63 ld6:B sky130_039:29 4.5
 64 sky130_039:29 sky130_039:16 3.41
-65 ld7:A sky130_039:30 4.5
+65 ld7:B sky130_039:30 4.5
 66 sky130_039:30 sky130_039:4 3.41
-67 ld8:A sky130_039:26 4.5
+67 ld8:A2 sky130_039:26 4.5
 68 sky130_039:2 sky130_039:3 3.41
 69 sky130_039:6 sky130_039:5 3.41
 70 sky130_039:8 sky130_039:9 3.41

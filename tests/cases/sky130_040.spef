@@ -15,12 +15,12 @@
 
 *D_NET sky130_040 42.67490816032507
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sky130_fd_sc_hd__inv_1
+*I ld1:A I *D sky130_fd_sc_hd__nor2_2
+*I ld2:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_040:27 0.35002829111937506
 2 sky130_040:28 0.35002829111937506
@@ -245,7 +245,7 @@
 112 ld1:A sky130_040:20 4.5
 113 sky130_040:20 sky130_040:21 3.41
 114 sky130_040:21 sky130_040:17 3.41
-115 ld2:A sky130_040:22 4.5
+115 ld2:B1 sky130_040:22 4.5
 116 sky130_040:22 sky130_040:8 3.41
 117 ld3:A sky130_040:23 4.5
 118 sky130_040:23 sky130_040:4 3.41
@@ -253,7 +253,7 @@
 120 ld4:A sky130_040:24 4.5
 121 sky130_040:24 sky130_040:25 3.41
 122 sky130_040:25 sky130_040:14 3.41
-123 ld5:A sky130_040:26 4.5
+123 ld5:B1 sky130_040:26 4.5
 124 sky130_040:26 sky130_040:12 3.41
 125 sky130_040:3 sky130_040:2 3.41
 126 sky130_040:6 sky130_040:5 3.41

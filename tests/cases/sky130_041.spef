@@ -15,13 +15,13 @@
 
 *D_NET sky130_041 68.17840334949985
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__inv_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_041:32 0.4406947021125
 2 sky130_041:33 0.4406947021125
@@ -354,21 +354,21 @@
 163 sky130_041:182 sky130_041:183 0.3897423913043479
 164 sky130_041:183 sky130_041:184 0.3897423913043479
 165 sky130_041:184 sky130_041:22 0.3897423913043479
-166 drv:Y sky130_041:23 4.5
+166 drv:X sky130_041:23 4.5
 167 sky130_041:23 sky130_041:1 3.41
 168 sky130_041:1 sky130_041:8 3.41
 169 ld1:A sky130_041:24 4.5
 170 sky130_041:24 sky130_041:22 3.41
-171 ld2:A sky130_041:25 4.5
+171 ld2:A2 sky130_041:25 4.5
 172 sky130_041:25 sky130_041:26 3.41
 173 sky130_041:26 sky130_041:5 3.41
-174 ld3:A sky130_041:27 4.5
+174 ld3:A2 sky130_041:27 4.5
 175 sky130_041:27 sky130_041:11 3.41
 176 sky130_041:11 sky130_041:16 3.41
-177 ld4:A sky130_041:28 4.5
+177 ld4:B1 sky130_041:28 4.5
 178 sky130_041:28 sky130_041:29 3.41
 179 sky130_041:29 sky130_041:15 3.41
-180 ld5:A sky130_041:30 4.5
+180 ld5:A2 sky130_041:30 4.5
 181 sky130_041:30 sky130_041:19 3.41
 182 ld6:A sky130_041:31 4.5
 183 sky130_041:31 sky130_041:12 3.41

@@ -15,8 +15,8 @@
 
 *D_NET sky130_042 9.666500073180003
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_042:8 0.4283957938312499
 2 sky130_042:9 0.4283957938312499
@@ -71,7 +71,7 @@
 25 sky130_042:30 sky130_042:4 0.7578058823529412
 26 drv:Y sky130_042:5 4.5
 27 sky130_042:5 sky130_042:1 3.41
-28 ld1:A sky130_042:6 4.5
+28 ld1:B1 sky130_042:6 4.5
 29 sky130_042:6 sky130_042:7 3.41
 30 sky130_042:7 sky130_042:4 3.41
 31 sky130_042:2 sky130_042:3 3.41

@@ -15,12 +15,12 @@
 
 *D_NET sky130_043 1.09235776002
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_043:2 0.04574925108
 2 sky130_043:4 0.1510889406
@@ -46,13 +46,13 @@
 11 drv:Y sky130_043:1 4.5
 12 ld1:A sky130_043:17 4.5
 13 sky130_043:17 sky130_043:7 3.41
-14 ld2:A sky130_043:18 4.5
+14 ld2:B1 sky130_043:18 4.5
 15 sky130_043:18 sky130_043:13 3.41
-16 ld3:A sky130_043:19 4.5
+16 ld3:B sky130_043:19 4.5
 17 sky130_043:19 sky130_043:4 3.41
-18 ld4:A sky130_043:20 4.5
+18 ld4:A1 sky130_043:20 4.5
 19 sky130_043:20 sky130_043:11 3.41
-20 ld5:A sky130_043:16 4.5
+20 ld5:A1 sky130_043:16 4.5
 21 sky130_043:2 sky130_043:3 3.41
 22 sky130_043:5 sky130_043:6 3.41
 23 sky130_043:9 sky130_043:10 3.41

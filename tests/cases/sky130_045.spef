@@ -15,15 +15,15 @@
 
 *D_NET sky130_045 16.560365362129996
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld5:A I *D sky130_fd_sc_hd__nor2_2
+*I ld6:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld7:B I *D sky130_fd_sc_hd__nor2_2
+*I ld8:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_045:32 0.29364500594000004
 2 sky130_045:33 0.29364500594000004
@@ -127,7 +127,7 @@
 51 sky130_045:28 sky130_045:11 3.41
 52 ld2:A sky130_045:29 4.5
 53 sky130_045:29 sky130_045:27 3.41
-54 ld3:A sky130_045:5 4.5
+54 ld3:A1 sky130_045:5 4.5
 55 sky130_045:5 sky130_045:4 3.41
 56 ld4:A sky130_045:30 4.5
 57 sky130_045:30 sky130_045:9 3.41
@@ -135,8 +135,8 @@
 59 sky130_045:24 sky130_045:23 3.41
 60 ld6:A sky130_045:31 4.5
 61 sky130_045:31 sky130_045:17 3.41
-62 ld7:A sky130_045:14 4.5
-63 ld8:A sky130_045:20 4.5
+62 ld7:B sky130_045:14 4.5
+63 ld8:B1 sky130_045:20 4.5
 64 sky130_045:2 sky130_045:3 3.41
 65 sky130_045:7 sky130_045:8 3.41
 66 sky130_045:6 sky130_045:10 3.41

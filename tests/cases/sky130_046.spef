@@ -15,12 +15,12 @@
 
 *D_NET sky130_046 1.2795121745099998
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A I *D sky130_fd_sc_hd__nor2_2
+*I ld2:B I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A I *D sky130_fd_sc_hd__nor2_2
+*I ld4:B I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__inv_1
 *CAP
 1 sky130_046:2 0.009484576375
 2 sky130_046:4 0.25706960999999995
@@ -49,11 +49,11 @@
 14 ld1:A sky130_046:20 4.5
 15 sky130_046:20 sky130_046:13 3.41
 16 sky130_046:13 sky130_046:14 3.41
-17 ld2:A sky130_046:21 4.5
+17 ld2:B sky130_046:21 4.5
 18 sky130_046:21 sky130_046:10 3.41
 19 ld3:A sky130_046:22 4.5
 20 sky130_046:22 sky130_046:4 3.41
-21 ld4:A sky130_046:23 4.5
+21 ld4:B sky130_046:23 4.5
 22 sky130_046:23 sky130_046:17 3.41
 23 ld5:A sky130_046:24 4.5
 24 sky130_046:24 sky130_046:25 3.41

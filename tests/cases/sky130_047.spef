@@ -15,8 +15,8 @@
 
 *D_NET sky130_047 59.16802608698514
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_047:8 0.3776141815060625
 2 sky130_047:9 0.3776141815060625
@@ -318,7 +318,7 @@
 149 drv:Y sky130_047:5 4.5
 150 sky130_047:5 sky130_047:6 3.41
 151 sky130_047:6 sky130_047:1 3.41
-152 ld1:A sky130_047:7 4.5
+152 ld1:B1 sky130_047:7 4.5
 153 sky130_047:7 sky130_047:4 3.41
 154 sky130_047:3 sky130_047:2 3.41
 *END

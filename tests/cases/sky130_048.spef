@@ -15,9 +15,9 @@
 
 *D_NET sky130_048 24.938999818219994
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_048:10 0.42032744058260857
 2 sky130_048:11 0.42032744058260857
@@ -146,7 +146,7 @@
 62 sky130_048:67 sky130_048:7 0.7661783333333334
 63 drv:Y sky130_048:8 4.5
 64 sky130_048:8 sky130_048:1 3.41
-65 ld1:A sky130_048:5 4.5
+65 ld1:B1 sky130_048:5 4.5
 66 ld2:A sky130_048:9 4.5
 67 sky130_048:9 sky130_048:7 3.41
 68 sky130_048:3 sky130_048:2 3.41

@@ -15,8 +15,8 @@
 
 *D_NET sky130_049 23.976297625580013
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_049:6 0.3878328040433334
 2 sky130_049:7 0.3878328040433334
@@ -140,7 +140,7 @@
 59 sky130_049:62 sky130_049:63 0.756903086419753
 60 sky130_049:63 sky130_049:4 0.756903086419753
 61 drv:Y sky130_049:1 4.5
-62 ld1:A sky130_049:5 4.5
+62 ld1:A1 sky130_049:5 4.5
 63 sky130_049:5 sky130_049:4 3.41
 64 sky130_049:2 sky130_049:3 3.41
 *END

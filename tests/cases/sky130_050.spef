@@ -15,14 +15,14 @@
 
 *D_NET sky130_050 94.13588191667985
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A I *D sky130_fd_sc_hd__inv_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_050:35 0.41559586949999994
 2 sky130_050:36 0.41559586949999994
@@ -499,10 +499,10 @@
 235 sky130_050:255 sky130_050:256 0.7743043859649124
 236 sky130_050:256 sky130_050:257 0.7743043859649124
 237 sky130_050:257 sky130_050:23 0.7743043859649124
-238 drv:Y sky130_050:24 4.5
+238 drv:X sky130_050:24 4.5
 239 sky130_050:24 sky130_050:1 3.41
 240 sky130_050:1 sky130_050:16 3.41
-241 ld1:A sky130_050:25 4.5
+241 ld1:A1 sky130_050:25 4.5
 242 sky130_050:25 sky130_050:26 3.41
 243 sky130_050:26 sky130_050:21 3.41
 244 ld2:A sky130_050:27 4.5
@@ -512,9 +512,9 @@
 248 sky130_050:29 sky130_050:4 3.41
 249 ld4:A sky130_050:30 4.5
 250 sky130_050:30 sky130_050:19 3.41
-251 ld5:A sky130_050:31 4.5
+251 ld5:A2 sky130_050:31 4.5
 252 sky130_050:31 sky130_050:7 3.41
-253 ld6:A sky130_050:32 4.5
+253 ld6:A1 sky130_050:32 4.5
 254 sky130_050:32 sky130_050:23 3.41
 255 ld7:A sky130_050:33 4.5
 256 sky130_050:33 sky130_050:34 3.41

@@ -15,11 +15,11 @@
 
 *D_NET sky130_051 4.6622435622
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A I *D sky130_fd_sc_hd__inv_1
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_051:22 0.37160840289999997
 2 sky130_051:23 0.37160840289999997
@@ -59,12 +59,12 @@
 18 drv:Y sky130_051:16 4.5
 19 sky130_051:16 sky130_051:1 3.41
 20 sky130_051:1 sky130_051:5 3.41
-21 ld1:A sky130_051:17 4.5
+21 ld1:B sky130_051:17 4.5
 22 sky130_051:17 sky130_051:11 3.41
 23 sky130_051:11 sky130_051:12 3.41
 24 ld2:A sky130_051:18 4.5
 25 sky130_051:18 sky130_051:15 3.41
-26 ld3:A sky130_051:19 4.5
+26 ld3:A1 sky130_051:19 4.5
 27 sky130_051:19 sky130_051:20 3.41
 28 sky130_051:20 sky130_051:4 3.41
 29 ld4:A sky130_051:21 4.5

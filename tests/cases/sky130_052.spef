@@ -15,15 +15,15 @@
 
 *D_NET sky130_052 21.379890730049997
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:Y O *D sky130_fd_sc_hd__inv_1
+*I ld1:A I *D sky130_fd_sc_hd__nor2_2
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:B I *D sky130_fd_sc_hd__nor2_2
+*I ld6:A I *D sky130_fd_sc_hd__nor2_2
+*I ld7:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld8:A I *D sky130_fd_sc_hd__inv_1
 *CAP
 1 sky130_052:31 0.36086400862600004
 2 sky130_052:32 0.36086400862600004
@@ -154,11 +154,11 @@
 65 ld2:A sky130_052:28 4.5
 66 sky130_052:28 sky130_052:18 3.41
 67 ld3:A sky130_052:21 4.5
-68 ld4:A sky130_052:23 4.5
-69 ld5:A sky130_052:29 4.5
+68 ld4:A2 sky130_052:23 4.5
+69 ld5:B sky130_052:29 4.5
 70 sky130_052:29 sky130_052:9 3.41
 71 ld6:A sky130_052:26 4.5
-72 ld7:A sky130_052:12 4.5
+72 ld7:A1 sky130_052:12 4.5
 73 sky130_052:12 sky130_052:11 3.41
 74 ld8:A sky130_052:30 4.5
 75 sky130_052:30 sky130_052:4 3.41

@@ -15,14 +15,14 @@
 
 *D_NET sky130_053 48.895864468819994
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A I *D sky130_fd_sc_hd__inv_1
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld5:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_053:21 0.42028985138666664
 2 sky130_053:22 0.42028985138666664
@@ -69,7 +69,7 @@
 43 sky130_053:60 0.41095046924
 44 sky130_053:61 0.41095046924
 45 sky130_053:62 0.41095046924
-46 ld6:A 0.41095046924
+46 ld6:A1 0.41095046924
 47 sky130_053:63 0.3928307731911111
 48 sky130_053:64 0.3928307731911111
 49 sky130_053:65 0.3928307731911111
@@ -128,7 +128,7 @@
 102 sky130_053:112 0.37668252832000004
 103 sky130_053:113 0.37668252832000004
 104 sky130_053:114 0.37668252832000004
-105 ld7:A 0.37668252832000004
+105 ld7:B 0.37668252832000004
 106 sky130_053:115 0.3382648041142858
 107 sky130_053:116 0.3382648041142858
 108 sky130_053:117 0.3382648041142858
@@ -197,8 +197,8 @@
 43 sky130_053:59 sky130_053:60 4.329799107142857
 44 sky130_053:60 sky130_053:61 4.329799107142857
 45 sky130_053:61 sky130_053:62 4.329799107142857
-46 sky130_053:62 ld6:A 4.329799107142857
-47 ld6:A sky130_053:63 4.138888888888888
+46 sky130_053:62 ld6:A1 4.329799107142857
+47 ld6:A1 sky130_053:63 4.138888888888888
 48 sky130_053:63 sky130_053:64 4.138888888888888
 49 sky130_053:64 sky130_053:65 4.138888888888888
 50 sky130_053:65 sky130_053:66 4.138888888888888
@@ -256,7 +256,7 @@
 102 sky130_053:111 sky130_053:112 3.96875
 103 sky130_053:112 sky130_053:113 3.96875
 104 sky130_053:113 sky130_053:114 3.96875
-105 sky130_053:114 ld7:A 3.96875
+105 sky130_053:114 ld7:B 3.96875
 106 sky130_053:16 sky130_053:115 3.8775510204081627
 107 sky130_053:115 sky130_053:116 3.8775510204081627
 108 sky130_053:116 sky130_053:117 3.8775510204081627
@@ -282,9 +282,9 @@
 128 drv:Y sky130_053:4 4.5
 129 ld1:A sky130_053:20 4.5
 130 ld2:A sky130_053:12 4.5
-131 ld3:A sky130_053:17 4.5
-132 ld4:A sky130_053:9 4.5
-133 ld5:A sky130_053:3 4.5
+131 ld3:A2 sky130_053:17 4.5
+132 ld4:B1 sky130_053:9 4.5
+133 ld5:A2 sky130_053:3 4.5
 134 sky130_053:1 sky130_053:2 4.5
 135 sky130_053:6 sky130_053:5 4.5
 136 sky130_053:7 sky130_053:8 4.5

@@ -15,10 +15,10 @@
 
 *D_NET sky130_054 15.998505491020001
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
+*I drv:Y O *D sky130_fd_sc_hd__o21ai_1
+*I ld1:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_054:10 0.29509551968
 2 sky130_054:1 0.29509551968
@@ -43,7 +43,7 @@
 21 sky130_054:5 0.3817068081
 22 sky130_054:28 0.34074402821333327
 23 sky130_054:29 0.34074402821333327
-24 ld1:A 0.34074402821333327
+24 ld1:B1 0.34074402821333327
 25 sky130_054:30 0.431201701736
 26 sky130_054:31 0.431201701736
 27 sky130_054:32 0.431201701736
@@ -86,7 +86,7 @@
 21 sky130_054:27 sky130_054:5 2.1231112637362637
 22 sky130_054:6 sky130_054:28 1.7217261904761905
 23 sky130_054:28 sky130_054:29 1.7217261904761905
-24 sky130_054:29 ld1:A 1.7217261904761905
+24 sky130_054:29 ld1:B1 1.7217261904761905
 25 ld2:A sky130_054:30 2.1787946428571425
 26 sky130_054:30 sky130_054:31 2.1787946428571425
 27 sky130_054:31 sky130_054:32 2.1787946428571425
@@ -107,7 +107,7 @@
 42 sky130_054:45 sky130_054:9 2.15625
 43 drv:Y sky130_054:4 4.5
 44 ld2:A sky130_054:3 4.5
-45 ld3:A sky130_054:9 4.5
+45 ld3:B sky130_054:9 4.5
 46 sky130_054:1 sky130_054:2 4.5
 47 sky130_054:6 sky130_054:5 4.5
 48 sky130_054:7 sky130_054:8 4.5

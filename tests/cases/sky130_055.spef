@@ -15,15 +15,15 @@
 
 *D_NET sky130_055 116.40852231038015
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
-*I ld8:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A I *D sky130_fd_sc_hd__nor2_2
+*I ld3:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:B I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld6:B1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld7:B I *D sky130_fd_sc_hd__nor2_2
+*I ld8:B I *D sky130_fd_sc_hd__nor2_2
 *CAP
 1 sky130_055:2 0.31261163732
 2 sky130_055:39 0.3696034029155556
@@ -616,26 +616,26 @@
 293 sky130_055:25 sky130_055:316 0.7564388888888889
 294 sky130_055:316 sky130_055:317 0.7564388888888889
 295 sky130_055:317 sky130_055:26 0.7564388888888889
-296 drv:Y sky130_055:27 4.5
+296 drv:X sky130_055:27 4.5
 297 sky130_055:27 sky130_055:8 3.41
 298 sky130_055:8 sky130_055:1 3.41
-299 ld1:A sky130_055:28 4.5
+299 ld1:A2 sky130_055:28 4.5
 300 sky130_055:28 sky130_055:7 3.41
 301 ld2:A sky130_055:29 4.5
 302 sky130_055:29 sky130_055:30 3.41
 303 sky130_055:30 sky130_055:13 3.41
-304 ld3:A sky130_055:31 4.5
+304 ld3:A2 sky130_055:31 4.5
 305 sky130_055:31 sky130_055:32 3.41
 306 sky130_055:32 sky130_055:26 3.41
-307 ld4:A sky130_055:33 4.5
+307 ld4:B sky130_055:33 4.5
 308 sky130_055:33 sky130_055:5 3.41
 309 ld5:A sky130_055:34 4.5
 310 sky130_055:34 sky130_055:19 3.41
-311 ld6:A sky130_055:35 4.5
+311 ld6:B1 sky130_055:35 4.5
 312 sky130_055:35 sky130_055:23 3.41
-313 ld7:A sky130_055:36 4.5
+313 ld7:B sky130_055:36 4.5
 314 sky130_055:36 sky130_055:21 3.41
-315 ld8:A sky130_055:37 4.5
+315 ld8:B sky130_055:37 4.5
 316 sky130_055:37 sky130_055:38 3.41
 317 sky130_055:38 sky130_055:15 3.41
 318 sky130_055:4 sky130_055:3 3.41

@@ -15,8 +15,8 @@
 
 *D_NET sky130_057 11.821187548185
 *CONN
-*I drv:Y O
-*I ld1:A I
+*I drv:Y O *D sky130_fd_sc_hd__nor2_2
+*I ld1:A1 I *D sky130_fd_sc_hd__o21ai_1
 *CAP
 1 sky130_057:8 0.36506134467375
 2 sky130_057:9 0.36506134467375
@@ -82,7 +82,7 @@
 31 drv:Y sky130_057:5 4.5
 32 sky130_057:5 sky130_057:6 3.41
 33 sky130_057:6 sky130_057:1 3.41
-34 ld1:A sky130_057:7 4.5
+34 ld1:A1 sky130_057:7 4.5
 35 sky130_057:7 sky130_057:4 3.41
 36 sky130_057:3 sky130_057:2 3.41
 *END

@@ -15,12 +15,12 @@
 
 *D_NET sky130_058 123.49467638637027
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld2:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:A1 I *D sky130_fd_sc_hd__o21ai_1
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_058:15 0.34135258316500006
 2 sky130_058:16 0.34135258316500006
@@ -100,7 +100,7 @@
 76 sky130_058:88 0.4063728352685715
 77 sky130_058:89 0.4063728352685715
 78 sky130_058:5 0.4063728352685715
-79 ld3:A 0.17541796031999998
+79 ld3:A1 0.17541796031999998
 80 sky130_058:90 0.29753950204
 81 sky130_058:6 0.29753950204
 82 sky130_058:91 0.4192883057242353
@@ -409,7 +409,7 @@
 76 sky130_058:87 sky130_058:88 4.28156887755102
 77 sky130_058:88 sky130_058:89 4.28156887755102
 78 sky130_058:89 sky130_058:5 4.28156887755102
-79 sky130_058:5 ld3:A 1.8482142857142854
+79 sky130_058:5 ld3:A1 1.8482142857142854
 80 sky130_058:2 sky130_058:90 3.410714285714285
 81 sky130_058:90 sky130_058:6 3.410714285714285
 82 sky130_058:7 sky130_058:91 4.41764705882353
@@ -639,9 +639,9 @@
 306 sky130_058:310 sky130_058:311 4.40625
 307 sky130_058:311 sky130_058:312 4.40625
 308 sky130_058:312 sky130_058:14 4.40625
-309 drv:Y sky130_058:1 4.5
+309 drv:X sky130_058:1 4.5
 310 ld1:A sky130_058:11 4.5
-311 ld2:A sky130_058:9 4.5
+311 ld2:A1 sky130_058:9 4.5
 312 ld5:A sky130_058:14 4.5
 313 sky130_058:3 sky130_058:2 4.5
 314 sky130_058:7 sky130_058:6 4.5

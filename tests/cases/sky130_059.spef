@@ -15,14 +15,14 @@
 
 *D_NET sky130_059 95.06532631482011
 *CONN
-*I drv:Y O
-*I ld1:A I
-*I ld2:A I
-*I ld3:A I
-*I ld4:A I
-*I ld5:A I
-*I ld6:A I
-*I ld7:A I
+*I drv:X O *D sky130_fd_sc_hd__clkbuf_4
+*I ld1:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld2:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld3:B I *D sky130_fd_sc_hd__nor2_2
+*I ld4:A I *D sky130_fd_sc_hd__nor2_2
+*I ld5:A2 I *D sky130_fd_sc_hd__o21ai_1
+*I ld6:A I *D sky130_fd_sc_hd__clkbuf_4
+*I ld7:A I *D sky130_fd_sc_hd__clkbuf_4
 *CAP
 1 sky130_059:28 0.39214599280999995
 2 sky130_059:29 0.39214599280999995
@@ -481,14 +481,14 @@
 226 sky130_059:240 sky130_059:241 0.3872378205128205
 227 sky130_059:241 sky130_059:21 0.3872378205128205
 228 sky130_059:22 sky130_059:23 1.232142857142857
-229 drv:Y sky130_059:1 4.5
-230 ld1:A sky130_059:14 4.5
+229 drv:X sky130_059:1 4.5
+230 ld1:A2 sky130_059:14 4.5
 231 sky130_059:14 sky130_059:8 3.41
-232 ld2:A sky130_059:20 4.5
-233 ld3:A sky130_059:23 4.5
+232 ld2:A2 sky130_059:20 4.5
+233 ld3:B sky130_059:23 4.5
 234 ld4:A sky130_059:24 4.5
 235 sky130_059:24 sky130_059:10 3.41
-236 ld5:A sky130_059:25 4.5
+236 ld5:A2 sky130_059:25 4.5
 237 sky130_059:25 sky130_059:13 3.41
 238 ld6:A sky130_059:26 4.5
 239 sky130_059:26 sky130_059:4 3.41

@@ -93,11 +93,28 @@ to the committed files.
 
 | Role | Nets per kit | Use |
 |---|---|---|
-| `fit` | 22 | tuning of any constant, and the two large nets (about 3,000 and 19,000 nodes, cut at 1 um and 0.16 um) |
+| `fit` | 22 | tuning of any constant, and the two large nets (2.8 mm with eight sinks, about 2,800 and 17,500 nodes, cut at 1 um and 0.16 um) |
 | `unseen` | 40 | the accuracy gates of Release 2, never used for tuning; one holds eight sinks on 10 um of wire |
 
 The generated files say so in their first lines. A test regenerates the whole set and compares it
 with the committed files byte for byte.
+
+### Drivers and receivers
+
+Every generated net names its driver arc (cell, input pin and side state) and a receiver at each
+sink, in its description and as `*D` cells on the pins of its SPEF. The receivers are drawn from the
+net's own seed after its route, among the input pins of the kit's cells (each with its arc's side
+state, the other inputs held non-controlling), and every pin receives on some unseen net. The load
+of a net is its wire capacitance and the larger of `rise_capacitance` and `fall_capacitance` of each
+receiver pin in PARE's own Liberty (`lib/`). Within each kit and role, each net in turn takes,
+among the arcs whose `max_capacitance` in that Liberty holds its load, the one that drives the
+fewest nets so far, the earlier arc of `ARCS` on a tie. On sky130A the nets above 74.4 fF can only
+go to clkbuf_4, and every arc drives four to nine of the 40 unseen nets. On ihp-sg13g2 every arc
+holds every net and drives four. The three side states that exist for the Liberty's `when` alone
+(o21ai_1 B1 with A1 = A2 = 1, mux2_1 A0 with A1 = 1 and A1 with A0 = 1) drive no net, because twelve
+arcs with four unseen nets each would need 48 nets. A net whose load no arc holds is an error that
+names it, so the two large fit nets are drawn at 2.8 mm, whose 246 fF on sky130A stays within
+clkbuf_4's 257.9 fF.
 
 ### Large nets
 
@@ -165,8 +182,9 @@ Liberty only the corner, units, thresholds, index grids and each cell's function
 | model header, cell netlists, start-up lines | `pare/kits.py`, line for line as signoff writes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and its `.spiceinit`, with `gmin=1e-16 abstol=1e-16`; the IHP lines load the PSP models with `osdi`, and a session without them fails on `sg13g2_lv_nmos_psp` |
 | input edge | a straight ramp whose 20/80 time is the slew, one ngspice session per arc, slews and loads swept by `alter` |
 | delay and slew tables | the kit's grid of each cell with the geometric middle of every interval added, 13 by 13 |
-| driver tables | the crossings of 2%, 4% ... 98% of the swing, into the Liberty loads and on up to 1.5 times the largest generated net's capacitance |
-| receiver capacitance | charge into the pin until it reaches the delay threshold, over the threshold voltage, per edge and slew, with 2 fF on the output |
+| driver tables | the crossings of 2%, 4% ... 98% of the swing, on the Liberty loads filled so that no two neighbours are more than 1.5 times apart, from 0.5 fF, at the Liberty slews |
+| receiver capacitance | charge into the pin until it reaches the delay threshold, over the threshold voltage, per edge and slew, with 2 fF on the output; the same run gives the receiver's own output crossings |
+| receiver slews | the Liberty slews and, past them, slews no more than 1.41 times apart up to 10 ns on sky130A and 3.6 ns on ihp-sg13g2, at least 1.5 times the largest sink slew of the reference runs, run into the 2 fF receiver load alone |
 | pin `capacitance` | charge over the full swing, per edge |
 | leakage | operating point of every input state |
 | internal energy | supply energy of each edge, less leakage and the load's C V^2 on a rising output |
@@ -247,6 +265,49 @@ On ihp-sg13g2 the library is within 5% of its kit on the same chains, and the me
 `kit`, `drivers`, `chain`, `plain` and `map` benches hold the simulation files to signoff's, three
 table figures to decks of their own, chain timing to OpenSTA with no warning, and a design mapped
 onto the library by Yosys and proved equal.
+
+## Reference runs
+
+`pare reference --kit KIT` runs every generated net of the kit in ngspice as the stage gate will judge
+it: the transistor netlist of the driver cell (the netlist that signoff simulates, with the same
+model header and start-up lines), its side inputs tied to their state, the full RC tree cut at the
+deck writer's own 1 um from the case description, and at each sink the receiver cell with its other
+inputs tied non-controlling and 2 fF on its output. One libngspice session per net sweeps both
+output edges and the gate's four input slews with `alter`, and measures the 50% crossing (from the
+input's) and the 20/80 slew at the driver pin, every sink and every receiver's output. A deck that
+fails or a crossing that is missing is an error naming the net and the node. The runs are cached in
+`build/references/`, keyed by the case files, the simulation files, the slews and the code that
+writes and measures the decks, and `.ci/run` makes them once for the benches and faults that follow.
+
+| Kit | Gate input slews (ns) |
+|---|---|
+| sky130A | 0.01, 0.1726, 3.989, 5 |
+| ihp-sg13g2 | 0.0186, 0.2808, 2.143, 2.5074 |
+
+The gate's slews are the fastest and slowest Liberty slews, the geometric middle of the table's
+middle interval and the middle of its last interval, and a test holds the two inner ones off every
+point of the tables' slew axes. The driver's input slew stays within the library's own
+`max_transition`.
+
+The runs use a 50 ps limit on the time step, and their decks tighten ngspice's step control
+(`trtol=1 reltol=1e-5`). With the default control a 50 ps limit put a fast IHP edge (ihp_011, a 39 ps
+slew) 3.4% off a 1 ps run, and with `reltol=1e-4` a sky130A pin edge (sky130_014, a 53 ps slew) was
+still 1% off. The fit nets are run again at a 10 ps limit and every node compared.
+
+| Figure | sky130A | ihp-sg13g2 |
+|---|---|---|
+| nets run, sessions | 62, 84 | 62, 84 |
+| transients (50 ps and 10 ps) | 840 | 710 |
+| largest difference, 50 ps against 10 ps | 0.182% (0.40 ps, sky130_011 pin) | 0.138% (0.33 ps, ihp_009 ld5:A0) |
+| driver pin delay | 42.8 ps to 7.29 ns | 58.9 ps to 2.19 ns |
+| sink delay | 42.9 ps to 7.29 ns | 59.7 ps to 2.22 ns |
+| largest sink slew | 4.99 ns (sky130_053) | 1.895 ns (ihp_102) |
+| receivers' slew axis, over 1.5 times that | 10 ns, 1.34 | 3.6 ns, 1.27 |
+| one sink delay against `ngspice -b` on the same deck | 6.5e-5% | 1.7e-3% |
+
+The figures are those of the `references` bench of both net configurations on 2026-12-21, on the
+committed cases. Four workers made the sky130A runs in 121 s and the ihp-sg13g2 runs in 81 s of wall
+time on this host.
 
 ## Layout
 
