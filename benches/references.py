@@ -94,17 +94,20 @@ def main(argv=None):
     with open(tables, "rb") as stream:
         results = pickle.load(stream)["results"]
     top = min(max(charge.slews) for result in results for charge in result.charges.values())
+    bottom = max(min(charge.slews) for result in results for charge in result.charges.values())
 
     # RANGES
     runs = [(net.net, key, run) for net in nets for key, run in net.runs.items()]
     pins = [run.pin.delay for _, _, run in runs]
     sinks = [(edge.delay, edge.slew, net, sink, key) for net, key, run in runs for sink, edge in run.sinks.items()]
     largest = max(sinks, key=lambda item: item[1])
+    smallest = min(sinks, key=lambda item: item[1])
     print(f"# {kit}: {len(nets)} nets, gate slews {', '.join(f'{slew * 1e9:.4g}' for slew in slews)} ns")
     print(f"# driver pin delay {min(pins) * 1e12:.2f} ps to {max(pins) * 1e12:.2f} ps, sink delay "
           f"{min(s[0] for s in sinks) * 1e12:.2f} ps to {max(s[0] for s in sinks) * 1e12:.2f} ps")
     print(f"# largest sink slew {largest[1] * 1e9:.4f} ns at {largest[2]} {largest[3]} ({largest[4][0]} output, "
-          f"{largest[4][1] * 1e9:.4g} ns input); receivers' slew axis reaches {top * 1e9:.4g} ns")
+          f"{largest[4][1] * 1e9:.4g} ns input), smallest {smallest[1] * 1e12:.2f} ps at {smallest[2]} {smallest[3]}; "
+          f"receivers' slew axis from {bottom * 1e12:.4g} ps to {top * 1e9:.4g} ns")
     worst = step_check(nets, fine)
     print(f"# step check: worst {worst[2]:.4f}% ({worst[1] * 1e12:.4f} ps) at {worst[3]} {worst[4]}, "
           f"{worst[5][0]} output, {worst[5][1] * 1e9:.4g} ns input")
@@ -124,7 +127,8 @@ def main(argv=None):
     print(f"sink_delay_min_ps = {min(s[0] for s in sinks) * 1e12:.6g}")
     print(f"sink_delay_max_ps = {max(s[0] for s in sinks) * 1e12:.6g}")
     print(f"largest_sink_slew_ns = {largest[1] * 1e9:.6g}")
-    print(f"slew_headroom = {top / (HEADROOM * largest[1]):.6g}")
+    print(f"smallest_sink_slew_ps = {smallest[1] * 1e12:.6g}")
+    print(f"slew_headroom = {min(top / (HEADROOM * largest[1]), smallest[1] / (HEADROOM * bottom)):.6g}")
     print(f"batch_pct = {batch:.6g}")
     return 0
 

@@ -104,11 +104,12 @@ Findings of the plan review
      - serious
      - Charge up to the delay threshold over the threshold voltage, per edge and slew. An eight-receiver
        short net is an ``unseen`` case.
-     - Partly. ``pare/drivers.py`` measures the receiver capacitance of every input pin per edge and
+     - Closed. ``pare/drivers.py`` measures the receiver capacitance of every input pin per edge and
        slew as the charge up to the delay threshold over the threshold voltage, and the ``drivers``
-       bench of ``signoff/pare_cells_sky130.toml`` holds one of them to the delay of a 100 kohm
-       resistor charging the pin. The eight-receiver 10 um nets are ``sky130_060`` and ``ihp_060``.
-       The stage model that places it at the sinks is step 5.
+       bench of both cells configurations holds one of them to the delay of a 10 kohm resistor
+       charging the pin. ``pare/stage.py`` places each receiver's capacitance at its sink, at the
+       sink's own slew. The eight-receiver 10 um nets ``sky130_060`` and ``ihp_060`` are unseen nets
+       of the ``stage_sky130`` and ``stage_ihp`` gates.
    * - R9
      - The kit median of clkbuf_4 was 21.2% over 196 points, near the 25% bound.
      - minor (risk)
@@ -218,7 +219,93 @@ rule is written into its row of ``signoff/pending``.
    * - S3
      - The sink and path gates name no input slew, so a bench at one easy characterised slew meets
        them while an interpolated or the slowest slew is never compared with ngspice.
-     - No probe, because no driver table exists yet.
-     - Not built. Rule in ``pare:unbuilt:stage_sky130`` and ``pare:unbuilt:path_sky130``: both gates
-       run at a fixed list of input slews (the fastest, the slowest and at least one midway between
-       characterised slews) and report the worst.
+     - No probe, because no driver table existed then.
+     - Built for the stage gate. The reference runs and the ``stage_sky130`` and ``stage_ihp`` benches
+       run at four fixed slews per kit (the fastest and slowest Liberty slews, a middle of the table's
+       middle interval and one inside its last interval), and ``tests/test_reference.py`` holds the two
+       inner ones off every table grid. The path gate (step 6) stands in ``pare:unbuilt:path_sky130``.
+
+Findings of the review of stages, paths and SDF
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Sink slews ran past the largest characterised slew (7.53 ns behind nor2_2 into 1.1 mm of met2,
+       against 5 ns), so a receiver could not be looked up.
+     - serious
+     - The receivers' slew axis reaches past the Liberty grid, to at least 1.5 times the largest sink
+       slew the cases produce, and a slew past the top is an error naming the net, sink and slew.
+     - Closed. Every net now takes a driver whose own ``max_capacitance`` holds it, so the largest sink
+       slew of the reference runs is 4.99 ns on sky130A and 1.90 ns on ihp-sg13g2, and the receivers'
+       axis reaches 10 ns and 3.6 ns (row ``references_slew_headroom``, 1.34 and 1.27).
+       ``tests/test_drivers.py`` looks a receiver up just past the top and finds the net, sink and slew
+       named.
+   * - R17
+     - OpenSTA reads an SDF triple ``(:v:)`` with no warning and annotates nothing.
+     - serious
+     - All three fields written, and a read-back row counts the annotated arcs.
+     - Open, step 6 (``pare:unbuilt:sta_sky130``).
+   * - R18
+     - The ``ceff_total`` fault barely moves the gated sink delays, because the kit drivers' resistance
+       is far above the wires'.
+     - serious
+     - A ``stage`` row holds Ceff1 of a strongly shielded hand load to ngspice's charge.
+     - Closed. ``benches/ceff.py`` drives a 10 kohm, 200 fF line through 1 kohm with a 300 ps ramp;
+       Ceff1 is 0.287 of the line against ngspice's 0.289 (row ``stage_hand_ceff``, 0.52%), and the
+       fault ``ceff_total`` fails that row in both net configurations.
+   * - R19
+     - Drawing each net's arc from its own seed leaves some arcs with fewer than four unseen nets.
+     - minor
+     - Arcs are assigned in turn among those whose ``max_capacitance`` holds the net.
+     - Closed. ``pare/cases.py`` gives each net the eligible arc with the fewest nets so far, and
+       ``tests/test_cases.py`` holds every arc to at least four unseen nets and every net within its
+       driver's ``max_capacitance``.
+   * - R20
+     - Gate slews at the middles of the shipped intervals are table points, and the last interval is
+       never judged.
+     - minor
+     - The fastest and slowest slews, a middle of two neighbouring table slews and a slew inside the last
+       interval.
+     - Closed. ``pare/reference.py`` (``gate_slews``) and ``tests/test_reference.py``.
+   * - R21
+     - The budget left out the fit nets, and a 200 ps step cost 1.8% against 10 ps.
+     - minor
+     - A 50 ps step limit checked against 10 ps on the fit nets.
+     - Closed, with a change. With ngspice's default step control a 50 ps limit put a fast edge 3.4%
+       off a 1 ps run (ihp_011), so the reference decks set ``trtol=1 reltol=1e-5``. Row
+       ``references_step`` then holds every node of every fit net within 0.5% or 0.2 ps of a 10 ps run
+       (0.18% on sky130A, 0.14% on ihp-sg13g2).
+   * - R22
+     - The second value of an SDF ``IOPATH`` belongs to the falling output, so a figure keyed by the
+       input edge is swapped on an inverting arc.
+     - minor
+     - SDF values written by output edge, checked on one inverting arc.
+     - Open, step 6 (``pare:unbuilt:sta_sky130``).
+   * - R23
+     - One Ceff put far sinks behind buf_8 up to 2.9 times the bound early.
+     - serious
+     - A second Ceff over 50% to 90%, joined at 50%.
+     - Closed. ``pare/stage.py`` and ``tests/test_stage.py``. The ``stage_sky130`` and ``stage_ihp``
+       gates came to 0.172 and 0.844 of the bound (the README's Stages section names the run), the
+       worst behind sg13g2_buf_8 at the fastest input. The driver pin's own delay is printed beside
+       them and not gated; behind buf_8 it was 1.45 times the bound.
+   * - R24
+     - Interpolation across the buf_8 grid's step from 13.7 fF to 187 fF put the pin 2 to 13 ps early.
+     - serious
+     - Driver-table loads no more than 1.5 times apart.
+     - Closed. ``pare/characterise.py`` (``driver_loads``) fills every grid so, from 0.5 fF to 1.5
+       times its last Liberty load, and ``tests/test_characterise.py`` holds the spacing.
+   * - R25
+     - The table holds 2% to 98% crossings only, so the start and tail of the pin waveform were not
+       defined.
+     - minor
+     - The 2% to 4% slope back to the start, an exponential from the 96% to 98% segment above 98%.
+     - Closed. ``pare/drivers.py`` (``whole_edge``) and its test on a table whose ends differ.

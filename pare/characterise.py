@@ -14,11 +14,14 @@ from pare.ngspice import Job, run_pool
 OPTIONS = f"gmin={GMIN:g} abstol={ABSTOL:g}"      # also [spice] options of the cells configurations
 LOAD_RATIO = 1.5              # largest ratio of neighbouring loads of a driver table
 BOTTOM_LOAD = 0.5e-15         # F, the driver tables start here or at the Liberty grid's first load if lower
+TOP_LOAD = 1.5                # the driver tables end at this times the Liberty grid's last load, which holds
+                              # every net a driver may take; Ceff2 can pass the net's whole capacitance
 SLEW_RATIO = 2 ** 0.5         # largest ratio of neighbouring slews past the Liberty grid
 
-# s, the top of the receivers' slew axis, at least 1.5 times the largest sink slew of the reference runs
-# (4.99 ns on sky130A, 1.90 ns on ihp-sg13g2), which the references bench holds it to
-RECEIVER_SLEW_TOP = {"sky130A": 10e-9, "ihp-sg13g2": 3.6e-9}
+# s, the ends of the receivers' slew axis, at least 1.5 times past the smallest and largest sink slews of
+# the reference runs (39.2 ps and 4.99 ns on sky130A, 20.7 ps and 1.90 ns on ihp-sg13g2), which the
+# references bench holds them to; the Liberty grid's own first slew serves where it is low enough
+RECEIVER_SLEWS = {"sky130A": (10e-12, 10e-9), "ihp-sg13g2": (10e-12, 3.6e-9)}
 PREFIX = {"sky130A": "sky130hd", "ihp-sg13g2": "sg13g2"}
 PROCESS_WORDS = {"ss": "ss", "slow": "ss", "tt": "tt", "typ": "tt", "ff": "ff", "fast": "ff"}
 
@@ -119,15 +122,19 @@ def filled(values, ratio, bottom=None):
 
 
 def driver_loads(liberty_loads):
-    """The Liberty grid's loads, filled so that no two neighbours are more than LOAD_RATIO apart."""
-    return filled(liberty_loads, LOAD_RATIO, BOTTOM_LOAD)
+    """The Liberty grid's loads up to TOP_LOAD times its last, filled so that no two neighbours are more
+    than LOAD_RATIO apart."""
+    return filled(list(liberty_loads) + [TOP_LOAD * liberty_loads[-1]], LOAD_RATIO, BOTTOM_LOAD)
 
 
-def receiver_slews(liberty_slews, top):
-    """Slews past the Liberty grid up to top, no two neighbours more than SLEW_RATIO apart."""
-    if top <= liberty_slews[-1]:
-        raise CharacteriseError(f"receiver slew top {top * 1e9:g} ns is not past the grid's {liberty_slews[-1] * 1e9:g} ns")
-    return filled([liberty_slews[-1], top], SLEW_RATIO)[1:]
+def receiver_slews(liberty_slews, bottom, top):
+    """Slews outside the Liberty grid down to bottom and up to top, no two neighbours more than SLEW_RATIO
+    apart."""
+    if top <= liberty_slews[-1] or bottom > liberty_slews[0]:
+        raise CharacteriseError(f"receiver slews {bottom * 1e9:g} to {top * 1e9:g} ns do not reach past the grid's "
+                                f"{liberty_slews[0] * 1e9:g} to {liberty_slews[-1] * 1e9:g} ns")
+    below = filled([bottom, liberty_slews[0]], SLEW_RATIO)[:-1] if bottom < liberty_slews[0] else []
+    return np.concatenate([below, filled([liberty_slews[-1], top], SLEW_RATIO)[1:]])
 
 
 # RUNS
@@ -161,7 +168,7 @@ def characterise(kit_name, liberty_path, tables_path, folder, workers, left_out_
         inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
         function = cell.pins[arc.output].function
         jobs.append(Job(arc.name, characterise_arc, (arc, function, setup, netlist_text, slews, sweep, inputs,
-                                                     receiver_slews(slews, RECEIVER_SLEW_TOP[kit_name]))))
+                                                     receiver_slews(slews, *RECEIVER_SLEWS[kit_name]))))
     outcomes = run_pool(jobs, workers, Path(folder) / "runs")
 
     # left out by the committed list

@@ -447,13 +447,15 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, r
             before, after = state_current(int(not rises)), state_current(int(rises))
             crossings = np.zeros((len(slews), len(loads), len(LEVELS)))
             energy = np.zeros((len(slews), len(loads)))
-            every = np.concatenate([slews, np.asarray(receiver_slews, dtype=float)])
+            every = np.sort(np.concatenate([slews, np.asarray(receiver_slews, dtype=float)]))
+            rows = {float(slew): row for row, slew in enumerate(slews)}
             threshold, full = np.zeros(len(every)), np.zeros(len(every))
             received = np.zeros((len(every), len(LEVELS)))
-            for s, slew in enumerate(every):
+            for e, slew in enumerate(every):
+                row = rows.get(float(slew))
                 middle = setup.ramp(slew) * setup.delay_threshold
                 stop = setup.ramp(slew) + FIRST_STOP
-                for c, load in enumerate(sweep if s < len(slews) else sweep[:1]):
+                for c, load in enumerate(sweep if row is not None else sweep[:1]):
                     what = (f"{arc.name}, {output_edge} output, slew {slew * 1e9:.6g} ns, "
                             f"load {load * 1e15:.6g} fF")
                     times, supplied, time, current, settle = run_edge(
@@ -461,16 +463,16 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, r
                     if c + 1 < len(sweep):
                         stop = next_stop(setup, slew, settle, load, sweep[c + 1])
                     if c == 0:
-                        threshold[s] = integral(time, current, until=middle)
-                        full[s] = integral(time, current)
-                        received[s] = times
+                        threshold[e] = integral(time, current, until=middle)
+                        full[e] = integral(time, current)
+                        received[e] = times
                         continue
 
                     crossed = middle + times[setup.level_index(setup.delay_threshold)]
                     leakage = setup.vdd * (before * crossed + after * (time[-1] - crossed))
                     stored = load * setup.vdd ** 2 if output_edge == "rise" else 0.0
-                    crossings[s, c - 1] = times
-                    energy[s, c - 1] = supplied - leakage - stored
+                    crossings[row, c - 1] = times
+                    energy[row, c - 1] = supplied - leakage - stored
             runs = len(slews) * len(sweep) + len(receiver_slews)
             result.tables[output_edge] = EdgeTable(arc, input_edge, output_edge, slews, loads, crossings, energy, runs)
             result.charges[input_edge] = PinCharge(arc, input_edge, every, threshold, full, received)

@@ -1,4 +1,5 @@
 import hashlib
+import inspect
 import os
 import pickle
 import time
@@ -183,8 +184,10 @@ def cache_key(paths, setup, slews, step):
     for name in (setup.header, setup.netlist):
         digest.update(Path(name).read_bytes())
     # the code that writes, runs and measures the decks
-    for module in ("reference.py", "playback.py", "drivers.py", "ngspice.py"):
+    for module in ("reference.py", "playback.py", "ngspice.py"):
         digest.update((Path(__file__).parent / module).read_bytes())
+    for function in (port_nodes, subckt_ports, number):
+        digest.update(inspect.getsource(function).encode())
     digest.update(repr((setup.init, setup.vdd, [float(s) for s in slews], step)).encode())
     return digest.hexdigest()
 

@@ -9,6 +9,7 @@ DENSE_LIMIT = 2000      # nodes; the Krylov projection serves larger nets
 DELAY_RTOL = 1e-10      # safeguarded Newton, relative to the crossing time
 DELAY_ITERATIONS = 200
 DELAY_BLOCK = 2048      # nodes per Newton block, to bound memory at large orders
+PWL_BLOCK = 1 << 21     # times, corners and modes per block of a piecewise-linear response
 REFINEMENTS = 5         # the shifts double at each, from four
 SHIFT_DEPTH = 4         # vectors from each shifted solve
 ORDER_RTOL = 1e-6       # largest move of any 50% delay between two refinements
@@ -48,6 +49,22 @@ class StepResponse:
 
     def time_span(self):
         return 1e-6 / self.rates.max(), 60.0 / self.rates.min()
+
+    def pwl_voltage(self, corners, values, times, nodes):
+        """Response of the given nodes to a piecewise-linear source, 0 before its first corner and held
+        after its last, as a sum of ramps, each of which the modes answer in closed form:
+        the ramp response of a node is t - sum_j w_j (1 - exp(-rate_j t)) / rate_j."""
+        slopes = ramp_slopes(corners, values)
+        corners = np.asarray(corners, dtype=float)
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        weights = self.weights[np.asarray(nodes)]
+        result = np.empty((weights.shape[0], times.size))
+        block = max(1, PWL_BLOCK // max(1, corners.size * self.rates.size))
+        for start in range(0, times.size, block):
+            after = np.maximum(times[start:start + block, None] - corners[None, :], 0.0)   # (times, corners)
+            lag = np.einsum("tcm,c->tm", -np.expm1(-after[:, :, None] * self.rates[None, None, :]), slopes)
+            result[:, start:start + block] = (after @ slopes)[None, :] - weights @ (lag / self.rates).T
+        return result
 
     def delay(self, level=0.5):
         """Time at which each node first reaches `level` of the swing, 0 for the source."""
@@ -101,6 +118,18 @@ class StepResponse:
             if active.size == 0:
                 break
         return time
+
+
+def ramp_slopes(corners, values):
+    """Slope change at each corner of a piecewise-linear waveform that starts at 0 and is held after its
+    last corner, so that the waveform is the sum of slope times (t - corner) past each corner."""
+    corners, values = np.asarray(corners, dtype=float), np.asarray(values, dtype=float)
+    if corners.ndim != 1 or corners.shape != values.shape or corners.size < 2 or np.any(np.diff(corners) <= 0):
+        raise StepError("a piecewise-linear waveform needs two or more corners at increasing times")
+    if values[0] != 0.0:
+        raise StepError(f"a piecewise-linear waveform must start at 0, not {values[0]:.6g}")
+    slopes = np.concatenate([np.diff(values) / np.diff(corners), [0.0]])
+    return np.diff(np.concatenate([[0.0], slopes]))
 
 
 # EXACT REMOVAL OF UNCHARGED NODES

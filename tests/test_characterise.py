@@ -34,21 +34,24 @@ def test_midpoints_are_geometric():
 
 def test_driver_loads_keep_the_liberty_loads_and_are_never_more_than_one_and_a_half_apart():
     loads = driver_loads([1e-15, 1.5e-15, 4e-15, 4.5e-15])
-    assert loads[0] == 0.5e-15 and loads[-1] == 4.5e-15
+    assert loads[0] == 0.5e-15 and loads[-1] == pytest.approx(6.75e-15, rel=1e-12)
     assert all(np.any(loads == value) for value in (1e-15, 1.5e-15, 4e-15, 4.5e-15))
     assert np.all(np.diff(loads) > 0) and np.all(loads[1:] / loads[:-1] <= 1.5 * (1 + 1e-12))
-    # 0.5 fF to 1 fF takes two intervals, and 1.5 fF to 4 fF (2.67 times) three
-    assert len(loads) == 8
+    # 0.5 fF to 1 fF takes two intervals, 1.5 fF to 4 fF (2.67 times) three, and the top one more
+    assert len(loads) == 9
     # a ratio of exactly 1.5 is kept, and a grid from 0.5 fF gains no bottom
-    assert list(driver_loads([0.5e-15, 0.75e-15])) == [0.5e-15, 0.75e-15]
-    assert len(driver_loads([0.5e-15, 0.75e-15 * (1 + 1e-9)])) == 3
+    assert list(driver_loads([0.5e-15, 0.75e-15])) == pytest.approx([0.5e-15, 0.75e-15, 1.125e-15], rel=1e-15)
+    assert len(driver_loads([0.5e-15, 0.75e-15 * (1 + 1e-9)])) == 4
 
 
-def test_receiver_slews_run_past_the_grid_to_the_top():
-    assert receiver_slews([1e-9, 5e-9], 10e-9) == pytest.approx([5e-9 * 2 ** 0.5, 10e-9], rel=1e-12)
-    assert receiver_slews([1e-9, 2.5074e-9], 3.6e-9) == pytest.approx([3.6e-9 * (2.5074 / 3.6) ** 0.5, 3.6e-9], rel=1e-12)
-    with pytest.raises(CharacteriseError, match="not past the grid"):
-        receiver_slews([1e-9, 5e-9], 5e-9)
+def test_receiver_slews_run_past_both_ends_of_the_grid():
+    assert receiver_slews([1e-9, 5e-9], 1e-9, 10e-9) == pytest.approx([5e-9 * 2 ** 0.5, 10e-9], rel=1e-12)
+    assert receiver_slews([18.6e-12, 2.5074e-9], 10e-12, 3.6e-9) == pytest.approx(
+        [10e-12, 10e-12 * 1.86 ** 0.5, 3.6e-9 * (2.5074 / 3.6) ** 0.5, 3.6e-9], rel=1e-12)
+    with pytest.raises(CharacteriseError, match="do not reach past the grid"):
+        receiver_slews([1e-9, 5e-9], 1e-9, 5e-9)
+    with pytest.raises(CharacteriseError, match="do not reach past the grid"):
+        receiver_slews([1e-9, 5e-9], 1.1e-9, 10e-9)
 
 
 def test_cell_grid_holds_the_kit_grid():

@@ -309,6 +309,57 @@ The figures are those of the `references` bench of both net configurations on 20
 committed cases. Four workers made the sky130A runs in 121 s and the ihp-sg13g2 runs in 81 s of wall
 time on this host.
 
+## Stages
+
+`pare/stage.py` times a stage of driver, net and receivers from PARE's own tables and the net's
+RC tree, for one output edge and input slew.
+
+1. Each receiver's capacitance is the charge into its pin up to the delay threshold, looked up at its
+   sink's own slew, and the pi model of the net is taken with those capacitances at the sinks. The
+   sink slews come from step 4, so the steps repeat until every receiver capacitance moves by less than
+   0.1%.
+2. Ceff1 is the load at which the table's pin waveform puts as much charge into the pi model up to the
+   pin's 50% crossing as a lumped Ceff1 would take, found to 0.1%. Ceff2 is found the same way over
+   50% to 90% of the swing.
+3. The pin waveform is the table's at Ceff1 up to 50% and at Ceff2 above, shifted to join at 50%. The
+   table is interpolated in load and input slew by crossing time at each stored level, so the waveform
+   stays monotone. Below 2% the 2% to 4% slope runs back to the start, and above 98% an exponential
+   takes its time constant from the 96% to 98% segment.
+4. The pin waveform drives each load's two-pole model (the figure that the gate judges) and the full
+   tree exactly. A piecewise-linear waveform is a sum of ramps, and the ramp response of a pole or of a
+   mode of the tree's step response is closed-form.
+
+A load or slew past a table's ends is an error naming the net (and the sink), never an
+extrapolation. The driver tables reach 1.5 times the last Liberty load, because Ceff2 can pass the
+net's whole capacitance when the far capacitance catches up between 50% and 90% (sky130_008 asked for
+259.5 fF on 243.3 fF).
+
+The `stage_sky130` and `stage_ihp` benches time every unseen and fit net at the gate's slews and both
+output edges, against the reference runs. The gate is the worst sink-delay error over 5% or 2 ps,
+whichever is larger, over every unseen net, sink, arc and edge. The exact response through the full
+tree and the driver pin's own delay are printed beside it and not gated, because the pin delay comes
+from Ceff1 alone. A short `stage` bench holds Ceff1 of an ideal 300 ps ramp through 1 kohm into a
+10 kohm, 200 fF line (200 sections) to the charge that ngspice delivers to the pin up to its 50%
+crossing, and the fault `ceff_total` fails that row.
+
+| Figure | sky130A | ihp-sg13g2 |
+|---|---|---|
+| sink delays judged (unseen nets, four slews, both edges) | 1,464 | 1,536 |
+| worst ratio to 5% or 2 ps, two-pole loads (the gate) | 0.172 (sky130_023 ld1:A1, -0.86%, -15.8 ps) | 0.844 (ihp_031 ld7:A, -4.22%, -8.3 ps) |
+| worst ratio through the full tree | 0.172 | 0.854 |
+| worst ratio at the driver pin (not gated) | 0.273 (-1.36%) | 1.446 (ihp_031, buf_8 rising, -7.23%) |
+| worst ratio on the fit nets | 0.259 | 0.272 |
+| stage model per run of a net, mean and most | 0.134 s, 2.72 s (sky130_102) | 0.111 s, 2.47 s (ihp_102) |
+| reference session per run of a net, mean | 0.256 s | 0.339 s |
+
+The figures are those of `python -m benches.stage` on 2026-12-21 with the committed libraries and
+cases and the reference runs of the same day, on two pinned cores of this host (43 s and 37 s). Every
+net driven by sg13g2_buf_8 comes out early, and the worst is at the fastest input slew, where the pin
+itself is 7.2% early. On the hand load Ceff1 is 0.287 of the line against ngspice's 0.289 (0.52%).
+With a 100 ps input in place of 300 ps the same line gives 0.214 against 0.175, because the pin
+crosses 50% while the line is charged to a depth that the pi model, matched to three admittance
+moments, can't hold. That figure is printed as `fast_ceff_pct` and not bounded.
+
 ## Layout
 
 ```
