@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
+from pare.tree import GROUND_NODES
+
 
 class SpefError(Exception):
     def __init__(self, path, line, message):
@@ -9,7 +11,7 @@ class SpefError(Exception):
         self.line = line
 
 
-@dataclass
+@dataclass(slots=True)
 class Pin:
     name: str            # node name, "inst:pin" for *I, the port name for *P
     kind: str            # "I" (instance pin) or "P" (port)
@@ -18,7 +20,7 @@ class Pin:
     cell: str | None = None      # *D
 
 
-@dataclass
+@dataclass(slots=True)
 class Resistor:
     name: str
     node1: str
@@ -26,7 +28,7 @@ class Resistor:
     value: float         # ohm
 
 
-@dataclass
+@dataclass(slots=True)
 class Capacitor:
     name: str
     node1: str
@@ -70,6 +72,11 @@ UNIT_EXPONENTS = {
 }
 UNIT_KEYWORDS = {"*T_UNIT": "T", "*C_UNIT": "C", "*R_UNIT": "R", "*L_UNIT": "L"}
 QUOTED_KEYWORDS = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION")
+HEADER_ORDER = QUOTED_KEYWORDS + ("*DESIGN_FLOW", "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER") + tuple(UNIT_KEYWORDS) \
+    + ("*NAME_MAP", "*POWER_NETS", "*GROUND_NETS", "*PORTS")
+REQUIRED_HEADER = HEADER_ORDER[:14]
+NET_SECTIONS = ("*CONN", "*CAP", "*RES")
+NUMBER_CHARACTERS = "0123456789+-.eE"
 DIRECTIONS = ("I", "O", "B")
 BUS_PREFIXES = "[{(<:."
 BUS_SUFFIXES = "]})>"
@@ -135,6 +142,8 @@ def is_index(text: str) -> bool:
 
 
 def last_delimiter(name: str, delimiter: str) -> int:
+    if "\\" not in name:
+        return name.rfind(delimiter)
     found = -1
     i = 0
     while i < len(name):
@@ -202,6 +211,9 @@ class SpefReader:
         self.net = None
         self.line_number = 0
         self.owners = {}     # node -> net, from pins, *N, *RES and grounded caps
+        self.resolved = {}   # token -> name, once the name map is read
+        self.header_seen = {}    # header keyword -> line
+        self.net_lines = {}      # net name -> line of its *D_NET
         self.keywords = {
             "*DESIGN_FLOW": self.design_flow,
             "*DIVIDER": self.divider,
@@ -225,47 +237,68 @@ class SpefReader:
             "*POWER_NETS": self.supply_entry,
             "*GROUND_NETS": self.supply_entry,
             "*CONN": self.conn_entry,
-            "*CAP": self.cap_entry,
-            "*RES": self.res_entry,
         }
 
     def error(self, message, line=None):
         return SpefError(self.path, line or self.line_number, message)
 
     def read(self, text: str) -> Spef:
-        in_block = False
-        block_line = 0
         lines = text.split("\n")
-        for self.line_number, raw in enumerate(lines, 1):
-            line, still_in_block = strip_comment(raw, in_block)
-            if still_in_block and not in_block:
-                block_line = self.line_number
-            in_block = still_in_block
+        if "//" in text or "/*" in text:
+            lines = self.without_comments(lines)
+        keywords, entries = self.keywords, self.entries
+        sections = {"*CAP": self.cap_section, "*RES": self.res_section}
+        i = 0
+        while i < len(lines):
+            line = lines[i]
+            i += 1
             tokens = line.split()
-            if tokens:
-                self.dispatch(tokens, line)
-        if in_block:
-            raise self.error("/* comment is not closed", block_line)
+            if not tokens:
+                continue
+            self.line_number = i
+            handler = keywords.get(tokens[0])
+            if handler is not None:
+                handler(tokens, line)
+                if self.section in sections:
+                    i = sections[self.section](lines, i)
+            elif tokens[0] in UNSUPPORTED:
+                raise self.error(UNSUPPORTED[tokens[0]])
+            elif self.section in entries:
+                entries[self.section](tokens)
+            else:
+                raise self.error(f"line not understood at {tokens[0]!r}")
         last_line = len(lines) - 1 if text.endswith("\n") else len(lines)
         self.finish(max(1, last_line))
         return self.spef
 
-    def dispatch(self, tokens, line):
-        keyword = tokens[0]
-        if keyword in UNSUPPORTED:
-            raise self.error(UNSUPPORTED[keyword])
-        if keyword in self.keywords:
-            self.keywords[keyword](tokens, line)
-        elif self.section in self.entries:
-            self.entries[self.section](tokens)
-        else:
-            raise self.error(f"line not understood at {keyword!r}")
+    def without_comments(self, lines):
+        kept = []
+        in_block = False
+        block_line = 0
+        for number, raw in enumerate(lines, 1):
+            line, still_in_block = strip_comment(raw, in_block)
+            if still_in_block and not in_block:
+                block_line = number
+            in_block = still_in_block
+            kept.append(line)
+        if in_block:
+            raise self.error("/* comment is not closed", block_line)
+        return kept
 
     # HEADER
 
     def begin_header_item(self, tokens):
+        keyword = tokens[0]
         if self.spef.nets:
-            raise self.error(f"{tokens[0]} after the first *D_NET")
+            raise self.error(f"{keyword} after the first *D_NET")
+        if keyword in self.header_seen:
+            raise self.error(f"{keyword} is given twice (first at line {self.header_seen[keyword]})")
+        rank = HEADER_ORDER.index(keyword)
+        later = [seen for seen in self.header_seen if HEADER_ORDER.index(seen) > rank]
+        if later:
+            raise self.error(f"{keyword} after {later[0]}, so the header is out of the order "
+                             f"{' '.join(HEADER_ORDER)}")
+        self.header_seen[keyword] = self.line_number
         self.section = None
 
     def quoted(self, tokens, line):
@@ -328,9 +361,9 @@ class SpefReader:
         multiplier, exponent = self.scales[kind]
         return unit_scale(value * multiplier, exponent)
 
-    def check_units(self, line):
-        for keyword, kind in UNIT_KEYWORDS.items():
-            if kind != "L" and kind not in self.spef.units:
+    def check_header(self, line):
+        for keyword in REQUIRED_HEADER:
+            if keyword not in self.header_seen:
                 raise self.error(f"{keyword} is missing", line)
 
     # NAMES
@@ -343,12 +376,17 @@ class SpefReader:
         return self.names[int(index)]
 
     def resolve(self, token):
+        name = self.resolved.get(token)
+        if name is not None:
+            return name
         if not token.startswith("*"):
+            self.resolved[token] = token
             return token
         head, separator, tail = token[1:].partition(self.spef.delimiter)
         if tail.startswith("*"):
             tail = self.lookup(tail[1:])
-        return self.lookup(head) + separator + tail
+        name = self.resolved[token] = self.lookup(head) + separator + tail
+        return name
 
     # SECTIONS OUTSIDE NETS
 
@@ -379,7 +417,10 @@ class SpefReader:
         if len(tokens) < 2 or tokens[1] not in DIRECTIONS:
             raise self.error("port entry must be 'name I|O|B [attributes]'")
         self.attributes(tokens[2:])
-        self.spef.ports[self.resolve(tokens[0])] = tokens[1]
+        name = self.resolve(tokens[0])
+        if name in self.spef.ports:
+            raise self.error(f"port {name} is listed twice in *PORTS")
+        self.spef.ports[name] = tokens[1]
 
     def attributes(self, tokens):
         load = cell = None
@@ -422,21 +463,37 @@ class SpefReader:
     def begin_net(self, tokens, line):
         if self.net is not None:
             raise self.error(f"*D_NET before the *END of {self.net.name}")
-        self.check_units(self.line_number)
+        self.check_header(self.line_number)
         routed = len(tokens) == 5 and tokens[3] == "*V" and is_index(tokens[4])
         if len(tokens) != 3 and not routed:
             raise self.error("*D_NET line must be '*D_NET net total_cap [*V conf]'")
         total = self.scaled(self.numbers(tokens[2:3], 1)[0], "C")
-        self.net = Net(self.resolve(tokens[1]), total, source=self.path, line=self.line_number)
+        name = self.resolve(tokens[1])
+        if name in self.net_lines:
+            raise self.error(f"net {name} is read twice (first at line {self.net_lines[name]})")
+        self.net_lines[name] = self.line_number
+        self.net = Net(name, total, source=self.path, line=self.line_number)
         self.spef.nets.append(self.net)
         self.section = "*D_NET"
+        self.net_sections = []
+        self.net_nodes = set()     # pins of the *CONN and inner nodes met so far
+        self.element_ids = {"*CAP": set(), "*RES": set()}
+        self.inner_prefix = name + self.spef.delimiter
 
     def open_net_section(self, tokens, line):
+        keyword = tokens[0]
         if self.net is None:
-            raise self.error(f"{tokens[0]} outside a *D_NET")
+            raise self.error(f"{keyword} outside a *D_NET")
         if len(tokens) != 1:
-            raise self.error(f"{tokens[0]} stands alone on its line")
-        self.section = tokens[0]
+            raise self.error(f"{keyword} stands alone on its line")
+        if keyword in self.net_sections:
+            raise self.error(f"{keyword} is given twice in net {self.net.name}")
+        later = [seen for seen in self.net_sections if NET_SECTIONS.index(seen) > NET_SECTIONS.index(keyword)]
+        if later:
+            raise self.error(f"{keyword} after {later[0]} in net {self.net.name}, where the order is "
+                             f"{' '.join(NET_SECTIONS)}")
+        self.net_sections.append(keyword)
+        self.section = keyword
 
     def end_net(self, tokens, line):
         if self.net is None or len(tokens) != 1:
@@ -444,8 +501,15 @@ class SpefReader:
         self.net = None
         self.section = None
 
-    def own(self, node):
-        self.owners.setdefault(node, self.net.name)
+    def own(self, node, element):
+        """The node, which must be a pin of the net's *CONN or one of its inner nodes (NET:INDEX)."""
+        if node not in self.net_nodes and node not in GROUND_NODES:
+            prefix = self.inner_prefix
+            if not (node.startswith(prefix) and is_index(node[len(prefix):])):
+                raise self.error(f"node {node} of {element} is neither a pin in the *CONN of net "
+                                 f"{self.net.name} nor one of its inner nodes ({prefix}N)")
+            self.net_nodes.add(node)
+            self.owners.setdefault(node, self.net.name)
         return node
 
     def conn_entry(self, tokens):
@@ -453,46 +517,129 @@ class SpefReader:
             if len(tokens) != 5 or tokens[2] != "*C":
                 raise self.error("*N entry must be '*N node *C x y'")
             self.numbers(tokens[3:], 2, plain=True)
-            self.own(self.resolve(tokens[1]))
+            self.own(self.resolve(tokens[1]), "*N")
             return
         if tokens[0] not in ("*P", "*I") or len(tokens) < 3 or tokens[2] not in DIRECTIONS:
             raise self.error("connection must be '*P|*I name I|O|B [attributes]'")
         load, cell = self.attributes(tokens[3:])
         if load is not None:
             load = self.scaled(load, "C")
-        name = self.own(self.resolve(tokens[1]))
+        name = self.resolve(tokens[1])
+        if name in self.net_nodes:
+            raise self.error(f"{name} is listed twice in the *CONN of net {self.net.name}")
+        self.net_nodes.add(name)
+        self.owners.setdefault(name, self.net.name)
         self.net.pins.append(Pin(name, tokens[0][1], tokens[2], load, cell))
 
-    def element_id(self, token):
+    def element_id(self, token, section):
         if not is_index(token):
             raise self.error(f"element id {token!r} is not a positive integer")
+        ids = self.element_ids[section]
+        if token in ids:
+            raise self.error(f"{section} element {token} is given twice in net {self.net.name}")
+        ids.add(token)
         return token
 
-    def cap_entry(self, tokens):
-        if len(tokens) not in (3, 4):
-            raise self.error("*CAP entry must be 'id node [node] value'")
-        name = self.element_id(tokens[0])
-        value = self.scaled(self.numbers(tokens[-1:], 1)[0], "C")
-        node1 = self.resolve(tokens[1])
-        if len(tokens) == 3:
-            self.net.capacitors.append(Capacitor(name, self.own(node1), None, value))
-            return
-        node2 = self.resolve(tokens[2])
-        self.net.capacitors.append(Capacitor(name, node1, node2, value))
+    def value(self, token, kind):
+        if not token.strip(NUMBER_CHARACTERS):
+            try:
+                value = float(token)
+            except ValueError:
+                value = math.nan
+            if math.isfinite(value):
+                return self.scaled(value, kind)
+        return self.scaled(self.numbers([token], 1)[0], kind)
 
-    def res_entry(self, tokens):
-        if len(tokens) != 4:
-            raise self.error("*RES entry must be 'id node node value'")
-        name = self.element_id(tokens[0])
-        value = self.scaled(self.numbers(tokens[3:], 1)[0], "R")
-        node1 = self.own(self.resolve(tokens[1]))
-        node2 = self.own(self.resolve(tokens[2]))
-        self.net.resistors.append(Resistor(name, node1, node2, value))
+    def scale_of(self, kind):
+        """(multiplier, power of ten, divide) with which scaled() turns a value of the file into SI."""
+        multiplier, exponent = self.scales[kind]
+        return multiplier, 10.0 ** abs(exponent), exponent < 0
+
+    # Each *CAP and *RES section is read in one pass, up to the next line that starts with a keyword.
+    # A value that is a plain finite number is scaled here as scaled() would, and any other goes
+    # through value() for its triplet or its error.
+
+    def cap_section(self, lines, start):
+        capacitors = self.net.capacitors
+        ids = self.element_ids["*CAP"]
+        nodes = self.net_nodes
+        resolved = self.resolved
+        multiplier, power, divide = self.scale_of("C")
+        for i in range(start, len(lines)):
+            tokens = lines[i].split()
+            if not tokens:
+                continue
+            name = tokens[0]
+            if name[0] == "*":
+                return i
+            self.line_number = i + 1
+            count = len(tokens)
+            if count != 3 and count != 4:
+                raise self.error("*CAP entry must be 'id node [node] value'")
+            if name in ids or not is_index(name):
+                self.element_id(name, "*CAP")
+            ids.add(name)
+            token = tokens[-1]
+            try:
+                value = float(token)
+            except ValueError:
+                value = math.nan
+            if token.strip(NUMBER_CHARACTERS) or not math.isfinite(value):
+                value = self.value(token, "C")
+            else:
+                value = value * multiplier / power if divide else value * multiplier * power
+            node1 = resolved.get(tokens[1]) or self.resolve(tokens[1])
+            if count == 3:
+                if node1 not in nodes:
+                    self.own(node1, f"*CAP {name}")
+                capacitors.append(Capacitor(name, node1, None, value))
+            else:
+                node2 = resolved.get(tokens[2]) or self.resolve(tokens[2])
+                capacitors.append(Capacitor(name, node1, node2, value))
+        return len(lines)
+
+    def res_section(self, lines, start):
+        resistors = self.net.resistors
+        ids = self.element_ids["*RES"]
+        nodes = self.net_nodes
+        resolved = self.resolved
+        multiplier, power, divide = self.scale_of("R")
+        for i in range(start, len(lines)):
+            tokens = lines[i].split()
+            if not tokens:
+                continue
+            name = tokens[0]
+            if name[0] == "*":
+                return i
+            self.line_number = i + 1
+            if len(tokens) != 4:
+                raise self.error("*RES entry must be 'id node node value'")
+            if name in ids or not is_index(name):
+                self.element_id(name, "*RES")
+            ids.add(name)
+            token = tokens[3]
+            try:
+                value = float(token)
+            except ValueError:
+                value = math.nan
+            if token.strip(NUMBER_CHARACTERS) or not math.isfinite(value):
+                value = self.value(token, "R")
+            else:
+                value = value * multiplier / power if divide else value * multiplier * power
+            node1 = resolved.get(tokens[1]) or self.resolve(tokens[1])
+            node2 = resolved.get(tokens[2]) or self.resolve(tokens[2])
+            if node1 not in nodes:
+                self.own(node1, f"*RES {name}")
+            if node2 not in nodes:
+                self.own(node2, f"*RES {name}")
+            resistors.append(Resistor(name, node1, node2, value))
+        return len(lines)
 
     def finish(self, last_line):
         if self.net is not None:
             raise self.error(f"*D_NET {self.net.name} has no *END", last_line)
-        self.check_units(last_line)
+        if not self.spef.nets:
+            raise self.error("the file holds no *D_NET", last_line)
 
         # OpenRCX writes a coupling capacitor into both nets with the same node order
         for net in self.spef.nets:
@@ -608,7 +755,7 @@ def spef_number(value, kind):
 
 
 def checked_name(name):
-    if not name or any(c.isspace() for c in name) or name.startswith("*"):
+    if not name or name.split() != [name] or name.startswith("*"):
         raise ValueError(f"{name!r} cannot be written as a SPEF name")
     return name
 

@@ -48,8 +48,7 @@ def check_elements(net, driver_resistance):
     if not driver_resistance > 0:
         raise TreeRefusal(net.name, "driver", f"driver resistance {driver_resistance} ohm is not positive")
     for res in net.resistors:
-        grounded = {res.node1, res.node2} & GROUND_NODES
-        if grounded:
+        if res.node1 in GROUND_NODES or res.node2 in GROUND_NODES:
             raise TreeRefusal(net.name, res.name, f"resistor {res.name} ({res.node1} {res.node2}) runs to ground")
         if not res.value > 0:
             raise TreeRefusal(net.name, res.name, f"resistor {res.name} ({res.node1} {res.node2}) has resistance "

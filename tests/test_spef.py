@@ -31,7 +31,7 @@ set_cmd_units -capacitance fF
 report_net -digits 4 y
 """ % LIBERTY
 
-BASE_UNITS = ["*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM"]
+SAMPLE_UNITS = ["*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM", "*L_UNIT 1 UH"]
 
 
 # HELPERS
@@ -114,11 +114,11 @@ def test_keeps_unphysical_values():
     ("*L_UNIT 1 MH", "L", 1e-3),
     ("*L_UNIT 2 UH", "L", 2e-6),
 ])
-def test_unit_scale(line, kind, scale):
+def test_unit_scale(tmp_path, line, kind, scale):
     keyword = line.split()[0]
-    units = [unit for unit in BASE_UNITS if not unit.startswith(keyword)] + [line]
+    path, _ = garbled(tmp_path, next(unit for unit in SAMPLE_UNITS if unit.startswith(keyword)), line)
 
-    spef = parse_spef("\n".join(units) + "\n")
+    spef = read_spef(path)
 
     assert spef.units[kind] == pytest.approx(scale, rel=1e-15)
 
@@ -243,3 +243,81 @@ def test_power_and_ground_nets_are_kept_in_the_header():
     spef = parse_spef(head + "*POWER_NETS VPWR VPB\n*GROUND_NETS VGND\n" + marker + rest)
     assert spef.header["*POWER_NETS"] == ["VPWR", "VPB"]
     assert spef.header["*GROUND_NETS"] == ["VGND"]
+
+
+# REPEATS, ORDER AND MISSING PARTS
+
+def edited(tmp_path, edit):
+    lines = SAMPLE.read_text().split("\n")
+    path = tmp_path / "edited.spef"
+    path.write_text("\n".join(edit(lines)))
+    return path
+
+
+def repeat_line(number):
+    return lambda lines: lines[:number] + [lines[number - 1]] + lines[number:]
+
+
+def replace_line(number, text):
+    return lambda lines: lines[:number - 1] + [text] + lines[number:]
+
+
+def swap_lines(first, second):
+    def edit(lines):
+        lines = list(lines)
+        lines[first - 1], lines[second - 1] = lines[second - 1], lines[first - 1]
+        return lines
+    return edit
+
+
+@pytest.mark.parametrize("edit, line, match", [
+    (repeat_line(35), 36, r"\*CAP element 3 is given twice in net mid\\\[0\\\]"),
+    (replace_line(35, "2 *4:A 0.3"), 35, r"\*CAP element 2 is given twice"),
+    (repeat_line(38), 39, r"\*RES element 1 is given twice"),
+    (replace_line(39, "1 *1:1 *4:A 0.016"), 39, r"\*RES element 1 is given twice"),
+    (repeat_line(12), 13, r"\*C_UNIT is given twice \(first at line 12\)"),
+    (repeat_line(2), 3, r"\*DESIGN is given twice"),
+    (repeat_line(16), 17, r"\*NAME_MAP is given twice"),
+    (swap_lines(3, 4), 4, r"\*DATE after \*VENDOR"),
+    (lambda lines: lines[:25] + ["*GROUND_NETS VGND"] + lines[25:], 26, r"\*GROUND_NETS after \*PORTS"),
+    (replace_line(3, ""), 27, r"\*DATE is missing"),
+    (replace_line(14, ""), 27, r"\*L_UNIT is missing"),
+    (repeat_line(29), 30, r"u1:Y is listed twice in the \*CONN of net mid"),
+    (repeat_line(44), 45, r"y is listed twice in the \*CONN of net y"),
+    (replace_line(30, ""), 35, r"node u2:A of \*CAP 3 is neither a pin in the \*CONN of net mid"),
+    (replace_line(52, "1 *4:Y *1:3 0.02"), 52, r"node mid\\\[0\\\]:3 of \*RES 1 is neither a pin"),
+    (repeat_line(32), 33, r"\*CAP is given twice in net mid"),
+    (lambda lines: lines[:31] + lines[36:39] + lines[31:36] + lines[39:], 35, r"\*CAP after \*RES in net mid"),
+    (lambda lines: lines + lines[41:], 56, r"net y is read twice \(first at line 42\)"),
+    (lambda lines: lines[:22], 21, r"holds no \*D_NET"),
+    (lambda lines: lines[:18], 18, r"holds no \*D_NET"),
+], ids=["cap_line_repeated", "cap_index_reused", "res_line_repeated", "res_index_reused", "c_unit_twice",
+        "design_twice", "name_map_twice", "date_after_vendor", "ground_nets_after_ports", "no_date", "no_l_unit",
+        "pin_twice", "port_twice", "pin_not_in_conn", "node_of_other_net", "cap_section_twice",
+        "cap_after_res", "net_twice", "cut_after_name_map", "cut_inside_name_map"])
+def test_garbled_structure_names_file_and_line(tmp_path, edit, line, match):
+    path = edited(tmp_path, edit)
+
+    with pytest.raises(SpefError, match=match) as caught:
+        read_spef(path)
+
+    assert caught.value.line == line
+    assert f"{path}:{line}:" in str(caught.value)
+
+
+def test_legal_variants_of_the_sample_are_read(tmp_path):
+    # the same element index in another net and in the other section, and a file cut after a whole net
+    first = read_spef(edited(tmp_path, lambda lines: lines[:41]))
+    assert [net.name for net in first.nets] == ["mid\\[0\\]"]
+    assert [c.name for c in first.nets[0].capacitors] == ["1", "2", "3", "4"]
+    assert [r.name for r in first.nets[0].resistors] == ["1", "2"]
+
+    # a node with no capacitance, and resistors listed in another order
+    spef = read_spef(edited(tmp_path, lambda lines: swap_lines(51, 52)(lines[:34] + lines[35:])))
+    assert [c.name for c in spef.nets[0].capacitors] == ["1", "2", "4"]
+    assert [r.name for r in spef.nets[1].resistors] == ["2", "1"]
+
+
+def test_ground_node_is_left_to_the_builder(tmp_path):
+    spef = read_spef(edited(tmp_path, replace_line(53, "2 *2:1 0 0.03")))
+    assert (spef.nets[1].resistors[1].node1, spef.nets[1].resistors[1].node2) == ("y:1", "0")

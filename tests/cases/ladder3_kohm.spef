@@ -19,9 +19,9 @@
 *I ld:A I
 *CAP
 1 drv:Y 1000
-2 ladder3:1 1000
+2 ladder3_kohm:1 1000
 3 ld:A 1000
 *RES
-1 drv:Y ladder3:1 1
-2 ladder3:1 ld:A 1
+1 drv:Y ladder3_kohm:1 1
+2 ladder3_kohm:1 ld:A 1
 *END

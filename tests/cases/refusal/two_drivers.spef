@@ -11,6 +11,7 @@
 *T_UNIT 1 NS
 *C_UNIT 1 FF
 *R_UNIT 1 OHM
+*L_UNIT 1 HENRY
 
 *D_NET two_drivers 3
 *CONN
