@@ -9,18 +9,18 @@ import time
 from pathlib import Path
 
 from benches.compare import kit_cases, worst_pct
+from benches.flow import FIXTURE_FILES, FIXTURES, PORT_LOAD, FlowError, grounded, netlist
 from pare.cli import main as pare_main
 from pare.kits import KitError
-from pare.liberty import LibertyError, pin_loads
-from pare.spef import Capacitor, Net, Spef, SpefError, read_spef, write_spef
-from pare.sta import EDGES, reduce_nets
+from pare.liberty import LibertyError, kit_liberty, pin_loads
+from pare.spef import Capacitor, Net, Spef, SpefError, last_delimiter, read_spef, write_spef
+from pare.sta import ANALYSES, EDGES, VIEWS, read_liberty_pins, reduce_nets
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TEMPLATES = ROOT / "sta"
 DESIGN = "reduce_bench"
 LOAD_PIN = "A"
-DRIVER_RESISTANCE = 1e3    # ohm, which drops out because every reduction is taken at the driver pin
 ASYMMETRIC_FLOOR = 50      # nets of a kit whose pi capacitances differ by more than a factor of 2
 
 # PARE's own library of each kit: the driver's A from port in, its Y on the net, and each load's A
@@ -35,6 +35,7 @@ READS = {
     "detailed": "read_spef -reduce -pin_cap_included {path}",
     "reduced": "read_spef {path}",
     "tcl": "source {path}",
+    "flow": "read_spef -reduce {path}",
 }
 FILES = {"detailed": "pins.spef", "reduced": "reduced.spef", "tcl": "annotation.tcl"}
 
@@ -74,9 +75,11 @@ def with_pins(net, pins):
     return Net(net.name, net.total_cap + sum(pins.values()), net.pins, capacitors, net.resistors)
 
 
-def sta_name(node):
-    instance, _, pin = node.rpartition(":")
-    return f"{instance}/{pin}"
+def sta_name(node, delimiter=":"):
+    """OpenSTA's full name of a SPEF pin, as get_full_name prints it (no escapes, inst/pin)."""
+    cut = last_delimiter(node, delimiter)
+    path = node if cut < 0 else node[:cut] + "/" + node[cut + 1:]
+    return re.sub(r"\\(.)", r"\1", path)
 
 
 def wrapper(nets, driver_cell, load_cell):
@@ -99,14 +102,17 @@ def tcl_word(text):
     return "{" + str(text) + "}"
 
 
-def run_script(form, path, liberty, names, design=DESIGN):
+def run_script(form, path, liberty, names, design=DESIGN, verilog="design.v", port_load=None):
     lines = [f"set liberty {tcl_word(liberty)}",
-             f"set verilog {tcl_word('design.v')}",
+             f"set verilog {tcl_word(verilog)}",
              f"set design {design}",
-             f"set nets {{{' '.join(names)}}}",
-             f"source {tcl_word(TEMPLATES / 'design.tcl')}",
-             READS[form].format(path=tcl_word(path)),
-             f"source {tcl_word(TEMPLATES / 'readback.tcl')}"]
+             f"set nets {{{' '.join(tcl_word(name) for name in names)}}}",
+             f"source {tcl_word(TEMPLATES / 'design.tcl')}"]
+    if port_load is not None:
+        lines += ["set_cmd_units -capacitance fF",
+                  f"set_load -pin_load {port_load * 1e15!r} [all_outputs]"]
+    lines += [READS[form].format(path=tcl_word(path)),
+              f"source {tcl_word(TEMPLATES / 'readback.tcl')}"]
     return "\n".join(lines) + "\n"
 
 
@@ -164,14 +170,14 @@ def parse_report(form, text):
 
 # FIGURES
 
-def pi_rows(reductions, stored, edge, analyses):
+def pi_rows(reductions, stored, edge, analyses, delimiter=":"):
     """PARE's and OpenSTA's c_near, r_pi, c_far and Elmore delays; a model OpenSTA lacks reads as zero."""
     ours = {key: [] for key in ("c_near", "r_pi", "c_far", "elmore")}
     theirs = {key: [] for key in ours}
     for item in reductions:
-        reduction = getattr(item, edge)
-        driver = sta_name(reduction.driver)
         for analysis in analyses:
+            reduction = item.model(edge, analysis)
+            driver = sta_name(reduction.driver, delimiter)
             key = (driver, edge, analysis)
             if key not in stored["pi"]:
                 raise BenchError(f"no PI line for {' '.join(key)}")
@@ -181,7 +187,7 @@ def pi_rows(reductions, stored, edge, analyses):
                 ours[name].append(mine)
                 theirs[name].append(other)
             for load in reduction.loads:
-                elmore_key = (driver, sta_name(load.name), edge, analysis)
+                elmore_key = (driver, sta_name(load.name, delimiter), edge, analysis)
                 if elmore_key not in stored["elmore"]:
                     raise BenchError(f"no ELMORE line for {' '.join(elmore_key)}")
                 ours["elmore"].append(load.elmore)
@@ -189,8 +195,8 @@ def pi_rows(reductions, stored, edge, analyses):
     return ours, theirs
 
 
-def readback_pct(reductions, stored, edge, analyses):
-    ours, theirs = pi_rows(reductions, stored, edge, analyses)
+def readback_pct(reductions, stored, edge, analyses, delimiter=":"):
+    ours, theirs = pi_rows(reductions, stored, edge, analyses, delimiter)
     return max(worst_pct(theirs[key], ours[key]) for key in ours)
 
 
@@ -213,7 +219,7 @@ def figures(nets, pins, reductions, stored):
     rows["readback_tcl_fall_pct"] = readback_pct(reductions, stored["tcl"], "fall", ["max", "min"])
     rows["readback_spef_rise_pct"] = readback_pct(reductions, stored["reduced"], "rise", ["max"])
     rows["readback_spef_fall_pct"] = readback_pct(reductions, stored["reduced"], "fall", ["max"])
-    rows["asymmetric_nets"] = sum(1 for item in reductions if spread(item.rise) > 2.0)
+    rows["asymmetric_nets"] = sum(1 for item in reductions if spread(item.spef_model) > 2.0)
 
     # total load at each driver, both edges
     pare_loads, sta_loads = [], []
@@ -223,6 +229,61 @@ def figures(nets, pins, reductions, stored):
         sta_loads += [value * 1e-15 for value in stored["tcl"]["load"][net.name]]
     rows["tcl_total_load_pct"] = worst_pct(sta_loads, pare_loads)
     return rows
+
+
+# FLOW NETS
+
+def flow_figures(kit, folder, source=None, order=None, port_load=PORT_LOAD):
+    """PARE against OpenSTA's own reduction of the kit's flow nets, coupling grounded, with the shipped Liberty
+    of the kit's corner, so that pin capacitance ranges count, and the Tcl annotation read back."""
+    source = FIXTURES / FIXTURE_FILES[kit] if source is None else Path(source)
+    folder.mkdir(parents=True, exist_ok=True)
+    spef = grounded(read_spef(source), order)
+    write_spef(spef, folder / "detailed.spef")
+    (folder / "design.v").write_text(netlist(spef, spef.design))
+    liberty_path = Path(kit_liberty(kit)[0].path)
+    liberty = read_liberty_pins(liberty_path, spef)
+
+    reductions, refusals = reduce_nets(spef, liberty, port_load=port_load)
+    if refusals:
+        raise BenchError("flow nets refused: " + "; ".join(refusals))
+    log = io.StringIO()
+    with contextlib.redirect_stdout(log):
+        status = pare_main(["reduce", str(folder / "detailed.spef"), "-o", str(folder / FILES["reduced"]),
+                            "--tcl", str(folder / FILES["tcl"]), "--liberty", str(liberty_path),
+                            "--port-load", repr(port_load)])
+    if status != 0:
+        raise BenchError(f"pare reduce of the flow nets exited with status {status}:\n{log.getvalue()}")
+
+    names = [net.name for net in spef.nets]
+    (folder / "run_flow.tcl").write_text(run_script("flow", "detailed.spef", liberty_path, names, spef.design,
+                                                    port_load=port_load))
+    (folder / "run_tcl.tcl").write_text(run_script("tcl", FILES["tcl"], liberty_path, names, spef.design))
+    outputs = run_sta(folder, ["flow", "tcl"])
+    stored = {form: parse_report(form, text) for form, text in outputs.items()}
+
+    rows = {}
+    ours = {key: [] for key in ("c_near", "r_pi", "c_far", "elmore")}
+    theirs = {key: [] for key in ours}
+    for edge in EDGES:
+        mine, other = pi_rows(reductions, stored["flow"], edge, ANALYSES, spef.delimiter)
+        for key in ours:
+            ours[key] += mine[key]
+            theirs[key] += other[key]
+    for key in ours:
+        rows[f"flow_{key}_pct"] = worst_pct(theirs[key], ours[key])
+    rows["flow_readback_tcl_pct"] = max(readback_pct(reductions, stored["tcl"], edge, ANALYSES, spef.delimiter)
+                                        for edge in EDGES)
+    rows["flow_nets"] = len(reductions)
+    rows["flow_range_pins"] = sum(1 for item in reductions for pin in item.pins[VIEWS[0]]
+                                  if any(item.pins[(edge, "max")][pin] != item.pins[(edge, "min")][pin]
+                                         for edge in EDGES))
+    messages = [(f"flow {form}", line) for form, text in outputs.items() for line in text.splitlines()
+                if MESSAGE.match(line)]
+    notes = [f"# flow nets of {source.name}, coupling grounded at each net's own node, {liberty_path.name}, "
+             f"set_load {port_load * 1e15:g} fF at every output port",
+             "# flow nets: " + ", ".join(f"{item.net} ({item.cell})" for item in reductions)]
+    return rows, messages, notes
 
 
 def main(argv=None):
@@ -247,14 +308,13 @@ def main(argv=None):
     (folder / "design.v").write_text(wrapper(nets, driver_cell, load_cell))
 
     # PARE's figures, and its files through the command
-    reductions, refusals = reduce_nets(spef, DRIVER_RESISTANCE, liberty)
+    reductions, refusals = reduce_nets(spef, liberty)
     if refusals:
         raise BenchError("refused: " + "; ".join(refusals))
     log = io.StringIO()
     with contextlib.redirect_stdout(log):
         status = pare_main(["reduce", str(folder / "wire.spef"), "-o", str(folder / FILES["reduced"]),
-                            "--tcl", str(folder / FILES["tcl"]), "--driver-resistance", repr(DRIVER_RESISTANCE),
-                            "--liberty", str(liberty_path)])
+                            "--tcl", str(folder / FILES["tcl"]), "--liberty", str(liberty_path)])
     if status != 0:
         raise BenchError(f"pare reduce exited with status {status}:\n{log.getvalue()}")
 
@@ -268,16 +328,21 @@ def main(argv=None):
     stored = {form: parse_report(form, text) for form, text in outputs.items()}
     rows = figures(nets, pins, reductions, stored)
     messages = [(form, line) for form, text in outputs.items() for line in text.splitlines() if MESSAGE.match(line)]
+
+    # nets from the flow
+    flow_rows, flow_messages, flow_notes = flow_figures(kit, folder / "flow")
+    rows.update(flow_rows)
+    messages += flow_messages
     rows["opensta_messages"] = len(messages)
 
     # comments
     counts = {}
     for item in reductions:
         for edge in EDGES:
-            for kind, count in getattr(item, edge).counts().items():
+            for kind, count in item.model(edge).counts().items():
                 counts[kind] = counts.get(kind, 0) + count
-    spreads = [spread(item.rise) for item in reductions]
-    split = sum(1 for item in reductions if item.split)
+    spreads = [spread(item.spef_model) for item in reductions]
+    split = sum(1 for item in reductions if not item.uniform)
     print(f"# {len(reductions)} nets in one design, {split} with separate rise and fall models "
           f"({load_cell} {LOAD_PIN} in {library}, rise_capacitance {receiver.rise_capacitance * 1e15:.4g} fF, "
           f"fall_capacitance {receiver.fall_capacitance * 1e15:.4g} fF)")
@@ -285,6 +350,9 @@ def main(argv=None):
     print(f"# the larger pi capacitance is {min(spreads):.3g} to {max(spreads):.3g} times the smaller")
     print("# OpenSTA's reduction is read with read_spef -reduce -pin_cap_included and compared on rise and max")
     print("# OpenSTA stores the reduced SPEF under rise and max only, so readback_spef_fall_pct is expected at 100")
+    for line in flow_notes:
+        print(line)
+    print("# the flow nets are compared on both edges and both analyses, OpenSTA reading them with read_spef -reduce")
     for form, line in messages:
         print(f"# sta {form}: {line}")
     print(f"# the three sta runs took {sta_seconds:.1f} s in parallel with one thread each, "
@@ -302,6 +370,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, KitError, LibertyError, SpefError, OSError) as error:
+    except (BenchError, FlowError, KitError, LibertyError, SpefError, OSError) as error:
         print(f"reduce: {error}", file=sys.stderr)
         sys.exit(1)

@@ -82,49 +82,61 @@ def refusal_lines(path):
 
 def elmore(args):
     from pare.elmore import elmore_downstream, elmore_matrix
-    from pare.step import step_response
+    from pare.step import StepError, step_response
 
     spef = read_spef(args.spef)
-    status = 0
+    done, refused = 0, 0
     for net in spef.nets:
         if args.net and net.name != args.net:
             continue
         try:
             tree = build_tree(net, args.driver_resistance)
-        except TreeRefusal as refusal:
+            downstream, matrix = elmore_downstream(tree), elmore_matrix(tree)
+            delay = step_response(tree).delay()
+        except (TreeRefusal, StepError) as refusal:
             print(f"{net.name}: refused: {refusal}")
-            status = 1
+            refused += 1
             continue
-        downstream, matrix = elmore_downstream(tree), elmore_matrix(tree)
-        delay = step_response(tree).delay()
+        done += 1
         print(f"{net.name}")
         print(f"{'node':<24} {'elmore_ds_ns':>14} {'elmore_mx_ns':>14} {'delay_ns':>14}")
         for i in range(1, tree.size):
             print(f"{tree.names[i]:<24} {downstream[i] * 1e9:14.6f} {matrix[i] * 1e9:14.6f} {delay[i] * 1e9:14.6f}")
-    return status
+    if args.net and not done + refused:
+        print(f"pare elmore: {args.spef} has no net {args.net}", file=sys.stderr)
+        return 2
+    print(f"{done} nets, {refused} refused")
+    return 1 if refused else 0
 
 
 def reduction(args):
     from pare.spef import write_reduced_spef
-    from pare.sta import EDGES, read_liberty_pins, reduce_nets, write_tcl
+    from pare.sta import read_liberty_pins, reduce_nets, write_tcl
 
+    if args.port_load is not None and args.pin_cap_included:
+        print("pare reduce: --port-load and --pin-cap-included exclude each other, because the node "
+              "capacitances already hold every load", file=sys.stderr)
+        return 2
     spef = read_spef(args.spef)
     liberty = read_liberty_pins(args.liberty, spef) if args.liberty else None
-    reductions, refusals = reduce_nets(spef, args.driver_resistance, liberty, args.pin_cap_included)
+    reductions, refusals = reduce_nets(spef, liberty, args.pin_cap_included, args.port_load)
     for refusal in refusals:
         print(f"refused: {refusal}")
+    if not reductions:
+        print(f"0 nets reduced, {len(refusals)} refused; nothing written, because a SPEF holds at least one net")
+        return 1
 
-    nets = [(item.rise, item.cell) for item in reductions]
+    nets = [(item.spef_model, item.cell) for item in reductions]
     write_reduced_spef(spef.design, nets, args.output, spef.divider, spef.delimiter, spef.bus_delimiter)
-    write_tcl(reductions, args.tcl, spef.delimiter)
+    write_tcl(reductions, args.tcl, spef.delimiter, spef.divider)
 
-    print(f"{'net':<24} {'edge':<5} {'c_near_fF':>12} {'r_pi_ohm':>12} {'c_far_fF':>12} {'loads':>24}")
+    print(f"{'net':<24} {'edge/analysis':<20} {'c_near_fF':>12} {'r_pi_ohm':>12} {'c_far_fF':>12} {'loads':>24}")
     for item in reductions:
-        for edge in EDGES if item.split else ("both",):
-            reduced = item.fall if edge == "fall" else item.rise
+        for views, reduced in item.distinct():
+            served = "all" if item.uniform else ",".join(f"{edge}/{analysis}" for edge, analysis in views)
             pi = reduced.pi
             kinds = " ".join(f"{kind} {count}" for kind, count in reduced.counts().items() if count)
-            print(f"{item.net:<24} {edge:<5} {pi.c_near * 1e15:12.6g} {pi.r_pi:12.6g} {pi.c_far * 1e15:12.6g} "
+            print(f"{item.net:<24} {served:<20} {pi.c_near * 1e15:12.6g} {pi.r_pi:12.6g} {pi.c_far * 1e15:12.6g} "
                   f"{kinds:>24}")
     print(f"{len(reductions)} nets reduced, {len(refusals)} refused; wrote {args.output} and {args.tcl}")
     return 1 if refusals else 0
@@ -197,7 +209,9 @@ def main(argv=None):
     reduced.add_argument("spef")
     reduced.add_argument("-o", "--output", required=True, help="reduced SPEF (*R_NET) to write")
     reduced.add_argument("--tcl", required=True, help="OpenSTA annotation to write")
-    reduced.add_argument("--driver-resistance", type=float, required=True, help="ohm")
+    reduced.add_argument("--port-load", type=float, metavar="FARADS",
+                         help="capacitance of every top-level output port that loads a net, as OpenSTA's "
+                              "set_load; without it such a net is refused")
     pins = reduced.add_mutually_exclusive_group()
     pins.add_argument("--liberty", help="Liberty giving the capacitance of load pins that have no *L")
     pins.add_argument("--pin-cap-included", action="store_true",

@@ -677,10 +677,37 @@ class PinLoad:
     capacitance: float | None        # F
     rise_capacitance: float | None
     fall_capacitance: float | None
+    rise_capacitance_range: tuple | None = None    # (low, high), F
+    fall_capacitance_range: tuple | None = None
 
     def edge_capacitance(self, edge):
         value = getattr(self, f"{edge}_capacitance")
         return self.capacitance if value is None else value
+
+    def analysis_capacitance(self, edge, analysis):
+        """The top of the edge's capacitance range for max and its bottom for min, as OpenSTA takes them,
+        and the edge's capacitance where the pin has no range."""
+        found = getattr(self, f"{edge}_capacitance_range")
+        if found is None:
+            return self.edge_capacitance(edge)
+        return found[1] if analysis == "max" else found[0]
+
+
+CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+
+
+def capacitance_range(parser, group, name, scale):
+    found = complex_attributes(group, name)
+    if not found:
+        return None
+    if len(found) > 1:
+        parser.fail(found[1][1], f"{name} is given twice in {title(group)}")
+    args, offset = found[0]
+    values = numbers(parser, offset, name, args)
+    if len(values) != 2 or not 0.0 <= values[0] <= values[1]:
+        parser.fail(offset, f"{name} ({', '.join(args)}) must be a low and a high capacitance, "
+                            f"0 <= low <= high")
+    return (values[0] * scale, values[1] * scale)
 
 
 def pin_loads(path, cells):
@@ -696,8 +723,9 @@ def pin_loads(path, cells):
         for child in group.children("pin"):
             values = {key: number(parser, child, key, required=False)
                       for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
+            values = {key: None if value is None else value * scale for key, value in values.items()}
+            values.update({key: capacitance_range(parser, child, key, scale) for key in CAPACITANCE_RANGES})
             for name in child.args:
                 found[(group.args[0], name)] = PinLoad(
-                    group.args[0], name, attribute(parser, child, "direction", required=False),
-                    **{key: None if value is None else value * scale for key, value in values.items()})
+                    group.args[0], name, attribute(parser, child, "direction", required=False), **values)
     return found

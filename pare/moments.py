@@ -37,10 +37,19 @@ class Ancestry:
     """
 
     def __init__(self, tree):
-        parent = check_tree_order(tree)
+        self.build(check_tree_order(tree))
+
+    @classmethod
+    def of_forest(cls, parent):
+        """Ancestry of trees side by side, each root with parent -1 and every other node after its parent."""
+        ancestry = cls.__new__(cls)
+        ancestry.build(np.asarray(parent))
+        return ancestry
+
+    def build(self, parent):
         self.size = n = len(parent)
         step = parent.astype(np.intp)
-        step[0] = n    # slot n is the missing ancestor, and it is its own ancestor
+        step[step < 0] = n    # slot n is the missing ancestor, and it is its own ancestor
         self.jumps = []
         while (step < n).any():
             self.jumps.append(step)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from pare.moments import Ancestry, admittance_moments, transfer_moments
+from pare.moments import Ancestry, check_tree_order, tree_moments
 
 KINDS = ("two_pole", "one_pole", "pin")
 
@@ -49,11 +49,21 @@ class PiModel:
         return self.c_near + self.c_far
 
 
+class MomentText:
+    """y1, y2 and y3 as an error message prints them, formatted only when one is raised."""
+
+    def __init__(self, y1, y2, y3):
+        self.values = (y1, y2, y3)
+
+    def __format__(self, spec):
+        return "y1 {:.6g}, y2 {:.6g}, y3 {:.6g}".format(*self.values)
+
+
 def pi_model(y1, y2, y3, net=""):
     """O'Brien and Savarino's pi model matched to Y(s) = y1 s + y2 s^2 + y3 s^3 at the driver pin."""
     y1, y2, y3 = float(y1), float(y2), float(y3)
-    moments = f"y1 {y1:.6g}, y2 {y2:.6g}, y3 {y3:.6g}"
-    if not all(math.isfinite(y) for y in (y1, y2, y3)):
+    moments = MomentText(y1, y2, y3)
+    if not (math.isfinite(y1) and math.isfinite(y2) and math.isfinite(y3)):
         raise ReduceError(net, f"admittance moments {moments} are not all finite")
     if y1 < 0.0:
         raise ReduceError(net, f"admittance moments {moments} give a negative total capacitance")
@@ -64,9 +74,13 @@ def pi_model(y1, y2, y3, net=""):
     if y2 == 0.0:
         return PiModel(y1, 0.0, 0.0)
 
-    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        c_far = float(y2 * (np.float64(y2) / y3))
-        r_pi = float((np.float64(y3) / y2) ** 2 / -y2)
+    try:
+        c_far = y2 * (y2 / y3)
+        r_pi = (y3 / y2) ** 2 / -y2
+    except (ZeroDivisionError, OverflowError):
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            c_far = float(y2 * (np.float64(y2) / y3))
+            r_pi = float((np.float64(y3) / y2) ** 2 / -y2)
     if math.isfinite(c_far) and c_far <= PIN_RTOL * y1:
         return PiModel(y1, 0.0, 0.0)
 
@@ -125,39 +139,43 @@ class LoadModel:
                       xtol=DELAY_FLOOR * slowest, rtol=DELAY_RTOL)
 
 
+def one_pole_model(name, elmore):
+    return LoadModel(name, elmore, "one_pole", (-1.0 / elmore,), (1.0 / elmore,))
+
+
 def load_model(name, m1, m2, m3, net=""):
     """Pade [1/2] model (1 + a1 s) / (1 + b1 s + b2 s^2) matched to the transfer moments of a load."""
     m1, m2, m3 = float(m1), float(m2), float(m3)
-    if not all(math.isfinite(m) for m in (m1, m2, m3)):
+    if not (math.isfinite(m1) and math.isfinite(m2) and math.isfinite(m3)):
         raise ReduceError(net, f"load {name}: moments {m1:.6g}, {m2:.6g}, {m3:.6g} are not all finite")
     elmore = -m1
     if elmore < 0.0:
         raise ReduceError(net, f"load {name}: first moment {m1:.6g} gives a negative Elmore delay")
     if elmore == 0.0:
         return LoadModel(name, 0.0, "pin", (), ())
-    one_pole = LoadModel(name, elmore, "one_pole", (-1.0 / elmore,), (1.0 / elmore,))
 
     # singular denominator
     spread = m2 - m1 * m1
     if abs(spread) <= SINGULAR_RTOL * m1 * m1:
-        return one_pole
+        return one_pole_model(name, elmore)
 
     b1 = (m1 * m2 - m3) / spread
     b2 = -m2 - b1 * m1
     a1 = m1 + b1
     discriminant = b1 * b1 - 4.0 * b2
     if not (b1 > 0.0 and b2 > 0.0 and discriminant > 0.0):
-        return one_pole
+        return one_pole_model(name, elmore)
     root = math.sqrt(discriminant)
     if root <= POLE_GAP_RTOL * b1:
-        return one_pole
+        return one_pole_model(name, elmore)
 
     # roots of b2 s^2 + b1 s + 1 without cancellation
     q = -0.5 * (b1 + root)
     fast, slow = q / b2, 1.0 / q
     residues = ((1.0 + a1 * slow) / (b2 * (slow - fast)), (1.0 + a1 * fast) / (b2 * (fast - slow)))
-    if not all(math.isfinite(value) for value in (slow, fast, *residues)):
-        return one_pole
+    if not (math.isfinite(slow) and math.isfinite(fast) and math.isfinite(residues[0])
+            and math.isfinite(residues[1])):
+        return one_pole_model(name, elmore)
     return LoadModel(name, elmore, "two_pole", (slow, fast), residues)
 
 
@@ -183,25 +201,84 @@ def reduce_tree(tree, include_driver=False):
     The pi model always leaves the driver resistance out. The load models are taken from the
     driver pin driven by an ideal source, or through the driver resistance with include_driver.
     """
-    ancestry = Ancestry(tree)
-    pi = pi_model(*admittance_moments(tree, ancestry), net=tree.net)
-
-    driven = tree
-    if not include_driver:
-        driven = copy.copy(tree)
-        driven.resistance = np.array(tree.resistance, dtype=float)
-        driven.resistance[1] = 0.0
-    moments = transfer_moments(driven, 3, ancestry)
-    loads = [load_model(tree.names[i], moments[1, i], moments[2, i], moments[3, i], tree.net)
-             for i in tree.sinks]
-    return Reduction(tree.net, tree.names[1], pi, loads)
+    found = reduce_trees([tree], include_driver)[0]
+    if isinstance(found, ReduceError):
+        raise found
+    return found
 
 
-def with_pin_capacitance(tree, values):
-    """Copy of the tree with the given capacitance (farad, by load pin name) added at those loads."""
+def forest(trees):
+    """Parent array of the trees side by side (each source a root) and the first node of each tree."""
+    for tree in trees:
+        n = len(tree.parent)
+        if len(tree.names) != n or np.shape(tree.resistance) != (n,) or np.shape(tree.capacitance) != (n,) \
+                or n < 2:
+            check_tree_order(tree)
+    sizes = np.array([len(tree.parent) for tree in trees], dtype=np.intp)
+    starts = np.concatenate(([0], np.cumsum(sizes)[:-1]))
+    local = np.concatenate([np.asarray(tree.parent) for tree in trees])
+    if local.ndim != 1 or not np.issubdtype(local.dtype, np.integer):
+        for tree in trees:
+            check_tree_order(tree)
+    base = np.repeat(starts, sizes)
+    index = np.arange(len(local)) - base
+    placed = np.where(index == 0, local == -1, np.where(index == 1, local == 0, (local >= 1) & (local < index)))
+    if not placed.all():
+        check_tree_order(trees[int(np.searchsorted(starts, np.flatnonzero(~placed)[0], side="right")) - 1])
+    return np.where(index == 0, -1, local + base), starts
+
+
+def reduce_trees(trees, include_driver=False, pins=None):
+    """reduce_tree of every tree, with the moments of all of them summed at once over one forest.
+
+    pins holds for each tree a list of (node, farad) added to it, as pin_indices gives them. A tree
+    whose reduction fails has its ReduceError in its place, so one net never stops the others.
+    """
+    if not trees:
+        return []
+    parent, starts = forest(trees)
+    ancestry = Ancestry.of_forest(parent)
+    resistance = np.concatenate([np.asarray(tree.resistance, dtype=float) for tree in trees])
+    capacitance = np.concatenate([np.asarray(tree.capacitance, dtype=float) for tree in trees])
+    if pins is not None:
+        added = [(start + i, value) for start, found in zip(starts.tolist(), pins) for i, value in found]
+        if added:
+            nodes, values = zip(*added)
+            np.add.at(capacitance, np.array(nodes, dtype=np.intp), np.array(values, dtype=float))
+    capacitance[starts] = 0.0
+
+    # moments from the driver pin, and through the driver resistance where the loads ask for it
+    at_pin = resistance.copy()
+    at_pin[starts + 1] = 0.0
+    moments = tree_moments(ancestry, at_pin, capacitance, 3)
+    owner = np.repeat(np.arange(len(trees)), [len(tree.parent) for tree in trees])
+    admittance = [np.bincount(owner, weights=capacitance * moments[k], minlength=len(trees)).tolist()
+                  for k in range(3)]
+    if include_driver:
+        moments = tree_moments(ancestry, resistance, capacitance, 3)
+    sinks = np.concatenate([np.asarray(tree.sinks, dtype=np.intp) + start for tree, start in zip(trees, starts)])
+    load_moments = moments[1:, sinks].tolist()
+
+    results = []
+    y1, y2, y3 = admittance
+    m1, m2, m3 = load_moments
+    first = 0
+    for k, tree in enumerate(trees):
+        try:
+            pi = pi_model(y1[k], y2[k], y3[k], net=tree.net)
+            loads = [load_model(tree.names[i], m1[j], m2[j], m3[j], tree.net)
+                     for j, i in enumerate(tree.sinks, first)]
+            results.append(Reduction(tree.net, tree.names[1], pi, loads))
+        except ReduceError as error:
+            results.append(error)
+        first += len(tree.sinks)
+    return results
+
+
+def pin_indices(tree, values):
+    """(node, farad) of the given capacitance by load pin name, each checked against the tree's loads."""
     sinks = {tree.names[i]: i for i in tree.sinks}
-    loaded = copy.deepcopy(tree)
-    loaded.capacitance = np.array(tree.capacitance, dtype=float)
+    found = []
     for name, value in values.items():
         if name not in sinks:
             raise ReduceError(tree.net, f"{name} is not a load pin of the net "
@@ -209,5 +286,14 @@ def with_pin_capacitance(tree, values):
         if not (math.isfinite(value) and value >= 0.0):
             raise ReduceError(tree.net, f"pin capacitance {value!r} F at {name} is not a finite, "
                                         f"non-negative value")
-        loaded.capacitance[sinks[name]] += value
+        found.append((sinks[name], value))
+    return found
+
+
+def with_pin_capacitance(tree, values):
+    """Copy of the tree with the given capacitance (farad, by load pin name) added at those loads."""
+    loaded = copy.copy(tree)
+    loaded.capacitance = np.array(tree.capacitance, dtype=float)
+    for i, value in pin_indices(tree, values):
+        loaded.capacitance[i] += value
     return loaded

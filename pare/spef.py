@@ -764,9 +764,10 @@ def checked_name(name):
 
 REDUCED_NOTES = [
     "// OpenSTA 3.1.0 keeps an *R_NET under the rising edge and the max analysis only, so the",
-    "// Tcl annotation written beside this file must be sourced for the falling edge.",
-    "// Every pi model and *RC holds the receiver pin capacitance, rise_capacitance where the",
-    "// Liberty gives one per edge.",
+    "// Tcl annotation written beside this file must be sourced for the falling edge and for min.",
+    "// Every pi model and *RC holds the receiver pins and output port loads of the rising edge and",
+    "// the max analysis, with the top of rise_capacitance_range where the Liberty gives one.",
+    "// A net driven from a top-level input port has *CELL PORT.",
     "// *Q poles and *K residues are in 1/ns, for H(s) = sum K / (s - Q) with s in 1/ns.",
 ]
 

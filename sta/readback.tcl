@@ -12,13 +12,17 @@ foreach name $nets {
   set net [get_nets $name]
   set drivers {}
   set loads {}
-  foreach pin [get_pins -of_objects $net] {
+  # every leaf pin and top-level port, through the levels of hierarchy
+  set iterator [$net connected_pin_iterator]
+  while {[$iterator has_next]} {
+    set pin [$iterator next]
     if {[$pin is_driver]} {
       lappend drivers $pin
     } elseif {[$pin is_load]} {
       lappend loads $pin
     }
   }
+  $iterator finish
   if {[llength $drivers] != 1} {
     error "net $name has [llength $drivers] drivers"
   }

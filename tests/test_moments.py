@@ -180,3 +180,21 @@ def test_refuses_bad_tree(case):
     for compute in (Ancestry, transfer_moments, admittance_moments, elmore_delay):
         with pytest.raises(ValueError, match=f"net bad: .*{words}"):
             compute(tree)
+
+
+# FOREST
+
+def test_forest_sums_each_tree_alone():
+    first, second = random_tree(30, 41), chain(50, 42)
+    shift = first.size
+    parent = np.concatenate([first.parent, np.where(second.parent < 0, -1, second.parent + shift)])
+    capacitance = np.concatenate([first.capacitance, second.capacitance])
+    resistance = np.concatenate([first.resistance, second.resistance])
+    ancestry = Ancestry.of_forest(parent)
+
+    down = ancestry.subtree_sum(capacitance)
+    path = ancestry.path_sum(resistance)
+    for tree, part in ((first, slice(0, shift)), (second, slice(shift, None))):
+        alone = Ancestry(tree)
+        assert np.array_equal(down[part], alone.subtree_sum(tree.capacitance))
+        assert np.array_equal(path[part], alone.path_sum(tree.resistance))

@@ -5,8 +5,8 @@ import pytest
 from scipy import signal
 
 from conftest import make_tree, random_tree
-from pare.reduce import (PIN_RTOL, LoadModel, PiModel, ReduceError, load_model, pi_model, reduce_tree,
-                         with_pin_capacitance)
+from pare.reduce import (PIN_RTOL, LoadModel, PiModel, ReduceError, load_model, pi_model, pin_indices, reduce_tree,
+                         reduce_trees, with_pin_capacitance)
 from pare.step import step_response
 
 
@@ -241,3 +241,69 @@ def test_garbled_admittance(moments, words):
 def test_garbled_moments(moments, words):
     with pytest.raises(ReduceError, match=f"net bad: load ld:A: .*{words}"):
         load_model("ld:A", *moments, net="bad")
+
+
+# MANY TREES AS ONE FOREST
+
+def separate(tree):
+    """Pi model and load moments of one tree from the single-tree moment functions."""
+    from pare.moments import admittance_moments, transfer_moments
+
+    at_pin = make_tree(list(tree.parent), tree.resistance, tree.capacitance, net=tree.net)
+    at_pin.resistance[1] = 0.0
+    at_pin.sinks = tree.sinks
+    moments = transfer_moments(at_pin, 3)
+    return pi_model(*admittance_moments(tree), net=tree.net), [moments[1:, i] for i in tree.sinks]
+
+
+def test_forest_gives_each_tree_its_own_reduction():
+    trees = [random_tree(n, seed) for n, seed in ((5, 1), (40, 2), (2, 3), (300, 4), (17, 5))]
+    for tree, found in zip(trees, reduce_trees(trees)):
+        pi, loads = separate(tree)
+        assert found.net == tree.net and found.driver == tree.names[1]
+        assert (found.pi.c_near, found.pi.r_pi, found.pi.c_far) == pytest.approx(
+            (pi.c_near, pi.r_pi, pi.c_far), rel=1e-12)
+        assert [load.name for load in found.loads] == [tree.names[i] for i in tree.sinks]
+        for load, moments in zip(found.loads, loads):
+            assert load.elmore == pytest.approx(-moments[0], rel=1e-12)
+            assert load == load_model(load.name, *moments, tree.net)
+
+
+@pytest.mark.parametrize("position", [0, 2])
+def test_forest_keeps_a_failing_tree_to_itself(position):
+    trees = [random_tree(8, seed) for seed in (11, 12, 13)]
+    trees[position].capacitance = -np.abs(trees[position].capacitance)
+    found = reduce_trees(trees)
+    assert isinstance(found[position], ReduceError) and trees[position].net in str(found[position])
+    assert [isinstance(item, ReduceError) for item in found] == [k == position for k in range(3)]
+    with pytest.raises(ReduceError, match=trees[position].net):
+        reduce_tree(trees[position])
+
+
+def test_forest_names_a_tree_out_of_order():
+    good, bad = random_tree(6, 21), random_tree(6, 22)
+    bad.parent = np.array([-1, 0, 1, 4, 2, 3])
+    with pytest.raises(ValueError, match="net random22: node 3 has parent 4"):
+        reduce_trees([good, bad])
+    bad.names = bad.names[:-1]
+    with pytest.raises(ValueError, match="net random22: 5 names"):
+        reduce_trees([bad, good])
+    assert reduce_trees([]) == []
+
+
+def test_forest_adds_the_pins_given():
+    tree = random_tree(12, 31)
+    values = {tree.names[tree.sinks[0]]: 3e-15, tree.names[tree.sinks[-1]]: 0.0}
+    (found,) = reduce_trees([tree], pins=[pin_indices(tree, values)])
+    assert found == reduce_tree(with_pin_capacitance(tree, values))
+    assert found.pi.total == pytest.approx(reduce_tree(tree).pi.total + 3e-15, rel=1e-12)
+    with pytest.raises(ReduceError, match="pin capacitance -1e-30 F"):
+        pin_indices(tree, {tree.names[tree.sinks[0]]: -1e-30})
+
+
+def test_pi_resistance_that_overflows_is_refused():
+    # y3 / y2 squared overflows a double, which the numpy path carries to an infinite pi resistance
+    with pytest.raises(ReduceError, match="pi resistance of inf"):
+        pi_model(2e-5, -1e150, 1e305)
+    with pytest.raises(ReduceError, match="far capacitance of inf"):
+        pi_model(1e-15, -1e-24, 0.0)

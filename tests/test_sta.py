@@ -10,7 +10,8 @@ from pare.cli import main as pare_main
 from pare.reduce import LoadModel, PiModel, Reduction
 from pare.spef import format_reduced_spef, parse_spef
 from pare.liberty import LibertyError, pin_loads
-from pare.sta import EdgeReductions, PinCapacitanceError, format_tcl, load_pin_capacitance, read_liberty_pins, reduce_nets
+from pare.sta import (VIEWS, NetReductions, PinCapacitanceError, format_tcl, load_pin_capacitance, read_liberty_pins,
+                      reduce_nets)
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
 
@@ -157,8 +158,9 @@ def test_driver_without_cell_is_named():
 # TCL ANNOTATION
 
 def edge_reductions(rise, fall, split):
-    pins = {"rise": {"u1:A": 1.0}, "fall": {"u1:A": 2.0 if split else 1.0}}
-    return EdgeReductions("n1", "drv", rise, fall, pins)
+    pins = {(edge, analysis): {"u1:A": 2.0 if split and edge == "fall" else 1.0} for edge, analysis in VIEWS}
+    models = {(edge, analysis): rise if edge == "rise" else fall for edge, analysis in VIEWS}
+    return NetReductions("n1", "drv", models, pins)
 
 
 def test_tcl_sets_units_first_and_near_capacitance_as_c2():
@@ -231,42 +233,63 @@ def test_load_pin_capacitance_sources(tmp_path):
     net = parse_spef(net_text(second=" *L 7.0")).nets[0]
 
     pins = load_pin_capacitance(net, liberty=liberty)
-    assert pins["rise"] == pytest.approx({"u1:A": 3.25e-15, "u2:A": 7e-15}, rel=1e-12)
-    assert pins["fall"] == pytest.approx({"u1:A": 2.75e-15, "u2:A": 7e-15}, rel=1e-12)
-    assert load_pin_capacitance(net, pin_cap_included=True) == {"rise": {}, "fall": {}}
+    for analysis in ("max", "min"):
+        assert pins[("rise", analysis)] == pytest.approx({"u1:A": 3.25e-15, "u2:A": 7e-15}, rel=1e-12)
+        assert pins[("fall", analysis)] == pytest.approx({"u1:A": 2.75e-15, "u2:A": 7e-15}, rel=1e-12)
+    assert load_pin_capacitance(net, pin_cap_included=True) == {view: {} for view in VIEWS}
 
 
 def test_pin_capacitance_is_added_once():
     spef = parse_spef(net_text(first=" *L 5.0", second=" *L 5.0"))
-    (item,), refusals = reduce_nets(spef, 1e3)
+    (item,), refusals = reduce_nets(spef)
 
-    assert not refusals and not item.split
-    assert item.rise.pi.total == pytest.approx(22e-15, rel=1e-12)
+    assert not refusals and item.uniform
+    assert item.spef_model.pi.total == pytest.approx(22e-15, rel=1e-12)
 
 
 # PARE REDUCE
 
+def reduce_command(tmp_path, name, options=()):
+    return pare_main(["reduce", str(tmp_path / name), "-o", str(tmp_path / "out.spef"),
+                      "--tcl", str(tmp_path / "out.tcl")] + list(options))
+
+
 def test_reduce_names_a_pin_without_capacitance(tmp_path, capsys):
     (tmp_path / "pair.spef").write_text(net_text(first=" *L 1.0", second=""))
-    status = pare_main(["reduce", str(tmp_path / "pair.spef"), "-o", str(tmp_path / "out.spef"),
-                        "--tcl", str(tmp_path / "out.tcl"), "--driver-resistance", "1000"])
+    status = reduce_command(tmp_path, "pair.spef")
 
+    out = capsys.readouterr().out
     assert status == 1
-    assert "load pin u2:A" in capsys.readouterr().err
-    assert not (tmp_path / "out.spef").exists()
+    assert "refused: net n1: load pin u2:A has no *L and no *D cell" in out
+    assert out.splitlines()[-1].startswith("0 nets reduced, 1 refused; nothing written")
+    assert not (tmp_path / "out.spef").exists() and not (tmp_path / "out.tcl").exists()
 
 
-def test_reduce_reports_a_refused_net_and_writes_the_others(tmp_path, capsys):
+@pytest.mark.parametrize("refused_first", [True, False])
+def test_reduce_reports_a_refused_net_and_writes_the_others(tmp_path, capsys, refused_first):
     text = net_text(first=" *L 1.0", second=" *L 1.0")
-    refused = text.split("\n\n", 1)[1].replace("n1", "n9").replace("4 n9:1 u2:A 30.0", "4 n9:1 u2:A 0.0")
-    (tmp_path / "pair.spef").write_text(text + "\n" + refused)
-    status = pare_main(["reduce", str(tmp_path / "pair.spef"), "-o", str(tmp_path / "out.spef"),
-                        "--tcl", str(tmp_path / "out.tcl"), "--driver-resistance", "1000"])
+    head, good = text.split("\n\n", 1)
+    refused = good.replace("n1", "n9").replace("4 n9:1 u2:A 30.0", "4 n9:1 u2:A 0.0")
+    nets = [refused, good] if refused_first else [good, refused]
+    (tmp_path / "pair.spef").write_text(head + "\n\n" + "\n".join(nets))
+    status = reduce_command(tmp_path, "pair.spef")
 
+    out = capsys.readouterr().out
     assert status == 1
-    assert "refused: net n9" in capsys.readouterr().out
+    assert "refused: net n9: resistor 4 (n9:1 u2:A) has resistance 0.0 ohm" in out
+    assert out.splitlines()[-1].startswith("1 nets reduced, 1 refused")
     assert "*R_NET n1 " in (tmp_path / "out.spef").read_text()
     assert "*R_NET n9" not in (tmp_path / "out.spef").read_text()
+    assert "# n1" in (tmp_path / "out.tcl").read_text() and "# n9" not in (tmp_path / "out.tcl").read_text()
+
+
+def test_driver_resistance_has_left_reduce(tmp_path, capsys):
+    (tmp_path / "pair.spef").write_text(net_text(first=" *L 1.0", second=" *L 1.0"))
+    with pytest.raises(SystemExit) as done:
+        reduce_command(tmp_path, "pair.spef", ["--driver-resistance", "1000"])
+    assert done.value.code == 2
+    assert "--driver-resistance" in capsys.readouterr().err
+    assert reduce_command(tmp_path, "pair.spef") == 0
 
 
 # OPENSTA READ-BACK
@@ -285,11 +308,11 @@ def test_opensta_reads_back_the_written_files(tmp_path, source):
     (tmp_path / "design.v").write_text(VERILOG)
     options = ["--liberty", str(liberty)] if source == "liberty" else []
     status = pare_main(["reduce", str(tmp_path / "pair.spef"), "-o", str(tmp_path / "reduced.spef"),
-                        "--tcl", str(tmp_path / "annotation.tcl"), "--driver-resistance", "1000"] + options)
+                        "--tcl", str(tmp_path / "annotation.tcl")] + options)
     assert status == 0
     pins = read_liberty_pins(liberty, parse_spef(text)) if source == "liberty" else None
-    (item,), _ = reduce_nets(parse_spef(text), 1e3, pins)
-    assert item.split == (source == "liberty")
+    (item,), _ = reduce_nets(parse_spef(text), pins)
+    assert item.uniform == (source == "load")
 
     for form, path in (("reduced", "reduced.spef"), ("tcl", "annotation.tcl")):
         (tmp_path / f"run_{form}.tcl").write_text(run_script(form, path, liberty, ["n1"], "pair"))
@@ -308,3 +331,137 @@ def test_opensta_reads_back_the_written_files(tmp_path, source):
                 assert theirs[key] == pytest.approx(ours[key], rel=1e-6), (form, edge, key)
         if form == "reduced":
             assert stored["pi"][(sta_name("u0:Y"), "fall", "max")] is None
+
+
+# CAPACITANCE RANGES
+
+RANGE_CELLS = """\
+library (ranges) {
+  capacitive_load_unit (1, ff);
+  cell (drv) {
+    pin (Y) { direction : output; }
+  }
+  cell (rng) {
+    pin (A) {
+      direction : input;
+      capacitance : 2.0;
+      rise_capacitance : 2.0;
+      rise_capacitance_range (1.0, 3.0);
+      fall_capacitance : 2.0;
+    }
+  }
+}
+"""
+
+RANGE_NET = NET.split("*D_NET", 1)[0] + """\
+*D_NET n1 2.0
+*CONN
+*I u0:Y O *D drv
+*I u1:A I *D rng
+*CAP
+1 n1:1 1.0
+2 u1:A 1.0
+*RES
+1 u0:Y n1:1 100.0
+2 n1:1 u1:A 100.0
+*END
+"""
+
+# Two sections of 100 ohm with 1 fF at the middle node and 1 fF of wire at the load, which adds its pin:
+# near, pi resistance, far (fF, ohm, fF) and the load's Elmore delay (ps) from y1, y2 and y3 worked by hand.
+RANGE_HAND = {
+    ("rise", "min"): (8 / 59, 3481 / 2197 * 100, 169 / 59, 0.5),             # pin 1 fF, bottom of the range
+    ("rise", "max"): (64 / 349, 121801 / 68921 * 100, 1681 / 349, 0.9),      # pin 3 fF, top of the range
+    ("fall", "min"): (27 / 163, 26569 / 15625 * 100, 625 / 163, 0.7),        # fall_capacitance 2 fF
+    ("fall", "max"): (27 / 163, 26569 / 15625 * 100, 625 / 163, 0.7),
+}
+
+
+def range_pins(text, path):
+    path.write_text(text)
+    return pin_loads(path, ["drv", "rng"])
+
+
+def range_reduction(tmp_path):
+    liberty = range_pins(RANGE_CELLS, tmp_path / "ranges.lib")
+    (item,), refusals = reduce_nets(parse_spef(RANGE_NET), liberty)
+    assert not refusals
+    return item
+
+
+def test_capacitance_range_by_hand(tmp_path):
+    item = range_reduction(tmp_path)
+
+    for view, (near, resistance, far, elmore) in RANGE_HAND.items():
+        model = item.model(*view)
+        assert model.pi.c_near == pytest.approx(near * 1e-15, rel=1e-12), view
+        assert model.pi.r_pi == pytest.approx(resistance, rel=1e-12), view
+        assert model.pi.c_far == pytest.approx(far * 1e-15, rel=1e-12), view
+        assert model.loads[0].elmore == pytest.approx(elmore * 1e-12, rel=1e-12), view
+    assert item.model("fall", "max") is item.model("fall", "min")
+    assert not item.uniform
+
+
+def test_capacitance_range_in_the_written_files(tmp_path):
+    item = range_reduction(tmp_path)
+
+    commands = [line.split() for line in format_tcl([item]).splitlines() if line.startswith("sta::set_pi_model_cmd")]
+    assert [command[3:6] for command in commands] == [["u0/Y]", "rise", "max"], ["u0/Y]", "rise", "min"],
+                                                      ["u0/Y]", "fall", "min_max"]]
+    for command, view in zip(commands, [("rise", "max"), ("rise", "min"), ("fall", "max")]):
+        near, resistance, far, _ = RANGE_HAND[view]
+        assert [float(value) for value in command[6:]] == pytest.approx([near * 1e-15, resistance, far * 1e-15],
+                                                                         rel=1e-12)
+
+    text = format_reduced_spef("ranges", [(item.spef_model, item.cell)])
+    near, resistance, far, elmore = RANGE_HAND[("rise", "max")]
+    assert [float(value) for value in words(text, "*C2_R1_C1")[1:]] == pytest.approx([near, resistance, far],
+                                                                                      rel=1e-12)
+    assert float(words(text, "*RC")[2]) == pytest.approx(elmore * 1e-3, rel=1e-12)
+    assert "the max analysis, with the top of rise_capacitance_range" in text
+
+
+@pytest.mark.parametrize("attribute, words", [
+    ("rise_capacitance_range (3.0, 1.0);", ["rise_capacitance_range", "low <= high"]),
+    ("rise_capacitance_range (1.0);", ["rise_capacitance_range", "low and a high"]),
+    ("rise_capacitance_range (1.0, 2.0, 3.0);", ["rise_capacitance_range"]),
+    ("rise_capacitance_range (-1.0e-9, 2.0);", ["rise_capacitance_range", "0 <= low"]),
+    ("rise_capacitance_range (1.0, x);", ["rise_capacitance_range", "not a list of numbers"]),
+    ("fall_capacitance_range (1.0, 2.0);\n      fall_capacitance_range (1.0, 2.0);", ["given twice"]),
+])
+def test_garbled_capacitance_range_names_line(tmp_path, attribute, words):
+    text = RANGE_CELLS.replace("rise_capacitance_range (1.0, 3.0);", attribute)
+    with pytest.raises(LibertyError) as caught:
+        range_pins(text, tmp_path / "ranges.lib")
+    assert str(caught.value).startswith(f"{tmp_path / 'ranges.lib'}:")
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_range_of_one_value_is_both_ends(tmp_path):
+    pins = range_pins(RANGE_CELLS.replace("(1.0, 3.0)", "(2.5, 2.5)"), tmp_path / "ranges.lib")
+    found = pins[("rng", "A")]
+    assert found.analysis_capacitance("rise", "max") == found.analysis_capacitance("rise", "min")
+    assert found.analysis_capacitance("rise", "max") == pytest.approx(2.5e-15, rel=1e-12)
+    assert found.analysis_capacitance("fall", "min") == pytest.approx(2e-15, rel=1e-12)
+
+
+# BENCH NAMES AND SCRIPTS
+
+@pytest.mark.parametrize("node, name", [
+    ("u1:A", "u1/A"),
+    ("dpath\\.a_reg\\.out\\[15\\]\\$_DFFE_PP_:Q", "dpath.a_reg.out[15]$_DFFE_PP_/Q"),
+    ("esc\\/slash:A", "esc/slash/A"),
+    ("_119_/_184_:A", "_119_/_184_/A"),
+    ("resp_msg[6]", "resp_msg[6]"),
+])
+def test_report_names_are_those_opensta_prints(node, name):
+    assert sta_name(node) == name
+
+
+def test_flow_script_sets_the_port_load_before_the_read():
+    script = run_script("flow", "detailed.spef", "/lib/x.lib", ["req_msg[9]", "_119_/_009_"], "gcd",
+                        port_load=5e-15).splitlines()
+    assert "set nets {{req_msg[9]} {_119_/_009_}}" in script
+    assert script.index("set_load -pin_load 5.0 [all_outputs]") < script.index("read_spef -reduce {detailed.spef}")
+    assert not any(line.startswith("set_load") for line in run_script("tcl", "a.tcl", "/lib/x.lib", ["n1"]).split("\n"))
