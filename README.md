@@ -139,24 +139,97 @@ M1 is `python -m benches.million` pinned to one core of an AMD EPYC host with OM
 
 ## Reduction
 
-`pare reduce NET.spef -o REDUCED.spef --tcl ANNOTATION.tcl --driver-resistance R` reduces every net
-to a pi model at the driver pin (O'Brien and Savarino's match of three admittance moments) and a
-two-pole model at each load (the Pade [1/2] approximant of the transfer function, with a single
-pole at the Elmore delay where that is singular or its poles are not real and negative). Every pi
-model and Elmore delay written for OpenSTA holds the receiver pin capacitance once: from the pin's
-`*L`, else from the `capacitance` (per edge where given) of its `*D` cell in `--liberty LIB`, or
-already in the node capacitances with `--pin-cap-included`. The benches give it PARE's own library
-of each kit.
+`pare reduce NET.spef -o REDUCED.spef --tcl ANNOTATION.tcl` reduces every net to a pi model at the
+driver pin (O'Brien and Savarino's match of three admittance moments) and a two-pole model at each
+load (the Pade [1/2] approximant of the transfer function, with a single pole at the Elmore delay
+where that is singular or its poles are not real and negative). Both are taken with the driver pin
+driven by an ideal source, so no driver resistance enters them and the command takes none. The
+moments of all nets of a file are summed at once over one forest with the pointer doubling of
+`pare/moments.py`.
+
+Every pi model and Elmore delay written for OpenSTA holds the load capacitance once, taken for each
+load as follows:
+
+- a `*L` on the pin wins
+- a top-level output port takes `--port-load FARADS`, as OpenSTA's `set_load` does
+- an instance pin takes its `*D` cell's pin in `--liberty LIB`: the top of `rise_capacitance_range`
+  or `fall_capacitance_range` for max and the bottom for min, as OpenSTA takes them, else
+  `rise_capacitance` or `fall_capacitance`, else `capacitance`
+- with `--pin-cap-included` the node capacitances already hold every load, and `--port-load` is
+  refused beside it
+
+Each edge and analysis therefore has its own pi model where the pins differ. The IHP Liberty gives
+ranges on its input pins, so its nets have four. The benches give the generated nets PARE's own
+library of each kit and the flow nets the kit's shipped Liberty of the corner.
 
 | File | What it holds | OpenSTA 3.1.0 |
 |---|---|---|
-| reduced SPEF | `*R_NET` with `*C2_R1_C1` (C2 at the driver pin), `*RC` Elmore delays, `*Q` and `*K` poles and residues | keeps the pi model under the rising edge and the max analysis only, and drops the poles |
-| Tcl annotation | `sta::set_pi_model` and `sta::set_elmore`, or the per-edge `_cmd` forms where the rise and fall pin capacitances differ | sets both edges and both analyses |
+| reduced SPEF | `*R_NET` with `*C2_R1_C1` (C2 at the driver pin), `*RC` Elmore delays, `*Q` and `*K` poles and residues, all of the rising edge and the max analysis | keeps the pi model under the rising edge and the max analysis only, and drops the poles |
+| Tcl annotation | `sta::set_pi_model` and `sta::set_elmore` where every edge and analysis sees the same pins, else `sta::set_pi_model_cmd` and `sta::set_elmore_cmd` for each edge with `min_max`, or with `max` and `min` apart where a range splits them | sets both edges and both analyses |
 
-The Tcl file must therefore be sourced for the falling edge, and the reduced SPEF says so in a
-comment under its header. The `reduce` bench holds PARE's figures to OpenSTA's own reduction and to
+The Tcl file must therefore be sourced for the falling edge and for min, and the reduced SPEF says
+so in a comment under its header. Pins are written in the Tcl as OpenSTA names them: the delimiter
+and the SPEF divider become `/`, the SPEF escapes are dropped (`dpath\.a_reg\.out\[15\]\$_DFFE_PP_:Q`
+becomes `{dpath.a_reg.out[15]$_DFFE_PP_/Q}`), and an escaped slash inside a name stays `\/`.
+
+The `reduce` bench holds PARE's figures on the generated nets to OpenSTA's own reduction and to
 every written file read back, and the `two_pole` bench plays every load of the generated nets back
 in ngspice behind 1 kohm and 10 kohm.
+
+### Refused nets and ports
+
+A net that can't be reduced is refused by name with its reason (`refused: net resp_msg[6]: load
+resp_msg[6] is a top-level port with no *L, and no port load (set_load) is given`), and every other
+net is written. The last line counts the nets reduced and refused, and the exit status is 1 when any
+net was refused. When every net is refused nothing is written, because a SPEF holds at least one
+net. The builder's refusals, a load without capacitance, an instance driver without a `*D` cell and
+a name that Tcl braces can't hold are refused this way. `pare elmore` reports its refused nets the
+same way and ends with the count.
+
+A net driven from a top-level input port is written, not refused. Its `*R_NET` has `*DRIVER` on the
+port and `*CELL PORT`, and the Tcl annotation names the port as the driver pin. OpenSTA 3.1.0 reads
+both with no warning.
+
+### Nets from the flow
+
+`tests/fixtures/flow` holds five nets of each kit, cut whole from the `6_final.spef` that
+OpenROAD-flow-scripts extracted for gcd (a net driven from an input port, a net that loads an output
+port, instances with escaped names, nets inside the hierarchy and IHP loads with capacitance
+ranges). Every net that OpenRCX writes may carry coupling capacitors, which PARE refuses until
+Release 3, so the tests and the `reduce` bench ground each coupling capacitor at its own net's node
+in a copy (`benches/flow.py`). That is test code and not part of `pare`. The bench also writes a
+Verilog netlist of the fixture's instances with one module per level of hierarchy, so that OpenSTA
+links the same names.
+
+The `reduce` bench holds PARE's figures on the flow nets to OpenSTA's `read_spef -reduce` with the
+shipped Liberty and `set_load` of 5 fF on every output port, on both edges and both analyses, and
+reads the Tcl annotation back. Its figures from `python -m benches.reduce KIT` on 2026-12-21 (run R1)
+are below, in percent of OpenSTA's value.
+
+| Kit | Nets | c_near | r_pi | c_far | Elmore | Tcl read back | Pins with a range |
+|---|---|---|---|---|---|---|---|
+| sky130A | 5 | 7.4e-6 | 5.1e-6 | 6.6e-6 | 9.9e-6 | 5.1e-6 | 0 |
+| ihp-sg13g2 | 5 | 9.1e-6 | 3.6e-6 | 7.1e-6 | 1.0e-5 | 4.4e-6 | 10 |
+
+The same comparison on the whole files that the fixtures were cut from (run R2, `flow_figures` of
+`benches/reduce.py` given each whole file as its source, the same day) gave at most 1.9e-5% on every
+figure over the 504 nets of sky130hd and the 430 of ihp-sg13g2, with no OpenSTA message.
+
+### Speed
+
+`python -m benches.speed KIT FILE.spef` grounds the coupling capacitors of a flow SPEF, then times
+PARE's `read_spef` and `reduce_nets` of every net in process and OpenSTA's `read_spef -reduce` of
+the same file after its Liberty and netlist are read, one thread each, best of the repeats. It is a
+benchmark and no test is timed.
+
+| File | Nets | PARE read | PARE reduce | OpenSTA | Ratio | Run |
+|---|---|---|---|---|---|---|
+| gcd on sky130hd, `6_final.spef` | 504 | 30.9 ms | 37.5 ms | 25.2 ms | 2.7 | S1 |
+| gcd on ihp-sg13g2, `6_final.spef` | 430 | 23.5 ms | 43.3 ms | 18.6 ms | 3.6 | S1 |
+
+S1 is `python -m benches.speed` with `--repeats 7`, pinned to one core of the project's host with
+OMP_NUM_THREADS=1, on 2026-12-21. The reading alone takes longer than OpenSTA's read and reduction,
+so the goal of no slower than OpenSTA is not met, and `signoff/pending` says so.
 
 ## Driver cells
 
