@@ -45,7 +45,7 @@ def grounded(spef, order=None):
     if order is not None:
         by_name = {net.name: net for net in nets}
         missing = [name for name in order if name not in by_name]
-        if missing or len(order) != len(nets):
+        if missing or sorted(order) != sorted(by_name):
             raise FlowError(f"order {', '.join(order)} does not name each of the {len(nets)} nets once "
                             f"(not in the file: {', '.join(missing) or 'none'})")
         nets = [by_name[name] for name in order]

@@ -96,7 +96,8 @@ def run_copy(text, folder):
     except Exception as error:
         return "crash", f"{type(error).__name__}: {error}"
     found = outcome(status, out.getvalue(), err.getvalue())
-    return found, (err.getvalue() or out.getvalue()).strip().splitlines()[-1:] or [""]
+    last = (err.getvalue() or out.getvalue()).strip().splitlines()
+    return found, last[-1] if last else ""
 
 
 def main(argv=None):

@@ -258,8 +258,9 @@ def flow_figures(kit, folder, source=None, order=None, port_load=PORT_LOAD):
     names = [net.name for net in spef.nets]
     (folder / "run_flow.tcl").write_text(run_script("flow", "detailed.spef", liberty_path, names, spef.design,
                                                     port_load=port_load))
-    (folder / "run_tcl.tcl").write_text(run_script("tcl", FILES["tcl"], liberty_path, names, spef.design))
-    outputs = run_sta(folder, ["flow", "tcl"])
+    for form in ("tcl", "reduced"):
+        (folder / f"run_{form}.tcl").write_text(run_script(form, FILES[form], liberty_path, names, spef.design))
+    outputs = run_sta(folder, ["flow", "tcl", "reduced"])
     stored = {form: parse_report(form, text) for form, text in outputs.items()}
 
     rows = {}
@@ -274,6 +275,8 @@ def flow_figures(kit, folder, source=None, order=None, port_load=PORT_LOAD):
         rows[f"flow_{key}_pct"] = worst_pct(theirs[key], ours[key])
     rows["flow_readback_tcl_pct"] = max(readback_pct(reductions, stored["tcl"], edge, ANALYSES, spef.delimiter)
                                         for edge in EDGES)
+    rows["flow_readback_spef_rise_pct"] = readback_pct(reductions, stored["reduced"], "rise", ["max"],
+                                                       spef.delimiter)
     rows["flow_nets"] = len(reductions)
     rows["flow_range_pins"] = sum(1 for item in reductions for pin in item.pins[VIEWS[0]]
                                   if any(item.pins[(edge, "max")][pin] != item.pins[(edge, "min")][pin]

@@ -141,6 +141,8 @@ def test_grounded_order_must_name_each_net_once():
         grounded(spef, names[:-1])
     with pytest.raises(FlowError, match="does not name each"):
         grounded(spef, names + names[:1])
+    with pytest.raises(FlowError, match="does not name each"):
+        grounded(spef, names[:1] + names[:-1])
 
 
 def test_own_node_needs_a_placed_coupling():
@@ -194,6 +196,14 @@ def test_netlist_refuses_what_it_cannot_write():
     spef = parse_spef(HAND.replace("*I sub/u2:A I *D sky130_fd_sc_hd__inv_1",
                                    "*I sub/u2:A I *D sky130_fd_sc_hd__inv_2").replace("sub/u2", "sub/u1"))
     with pytest.raises(FlowError, match="instance sub/u1 is sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__inv_2"):
+        netlist(spef, "names")
+    spef = parse_spef(HAND.replace("*D_NET in ", "*D_NET sub/in ").replace("*P in I", "*I drv:Y O *D d")
+                      .replace("1 in sub/u2:A", "1 drv:Y sub/u2:A").replace("1 in 1.0", "1 drv:Y 1.0"))
+    with pytest.raises(FlowError, match="net sub/in lies in sub, but its pin drv:Y does not"):
+        netlist(spef, "names")
+    spef = parse_spef(HAND.replace("*D_NET in ", "*D_NET sub/pass_out_3_ ").replace("*P in I", "*I sub/d:Y O *D d")
+                      .replace("1 in sub/u2:A", "1 sub/d:Y sub/u2:A").replace("1 in 1.0", "1 sub/d:Y 1.0"))
+    with pytest.raises(FlowError, match="module hier_sub has wires and ports both named pass_out_3_"):
         netlist(spef, "names")
 
 
@@ -322,7 +332,8 @@ def test_elmore_reports_refused_nets_and_goes_on(refused_first, tmp_path, capsys
 
 # OPENSTA ON THE FLOW NETS
 
-FLOW_FIGURES = ("flow_c_near_pct", "flow_r_pi_pct", "flow_c_far_pct", "flow_elmore_pct", "flow_readback_tcl_pct")
+FLOW_FIGURES = ("flow_c_near_pct", "flow_r_pi_pct", "flow_c_far_pct", "flow_elmore_pct", "flow_readback_tcl_pct",
+                "flow_readback_spef_rise_pct")
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -203,13 +203,13 @@ links the same names.
 
 The `reduce` bench holds PARE's figures on the flow nets to OpenSTA's `read_spef -reduce` with the
 shipped Liberty and `set_load` of 5 fF on every output port, on both edges and both analyses, and
-reads the Tcl annotation back. Its figures from `python -m benches.reduce KIT` on 2026-12-21 (run R1)
-are below, in percent of OpenSTA's value.
+reads the Tcl annotation and the reduced SPEF back. Its figures from `python -m benches.reduce KIT`
+on 2026-12-21 (run R1) are below, in percent of OpenSTA's value.
 
-| Kit | Nets | c_near | r_pi | c_far | Elmore | Tcl read back | Pins with a range |
-|---|---|---|---|---|---|---|---|
-| sky130A | 5 | 7.4e-6 | 5.1e-6 | 6.6e-6 | 9.9e-6 | 5.1e-6 | 0 |
-| ihp-sg13g2 | 5 | 9.1e-6 | 3.6e-6 | 7.1e-6 | 1.0e-5 | 4.4e-6 | 10 |
+| Kit | Nets | c_near | r_pi | c_far | Elmore | Tcl read back | SPEF read back (rise, max) | Pins with a range |
+|---|---|---|---|---|---|---|---|---|
+| sky130A | 5 | 7.4e-6 | 5.1e-6 | 6.6e-6 | 9.9e-6 | 5.1e-6 | 6.7e-6 | 0 |
+| ihp-sg13g2 | 5 | 9.1e-6 | 3.6e-6 | 7.1e-6 | 1.0e-5 | 4.4e-6 | 9.1e-6 | 10 |
 
 The same comparison on the whole files that the fixtures were cut from (run R2, `flow_figures` of
 `benches/reduce.py` given each whole file as its source, the same day) gave at most 1.9e-5% on every
