@@ -143,9 +143,9 @@ M1 is `python -m benches.million` pinned to one core of an AMD EPYC host with OM
 driver pin (O'Brien and Savarino's match of three admittance moments) and a two-pole model at each
 load (the Pade [1/2] approximant of the transfer function, with a single pole at the Elmore delay
 where that is singular or its poles are not real and negative). Both are taken with the driver pin
-driven by an ideal source, so no driver resistance enters them and the command takes none. The
-moments of all nets of a file are summed at once over one forest with the pointer doubling of
-`pare/moments.py`.
+driven by an ideal source, so no driver resistance enters them and the command takes none. For each
+edge and analysis the moments of all nets of a file are summed at once over one forest with the
+pointer doubling of `pare/moments.py`.
 
 Every pi model and Elmore delay written for OpenSTA holds the load capacitance once, taken for each
 load as follows:
@@ -220,7 +220,9 @@ figure over the 504 nets of sky130hd and the 430 of ihp-sg13g2, with no OpenSTA 
 `python -m benches.speed KIT FILE.spef` grounds the coupling capacitors of a flow SPEF, then times
 PARE's `read_spef` and `reduce_nets` of every net in process and OpenSTA's `read_spef -reduce` of
 the same file after its Liberty and netlist are read, one thread each, best of the repeats. It is a
-benchmark and no test is timed.
+benchmark and no test is timed. The whole files are not committed. Each is the `6_final.spef` of
+`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/KIT/gcd/config.mk`, the run that the
+fixtures were cut from.
 
 | File | Nets | PARE read | PARE reduce | OpenSTA | Ratio | Run |
 |---|---|---|---|---|---|---|
