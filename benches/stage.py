@@ -10,7 +10,8 @@ from pathlib import Path
 from benches.compare import CASES, kit_cases
 from pare.cases import load_case
 from pare.ngspice import NgspiceError
-from pare.reference import STEP_LIMIT, ReferenceError, kit_references
+from pare.paths import PathError, stage_paths
+from pare.reference import STEP_LIMIT, ReferenceError, kit_gate, kit_references
 from pare.spef import read_spef
 from pare.stage import StageError, run_stage
 from pare.tree import build_tree
@@ -18,6 +19,7 @@ from pare.tree import build_tree
 WORKERS = 2
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 2e-12    # s
+PATH_BOUND = 0.10         # of the path delay, driver input to receiver output
 WORST_SHOWN = 5
 
 
@@ -31,6 +33,9 @@ class Row:
     slew: float           # s at the driver input
     model: float          # s, PARE's delay
     reference: float      # s, ngspice's
+    receiver: str = ""    # the receiver arc, on a path
+    relative: float = RELATIVE_BOUND
+    absolute: float = ABSOLUTE_BOUND
 
     @property
     def error(self):
@@ -38,20 +43,22 @@ class Row:
 
     @property
     def ratio(self):
-        return abs(self.error) / max(RELATIVE_BOUND * abs(self.reference), ABSOLUTE_BOUND)
+        return abs(self.error) / max(self.relative * abs(self.reference), self.absolute)
 
     @property
     def pct(self):
         return self.error / self.reference * 100.0
 
     def text(self):
-        return (f"{self.net} {self.node} ({self.arc}, {self.edge} output, {self.slew * 1e9:.4g} ns input): "
+        receiver = f" into {self.receiver}" if self.receiver else ""
+        return (f"{self.net} {self.node}{receiver} ({self.arc}, {self.edge} output, {self.slew * 1e9:.4g} ns input): "
                 f"PARE {self.model * 1e12:.2f} ps, ngspice {self.reference * 1e12:.2f} ps, "
                 f"{self.pct:+.2f}% ({self.error * 1e12:+.2f} ps), ratio {self.ratio:.3f}")
 
 
-def net_stages(name, tables_path, runs, role):
-    """Rows of one net, by both load models and at the driver pin, and the stage model's time."""
+def net_stages(name, tables_path, runs, role, senses=None, exact=True):
+    """Rows of one net, by both load models, at the driver pin and, given the arcs' senses, on each
+    driver-wire-receiver path, and the stage model's time."""
     with open(tables_path, "rb") as stream:
         saved = pickle.load(stream)
     setup = saved["plan"].setup
@@ -59,17 +66,49 @@ def net_stages(name, tables_path, runs, role):
     case = load_case(CASES / f"{name}.toml")
     tree = build_tree(read_spef(case.spef).nets[0], 1.0)
     arc = case.driver_arc.name
-    rows = {"two_pole": [], "exact": [], "pin": []}
+    rows = {"two_pole": [], "exact": [], "pin": [], "path": []}
     started = time.perf_counter()
     for (edge, slew), reference in runs.items():
         table = results[case.driver_arc].tables[edge]
         charges = {sink: results[receiver].charges[edge] for sink, receiver in case.receivers.items()}
-        stage = run_stage(tree, table, charges, slew, setup)
+        stage = run_stage(tree, table, charges, slew, setup, exact)
         for sink, measured in reference.sinks.items():
             rows["two_pole"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].delay, measured.delay))
-            rows["exact"].append(Row(name, role, arc, sink, edge, slew, stage.exact[sink].delay, measured.delay))
+            if exact:
+                rows["exact"].append(Row(name, role, arc, sink, edge, slew, stage.exact[sink].delay, measured.delay))
         rows["pin"].append(Row(name, role, arc, "driver pin", edge, slew, stage.pin.delay, reference.pin.delay))
+        if senses is not None:
+            for sink, path in stage_paths(stage, case.receivers, charges, senses, setup).items():
+                rows["path"].append(Row(name, role, arc, sink, edge, slew, path.delay, reference.receivers[sink].delay,
+                                        path.receiver.name, PATH_BOUND, 0.0))
     return rows, time.perf_counter() - started
+
+
+def run_nets(kit, exact=True, paths=False):
+    """Rows of every net of the kit at the gate's slews, with the reference runs and the time taken."""
+    build = Path("build")
+    tables = build / "drivers" / f"{kit}.pickle"
+    if not tables.is_file():
+        raise SystemExit(f"{kit}: {tables} is missing; run pare characterise --kit {kit} first")
+    try:
+        _, _, slews, nets = kit_references(kit, CASES, build, WORKERS, STEP_LIMIT)
+    except (NgspiceError, ReferenceError) as error:
+        raise SystemExit(f"{kit}: {error}") from None
+    roles = {row["name"]: row["role"] for row in kit_cases([kit], "stage")}
+    senses = kit_gate(kit)[0] if paths else None
+
+    started = time.perf_counter()
+    os.environ["OMP_NUM_THREADS"] = "1"
+    with ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("spawn")) as pool:
+        futures = [pool.submit(net_stages, net.net, tables, net.runs, roles[net.net], senses, exact) for net in nets]
+        try:
+            outcomes = [future.result() for future in futures]
+        except (StageError, PathError, KeyError) as error:
+            raise SystemExit(f"{kit}: {error}") from None
+    seconds = time.perf_counter() - started
+    rows = {kind: [row for outcome, _ in outcomes for row in outcome[kind]] for kind in ("two_pole", "exact", "pin",
+                                                                                         "path")}
+    return rows, slews, nets, outcomes, seconds
 
 
 def summary(label, rows):
@@ -83,28 +122,9 @@ def summary(label, rows):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     kit = kit_cases(argv, "stage")[0]["kit"]
-    build = Path("build")
-    tables = build / "drivers" / f"{kit}.pickle"
-    if not tables.is_file():
-        raise SystemExit(f"stage: {tables} is missing; run pare characterise --kit {kit} first")
-    try:
-        _, _, slews, nets = kit_references(kit, CASES, build, WORKERS, STEP_LIMIT)
-    except (NgspiceError, ReferenceError) as error:
-        raise SystemExit(f"stage: {error}") from None
-    roles = {row["name"]: row["role"] for row in kit_cases([kit], "stage")}
+    rows, slews, nets, outcomes, seconds = run_nets(kit)
     session = {net.net: net.seconds / max(1, len(net.runs)) for net in nets}
 
-    started = time.perf_counter()
-    os.environ["OMP_NUM_THREADS"] = "1"
-    with ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("spawn")) as pool:
-        futures = [pool.submit(net_stages, net.net, tables, net.runs, roles[net.net]) for net in nets]
-        try:
-            outcomes = [future.result() for future in futures]
-        except (StageError, KeyError) as error:
-            raise SystemExit(f"stage: {error}") from None
-    seconds = time.perf_counter() - started
-
-    rows = {kind: [row for outcome, _ in outcomes for row in outcome[kind]] for kind in ("two_pole", "exact", "pin")}
     unseen = {kind: [row for row in rows[kind] if row.role == "unseen"] for kind in rows}
     fit = {kind: [row for row in rows[kind] if row.role == "fit"] for kind in rows}
 
