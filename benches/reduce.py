@@ -14,7 +14,7 @@ from pare.cli import main as pare_main
 from pare.kits import KitError
 from pare.liberty import LibertyError, kit_liberty, pin_loads
 from pare.spef import Capacitor, Net, Spef, SpefError, last_delimiter, read_spef, write_spef
-from pare.sta import ANALYSES, EDGES, VIEWS, read_liberty_pins, reduce_nets
+from pare.sta import ANALYSES, EDGES, VIEWS, NetReductions, read_liberty_pins, reduce_nets
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -36,8 +36,9 @@ READS = {
     "reduced": "read_spef {path}",
     "tcl": "source {path}",
     "flow": "read_spef -reduce {path}",
+    "dnet": "read_spef -reduce -pin_cap_included {path}",
 }
-FILES = {"detailed": "pins.spef", "reduced": "reduced.spef", "tcl": "annotation.tcl"}
+FILES = {"detailed": "pins.spef", "reduced": "reduced.spef", "tcl": "annotation.tcl", "dnet": "reduced_dnet.spef"}
 
 
 class BenchError(Exception):
@@ -200,6 +201,20 @@ def readback_pct(reductions, stored, edge, analyses, delimiter=":"):
     return max(worst_pct(theirs[key], ours[key]) for key in ours)
 
 
+def carried(reductions):
+    """The reductions with the one model that a reduced SPEF holds under every edge and analysis."""
+    return [NetReductions(item.net, item.cell, dict.fromkeys(VIEWS, item.spef_model), item.pins)
+            for item in reductions]
+
+
+def dnet_rows(reductions, stored, delimiter=":"):
+    """The *D_NET read back against the model it holds, and against PARE's model of each edge."""
+    rows = {"dnet_pct": max(readback_pct(carried(reductions), stored, edge, ANALYSES, delimiter) for edge in EDGES)}
+    for edge in EDGES:
+        rows[f"dnet_{edge}_pct"] = readback_pct(reductions, stored, edge, ANALYSES, delimiter)
+    return rows
+
+
 def spread(reduction):
     """Ratio of the larger pi capacitance to the smaller."""
     low, high = sorted((reduction.pi.c_near, reduction.pi.c_far))
@@ -218,7 +233,7 @@ def figures(nets, pins, reductions, stored):
     rows["readback_tcl_rise_pct"] = readback_pct(reductions, stored["tcl"], "rise", ["max", "min"])
     rows["readback_tcl_fall_pct"] = readback_pct(reductions, stored["tcl"], "fall", ["max", "min"])
     rows["readback_spef_rise_pct"] = readback_pct(reductions, stored["reduced"], "rise", ["max"])
-    rows["readback_spef_fall_pct"] = readback_pct(reductions, stored["reduced"], "fall", ["max"])
+    rows.update({f"readback_{key}": value for key, value in dnet_rows(reductions, stored["dnet"]).items()})
     rows["asymmetric_nets"] = sum(1 for item in reductions if spread(item.spef_model) > 2.0)
 
     # total load at each driver, both edges
@@ -250,17 +265,17 @@ def flow_figures(kit, folder, source=None, order=None, port_load=PORT_LOAD):
     log = io.StringIO()
     with contextlib.redirect_stdout(log):
         status = pare_main(["reduce", str(folder / "detailed.spef"), "-o", str(folder / FILES["reduced"]),
-                            "--tcl", str(folder / FILES["tcl"]), "--liberty", str(liberty_path),
-                            "--port-load", repr(port_load)])
+                            "--tcl", str(folder / FILES["tcl"]), "--dnet", str(folder / FILES["dnet"]),
+                            "--liberty", str(liberty_path), "--port-load", repr(port_load)])
     if status != 0:
         raise BenchError(f"pare reduce of the flow nets exited with status {status}:\n{log.getvalue()}")
 
     names = [net.name for net in spef.nets]
     (folder / "run_flow.tcl").write_text(run_script("flow", "detailed.spef", liberty_path, names, spef.design,
                                                     port_load=port_load))
-    for form in ("tcl", "reduced"):
+    for form in ("tcl", "reduced", "dnet"):
         (folder / f"run_{form}.tcl").write_text(run_script(form, FILES[form], liberty_path, names, spef.design))
-    outputs = run_sta(folder, ["flow", "tcl", "reduced"])
+    outputs = run_sta(folder, ["flow", "tcl", "reduced", "dnet"])
     stored = {form: parse_report(form, text) for form, text in outputs.items()}
 
     rows = {}
@@ -277,15 +292,20 @@ def flow_figures(kit, folder, source=None, order=None, port_load=PORT_LOAD):
                                         for edge in EDGES)
     rows["flow_readback_spef_rise_pct"] = readback_pct(reductions, stored["reduced"], "rise", ["max"],
                                                        spef.delimiter)
+    rows.update({f"flow_readback_{key}": value
+                 for key, value in dnet_rows(reductions, stored["dnet"], spef.delimiter).items()})
     rows["flow_nets"] = len(reductions)
     rows["flow_range_pins"] = sum(1 for item in reductions for pin in item.pins[VIEWS[0]]
                                   if any(item.pins[(edge, "max")][pin] != item.pins[(edge, "min")][pin]
                                          for edge in EDGES))
     messages = [(f"flow {form}", line) for form, text in outputs.items() for line in text.splitlines()
                 if MESSAGE.match(line)]
+    views = [f"{edge} {analysis} {readback_pct(reductions, stored['dnet'], edge, [analysis], spef.delimiter):.3g}%"
+             for edge, analysis in VIEWS]
     notes = [f"# flow nets of {source.name}, coupling grounded at each net's own node, {liberty_path.name}, "
              f"set_load {port_load * 1e15:g} fF at every output port",
-             "# flow nets: " + ", ".join(f"{item.net} ({item.cell})" for item in reductions)]
+             "# flow nets: " + ", ".join(f"{item.net} ({item.cell})" for item in reductions),
+             "# flow nets, reduced *D_NET read back: " + ", ".join(views)]
     return rows, messages, notes
 
 
@@ -317,7 +337,8 @@ def main(argv=None):
     log = io.StringIO()
     with contextlib.redirect_stdout(log):
         status = pare_main(["reduce", str(folder / "wire.spef"), "-o", str(folder / FILES["reduced"]),
-                            "--tcl", str(folder / FILES["tcl"]), "--liberty", str(liberty_path)])
+                            "--tcl", str(folder / FILES["tcl"]), "--dnet", str(folder / FILES["dnet"]),
+                            "--liberty", str(liberty_path)])
     if status != 0:
         raise BenchError(f"pare reduce exited with status {status}:\n{log.getvalue()}")
 
@@ -352,13 +373,15 @@ def main(argv=None):
     print("# load models over both edges: " + ", ".join(f"{kind} {count}" for kind, count in counts.items()))
     print(f"# the larger pi capacitance is {min(spreads):.3g} to {max(spreads):.3g} times the smaller")
     print("# OpenSTA's reduction is read with read_spef -reduce -pin_cap_included and compared on rise and max")
-    print("# OpenSTA stores the reduced SPEF under rise and max only, so readback_spef_fall_pct is expected at 100")
+    print("# OpenSTA stores the *R_NET under rise and max only, so it is read back there alone")
+    print("# the *D_NET holds the pins of rise and max, and OpenSTA reduces it with read_spef -reduce "
+          "-pin_cap_included for both edges and both analyses")
     for line in flow_notes:
         print(line)
     print("# the flow nets are compared on both edges and both analyses, OpenSTA reading them with read_spef -reduce")
     for form, line in messages:
         print(f"# sta {form}: {line}")
-    print(f"# the three sta runs took {sta_seconds:.1f} s in parallel with one thread each, "
+    print(f"# the {len(FILES)} sta runs took {sta_seconds:.1f} s in parallel with one thread each, "
           f"and the bench {time.perf_counter() - started:.1f} s")
     for key, value in rows.items():
         print(f"{key} = {value:.6g}")

@@ -31,9 +31,9 @@ Findings of the plan review
        line to its closed form (C/6, 12R/25, 5C/6 in the limit), the ``reduce`` rows of both net
        configurations read every written file back on the 62 nets of each kit, whose pi capacitances
        differ by 2.1 to 167 times on sky130A and 2.78 to 258 times on ihp-sg13g2 (as the bench prints
-       them), and the fault ``pi_swapped`` fails ``reduce_opensta_c_near`` in both. A reduced SPEF is read by OpenSTA 3.1.0 on the
-       rising edge only, so ``reduce_readback_spef_fall`` stands in ``signoff/pending`` and the Tcl
-       annotation, which covers both edges, is written beside every reduced SPEF.
+       them), and the fault ``pi_swapped`` fails ``reduce_opensta_c_near`` in both. OpenSTA 3.1.0 keeps
+       an ``*R_NET`` on the rising edge only, so the Tcl annotation, which covers both edges, is written
+       beside every reduced SPEF (row S2).
    * - R2
      - ``read_spef -reduce`` adds the shipped Liberty pin capacitance at each load, which moved the far
        capacitance of a 1 mm net by 7.4%.
@@ -213,9 +213,14 @@ rule is written into its row of ``signoff/pending``.
        min analysis saw pin capacitance on both edges. The Tcl annotation (``sta::set_pi_model`` and
        ``sta::set_elmore`` without ``-min`` or ``-max``) set all four and matched the detailed net within
        0.1%.
-     - Built as the rule says. Both edges are read back from the reduced SPEF, the falling edge stands
-       in ``signoff/pending`` as ``pare_sky130:spec:reduce_readback_spef_fall`` (100%), ``pare reduce``
-       always writes the Tcl file beside the SPEF, and the SPEF's header comment says OpenSTA needs it.
+     - Built, and open where the Liberty's pins differ between the edges. ``pare reduce`` always writes
+       the Tcl file beside the SPEF, and each SPEF's header comment says OpenSTA needs it. ``--dnet``
+       writes the pi model as a ``*D_NET`` that OpenSTA reduces itself on both edges, and the ``reduce``
+       rows ``reduce_readback_dnet`` and ``reduce_flow_readback_dnet`` hold that reduction to the written
+       model on both edges and both analyses. The network holds the pins of rise and max, so
+       ``reduce_readback_dnet_fall`` stands in ``signoff/pending`` at 1.49% on sky130A (run R3 of the
+       README), and the flow rows at 7.37% falling on sky130A and 11.9% falling and 36.6% at min on
+       ihp-sg13g2. ``tests/test_sta.py`` reads every written file back in OpenSTA with no warning.
    * - S3
      - The sink and path gates name no input slew, so a bench at one easy characterised slew meets
        them while an interpolated or the slowest slew is never compared with ngspice.
@@ -252,7 +257,11 @@ Findings of the review of stages, paths and SDF
      - OpenSTA reads an SDF triple ``(:v:)`` with no warning and annotates nothing.
      - serious
      - All three fields written, and a read-back row counts the annotated arcs.
-     - Open, step 6 (``pare:unbuilt:sta_sky130``).
+     - Closed. ``pare/sdf.py`` writes every value in all three fields. The ``sta_sky130_annotated``
+       and ``sta_ihp_annotated`` rows count the arcs that ``report_annotated_delay`` finds annotated
+       against those written, and ``tests/test_sdf.py``
+       (``test_a_typ_only_triple_annotates_nothing_and_fails_the_row``) reads the same file with
+       ``(:v:)`` triples, finds nothing annotated and no warning, so the row's count fails.
    * - R18
      - The ``ceff_total`` fault barely moves the gated sink delays, because the kit drivers' resistance
        is far above the wires'.
@@ -288,7 +297,10 @@ Findings of the review of stages, paths and SDF
        input edge is swapped on an inverting arc.
      - minor
      - SDF values written by output edge, checked on one inverting arc.
-     - Open, step 6 (``pare:unbuilt:sta_sky130``).
+     - Closed. ``pare/sdf.py`` keys every value by the output edge, ``tests/test_sdf.py``
+       (``test_iopath_is_keyed_by_the_output_edge_in_all_three_fields``) holds the order on nor2_2,
+       and the ``sta_sky130_inverting`` and ``sta_ihp_inverting`` rows hold the values that
+       ``report_dcalc`` shows annotated on an inverting driver, both edges, to the written ones.
    * - R23
      - One Ceff put far sinks behind buf_8 up to 2.9 times the bound early.
      - serious

@@ -110,7 +110,8 @@ def elmore(args):
 
 
 def reduction(args):
-    from pare.spef import write_reduced_spef
+    from pare.reduce import ReduceError, pi_network
+    from pare.spef import write_reduced_dnet, write_reduced_spef
     from pare.sta import read_liberty_pins, reduce_nets, write_tcl
 
     if args.port_load is not None and args.pin_cap_included:
@@ -120,6 +121,19 @@ def reduction(args):
     spef = read_spef(args.spef)
     liberty = read_liberty_pins(args.liberty, spef) if args.liberty else None
     reductions, refusals = reduce_nets(spef, liberty, args.pin_cap_included, args.port_load)
+
+    # a net that the *D_NET form can't hold is left out of every file
+    networks = {}
+    if args.dnet:
+        kept = []
+        for item in reductions:
+            try:
+                networks[item.net] = pi_network(item.spef_model)
+                kept.append(item)
+            except ReduceError as refusal:
+                refusals.append(str(refusal))
+        reductions = kept
+
     for refusal in refusals:
         print(f"refused: {refusal}")
     if not reductions:
@@ -129,6 +143,10 @@ def reduction(args):
     nets = [(item.spef_model, item.cell) for item in reductions]
     write_reduced_spef(spef.design, nets, args.output, spef.divider, spef.delimiter, spef.bus_delimiter)
     write_tcl(reductions, args.tcl, spef.delimiter, spef.divider)
+    if args.dnet:
+        pins = {net.name: net.pins for net in spef.nets}
+        write_reduced_dnet(spef.design, [(networks[item.net], pins[item.net]) for item in reductions], args.dnet,
+                           spef.divider, spef.delimiter, spef.bus_delimiter)
 
     print(f"{'net':<24} {'edge/analysis':<20} {'c_near_fF':>12} {'r_pi_ohm':>12} {'c_far_fF':>12} {'loads':>24}")
     for item in reductions:
@@ -138,7 +156,8 @@ def reduction(args):
             kinds = " ".join(f"{kind} {count}" for kind, count in reduced.counts().items() if count)
             print(f"{item.net:<24} {served:<20} {pi.c_near * 1e15:12.6g} {pi.r_pi:12.6g} {pi.c_far * 1e15:12.6g} "
                   f"{kinds:>24}")
-    print(f"{len(reductions)} nets reduced, {len(refusals)} refused; wrote {args.output} and {args.tcl}")
+    written = [args.output, args.tcl] + ([args.dnet] if args.dnet else [])
+    print(f"{len(reductions)} nets reduced, {len(refusals)} refused; wrote {', '.join(written[:-1])} and {written[-1]}")
     return 1 if refusals else 0
 
 
@@ -209,6 +228,8 @@ def main(argv=None):
     reduced.add_argument("spef")
     reduced.add_argument("-o", "--output", required=True, help="reduced SPEF (*R_NET) to write")
     reduced.add_argument("--tcl", required=True, help="OpenSTA annotation to write")
+    reduced.add_argument("--dnet", help="reduced SPEF of pi networks (*D_NET) to write, which OpenSTA reads with "
+                                        "read_spef -pin_cap_included on both edges")
     reduced.add_argument("--port-load", type=float, metavar="FARADS",
                          help="capacitance of every top-level output port that loads a net, as OpenSTA's "
                               "set_load; without it such a net is refused")

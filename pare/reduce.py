@@ -297,3 +297,88 @@ def with_pin_capacitance(tree, values):
     for i, value in pin_indices(tree, values):
         loaded.capacitance[i] += value
     return loaded
+
+
+# PI NETWORK
+
+LOAD_SHARE = 0.01            # of the pi model's slack, spread over the loads as their capacitance
+BARE_LOAD_RESISTANCE = 1.0   # ohm, to a load at zero Elmore delay, which carries no capacitance
+
+
+@dataclass(frozen=True)
+class NetworkLoad:
+    name: str
+    at_far: bool         # hangs from the far node, else from the driver pin
+    resistance: float    # ohm
+    capacitance: float   # farad at the load pin
+
+
+@dataclass(frozen=True)
+class PiNetwork:
+    net: str
+    driver: str
+    near: float          # farad at the driver pin
+    r_pi: float          # ohm, driver pin to the far node
+    far: float           # farad at the far node, none without r_pi
+    loads: tuple         # NetworkLoad, in the order of the reduction's loads
+
+
+def pi_network(reduction):
+    """RC tree of the pi model with a branch to every load, with the pi model's y1, y2 and y3 at the
+    driver pin and the reduction's Elmore delay at each load.
+
+    A node at Elmore delay T adds C, C T and C T^2 to y1, -y2 and y3, so the far node's delay and the
+    near and far capacitances are solved from what the loads' own capacitances leave of the moments.
+    """
+    pi, net = reduction.pi, reduction.net
+    for load in reduction.loads:
+        if not (math.isfinite(load.elmore) and load.elmore >= 0.0):
+            raise ReduceError(net, f"load {load.name} has an Elmore delay of {load.elmore!r} s")
+    lumped = pi.r_pi == 0.0 or pi.c_far == 0.0
+    if lumped or pi.c_near <= PIN_RTOL * pi.total:
+        return bare_network(reduction, lumped)
+
+    # The loads' capacitances take LOAD_SHARE of the slack c_near c_far X^2 of the Cauchy-Schwarz bound
+    # y2^2 <= y1 y3 to first order, so at least 1 - LOAD_SHARE of the near capacitance is left.
+    delay = pi.r_pi * pi.c_far
+    slack = pi.c_near * pi.c_far * delay * delay
+    count = len(reduction.loads)
+    caps = []
+    for load in reduction.loads:
+        weight = pi.c_far * (delay - load.elmore) ** 2 + pi.c_near * load.elmore ** 2
+        caps.append(0.0 if load.elmore == 0.0 else LOAD_SHARE * min(slack / weight, pi.c_far) / count)
+
+    # far node from what the loads leave
+    first = pi.c_far * delay - sum(c * load.elmore for c, load in zip(caps, reduction.loads))
+    second = pi.c_far * delay * delay - sum(c * load.elmore ** 2 for c, load in zip(caps, reduction.loads))
+    far_delay = second / first
+    far = first * first / second
+
+    loads = []
+    for c, load in zip(caps, reduction.loads):
+        if load.elmore == 0.0:
+            loads.append(NetworkLoad(load.name, False, BARE_LOAD_RESISTANCE, 0.0))
+        elif load.elmore > far_delay:
+            loads.append(NetworkLoad(load.name, True, (load.elmore - far_delay) / c, c))
+        else:
+            loads.append(NetworkLoad(load.name, False, load.elmore / c, c))
+    far_total = far + sum(load.capacitance for load in loads if load.at_far)
+    return PiNetwork(net, reduction.driver, pi.total - sum(caps) - far, far_delay / far_total, far, tuple(loads))
+
+
+def bare_network(reduction, lumped):
+    """Network of a pi model whose capacitance all sits at one Elmore delay, the driver pin's or the far
+    node's, with every load on a branch without capacitance at that same delay."""
+    pi, net = reduction.pi, reduction.net
+    delay = 0.0 if lumped else pi.r_pi * pi.c_far
+    loads = []
+    for load in reduction.loads:
+        at_far = delay > 0.0 and abs(load.elmore - delay) <= PIN_RTOL * delay
+        if not (at_far or load.elmore == 0.0):
+            raise ReduceError(net, f"load {load.name} has an Elmore delay of {load.elmore:.6g} s, while the pi "
+                                   f"model ({pi.c_near:.6g} F, {pi.r_pi:.6g} ohm, {pi.c_far:.6g} F) holds all its "
+                                   f"capacitance at {delay:.6g} s, so no branch to the load can give that delay")
+        loads.append(NetworkLoad(load.name, at_far, BARE_LOAD_RESISTANCE, 0.0))
+    if lumped:
+        return PiNetwork(net, reduction.driver, pi.total, 0.0, 0.0, tuple(loads))
+    return PiNetwork(net, reduction.driver, pi.c_near, pi.r_pi, pi.c_far, tuple(loads))

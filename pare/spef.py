@@ -540,15 +540,17 @@ class SpefReader:
         ids.add(token)
         return token
 
-    def value(self, token, kind):
-        if not token.strip(NUMBER_CHARACTERS):
-            try:
-                value = float(token)
-            except ValueError:
-                value = math.nan
-            if math.isfinite(value):
-                return self.scaled(value, kind)
-        return self.scaled(self.numbers([token], 1)[0], kind)
+    def element_value(self, token, kind, scale):
+        """A plain finite number scaled as scaled() would, and any other token through numbers() for its
+        triplet or its error."""
+        try:
+            value = float(token)
+        except ValueError:
+            value = math.nan
+        if token.strip(NUMBER_CHARACTERS) or not math.isfinite(value):
+            return self.scaled(self.numbers([token], 1)[0], kind)
+        multiplier, power, divide = scale
+        return value * multiplier / power if divide else value * multiplier * power
 
     def scale_of(self, kind):
         """(multiplier, power of ten, divide) with which scaled() turns a value of the file into SI."""
@@ -556,15 +558,13 @@ class SpefReader:
         return multiplier, 10.0 ** abs(exponent), exponent < 0
 
     # Each *CAP and *RES section is read in one pass, up to the next line that starts with a keyword.
-    # A value that is a plain finite number is scaled here as scaled() would, and any other goes
-    # through value() for its triplet or its error.
 
     def cap_section(self, lines, start):
         capacitors = self.net.capacitors
         ids = self.element_ids["*CAP"]
         nodes = self.net_nodes
         resolved = self.resolved
-        multiplier, power, divide = self.scale_of("C")
+        scale = self.scale_of("C")
         for i in range(start, len(lines)):
             tokens = lines[i].split()
             if not tokens:
@@ -579,15 +579,7 @@ class SpefReader:
             if name in ids or not is_index(name):
                 self.element_id(name, "*CAP")
             ids.add(name)
-            token = tokens[-1]
-            try:
-                value = float(token)
-            except ValueError:
-                value = math.nan
-            if token.strip(NUMBER_CHARACTERS) or not math.isfinite(value):
-                value = self.value(token, "C")
-            else:
-                value = value * multiplier / power if divide else value * multiplier * power
+            value = self.element_value(tokens[-1], "C", scale)
             node1 = resolved.get(tokens[1]) or self.resolve(tokens[1])
             if count == 3:
                 if node1 not in nodes:
@@ -603,7 +595,7 @@ class SpefReader:
         ids = self.element_ids["*RES"]
         nodes = self.net_nodes
         resolved = self.resolved
-        multiplier, power, divide = self.scale_of("R")
+        scale = self.scale_of("R")
         for i in range(start, len(lines)):
             tokens = lines[i].split()
             if not tokens:
@@ -617,15 +609,7 @@ class SpefReader:
             if name in ids or not is_index(name):
                 self.element_id(name, "*RES")
             ids.add(name)
-            token = tokens[3]
-            try:
-                value = float(token)
-            except ValueError:
-                value = math.nan
-            if token.strip(NUMBER_CHARACTERS) or not math.isfinite(value):
-                value = self.value(token, "R")
-            else:
-                value = value * multiplier / power if divide else value * multiplier * power
+            value = self.element_value(tokens[3], "R", scale)
             node1 = resolved.get(tokens[1]) or self.resolve(tokens[1])
             node2 = resolved.get(tokens[2]) or self.resolve(tokens[2])
             if node1 not in nodes:
@@ -819,3 +803,58 @@ def per_time_unit(value):
     if not math.isfinite(scaled):
         raise ValueError(f"{value!r} cannot be written to SPEF")
     return repr(scaled)
+
+
+# REDUCED NETWORK WRITER
+
+NETWORK_NOTES = [
+    "// Each *D_NET is the pi model of its net, C2 at the driver pin and C1 at node NET:1, with a",
+    "// resistor to each load pin and a small capacitance there that sets the load's Elmore delay.",
+    "// The first three admittance moments at the driver pin are those of the pi model, so OpenSTA's",
+    "// own reduction gives back the pi model and every Elmore delay on both edges.",
+    "// The capacitances hold the receiver pins and output port loads of the rising edge and the max",
+    "// analysis, with the top of rise_capacitance_range where the Liberty gives one, and every edge and",
+    "// analysis sees that network, so the Tcl annotation written beside this file must be sourced",
+    "// where the pins differ on the falling edge or for min.",
+    "// Read the file with read_spef -pin_cap_included, and set no load on an output port that these",
+    "// nets reach, because OpenSTA would add either to the pins held here.",
+]
+
+
+def write_reduced_dnet(design, networks, path, divider="/", delimiter=":", bus_delimiter="[ ]") -> None:
+    text = format_reduced_dnet(design, networks, divider, delimiter, bus_delimiter)
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(text)
+
+
+def format_reduced_dnet(design, networks, divider="/", delimiter=":", bus_delimiter="[ ]") -> str:
+    """*D_NET text of (PiNetwork, pins) pairs, the pins being the *CONN of each net."""
+    header = Spef(design, {}, divider, delimiter, bus_delimiter, header={"*DESIGN_FLOW": ["PIN_CAP INPUT_ONLY"]})
+    lines = header_lines(header) + [""] + NETWORK_NOTES
+    for network, pins in networks:
+        lines += [""] + net_lines(network_net(network, pins, delimiter))
+    return "\n".join(lines) + "\n"
+
+
+def network_net(network, pins, delimiter=":"):
+    """Net of a PiNetwork, its far node NET:1 and its *CONN the given pins without *L."""
+    names = {pin.name for pin in pins}
+    wanted = {network.driver} | {load.name for load in network.loads}
+    if names != wanted or len(names) != len(pins):
+        listed = ", ".join(pin.name for pin in pins) or "none"
+        raise ValueError(f"net {network.net}: the pins {listed} are not its driver {network.driver} and its "
+                         f"{len(network.loads)} loads")
+
+    far = f"{network.net}{delimiter}1"
+    capacitors = [Capacitor("1", network.driver, None, network.near)]
+    resistors = []
+    if network.r_pi > 0.0:
+        capacitors.append(Capacitor("2", far, None, network.far))
+        resistors.append(Resistor("1", network.driver, far, network.r_pi))
+    for load in network.loads:
+        if load.capacitance > 0.0:
+            capacitors.append(Capacitor(str(len(capacitors) + 1), load.name, None, load.capacitance))
+        parent = far if load.at_far else network.driver
+        resistors.append(Resistor(str(len(resistors) + 1), parent, load.name, load.resistance))
+    written = [Pin(pin.name, pin.kind, pin.direction, None, pin.cell) for pin in pins]
+    return Net(network.net, sum(capacitor.value for capacitor in capacitors), written, capacitors, resistors)

@@ -6,7 +6,7 @@ import pytest
 
 from benches.flow import (FIXTURE_FILES, FIXTURES, PORT_LOAD, FlowError, bus_bit, grounded, hierarchy, netlist,
                           own_node, verilog_name)
-from benches.reduce import flow_figures
+from benches.reduce import FILES, flow_figures, parse_report, run_script, run_sta
 from pare.cli import main as pare_main
 from pare.liberty import kit_liberty
 from pare.spef import Capacitor, parse_spef, read_spef, write_spef
@@ -333,7 +333,7 @@ def test_elmore_reports_refused_nets_and_goes_on(refused_first, tmp_path, capsys
 # OPENSTA ON THE FLOW NETS
 
 FLOW_FIGURES = ("flow_c_near_pct", "flow_r_pi_pct", "flow_c_far_pct", "flow_elmore_pct", "flow_readback_tcl_pct",
-                "flow_readback_spef_rise_pct")
+                "flow_readback_spef_rise_pct", "flow_readback_dnet_pct")
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -364,3 +364,22 @@ def test_opensta_finds_every_escaped_pin(order, tmp_path):
     tcl = (tmp_path / "run" / "annotation.tcl").read_text()
     for path in ("{dpath.q[3]$_DFF_P_/Q}", "{esc\\/slash/A}", "sub/u1/A", "{out[3]}", "drvr_pin in]"):
         assert path in tcl
+
+
+
+def test_opensta_adds_set_load_to_a_dnet_read_with_pin_cap_included(tmp_path):
+    # the *D_NET holds the output port's load already, so the file's note asks for no set_load on the port
+    shipped_liberty("sky130A")
+    path = tmp_path / "names.spef"
+    path.write_text(HAND)
+    folder = tmp_path / "run"
+    rows, messages, _ = flow_figures("sky130A", folder, source=path, order=["out[3]", "in"])
+    assert messages == [] and rows["flow_readback_dnet_pct"] < 1e-4
+
+    written = parse_report("dnet", (folder / "dnet.log").read_text())
+    liberty = kit_liberty("sky130A")[0].path
+    script = run_script("dnet", FILES["dnet"], liberty, ["out[3]", "in"], "names", port_load=PORT_LOAD)
+    (folder / "run_dnet.tcl").write_text(script)
+    loaded = parse_report("dnet", run_sta(folder, ["dnet"])["dnet"])
+    key = ("dpath.q[3]$_DFF_P_/Q", "rise", "max")
+    assert loaded["pi"][key][1] > 1.1 * written["pi"][key][1]

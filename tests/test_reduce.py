@@ -5,8 +5,9 @@ import pytest
 from scipy import signal
 
 from conftest import make_tree, random_tree
-from pare.reduce import (PIN_RTOL, LoadModel, PiModel, ReduceError, load_model, pi_model, pin_indices, reduce_tree,
-                         reduce_trees, with_pin_capacitance)
+from pare.reduce import (BARE_LOAD_RESISTANCE, LOAD_SHARE, PIN_RTOL, LoadModel, NetworkLoad, PiModel, ReduceError,
+                         Reduction, load_model, pi_model, pi_network, pin_indices, reduce_tree, reduce_trees,
+                         with_pin_capacitance)
 from pare.step import step_response
 
 
@@ -307,3 +308,122 @@ def test_pi_resistance_that_overflows_is_refused():
         pi_model(2e-5, -1e150, 1e305)
     with pytest.raises(ReduceError, match="far capacitance of inf"):
         pi_model(1e-15, -1e-24, 0.0)
+
+
+# PI NETWORK
+
+def network_moments(network):
+    """y1, -y2 and y3 at the driver pin, node by node as C, C T and C T^2, and the Elmore delay of each load."""
+    far_delay = network.r_pi * (network.far + sum(load.capacitance for load in network.loads if load.at_far))
+    delays = [(far_delay if load.at_far else 0.0) + load.resistance * load.capacitance for load in network.loads]
+    nodes = [(network.near, 0.0), (network.far, far_delay)]
+    nodes += [(load.capacitance, delay) for load, delay in zip(network.loads, delays)]
+    return [sum(c * t ** k for c, t in nodes) for k in range(3)], delays
+
+
+def one_pole(name, elmore):
+    return LoadModel(name, elmore, "one_pole", (), ())
+
+
+def test_pi_network_by_hand():
+    # In fF, kohm and ps: pi 1, 1, 4 with X = 4 and a slack of 1 * 4 * 16 = 64. The far load (T = 8) has
+    # a weight of 4 * 16 + 64 = 128 and takes 0.01 * 64 / 128 / 2 = 0.0025 fF. The near one (T = 2) has
+    # 4 * 4 + 4 = 20 and takes 0.01 * 3.2 / 2 = 0.016 fF. They leave 16 - 0.02 - 0.032 = 15.948 of -y2
+    # and 64 - 0.16 - 0.064 = 63.776 of y3 to the near and far capacitances.
+    reduction = Reduction("n1", "u0:Y", PiModel(1e-15, 1e3, 4e-15),
+                          [one_pole("u1:A", 8e-12), one_pole("u2:A", 2e-12)])
+    network = pi_network(reduction)
+    far_delay, far = 63.776 / 15.948, 15.948 ** 2 / 63.776
+    far_load, near_load = network.loads
+
+    assert (far_load.at_far, near_load.at_far) == (True, False)
+    assert far_load.capacitance == pytest.approx(0.0025e-15, rel=1e-12)
+    assert near_load.capacitance == pytest.approx(0.016e-15, rel=1e-12)
+    assert far_load.resistance == pytest.approx((8 - far_delay) / 0.0025 * 1e3, rel=1e-12)
+    assert near_load.resistance == pytest.approx(125e3, rel=1e-12)
+    assert network.far == pytest.approx(far * 1e-15, rel=1e-12)
+    assert network.near == pytest.approx((5 - 0.0185 - far) * 1e-15, rel=1e-12)
+    assert network.r_pi == pytest.approx(far_delay / (far + 0.0025) * 1e3, rel=1e-12)
+
+    moments, delays = network_moments(network)
+    assert moments == pytest.approx([5e-15, 16e-27, 64e-39], rel=1e-12)
+    assert delays == pytest.approx([8e-12, 2e-12], rel=1e-12)
+
+
+def test_pi_network_load_capacitance_is_capped_at_the_far_capacitance():
+    # In fF, kohm and ps: pi 100, 1, 1 with X = 1. The load at T = 0.5 has a weight of 0.25 + 25 against a
+    # slack of 100, so 100 / 25.25 is above c_far and the load takes 0.01 * 1 fF.
+    reduction = Reduction("n1", "u0:Y", PiModel(1e-13, 1e3, 1e-15), [one_pole("u1:A", 0.5e-12)])
+    network = pi_network(reduction)
+    moments, delays = network_moments(network)
+
+    assert network.loads[0].capacitance == pytest.approx(0.01e-15, rel=1e-12)
+    assert moments == pytest.approx([101e-15, 1e-27, 1e-39], rel=1e-12)
+    assert delays == pytest.approx([0.5e-12], rel=1e-12)
+
+
+@pytest.mark.parametrize("seed", [3, 8, 21])
+def test_pi_network_keeps_moments_of_random_trees(seed):
+    reduction = reduce_tree(random_tree(40, seed))
+    pi = reduction.pi
+    network = pi_network(reduction)
+    moments, delays = network_moments(network)
+
+    assert moments == pytest.approx([pi.total, pi.r_pi * pi.c_far ** 2, pi.r_pi ** 2 * pi.c_far ** 3], rel=1e-10)
+    assert delays == pytest.approx([load.elmore for load in reduction.loads], rel=1e-10)
+    assert network.near >= (1 - LOAD_SHARE) * pi.c_near
+    assert all(load.resistance > 0 and load.capacitance > 0 for load in network.loads)
+
+
+def test_pi_network_without_loads_is_the_pi_model():
+    network = pi_network(Reduction("n1", "u0:Y", PiModel(1e-15, 1e3, 4e-15), []))
+    assert [network.near, network.r_pi, network.far] == pytest.approx([1e-15, 1e3, 4e-15], rel=1e-12)
+    assert network.loads == ()
+
+
+def test_pi_network_load_at_the_pin_has_no_capacitance():
+    reduction = Reduction("n1", "u0:Y", PiModel(1e-15, 1e3, 4e-15), [one_pole("u1:A", 8e-12),
+                                                                     LoadModel("u2:A", 0.0, "pin", (), ())])
+    network = pi_network(reduction)
+    assert network.loads[1] == NetworkLoad("u2:A", False, BARE_LOAD_RESISTANCE, 0.0)
+    assert network_moments(network)[1] == pytest.approx([8e-12, 0.0], rel=1e-12)
+
+
+def test_lumped_pi_model_hangs_every_load_from_the_pin():
+    reduction = Reduction("n1", "u0:Y", PiModel(3e-15, 0.0, 0.0), [LoadModel("u1:A", 0.0, "pin", (), ())])
+    network = pi_network(reduction)
+    assert (network.near, network.r_pi, network.far) == (3e-15, 0.0, 0.0)
+    assert network.loads[0].capacitance == 0.0 and not network.loads[0].at_far
+
+    reduction.loads = [one_pole("u1:A", 1e-15)]
+    with pytest.raises(ReduceError, match="net n1: load u1:A .* at 0 s"):
+        pi_network(reduction)
+
+
+@pytest.mark.parametrize("near_share, elmore_share, built", [
+    (2.0, 0.5, True),          # near capacitance just above the limit, so the load takes some of it
+    (0.5, 0.5, False),         # just below, with the load half way to the far node
+    (0.5, 1.0 + 0.5 * PIN_RTOL, True),
+    (0.5, 1.0 - 0.5 * PIN_RTOL, True),
+    (0.5, 1.0 + 2.0 * PIN_RTOL, False),
+    (0.5, 1.0 - 2.0 * PIN_RTOL, False),
+])
+def test_pi_network_near_capacitance_limit(near_share, elmore_share, built):
+    far, resistance = 4e-15, 1e3
+    near = near_share * PIN_RTOL * far / (1 - near_share * PIN_RTOL)     # a share of the total
+    reduction = Reduction("n1", "u0:Y", PiModel(near, resistance, far), [one_pole("u1:A", elmore_share * 4e-12)])
+    if not built:
+        with pytest.raises(ReduceError, match="net n1: load u1:A .* holds all its capacitance at 4e-12 s"):
+            pi_network(reduction)
+        return
+    network = pi_network(reduction)
+    moments, delays = network_moments(network)
+    assert moments[1:] == pytest.approx([resistance * far ** 2, resistance ** 2 * far ** 3], rel=1e-9)
+    assert delays[0] == pytest.approx(elmore_share * 4e-12, rel=PIN_RTOL)
+
+
+@pytest.mark.parametrize("elmore", [math.nan, -1e-12, math.inf])
+def test_pi_network_refuses_a_garbled_elmore_delay(elmore):
+    reduction = Reduction("n1", "u0:Y", PiModel(1e-15, 1e3, 4e-15), [one_pole("u1:A", elmore)])
+    with pytest.raises(ReduceError, match="net n1: load u1:A has an Elmore delay of"):
+        pi_network(reduction)

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from benches.reduce import parse_report, pi_rows, run_script, sta_name
+from benches.reduce import BenchError, carried, dnet_rows, parse_report, pi_rows, run_script, sta_name
 from pare.cli import main as pare_main
-from pare.reduce import LoadModel, PiModel, Reduction
-from pare.spef import format_reduced_spef, parse_spef
+from pare.reduce import LoadModel, PiModel, Reduction, pi_network
+from pare.spef import Pin, SpefError, format_reduced_dnet, format_reduced_spef, parse_spef
 from pare.liberty import LibertyError, pin_loads
 from pare.sta import (VIEWS, NetReductions, PinCapacitanceError, format_tcl, load_pin_capacitance, read_liberty_pins,
                       reduce_nets)
@@ -155,6 +155,65 @@ def test_driver_without_cell_is_named():
         format_reduced_spef("line", [(line_reduction(), None)])
 
 
+# REDUCED NETWORK
+
+PAIR_PINS = [Pin("u0:Y", "I", "O", None, "drv"), Pin("u1:A", "I", "I", 3e-15, "rcv"),
+             Pin("u2:A", "I", "I", None, "rcv")]
+
+
+def network_reduction(loads=(("u1:A", 8e-12), ("u2:A", 2e-12))):
+    return Reduction("n1", "u0:Y", PiModel(1e-15, 1e3, 4e-15),
+                     [LoadModel(name, elmore, "one_pole", (), ()) for name, elmore in loads])
+
+
+def test_dnet_gives_back_the_pi_model_through_pare():
+    text = format_reduced_dnet("pair", [(pi_network(network_reduction()), PAIR_PINS)])
+    spef = parse_spef(text)
+    (item,), refusals = reduce_nets(spef, pin_cap_included=True)
+    model = item.spef_model
+
+    assert not refusals and item.uniform
+    assert [model.pi.c_near, model.pi.r_pi, model.pi.c_far] == pytest.approx([1e-15, 1e3, 4e-15], rel=1e-12)
+    assert [load.elmore for load in model.loads] == pytest.approx([8e-12, 2e-12], rel=1e-12)
+    net = spef.nets[0]
+    assert [(pin.name, pin.load, pin.cell) for pin in net.pins] == [("u0:Y", None, "drv"), ("u1:A", None, "rcv"),
+                                                                   ("u2:A", None, "rcv")]
+    assert [(r.node1, r.node2) for r in net.resistors] == [("u0:Y", "n1:1"), ("n1:1", "u1:A"), ("u0:Y", "u2:A")]
+    assert net.total_cap == pytest.approx(5e-15, rel=1e-12)
+
+
+def test_dnet_header_and_notes():
+    text = format_reduced_dnet("pair", [(pi_network(network_reduction()), PAIR_PINS)])
+    lines = text.splitlines()
+
+    assert lines[0] == '*SPEF "IEEE 1481-1998"'
+    assert '*DESIGN_FLOW "PIN_CAP INPUT_ONLY"' in lines
+    assert "read_spef -pin_cap_included" in text and "rising edge and the max" in text
+    assert "Tcl annotation" in text and "set no load on an output port" in text
+    assert "rise_capacitance_range" in text
+
+
+def test_dnet_of_a_net_without_loads():
+    text = format_reduced_dnet("pair", [(pi_network(network_reduction(())), PAIR_PINS[:1])])
+    (item,), refusals = reduce_nets(parse_spef(text), pin_cap_included=True)
+
+    assert not refusals and item.spef_model.loads == []
+    assert [item.spef_model.pi.c_near, item.spef_model.pi.r_pi, item.spef_model.pi.c_far] == \
+        pytest.approx([1e-15, 1e3, 4e-15], rel=1e-12)
+
+
+@pytest.mark.parametrize("pins", [PAIR_PINS[:2], PAIR_PINS + [PAIR_PINS[2]], PAIR_PINS[:2] + [Pin("u9:A", "I", "I")]])
+def test_dnet_pins_that_are_not_the_loads_are_refused(pins):
+    with pytest.raises(ValueError, match="net n1: the pins .* are not its driver u0:Y and its 2 loads"):
+        format_reduced_dnet("pair", [(pi_network(network_reduction()), pins)])
+
+
+def test_garbled_dnet_far_node_fails_to_read():
+    text = format_reduced_dnet("pair", [(pi_network(network_reduction()), PAIR_PINS)])
+    with pytest.raises(SpefError, match="node n1:far of \\*CAP 2 is neither a pin"):
+        parse_spef(text.replace("n1:1", "n1:far"))
+
+
 # TCL ANNOTATION
 
 def edge_reductions(rise, fall, split):
@@ -183,6 +242,39 @@ def test_tcl_writes_each_edge_in_si_units_when_the_pins_differ():
     assert [float(value) for value in models[0][6:]] == pytest.approx([1e-12 / 6, 480.0, 5e-12 / 6], rel=1e-15)
     assert [float(value) for value in models[1][6:]] == [2e-13, 500.0, 9e-13]
     assert "sta::set_pi_model " not in text
+
+
+# READ-BACK FIGURES
+
+def stored_models(models, views=VIEWS):
+    """find_pi_elmore and find_elmore as parse_report keeps them, of the given model of each edge and analysis."""
+    stored = {"pi": {}, "elmore": {}, "load": {}}
+    for view in views:
+        model = models[view]
+        stored["pi"][("u0/Y",) + view] = (model.pi.c_near, model.pi.r_pi, model.pi.c_far)
+        for load in model.loads:
+            stored["elmore"][("u0/Y", sta_name(load.name)) + view] = load.elmore
+    return stored
+
+
+@pytest.mark.parametrize("off", ["rise", "fall"])
+def test_dnet_rows_take_the_worse_edge(off):
+    rise, fall = line_reduction(), line_reduction(PiModel(2e-13, 500.0, 9e-13))
+    item = edge_reductions(rise, fall, True)
+    wide = line_reduction(PiModel(LINE_PI.c_near, LINE_PI.r_pi, 1.1 * LINE_PI.c_far))
+    rows = dnet_rows([item], stored_models({view: wide if view[0] == off else rise for view in VIEWS}))
+
+    # wide is 10% off the written rise model in c_far, and either model is 1/6 off fall's c_near
+    assert rows["dnet_pct"] == pytest.approx(10.0, rel=1e-9)
+    assert rows["dnet_rise_pct"] == pytest.approx(10.0 if off == "rise" else 0.0, rel=1e-9, abs=1e-9)
+    assert rows["dnet_fall_pct"] == pytest.approx(100 / 6, rel=1e-9)
+
+
+def test_dnet_rows_need_every_edge_and_analysis():
+    item = edge_reductions(line_reduction(), line_reduction(), False)
+    stored = stored_models(dict.fromkeys(VIEWS, line_reduction()), VIEWS[:3])
+    with pytest.raises(BenchError, match="no PI line for u0/Y fall min"):
+        dnet_rows([item], stored)
 
 
 # LIBERTY PINS
@@ -283,6 +375,41 @@ def test_reduce_reports_a_refused_net_and_writes_the_others(tmp_path, capsys, re
     assert "# n1" in (tmp_path / "out.tcl").read_text() and "# n9" not in (tmp_path / "out.tcl").read_text()
 
 
+DEGENERATE = """\
+*D_NET n9 1.0
+*CONN
+*I u3:Y O *D drv
+*I u4:A I *D rcv
+*CAP
+1 n9:1 1.0
+*RES
+1 u3:Y u4:A 100.0
+2 u4:A n9:1 300.0
+*END
+"""
+
+
+@pytest.mark.parametrize("dnet", [True, False])
+def test_reduce_leaves_out_of_every_file_a_net_that_the_dnet_cannot_hold(tmp_path, capsys, dnet):
+    # all of n9's capacitance sits behind its load, so the pi model has no near capacitance for a branch
+    (tmp_path / "pair.spef").write_text(net_text() + "\n" + DEGENERATE)
+    options = ["--pin-cap-included"] + (["--dnet", str(tmp_path / "out_dnet.spef")] if dnet else [])
+    status = reduce_command(tmp_path, "pair.spef", options)
+
+    out = capsys.readouterr().out
+    reduced, annotation = (tmp_path / "out.spef").read_text(), (tmp_path / "out.tcl").read_text()
+    if not dnet:
+        assert status == 0 and "*R_NET n9 " in reduced and "# n9" in annotation
+        return
+    assert status == 1
+    assert "refused: net n9: load u4:A has an Elmore delay of 1e-13 s, while the pi model" in out
+    assert out.splitlines()[-1].startswith("1 nets reduced, 1 refused; wrote ")
+    assert out.splitlines()[-1].endswith(f"and {tmp_path / 'out_dnet.spef'}")
+    network = (tmp_path / "out_dnet.spef").read_text()
+    assert "*D_NET n1 " in network and "*R_NET n1 " in reduced and "# n1" in annotation
+    assert "n9" not in network + reduced + annotation
+
+
 def test_driver_resistance_has_left_reduce(tmp_path, capsys):
     (tmp_path / "pair.spef").write_text(net_text(first=" *L 1.0", second=" *L 1.0"))
     with pytest.raises(SystemExit) as done:
@@ -308,29 +435,58 @@ def test_opensta_reads_back_the_written_files(tmp_path, source):
     (tmp_path / "design.v").write_text(VERILOG)
     options = ["--liberty", str(liberty)] if source == "liberty" else []
     status = pare_main(["reduce", str(tmp_path / "pair.spef"), "-o", str(tmp_path / "reduced.spef"),
-                        "--tcl", str(tmp_path / "annotation.tcl")] + options)
+                        "--tcl", str(tmp_path / "annotation.tcl"), "--dnet", str(tmp_path / "reduced_dnet.spef")]
+                       + options)
     assert status == 0
     pins = read_liberty_pins(liberty, parse_spef(text)) if source == "liberty" else None
     (item,), _ = reduce_nets(parse_spef(text), pins)
     assert item.uniform == (source == "load")
 
-    for form, path in (("reduced", "reduced.spef"), ("tcl", "annotation.tcl")):
-        (tmp_path / f"run_{form}.tcl").write_text(run_script(form, path, liberty, ["n1"], "pair"))
-        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "-threads", "1", f"run_{form}.tcl"],
-                             cwd=tmp_path, capture_output=True, text=True, timeout=120)
-        output = run.stdout + run.stderr
-        assert run.returncode == 0, output
-        assert "Warning" not in output and "Error" not in output, output
-
-        stored = parse_report(form, output)
-        edges = ("rise", "fall") if form == "tcl" else ("rise",)
-        analyses = ("max", "min") if form == "tcl" else ("max",)
+    for form, path in (("reduced", "reduced.spef"), ("tcl", "annotation.tcl"), ("dnet", "reduced_dnet.spef")):
+        stored = sta_report(tmp_path, form, run_script(form, path, liberty, ["n1"], "pair"))
+        edges = ("rise",) if form == "reduced" else ("rise", "fall")
+        analyses = ("max",) if form == "reduced" else ("max", "min")
         for edge in edges:
-            ours, theirs = pi_rows([item], stored, edge, analyses)
+            # the *D_NET holds the pins of rise and max on every edge and analysis
+            ours, theirs = pi_rows(carried([item]) if form == "dnet" else [item], stored, edge, analyses)
             for key in ours:
                 assert theirs[key] == pytest.approx(ours[key], rel=1e-6), (form, edge, key)
         if form == "reduced":
             assert stored["pi"][(sta_name("u0:Y"), "fall", "max")] is None
+        if form == "dnet" and source == "liberty":
+            # the falling edge keeps the rise_capacitance of nor2_2 A, 7.9% above its fall_capacitance
+            ours, theirs = pi_rows([item], stored, "fall", ("max",))
+            assert theirs["c_far"][0] / ours["c_far"][0] > 1.02
+
+
+def sta_report(folder, form, script):
+    (folder / f"run_{form}.tcl").write_text(script)
+    run = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", "-threads", "1", f"run_{form}.tcl"],
+                         cwd=folder, capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    return parse_report(form, output)
+
+
+def test_opensta_adds_liberty_pins_to_a_dnet_read_without_pin_cap_included(tmp_path):
+    # OpenSTA 3.1.0 ignores *DESIGN_FLOW "PIN_CAP INPUT_ONLY", so the file's note asks for the flag
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    liberty = Path(os.environ["PDK_ROOT"]) / LIBERTY
+    receiver = " *D sky130_fd_sc_hd__nor2_2"
+    text = net_text(receiver, receiver, "sky130_fd_sc_hd__inv_2")
+    (tmp_path / "pair.spef").write_text(text)
+    (tmp_path / "design.v").write_text(VERILOG)
+    assert pare_main(["reduce", str(tmp_path / "pair.spef"), "-o", str(tmp_path / "reduced.spef"),
+                      "--tcl", str(tmp_path / "annotation.tcl"), "--dnet", str(tmp_path / "reduced_dnet.spef"),
+                      "--liberty", str(liberty)]) == 0
+    (item,), _ = reduce_nets(parse_spef(text), read_liberty_pins(liberty, parse_spef(text)))
+
+    script = run_script("dnet", "reduced_dnet.spef", liberty, ["n1"], "pair")
+    stored = sta_report(tmp_path, "dnet", script.replace(" -pin_cap_included", ""))
+    ours, theirs = pi_rows(carried([item]), stored, "rise", ("max",))
+    assert theirs["r_pi"][0] > 1.1 * ours["r_pi"][0]
 
 
 # CAPACITANCE RANGES

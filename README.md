@@ -24,10 +24,11 @@ make test
 ```
 
 Both make a virtual environment in `.venv` from `python3` (3.11 or newer) and install PARE into it
-with numpy and scipy (and pytest for the tests). ngspice 45 with its shared library `libngspice.so`
-must be installed; set `PARE_LIBNGSPICE` to the library's path if the loader can't find it.
-`.venv/bin/pare check FILE.toml ...` runs the main job on other case descriptions, from any folder.
-The installed package is `pare` alone. The signoff benches in `benches/` run from the repository.
+with numpy and scipy (and pytest and matplotlib for the tests and benches). ngspice 45 with its
+shared library `libngspice.so` must be installed; set `PARE_LIBNGSPICE` to the library's path if the
+loader can't find it. `.venv/bin/pare check FILE.toml ...` runs the main job on other case
+descriptions, from any folder. The installed package is `pare` alone. The signoff benches in
+`benches/` run from the repository.
 
 The main job's output on the bundled cases (`pare check tests/cases --workers 6`, 1 min 19 s on an
 8-core AMD EPYC host, 2026-12-21), cut short:
@@ -139,13 +140,13 @@ M1 is `python -m benches.million` pinned to one core of an AMD EPYC host with OM
 
 ## Reduction
 
-`pare reduce NET.spef -o REDUCED.spef --tcl ANNOTATION.tcl` reduces every net to a pi model at the
-driver pin (O'Brien and Savarino's match of three admittance moments) and a two-pole model at each
-load (the Pade [1/2] approximant of the transfer function, with a single pole at the Elmore delay
-where that is singular or its poles are not real and negative). Both are taken with the driver pin
-driven by an ideal source, so no driver resistance enters them and the command takes none. For each
-edge and analysis the moments of all nets of a file are summed at once over one forest with the
-pointer doubling of `pare/moments.py`.
+`pare reduce NET.spef -o REDUCED.spef --tcl ANNOTATION.tcl [--dnet NETWORK.spef]` reduces every net
+to a pi model at the driver pin (O'Brien and Savarino's match of three admittance moments) and a
+two-pole model at each load (the Pade [1/2] approximant of the transfer function, with a single pole
+at the Elmore delay where that is singular or its poles are not real and negative). Both are taken
+with the driver pin driven by an ideal source, so no driver resistance enters them and the command
+takes none. For each edge and analysis the moments of all nets of a file are summed at once over one
+forest with the pointer doubling of `pare/moments.py`.
 
 Every pi model and Elmore delay written for OpenSTA holds the load capacitance once, taken for each
 load as follows:
@@ -166,15 +167,64 @@ library of each kit and the flow nets the kit's shipped Liberty of the corner.
 |---|---|---|
 | reduced SPEF | `*R_NET` with `*C2_R1_C1` (C2 at the driver pin), `*RC` Elmore delays, `*Q` and `*K` poles and residues, all of the rising edge and the max analysis | keeps the pi model under the rising edge and the max analysis only, and drops the poles |
 | Tcl annotation | `sta::set_pi_model` and `sta::set_elmore` where every edge and analysis sees the same pins, else `sta::set_pi_model_cmd` and `sta::set_elmore_cmd` for each edge with `min_max`, or with `max` and `min` apart where a range splits them | sets both edges and both analyses |
+| reduced `*D_NET` (`--dnet`) | the pi model as a small detailed net with a branch to each load, of the rising edge and the max analysis | reduces it itself with `read_spef -pin_cap_included` and applies the written model on both edges and both analyses |
 
-The Tcl file must therefore be sourced for the falling edge and for min, and the reduced SPEF says
-so in a comment under its header. Pins are written in the Tcl as OpenSTA names them: the delimiter
-and the SPEF divider become `/`, the SPEF escapes are dropped (`dpath\.a_reg\.out\[15\]\$_DFFE_PP_:Q`
-becomes `{dpath.a_reg.out[15]$_DFFE_PP_/Q}`), and an escaped slash inside a name stays `\/`.
+Only the Tcl file gives each edge and analysis its own model, so it must be sourced for the falling
+edge and for min, and each reduced SPEF says so in a comment under its header. Pins are written in
+the Tcl as OpenSTA names them: the delimiter and the SPEF divider become `/`, the SPEF escapes are
+dropped (`dpath\.a_reg\.out\[15\]\$_DFFE_PP_:Q` becomes `{dpath.a_reg.out[15]$_DFFE_PP_/Q}`), and an
+escaped slash inside a name stays `\/`.
 
 The `reduce` bench holds PARE's figures on the generated nets to OpenSTA's own reduction and to
 every written file read back, and the `two_pole` bench plays every load of the generated nets back
 in ngspice behind 1 kohm and 10 kohm.
+
+### Pi networks
+
+OpenSTA 3.1.0 keeps an `*R_NET` under rise and max only, but it reduces a `*D_NET` itself for every
+edge and analysis. `--dnet` therefore writes each net's pi model as a detailed net. The driver pin
+carries the near capacitance (C2), and the pi resistance leads to the far node `NET:1` with the far
+capacitance (C1). Each load hangs by one resistor from the far node, or from the driver pin when its
+Elmore delay is below the far node's, and carries a small capacitance at its pin. The resistor is the
+load's delay beyond its parent divided by that capacitance.
+
+A node at Elmore delay T adds C, C T and C T^2 to y1, -y2 and y3. The loads' capacitances are placed
+first, and the far node's delay and the near and far capacitances are solved from what they leave of
+the pi model's moments, so the network has the pi model's three moments to rounding and every load
+its own Elmore delay. The loads take 1% of the slack that the bound y2^2 <= y1 y3 leaves to first
+order (c_near c_far (r_pi c_far)^2), which keeps at least 99% of the near capacitance. A load at zero
+delay hangs from the pin by 1 ohm with no capacitance. A pi model whose near capacitance is below 1e-9
+of its total holds all its capacitance at the far node, so each load must then sit at the far node's
+delay (to 1e-9) and hangs from it by 1 ohm with no capacitance. Any other load can't be given a
+branch, and with `--dnet` its net is refused by name and left out of every written file.
+
+The capacitances hold the receiver pins and output port loads of the rising edge and the max
+analysis, as the `*R_NET` does. OpenSTA 3.1.0 ignores `*DESIGN_FLOW "PIN_CAP INPUT_ONLY"` and adds
+the Liberty pin capacitance at each load pin unless the file is read with `-pin_cap_included`, and it
+adds a port's `set_load` even then. Either puts a pin's capacitance behind a resistor that was sized
+for a far smaller one (the pi resistance of a two-load test net came out more than 10% high without
+the flag, and that of a net loading an output port more than 10% high with `set_load`). The file's
+header comment asks for the flag and for no `set_load` on the output ports that its nets reach.
+
+The `reduce` bench reads the `*D_NET` of both net sets with `read_spef -reduce -pin_cap_included`.
+OpenSTA's own reduction returns the written model on both edges and both analyses, but where the
+Liberty gives a pin other values on the falling edge or for min, PARE's model there differs from the
+written one by exactly that. The figures below are the worst over c_near, r_pi, c_far and the Elmore
+delays, in percent of PARE's value, and the written model is compared on every edge and analysis
+(run R3).
+
+| Kit | Nets | Written model | Rise, max | Rise, min | Fall, max | Fall, min |
+|---|---|---|---|---|---|---|
+| sky130A | 62 generated | 1.3e-5 | 1.3e-5 | 1.3e-5 | 1.49 | 1.49 |
+| ihp-sg13g2 | 62 generated | 1.8e-5 | 1.8e-5 | 1.8e-5 | 0.014 | 0.014 |
+| sky130A | 5 flow | 8.3e-6 | 8.3e-6 | 8.3e-6 | 7.37 | 7.37 |
+| ihp-sg13g2 | 5 flow | 9.1e-6 | 9.1e-6 | 34.6 | 11.9 | 36.6 |
+
+R3 is `python -m benches.reduce KIT` on 2026-12-21. The generated nets load PARE's own nor2_2 A
+(3.321 fF rising, 3.372 fF falling) and nand2_1 A (3.557 fF on both edges), and the flow nets the
+shipped Liberty, whose IHP pins have capacitance ranges. The `*D_NET` therefore holds the falling
+edge within 0.5% only where the pins match, and the rows that miss stand in `signoff/pending` with
+these figures. The Tcl annotation matches PARE on every edge and analysis of both net sets.
 
 ### Refused nets and ports
 
@@ -474,6 +524,33 @@ ihp-sg13g2, the wire delays).
 
 The figures are those of `python -m benches.path` on 2026-12-21 with the committed libraries, cases
 and left-out list and the reference runs of the same day.
+
+## OpenSTA and SDF
+
+`pare/sdf.py` writes PARE's stage figures as SDF: an `IOPATH` of each driver arc (driver input to
+driver pin, from the stage's pin waveform) and an `INTERCONNECT` from the driver pin to each load (the
+rest of the sink delay, so that the two add up to PARE's sink figure). Each pair of values is keyed
+by the transition at the arc's output or at the load, rise first, and each value fills all three
+fields of its triple, because OpenSTA 3.1.0 reads a typ-only `(:v:)` with no warning and annotates
+nothing. An arc whose cell has more than one side state for its pin carries the library's
+`sdf_cond` as a `COND`. The timescale is 1 ps.
+
+The `sta_sky130` and `sta_ihp` benches time the 40 unseen nets of each kit in OpenSTA with every form
+that PARE writes and with both libraries, against the reference runs, and hold what OpenSTA makes of
+PARE's files:
+
+| Row | sky130A | ihp-sg13g2 |
+|---|---|---|
+| OpenSTA warnings and errors over every read of every written file (0) | 0 | 0 |
+| `IOPATH` and `INTERCONNECT` arcs written and not counted by `report_annotated_delay` (0) | 0 of 40 and 183 | 0 of 40 and 192 |
+| `report_dcalc` of an inverting driver against the written values, both edges (0.01%) | 1.5e-4% | 2.8e-5% |
+| one `INTERCONNECT` read in the file's timescale against its stage figure (1%) | 0.042% | 1.8e-4% |
+
+The figures are those of `python -m benches.sta` on 2026-12-21. The tables of OpenSTA's errors
+against ngspice, by library and form, with histograms, are in the note OpenSTA beside ngspice under
+`doc/`. With PARE's Liberty the median path error is about 2.5% on sky130A and 2% on ihp-sg13g2
+from the Tcl annotation, the `*D_NET` or the detailed net, and with the kit's Liberty about 22% on
+sky130A, whose tables were made from extracted cells.
 
 ## Layout
 

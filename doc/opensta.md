@@ -1,0 +1,153 @@
+# OpenSTA beside ngspice
+
+The `sta_sky130` and `sta_ihp` benches put the 40 unseen nets of each kit into one design, with each
+net's driver cell fed from a port of its own, its side inputs tied, and each receiver cell driving an
+output port loaded with 2 fF, as in the reference runs. OpenSTA 3.1.0 then times every path, from
+the driver's input to each receiver's output, at the gate's four input slews and both input edges,
+once with the kit's own Liberty of the corner and once with PARE's Liberty of the driver cells. The
+net reaches OpenSTA in one of five forms:
+
+| Source | What OpenSTA reads |
+|---|---|
+| reduced SPEF (*R_NET) | `pare reduce`'s pi model and Elmore delays |
+| reduced SPEF (*D_NET) | the same pi model and Elmore delays as a small network (`pare reduce --dnet`), read with `-pin_cap_included` |
+| Tcl annotation | `sta::set_pi_model` and `sta::set_elmore` from `pare reduce`, per edge and analysis |
+| detailed SPEF, arnoldi | the whole tree, with OpenSTA's `arnoldi` delay calculator, as a reference point |
+| PARE's SDF | PARE's own stage figures as `IOPATH` and `INTERCONNECT` delays, with the detailed SPEF for the slews that SDF does not carry, read with PARE's Liberty alone because its `COND`s name that library's `sdf_cond`s |
+
+Every figure is set against the reference runs of the same nets: the driver arc (driver input to
+driver pin) and the pin's slew against ngspice's driver pin, the wire (driver pin to load pin) in ps
+against ngspice's sink less its pin, and the path against ngspice's receiver output. No bound is set
+on OpenSTA's own accuracy, and the stage and path gates judge PARE's figures, not these.
+
+What the tables show:
+
+- With the kit's Liberty, sky130A paths run about 22% slow against ngspice, because the kit's tables
+  were made from extracted cells and PARE's runs use the plain netlists that signoff simulates. On
+  ihp-sg13g2 the two libraries agree within a few percent.
+- The *R_NET form is read on the rising edge and the max analysis alone, so a falling driver arc sees
+  its pin capacitance alone: its worst driver figure is 90% early on sky130A and 87% on ihp-sg13g2.
+  The *D_NET form is applied on both edges and comes within the same spread as the Tcl annotation and
+  the detailed net.
+- PARE's SDF puts the driver arc within 1.4% on sky130A and 7.2% on ihp-sg13g2 (the stage model's own
+  pin error behind sg13g2_buf_8), and its paths within a median of a few percent, since OpenSTA still
+  computes each receiver's own arc.
+- The wire delays stay within 8 ps of ngspice's from every source but the *R_NET, whose falling edge
+  is up to 80 ps early.
+
+The tables and histograms below are those that `python -m benches.sta sky130A` and
+`python -m benches.sta ihp-sg13g2` (benches/sta.py) wrote on 2026-12-21 on this host, with the
+committed libraries, cases and the reference runs of that day, copied here unchanged. The PNG files
+beside this note are the same runs' histograms of the path error (`doc/opensta_sky130A.png`,
+`doc/opensta_ihp-sg13g2.png`).
+
+### sky130A
+
+| Library | Source | Figure | Count | Median of magnitude | Worst |
+|---|---|---|---|---|---|
+| kit | reduced SPEF (*R_NET) | driver input to driver pin | 1464 | 15.2 % | +102 % |
+| kit | reduced SPEF (*R_NET) | driver pin slew | 1464 | 17.1 % | +112 % |
+| kit | reduced SPEF (*R_NET) | driver pin to load pin | 1464 | 0.181 ps | -80.3 ps |
+| kit | reduced SPEF (*R_NET) | driver input to receiver output | 1464 | 15.5 % | -53.5 % |
+| kit | reduced SPEF (*D_NET) | driver input to driver pin | 1464 | 24.2 % | +130 % |
+| kit | reduced SPEF (*D_NET) | driver pin slew | 1464 | 22.6 % | +136 % |
+| kit | reduced SPEF (*D_NET) | driver pin to load pin | 1464 | 0.111 ps | +1.6 ps |
+| kit | reduced SPEF (*D_NET) | driver input to receiver output | 1464 | 22.6 % | +57.9 % |
+| kit | Tcl annotation | driver input to driver pin | 1464 | 24.1 % | +122 % |
+| kit | Tcl annotation | driver pin slew | 1464 | 21.2 % | +126 % |
+| kit | Tcl annotation | driver pin to load pin | 1464 | 0.102 ps | +1.6 ps |
+| kit | Tcl annotation | driver input to receiver output | 1464 | 22.1 % | +52.7 % |
+| kit | detailed SPEF, arnoldi | driver input to driver pin | 1464 | 24.1 % | +122 % |
+| kit | detailed SPEF, arnoldi | driver pin slew | 1464 | 21.9 % | +132 % |
+| kit | detailed SPEF, arnoldi | driver pin to load pin | 1464 | 0.103 ps | +4.65 ps |
+| kit | detailed SPEF, arnoldi | driver input to receiver output | 1464 | 22.2 % | +52.7 % |
+| pare | reduced SPEF (*R_NET) | driver input to driver pin | 1464 | 5.75 % | -89.9 % |
+| pare | reduced SPEF (*R_NET) | driver pin slew | 1464 | 3.71 % | -94.9 % |
+| pare | reduced SPEF (*R_NET) | driver pin to load pin | 1464 | 0.131 ps | -80.3 ps |
+| pare | reduced SPEF (*R_NET) | driver input to receiver output | 1464 | 4.12 % | -64.4 % |
+| pare | reduced SPEF (*D_NET) | driver input to driver pin | 1464 | 2.31 % | +14.1 % |
+| pare | reduced SPEF (*D_NET) | driver pin slew | 1464 | 2.25 % | +26.9 % |
+| pare | reduced SPEF (*D_NET) | driver pin to load pin | 1464 | 0.0703 ps | -2.21 ps |
+| pare | reduced SPEF (*D_NET) | driver input to receiver output | 1464 | 2.52 % | +9.6 % |
+| pare | Tcl annotation | driver input to driver pin | 1464 | 2.31 % | +14.2 % |
+| pare | Tcl annotation | driver pin slew | 1464 | 2.28 % | +27.3 % |
+| pare | Tcl annotation | driver pin to load pin | 1464 | 0.071 ps | -2.22 ps |
+| pare | Tcl annotation | driver input to receiver output | 1464 | 2.53 % | +9.6 % |
+| pare | detailed SPEF, arnoldi | driver input to driver pin | 1464 | 2.34 % | +14.2 % |
+| pare | detailed SPEF, arnoldi | driver pin slew | 1464 | 2.93 % | +27.4 % |
+| pare | detailed SPEF, arnoldi | driver pin to load pin | 1464 | 0.0744 ps | +5.45 ps |
+| pare | detailed SPEF, arnoldi | driver input to receiver output | 1464 | 2.54 % | +9.6 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1464 | 2.28 % | +27.3 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1464 | 1.67 % | -10.2 % |
+
+Histograms of the path error, driver input to receiver output, in % of ngspice's figure:
+
+```
+   kit reduced  <-50:2 -50..-20:101 -20..-10:191 -10..-5:80 -5..-2:28 -2..0:29 0..2:33 2..5:57 5..10:209 10..20:274 20..50:460 >=50:0
+   kit dnet     <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:80 5..10:194 10..20:247 20..50:801 >=50:13
+   kit tcl      <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:83 5..10:195 10..20:259 20..50:797 >=50:1
+   kit arnoldi  <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:9 2..5:80 5..10:200 10..20:254 20..50:801 >=50:1
+  pare reduced  <-50:17 -50..-20:237 -20..-10:204 -10..-5:121 -5..-2:88 -2..0:171 0..2:296 2..5:251 5..10:79 10..20:0 20..50:0 >=50:0
+  pare dnet     <-50:0 -50..-20:0 -20..-10:0 -10..-5:100 -5..-2:282 -2..0:273 0..2:290 2..5:414 5..10:105 10..20:0 20..50:0 >=50:0
+  pare tcl      <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:282 -2..0:275 0..2:294 2..5:411 5..10:104 10..20:0 20..50:0 >=50:0
+  pare arnoldi  <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:266 -2..0:298 0..2:287 2..5:412 5..10:103 10..20:0 20..50:0 >=50:0
+  pare sdf      <-50:0 -50..-20:0 -20..-10:1 -10..-5:249 -5..-2:279 -2..0:568 0..2:255 2..5:112 5..10:0 10..20:0 20..50:0 >=50:0
+```
+
+### ihp-sg13g2
+
+| Library | Source | Figure | Count | Median of magnitude | Worst |
+|---|---|---|---|---|---|
+| kit | reduced SPEF (*R_NET) | driver input to driver pin | 1536 | 6.97 % | -87.7 % |
+| kit | reduced SPEF (*R_NET) | driver pin slew | 1536 | 16.2 % | -90.6 % |
+| kit | reduced SPEF (*R_NET) | driver pin to load pin | 1536 | 0.754 ps | -51.3 ps |
+| kit | reduced SPEF (*R_NET) | driver input to receiver output | 1536 | 4.02 % | -84.3 % |
+| kit | reduced SPEF (*D_NET) | driver input to driver pin | 1536 | 5.2 % | +24.6 % |
+| kit | reduced SPEF (*D_NET) | driver pin slew | 1536 | 8.55 % | +41.4 % |
+| kit | reduced SPEF (*D_NET) | driver pin to load pin | 1536 | 0.122 ps | -3.69 ps |
+| kit | reduced SPEF (*D_NET) | driver input to receiver output | 1536 | 2.15 % | +21 % |
+| kit | Tcl annotation | driver input to driver pin | 1536 | 4.77 % | +22.7 % |
+| kit | Tcl annotation | driver pin slew | 1536 | 9.5 % | +40.5 % |
+| kit | Tcl annotation | driver pin to load pin | 1536 | 0.114 ps | -3.69 ps |
+| kit | Tcl annotation | driver input to receiver output | 1536 | 2.02 % | +19.4 % |
+| kit | detailed SPEF, arnoldi | driver input to driver pin | 1536 | 4.76 % | +22.8 % |
+| kit | detailed SPEF, arnoldi | driver pin slew | 1536 | 8.79 % | +42.4 % |
+| kit | detailed SPEF, arnoldi | driver pin to load pin | 1536 | 0.117 ps | +7.74 ps |
+| kit | detailed SPEF, arnoldi | driver input to receiver output | 1536 | 2.08 % | +20.2 % |
+| pare | reduced SPEF (*R_NET) | driver input to driver pin | 1536 | 6.89 % | -86.7 % |
+| pare | reduced SPEF (*R_NET) | driver pin slew | 1536 | 11.8 % | -90.4 % |
+| pare | reduced SPEF (*R_NET) | driver pin to load pin | 1536 | 0.668 ps | -51.3 ps |
+| pare | reduced SPEF (*R_NET) | driver input to receiver output | 1536 | 3.16 % | -82.8 % |
+| pare | reduced SPEF (*D_NET) | driver input to driver pin | 1536 | 5.33 % | +31.4 % |
+| pare | reduced SPEF (*D_NET) | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | reduced SPEF (*D_NET) | driver pin to load pin | 1536 | 0.212 ps | -3.17 ps |
+| pare | reduced SPEF (*D_NET) | driver input to receiver output | 1536 | 2.05 % | +14.2 % |
+| pare | Tcl annotation | driver input to driver pin | 1536 | 5.27 % | +31.4 % |
+| pare | Tcl annotation | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | Tcl annotation | driver pin to load pin | 1536 | 0.21 ps | -3.17 ps |
+| pare | Tcl annotation | driver input to receiver output | 1536 | 1.99 % | +14.1 % |
+| pare | detailed SPEF, arnoldi | driver input to driver pin | 1536 | 5.27 % | +31.1 % |
+| pare | detailed SPEF, arnoldi | driver pin slew | 1536 | 5.38 % | +45.7 % |
+| pare | detailed SPEF, arnoldi | driver pin to load pin | 1536 | 0.216 ps | +9.27 ps |
+| pare | detailed SPEF, arnoldi | driver input to receiver output | 1536 | 2.29 % | +14.2 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 1.88 % | -9.79 % |
+
+Histograms of the path error, driver input to receiver output, in % of ngspice's figure:
+
+```
+   kit reduced  <-50:112 -50..-20:151 -20..-10:151 -10..-5:110 -5..-2:240 -2..0:273 0..2:192 2..5:160 5..10:119 10..20:28 20..50:0 >=50:0
+   kit dnet     <-50:0 -50..-20:0 -20..-10:14 -10..-5:23 -5..-2:203 -2..0:356 0..2:360 2..5:286 5..10:234 10..20:57 20..50:3 >=50:0
+   kit tcl      <-50:0 -50..-20:0 -20..-10:16 -10..-5:33 -5..-2:226 -2..0:395 0..2:369 2..5:240 5..10:210 10..20:47 20..50:0 >=50:0
+   kit arnoldi  <-50:0 -50..-20:0 -20..-10:16 -10..-5:35 -5..-2:210 -2..0:348 0..2:397 2..5:227 5..10:239 10..20:63 20..50:1 >=50:0
+  pare reduced  <-50:114 -50..-20:118 -20..-10:108 -10..-5:79 -5..-2:136 -2..0:205 0..2:382 2..5:267 5..10:118 10..20:9 20..50:0 >=50:0
+  pare dnet     <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:181 0..2:572 2..5:479 5..10:219 10..20:30 20..50:0 >=50:0
+  pare tcl      <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:187 0..2:585 2..5:473 5..10:209 10..20:27 20..50:0 >=50:0
+  pare arnoldi  <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:25 -2..0:149 0..2:524 2..5:567 5..10:242 10..20:29 20..50:0 >=50:0
+  pare sdf      <-50:0 -50..-20:0 -20..-10:0 -10..-5:128 -5..-2:605 -2..0:752 0..2:51 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
+```
+
