@@ -99,6 +99,16 @@ def wrapper(nets, driver_cell, load_cell):
 
 # OPENSTA RUNS
 
+def written(source, files, liberty, options=()):
+    """The reduced SPEF, the Tcl annotation and the *D_NET of a detailed SPEF, through pare reduce."""
+    log = io.StringIO()
+    with contextlib.redirect_stdout(log):
+        status = pare_main(["reduce", str(source), "-o", str(files["reduced"]), "--tcl", str(files["tcl"]),
+                            "--dnet", str(files["dnet"]), "--liberty", str(liberty), *options])
+    if status != 0:
+        raise BenchError(f"pare reduce of {source} exited with status {status}:\n{log.getvalue()}")
+
+
 def tcl_word(text):
     return "{" + str(text) + "}"
 
@@ -262,13 +272,8 @@ def flow_figures(kit, folder, source=None, order=None, port_load=PORT_LOAD):
     reductions, refusals = reduce_nets(spef, liberty, port_load=port_load)
     if refusals:
         raise BenchError("flow nets refused: " + "; ".join(refusals))
-    log = io.StringIO()
-    with contextlib.redirect_stdout(log):
-        status = pare_main(["reduce", str(folder / "detailed.spef"), "-o", str(folder / FILES["reduced"]),
-                            "--tcl", str(folder / FILES["tcl"]), "--dnet", str(folder / FILES["dnet"]),
-                            "--liberty", str(liberty_path), "--port-load", repr(port_load)])
-    if status != 0:
-        raise BenchError(f"pare reduce of the flow nets exited with status {status}:\n{log.getvalue()}")
+    written(folder / "detailed.spef", {form: folder / name for form, name in FILES.items()}, liberty_path,
+            ["--port-load", repr(port_load)])
 
     names = [net.name for net in spef.nets]
     (folder / "run_flow.tcl").write_text(run_script("flow", "detailed.spef", liberty_path, names, spef.design,
@@ -334,13 +339,7 @@ def main(argv=None):
     reductions, refusals = reduce_nets(spef, liberty)
     if refusals:
         raise BenchError("refused: " + "; ".join(refusals))
-    log = io.StringIO()
-    with contextlib.redirect_stdout(log):
-        status = pare_main(["reduce", str(folder / "wire.spef"), "-o", str(folder / FILES["reduced"]),
-                            "--tcl", str(folder / FILES["tcl"]), "--dnet", str(folder / FILES["dnet"]),
-                            "--liberty", str(liberty_path)])
-    if status != 0:
-        raise BenchError(f"pare reduce exited with status {status}:\n{log.getvalue()}")
+    written(folder / "wire.spef", {form: folder / name for form, name in FILES.items()}, liberty_path)
 
     # one OpenSTA process per form
     names = [net.name for net in nets]

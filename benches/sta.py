@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import re
 import statistics
@@ -9,10 +7,10 @@ from pathlib import Path
 
 from benches.compare import CASES, kit_cases
 from benches.map import LogError, ToolError, run_tool
+from benches.reduce import BenchError, written as reduced_forms
 from benches.stage import run_nets
 from pare.cases import load_case
 from pare.characterise import library_name
-from pare.cli import main as pare_main
 from pare.drivers import ARCS
 from pare.library import sdf_condition
 from pare.liberty import kit_liberty
@@ -338,13 +336,10 @@ def main(argv=None):
     for library, liberty in libraries.items():
         files[library] = {"reduced": run / f"reduced_{library}.spef", "tcl": run / f"annotation_{library}.tcl",
                           "dnet": run / f"dnet_{library}.spef"}
-        log = io.StringIO()
-        with contextlib.redirect_stdout(log):
-            status = pare_main(["reduce", str(run / "detailed.spef"), "-o", str(files[library]["reduced"]),
-                                "--tcl", str(files[library]["tcl"]), "--dnet", str(files[library]["dnet"]),
-                                "--liberty", str(liberty)])
-        if status != 0:
-            raise SystemExit(f"sta: pare reduce with the {library} Liberty exited {status}:\n{log.getvalue()}")
+        try:
+            reduced_forms(run / "detailed.spef", files[library], liberty)
+        except BenchError as error:
+            raise SystemExit(f"sta: {error}") from None
 
     # stage figures and the SDF of each slew
     stage_rows, slews, references, _, _ = run_nets(kit, exact=False)

@@ -123,9 +123,13 @@ Findings of the plan review
        nodes in plain Python).
      - minor
      - Budget table corrected, stage faults reuse the tables, moments vectorised by tree level.
-     - Partly. Elmore and three moments of a one-million-node tree take 0.20 s (random) and 0.45 s
+     - Closed. Elmore and three moments of a one-million-node tree take 0.31 s (random) and 0.60 s
        (chain) by pointer doubling in ``pare/moments.py``, timed by ``benches.million`` (figures in
-       the README). The Release 2 budgets wait for steps 4 and 5.
+       the README, each on its own row). ``.ci/run`` prints the time of each step. Its run of
+       2026-12-21 on the commit that added the paths, on two pinned cores of a shared 8-core host,
+       took 2,364 s in all: 243 s and 1,127 s to characterise sky130A and ihp-sg13g2, 224 s and 178 s
+       for their reference runs, and 265 s and 198 s for the two net configurations. The IHP
+       characterisation is the largest part.
 
 Findings of the review of the written Liberty
 ---------------------------------------------

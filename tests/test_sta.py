@@ -524,7 +524,7 @@ RANGE_NET = NET.split("*D_NET", 1)[0] + """\
 """
 
 # Two sections of 100 ohm with 1 fF at the middle node and 1 fF of wire at the load, which adds its pin:
-# near, pi resistance, far (fF, ohm, fF) and the load's Elmore delay (ps) from y1, y2 and y3 worked by hand.
+# near, pi resistance, far (fF, ohm, fF) and the load's Elmore delay (ps), in closed form from y1, y2 and y3.
 RANGE_HAND = {
     ("rise", "min"): (8 / 59, 3481 / 2197 * 100, 169 / 59, 0.5),             # pin 1 fF, bottom of the range
     ("rise", "max"): (64 / 349, 121801 / 68921 * 100, 1681 / 349, 0.9),      # pin 3 fF, top of the range

@@ -30,15 +30,15 @@ loader can't find it. `.venv/bin/pare check FILE.toml ...` runs the main job on 
 descriptions, from any folder. The installed package is `pare` alone. The signoff benches in
 `benches/` run from the repository.
 
-The main job's output on the bundled cases (`pare check tests/cases --workers 6`, 1 min 19 s on an
-8-core AMD EPYC host, 2026-12-21), cut short:
+The main job's output on the bundled cases (`pare check tests/cases --workers 2`, 2 min 44 s on two
+pinned cores of an 8-core AMD EPYC host that ran other jobs, 2026-12-21), cut short:
 
 ```
 net               nodes sinks   elmore_ns    delay_ns delay_err_% elmore_err_% monotone bound
 branch3               3     2   15.000000   11.077365    9.33e-03     5.56e-06     pass  pass
 ihp_001              49     8    0.001099    0.000767    5.64e-03     5.10e-03     pass  pass
 ...
-sky130_102        18778     8    0.286272    0.204849    9.73e-03     8.66e-03     pass  pass
+sky130_102        17530     8    0.264815    0.189150    9.75e-03     8.73e-03     pass  pass
 via_junction          9     3    0.027041    0.018856    1.13e-05     1.22e-06     pass  pass
 coupling.spef: refused: net victim: coupling capacitor 3 joins victim:1 of net victim to aggressor:1 of net aggressor
 ...
@@ -560,6 +560,6 @@ benches/      signoff bench commands, run from the repository and never installe
 signoff/      configurations, locked limits and pending
 tests/        pytest, cases/ (ours), fixtures/ (from elsewhere), faults/ (patches)
 sta/          Verilog wrappers and Tcl templates for OpenSTA
-lib/          PARE's Liberty of the driver cells, and the list of what was left out
-doc/          design review and probes
+lib/          PARE's Liberty of the driver cells, and the lists of what was left out
+doc/          design review, probes, and the OpenSTA note with its histograms
 ```
