@@ -125,6 +125,7 @@ class Timing:
     timing_type: str | None
     when: str | None
     tables: dict          # cell_rise, cell_fall, rise_transition, fall_transition -> Grid
+    sdf_cond: str | None = None
 
 
 @dataclass(frozen=True)
@@ -595,7 +596,8 @@ def timing(parser, group, header):
     return Timing(attribute(parser, group, "related_pin"),
                   attribute(parser, group, "timing_sense", required=False),
                   attribute(parser, group, "timing_type", required=False),
-                  attribute(parser, group, "when", required=False), tables)
+                  attribute(parser, group, "when", required=False), tables,
+                  attribute(parser, group, "sdf_cond", required=False))
 
 
 def pins(parser, group, header):
