@@ -49,7 +49,8 @@ def max_capacitance_point(kit, cell_name, results, setup, netlist_text, session)
     if not limit.reached:
         raise SystemExit(f"drivers: {cell_name} {output} keeps its slew below the limit on the whole grid")
     written = read_cells(LIBRARY[kit], [cell_name], read_header(LIBRARY[kit]))[cell_name].pins[output]
-    if abs(written.max_capacitance - limit.load) > 1e-6 * limit.load:
+    # the library writes six significant digits
+    if abs(written.max_capacitance - limit.load) > 5e-6 * limit.load:
         raise SystemExit(f"drivers: {LIBRARY[kit]} gives {cell_name} {output} a max_capacitance of "
                          f"{written.max_capacitance * 1e15:.6g} fF, and these tables {limit.load * 1e15:.6g} fF")
 

@@ -17,6 +17,8 @@ BOTTOM_LOAD = 0.5e-15         # F, the driver tables start here or at the Libert
 TOP_LOAD = 1.5                # the driver tables end at this times the Liberty grid's last load, which holds
                               # every net a driver may take; Ceff2 can pass the net's whole capacitance
 SLEW_RATIO = 2 ** 0.5         # largest ratio of neighbouring slews past the Liberty grid
+BOTTOM_SLEW = 1e-12           # s, the driver tables start here, so that a fast port ramp needs no default
+BOTTOM_SLEW_RATIO = 10 ** 0.5 # largest ratio of neighbouring driver-table slews below the Liberty grid
 
 # s, the ends of the receivers' slew axis, at least 1.5 times past the smallest and largest sink slews of
 # the reference runs (39.2 ps and 4.99 ns on sky130A, 20.7 ps and 1.90 ns on ihp-sg13g2), which the
@@ -127,6 +129,14 @@ def driver_loads(liberty_loads):
     return filled(list(liberty_loads) + [TOP_LOAD * liberty_loads[-1]], LOAD_RATIO, BOTTOM_LOAD)
 
 
+def driver_slews(liberty_slews):
+    """The Liberty grid's slews with slews below it down to BOTTOM_SLEW, no two neighbours there more than
+    BOTTOM_SLEW_RATIO apart."""
+    if BOTTOM_SLEW >= liberty_slews[0]:
+        return np.asarray(liberty_slews, dtype=float)
+    return np.concatenate([filled([BOTTOM_SLEW, liberty_slews[0]], BOTTOM_SLEW_RATIO)[:-1], liberty_slews])
+
+
 def receiver_slews(liberty_slews, bottom, top):
     """Slews outside the Liberty grid down to bottom and up to top, no two neighbours more than SLEW_RATIO
     apart."""
@@ -165,9 +175,10 @@ def characterise(kit_name, liberty_path, tables_path, folder, workers, left_out_
         slews, loads = cell_grid(cell)
         grids[arc.cell] = (slews, loads)
         sweep = driver_loads(loads) if arc.drives_nets else loads
+        table_slews = driver_slews(slews) if arc.drives_nets else slews
         inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
         function = cell.pins[arc.output].function
-        jobs.append(Job(arc.name, characterise_arc, (arc, function, setup, netlist_text, slews, sweep, inputs,
+        jobs.append(Job(arc.name, characterise_arc, (arc, function, setup, netlist_text, table_slews, sweep, inputs,
                                                      receiver_slews(slews, *RECEIVER_SLEWS[kit_name]))))
     outcomes = run_pool(jobs, workers, Path(folder) / "runs")
 

@@ -10,7 +10,9 @@ LEVELS = np.arange(1, 50) / 50.0      # 2%, 4% ... 98% of the swing
 RECEIVER_LOAD = 2e-15                 # F at a receiver's output, as in the reference runs
 GMIN = 1e-16                         # S, also in the cells configurations' [spice] options
 ABSTOL = 1e-16                       # A
-STEPS = 2000                          # time steps over a run
+EDGE_STEPS = 300                      # least steps over the input ramp and the output's 2% to 98% edge
+OUTPUT_STEPS = 70                     # least steps over the output's 2% to 98% edge alone
+STOP_MARGIN = 1.2                     # run length over the last settling time, scaled by the loads' ratio
 SETTLED = 0.002                       # share of the swing left at the end of a run
 TRIES = 8                             # run lengths, each twice the last
 FIRST_STOP = 0.2e-9                   # s past the input ramp for the first load of a sweep
@@ -363,33 +365,67 @@ def integral(time, values, until=None):
     return float(np.sum(np.diff(time) * (values[1:] + values[:-1])) / 2.0)
 
 
-def run_edge(circuit, arc, setup, input_edge, output_edge, slew, load, stop, what):
-    """One edge into one load; the run is doubled in length until the output settles.
+def edge_step(setup, slew, transition, edge_steps=EDGE_STEPS):
+    """Step limit of a run from the input ramp and the expected 2% to 98% output edge: edge_steps over
+    both, and at least OUTPUT_STEPS * edge_steps / EDGE_STEPS over the output edge, which a slow input
+    ramp can hold in a small part of its length."""
+    return min(setup.ramp(slew) + transition, transition * EDGE_STEPS / OUTPUT_STEPS) / edge_steps
+
+
+def ended_transient(circuit, step, stop, what):
+    """A transient run to stop, or a little past it where ngspice fails on its very last step.
+
+    ngspice can close a run with a step of 1e-25 s and stop with "Timestep too small" exactly at the
+    stop time, which hangs on how the stop falls among its time points; the run is then made again a
+    third of a step longer, at most twice.
+    """
+    for attempt in range(3):
+        try:
+            return circuit.transient(step, stop, ["out", "vvdd#branch", "vin#branch"], what)
+        except NgspiceError as error:
+            if attempt == 2 or "Timestep too small" not in str(error) or f"time = {stop:.6g}," not in str(error):
+                raise
+        stop += step / 3.0
+
+
+def run_edge(circuit, arc, setup, input_edge, output_edge, slew, load, stop, transition, what,
+             edge_steps=EDGE_STEPS):
+    """One edge into one load, at the step limit of the expected output edge; the run is doubled in
+    length until the output settles, and run again at a finer limit when its edge came out shorter than
+    half the expected one.
 
     Returns the output crossings from the input's delay threshold, the energy drawn from the supply,
-    the time, the input current and the time after which the output stays settled.
+    the time, the input current, the time after which the output stays settled and the output's
+    2% to 98% edge.
     """
     ramp = setup.ramp(slew)
     start, end = (0.0, setup.vdd) if input_edge == "rise" else (setup.vdd, 0.0)
     circuit.command(f"alter @vin[pwl] = [ 0 {number(start)} {number(ramp)} {number(end)} ]", what)
     circuit.command(f"alter cload = {number(load)}", what)
     rail = setup.vdd if output_edge == "rise" else 0.0
-    for _ in range(TRIES):
-        wave = circuit.transient(stop / STEPS, stop, ["out", "vvdd#branch", "vin#branch"], what)
-        away = np.abs(wave["out"] - rail) > SETTLED * setup.vdd
-        if not away[-1]:
-            break
-        stop *= 2.0
-    else:
-        raise NgspiceError(f"output has not settled to {rail:g} V after {stop:.3g} s", what)
-
-    time = wave["time"]
     rising = output_edge == "rise"
     shares = LEVELS if rising else 1.0 - LEVELS
-    times = np.array([crossing(time, wave["out"], share * setup.vdd, what, arc.output, rising) for share in shares])
+    while True:
+        step = edge_step(setup, slew, transition, edge_steps)
+        for _ in range(TRIES):
+            wave = ended_transient(circuit, step, stop, what)
+            away = np.abs(wave["out"] - rail) > SETTLED * setup.vdd
+            if not away[-1]:
+                break
+            stop *= 2.0
+        else:
+            raise NgspiceError(f"output has not settled to {rail:g} V after {stop:.3g} s", what)
+        time = wave["time"]
+        times = np.array([crossing(time, wave["out"], share * setup.vdd, what, arc.output, rising)
+                          for share in shares])
+        measured = float(times[-1] - times[0])
+        if edge_step(setup, slew, measured, edge_steps) >= 0.5 * step:
+            break
+        transition = measured
+
     supplied = integral(time, -setup.vdd * wave["vvdd#branch"])
     settle = time[np.flatnonzero(away)[-1] + 1] if away.any() else time[0]
-    return times - ramp * setup.delay_threshold, supplied, time, -wave["vin#branch"], settle
+    return times - ramp * setup.delay_threshold, supplied, time, -wave["vin#branch"], settle, measured
 
 
 def state_currents(circuit, arc, setup, inputs):
@@ -419,15 +455,17 @@ def state_currents(circuit, arc, setup, inputs):
 def next_stop(setup, slew, settle, load, following):
     """Run length for the next load, from the time the last one took to settle."""
     ramp = setup.ramp(slew)
-    return ramp + max(FIRST_STOP, 1.5 * (settle - ramp) * max(1.0, following / load))
+    return ramp + max(FIRST_STOP, STOP_MARGIN * (settle - ramp) * max(1.0, following / load))
 
 
-def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, receiver_slews=()):
+def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, receiver_slews=(),
+                     edge_steps=EDGE_STEPS):
     """Every edge, slew and load of one arc in one ngspice session, loads swept in rising order.
 
     The first run of each slew drives the receiver load and gives the input pin's charge and the
     receiver's own output, and operating points first give the supply current of every input state.
-    Past the table's slews, receiver_slews are run into the receiver load alone.
+    Past the table's slews, receiver_slews are run into the receiver load alone. Each run's step limit
+    follows the edge that the run before it gave, scaled by the ratio of the loads.
     """
     sense = arc_sense(arc, function)
     result = ArcResult(arc, sense)
@@ -451,18 +489,23 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, r
             rows = {float(slew): row for row, slew in enumerate(slews)}
             threshold, full = np.zeros(len(every)), np.zeros(len(every))
             received = np.zeros((len(every), len(LEVELS)))
+            first_edge = FIRST_STOP
             for e, slew in enumerate(every):
                 row = rows.get(float(slew))
                 middle = setup.ramp(slew) * setup.delay_threshold
                 stop = setup.ramp(slew) + FIRST_STOP
+                transition = first_edge
                 for c, load in enumerate(sweep if row is not None else sweep[:1]):
                     what = (f"{arc.name}, {output_edge} output, slew {slew * 1e9:.6g} ns, "
                             f"load {load * 1e15:.6g} fF")
-                    times, supplied, time, current, settle = run_edge(
-                        circuit, arc, setup, input_edge, output_edge, slew, load, stop, what)
+                    times, supplied, time, current, settle, edge = run_edge(
+                        circuit, arc, setup, input_edge, output_edge, slew, load, stop, transition, what,
+                        edge_steps)
                     if c + 1 < len(sweep):
                         stop = next_stop(setup, slew, settle, load, sweep[c + 1])
+                        transition = edge * max(1.0, sweep[c + 1] / load)
                     if c == 0:
+                        first_edge = edge
                         threshold[e] = integral(time, current, until=middle)
                         full[e] = integral(time, current)
                         received[e] = times

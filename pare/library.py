@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pare.drivers import when_text
+from pare.drivers import evaluate, when_text
 
 UNITS = {"time_unit": "time", "capacitive_load_unit": "capacitance", "voltage_unit": "voltage",
          "leakage_power_unit": "power", "current_unit": "current", "pulling_resistance_unit": "resistance"}
@@ -90,23 +90,30 @@ def max_transition(header):
 
 # CELLS
 
-def liberty_columns(table, grid_loads):
-    """Columns of an edge table at the Liberty grid's loads, which the sweep holds exactly."""
-    columns = []
-    for load in grid_loads:
-        found = np.flatnonzero(np.isclose(table.loads, load, rtol=1e-9, atol=0.0))
-        if found.size != 1:
-            raise LibraryError(f"{table.arc.name}: load {load * 1e15:g} fF is not in the sweep")
-        columns.append(int(found[0]))
-    return columns
+def positions(values, grid, what):
+    """Index in values of every grid point, which the sweep holds exactly."""
+    found = []
+    for point in grid:
+        match = np.flatnonzero(np.isclose(values, point, rtol=1e-9, atol=0.0))
+        if match.size != 1:
+            raise LibraryError(f"{what} {point:g} is not in the sweep")
+        found.append(int(match[0]))
+    return found
 
 
-def timing_tables(tables, setup, grid_loads):
+def on_grid(table, grid):
+    """Rows and columns of an edge table at the Liberty grid's slews and loads; the driver tables run
+    past that grid on both axes for the stage model."""
+    return np.ix_(positions(table.slews, grid[0], f"{table.arc.name}: slew"),
+                  positions(table.loads, grid[1], f"{table.arc.name}: load"))
+
+
+def timing_tables(tables, setup, grid):
     """delay and transition of each output edge, on the Liberty grid, elementwise worst over tables."""
     figures = {}
     for edge in ("rise", "fall"):
-        delays = [t.delay(setup)[:, liberty_columns(t, grid_loads)] for t in tables if t.output_edge == edge]
-        slews = [t.transition(setup)[:, liberty_columns(t, grid_loads)] for t in tables if t.output_edge == edge]
+        delays = [t.delay(setup)[on_grid(t, grid)] for t in tables if t.output_edge == edge]
+        slews = [t.transition(setup)[on_grid(t, grid)] for t in tables if t.output_edge == edge]
         figures[f"cell_{edge}"] = np.max(delays, axis=0)
         figures[f"{edge}_transition"] = np.max(slews, axis=0)
     return figures
@@ -141,13 +148,14 @@ def crossing_load(loads, slews, limit):
     return loads[k - 1] + fraction * (loads[k] - loads[k - 1])
 
 
-def capacitance_limit(tables, setup, grid_loads, limit, what):
+def capacitance_limit(tables, setup, grid, limit, what):
     """max_capacitance: the largest load at which every arc, edge and input slew keeps its output slew
-    within the limit, on the Liberty grid's loads."""
+    within the limit, on the Liberty grid."""
+    grid_slews, grid_loads = grid
     found = Limit(float(grid_loads[-1]))
     for table in tables:
-        slews = table.transition(setup)[:, liberty_columns(table, grid_loads)]
-        for s, input_slew in enumerate(table.slews):
+        slews = table.transition(setup)[on_grid(table, grid)]
+        for s, input_slew in enumerate(grid_slews):
             load = crossing_load(grid_loads, slews[s], limit)
             if load == -np.inf:
                 row = Limit(float(grid_loads[0]), table, float(input_slew)).row
@@ -162,13 +170,50 @@ def capacitance_limit(tables, setup, grid_loads, limit, what):
 def output_limits(cell, results, setup, grid, limit):
     """Limit of each output pin of a cell, from the tables of every arc and state into it."""
     return {name: capacitance_limit([t for result in results if result.arc.output == name
-                                     for t in result.tables.values()], setup, grid[1], limit, f"{cell.name} {name}")
+                                     for t in result.tables.values()], setup, grid, limit, f"{cell.name} {name}")
             for name, facts in cell.pins.items() if facts.direction == "output"}
 
 
 def sdf_condition(side):
     """SDF's form of a side state, as sdf_cond wants it."""
     return " && ".join(f"{pin} == 1'b{level}" for pin, level in side)
+
+
+def kit_groups(cell, output, results):
+    """The kit's timing groups into an output, each with PARE's side states that its when allows.
+
+    The related pins, senses, types, when and sdf_cond are the shipped cell's, so that OpenSTA finds the
+    same arc set in both libraries. A group whose when allows no characterised state, a state whose
+    measured sense the group's sense denies, or a characterised pin with no group is an error.
+    """
+    groups = []
+    into = [result for result in results if result.arc.output == output]
+    for group in cell.pins[output].timing:
+        if (group.timing_type or "combinational") != "combinational":
+            raise LibraryError(f"{cell.name}: {group.related_pin} to {output} is a {group.timing_type} arc, "
+                               f"which PARE does not characterise")
+        states = [result for result in into if result.arc.pin == group.related_pin
+                  and (not group.when or evaluate(group.when, dict(result.arc.side)))]
+        if not states:
+            raise LibraryError(f"{cell.name}: no characterised state of {group.related_pin} to {output}"
+                               + (f" meets when {group.when}" if group.when else ""))
+        denied = [result.arc.name for result in states
+                  if group.timing_sense != "non_unate" and result.sense != group.timing_sense]
+        if denied:
+            raise LibraryError(f"{cell.name}: {', '.join(denied)} measured against the kit's "
+                               f"{group.timing_sense} group")
+        groups.append((group, states))
+    missing = {result.arc.pin for result in into} - {group.related_pin for group, _ in groups}
+    if missing:
+        raise LibraryError(f"{cell.name}: the kit has no timing group of {', '.join(sorted(missing))} to {output}")
+    return groups
+
+
+def slowest_energy(tables, setup, grid):
+    """Energy of the state whose delay is largest at each entry of the Liberty grid."""
+    delays = np.array([t.delay(setup)[on_grid(t, grid)] for t in tables])
+    energies = np.array([t.energy[on_grid(t, grid)] for t in tables])
+    return np.take_along_axis(energies, np.argmax(delays, axis=0)[None], axis=0)[0]
 
 
 def pin_text(pin, facts, body, indent=8):
@@ -228,33 +273,29 @@ def cell_text(cell, results, leakage, setup, grid, header):
             continue
         body = (f"            max_capacitance : {limits[name].load / units['capacitance']:.6g};\n"
                 f"            max_transition : {max_transition(header) / units['time']:.6g};\n")
+        for group, states in kit_groups(cell, name, results):
+            figures = timing_tables([t for result in states for t in result.tables.values()], setup, grid)
+            body += "            timing () {\n"
+            body += f'                related_pin : "{group.related_pin}";\n'
+            body += f'                timing_sense : "{group.timing_sense}";\n'
+            body += f'                timing_type : "{group.timing_type or "combinational"}";\n'
+            if group.when:
+                body += f'                when : "{group.when}";\n'
+            if group.sdf_cond:
+                body += f'                sdf_cond : "{group.sdf_cond}";\n'
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                body += table(key, delay_template, slews, loads, figures[key], units, units["time"], 16)
+            body += "            }\n"
         for pin in dict.fromkeys(result.arc.pin for result in results if result.arc.output == name):
             states = [result for result in results if result.arc.pin == pin and result.arc.output == name]
-            senses = {result.sense for result in states}
-            groups = [(result.arc.side if len(states) > 1 else (), result.sense, list(result.tables.values()))
-                      for result in states]
-            if len(states) > 1:
-                sense = senses.pop() if len(senses) == 1 else "non_unate"
-                groups.append(((), sense, [t for result in states for t in result.tables.values()]))
-            for side, sense, tables in groups:
-                figures = timing_tables(tables, setup, loads)
-                body += "            timing () {\n"
-                body += f'                related_pin : "{pin}";\n'
-                body += f'                timing_sense : "{sense}";\n                timing_type : "combinational";\n'
-                if side:
-                    body += (f'                when : "{when_text(side)}";\n'
-                             f'                sdf_cond : "{sdf_condition(side)}";\n')
-                for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    body += table(key, delay_template, slews, loads, figures[key], units, units["time"], 16)
-                body += "            }\n"
-            for result in states:
+            groups = [(result.arc.when(), [result]) for result in states] if len(states) > 1 else []
+            for when, members in groups + [("", states)]:
                 body += "            internal_power () {\n"
                 body += f'                related_pin : "{pin}";\n'
-                if len(states) > 1:
-                    body += f'                when : "{result.arc.when()}";\n'
+                if when:
+                    body += f'                when : "{when}";\n'
                 for edge in ("rise", "fall"):
-                    edge_table = result.tables[edge]
-                    values = edge_table.energy[:, liberty_columns(edge_table, loads)]
+                    values = slowest_energy([result.tables[edge] for result in members], setup, grid)
                     body += table(f"{edge}_power", power_template, slews, loads, values, units, energy_unit, 16)
                 body += "            }\n"
         text += pin_text(name, facts, body)

@@ -9,9 +9,10 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from pare.characterise import (OPTIONS, cell_grid, corner_name, driver_loads, process_word, read_left_out,
-                               receiver_slews, simulation_files, with_midpoints)
-from pare.drivers import ABSTOL, GMIN, CharacteriseError
+from benches.steps import StepsError, check_points, step_ratio
+from pare.characterise import (OPTIONS, cell_grid, corner_name, driver_loads, driver_slews, process_word,
+                               read_left_out, receiver_slews, simulation_files, with_midpoints)
+from pare.drivers import ABSTOL, EDGE_STEPS, GMIN, OUTPUT_STEPS, CharacteriseError, Setup, edge_step
 from pare.kits import model_header
 from pare.liberty import OperatingConditions, kit_cells
 
@@ -54,12 +55,65 @@ def test_receiver_slews_run_past_both_ends_of_the_grid():
         receiver_slews([1e-9, 5e-9], 1.1e-9, 10e-9)
 
 
+def test_driver_slews_reach_down_to_one_picosecond():
+    slews = driver_slews(np.array([18.6e-12, 100e-12]))
+    assert slews == pytest.approx([1e-12, 18.6e-12 ** (1 / 3) * 1e-8, 18.6e-12 ** (2 / 3) * 1e-4, 18.6e-12, 100e-12],
+                                  rel=1e-12)
+    assert np.all(slews[1:4] / slews[:3] <= 10 ** 0.5 * (1 + 1e-12))
+    # a grid that starts at the bottom gains nothing, one just above it gains the bottom alone
+    assert list(driver_slews(np.array([1e-12, 1e-11]))) == [1e-12, 1e-11]
+    assert driver_slews(np.array([1.01e-12, 1e-11])) == pytest.approx([1e-12, 1.01e-12, 1e-11])
+
+
 def test_cell_grid_holds_the_kit_grid():
     cell = kit_cells("sky130A", ["sky130_fd_sc_hd__nor2_2"])["sky130_fd_sc_hd__nor2_2"]
     shipped = cell.pins["Y"].timing[0].tables["cell_rise"].indexes
     slews, loads = cell_grid(cell)
     assert (len(slews), len(loads)) == (13, 13)
     assert slews[::2] == pytest.approx(shipped[0], rel=1e-12) and loads[::2] == pytest.approx(shipped[1], rel=1e-12)
+
+
+# STEP LIMIT
+
+SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.25, 0.2, 0.8, 1.0, 0.5)
+
+
+def test_step_limit_follows_the_input_ramp_and_the_output_edge():
+    # a fast input: the ramp and the edge together
+    assert edge_step(SETUP, 60e-12, 1e-9) == pytest.approx((100e-12 + 1e-9) / EDGE_STEPS, rel=1e-12)
+    # a slow input: the output edge alone sets it, just past the point where the two meet
+    meet = 1e-9 * (EDGE_STEPS / OUTPUT_STEPS - 1)
+    assert edge_step(SETUP, meet * 0.6 * 0.999, 1e-9) < 1e-9 / OUTPUT_STEPS
+    assert edge_step(SETUP, meet * 0.6 * 1.001, 1e-9) == pytest.approx(1e-9 / OUTPUT_STEPS, rel=1e-12)
+    # a quarter of the limit
+    assert edge_step(SETUP, 60e-12, 1e-9, EDGE_STEPS * 4) == pytest.approx(edge_step(SETUP, 60e-12, 1e-9) / 4)
+
+
+def test_step_ratio_against_the_finer_run():
+    fine = np.array([[100e-12, 10e-12], [1e-9, 2e-9]])
+    # 0.5% of 1 ns is 5 ps; 0.2 ps holds below 40 ps
+    assert step_ratio(fine + [[0, 0], [5e-12, 0]], fine)[0] == pytest.approx(1.0)
+    assert step_ratio(fine + [[0, 0], [5.01e-12, 0]], fine)[0] > 1.0
+    assert step_ratio(fine + [[0, 0.2e-12], [0, 0]], fine) == (pytest.approx(1.0), (0, 1))
+    assert step_ratio(fine + [[0, 0.21e-12], [0, 0]], fine)[0] > 1.0
+    # the worst entry in both orders
+    early = fine + [[0.1e-12, 0], [0, 9e-12]]
+    late = fine + [[0, 0], [9e-12, 0.1e-12]]
+    assert step_ratio(early, fine) == (pytest.approx(0.9), (1, 1))
+    assert step_ratio(late, fine) == (pytest.approx(1.8), (1, 0))
+
+
+@pytest.mark.parametrize("coarse, fine", [([[1.0]], [[1.0, 2.0]]), ([], []), ([[np.nan]], [[1.0]]),
+                                          ([[1.0]], [[np.inf]])])
+def test_step_ratio_refuses_garbled_tables(coarse, fine):
+    with pytest.raises(StepsError):
+        step_ratio(coarse, fine)
+
+
+def test_check_points_take_both_ends_of_both_axes():
+    slews, loads = check_points((np.array([10e-12, 100e-12, 1e-9]), np.array([1e-15, 10e-15, 100e-15])))
+    assert slews == pytest.approx([1e-12, 10e-12, 100e-12, 1e-9])
+    assert loads[0] == 0.5e-15 and loads[-1] == pytest.approx(150e-15) and len(set(loads)) == 4
 
 
 # CORNERS

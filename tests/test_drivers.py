@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
+from pare.characterise import driver_slews
 from pare.drivers import (ARCS, LEVELS, Arc, CharacteriseError, EdgeTable, PinCharge, Setup, arc_sense, bracket,
-                          evaluate, interpolate, kit_arcs, number, state_currents)
+                          ended_transient, evaluate, interpolate, kit_arcs, number, state_currents)
+from pare.ngspice import NgspiceError
 
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.28, 0.2, 0.8, 1.0, 0.5)
 
@@ -171,3 +173,46 @@ def test_receiver_look_ups_at_a_sink_slew():
         charge.capacitance(10.001e-9, SETUP, "net n, sink ld1:B")
     with pytest.raises(CharacteriseError, match="slew 10.001 ns is outside"):
         charge.receiver_crossings(10.001e-9, "net n, sink ld1:B")
+
+
+def test_a_driver_table_from_one_picosecond_takes_a_port_ramp_and_refuses_one_just_below():
+    slews = driver_slews(np.array([10e-12, 100e-12, 5e-9]))
+    crossings = np.broadcast_to(np.arange(1, 50) * 1e-12, (len(slews), 3, len(LEVELS))).copy()
+    table = EdgeTable(Arc("c", "A", "Y"), "rise", "fall", slews, LOADS * 1e-15, crossings, np.zeros((len(slews), 3)))
+    assert table.pin_waveform(1e-12, 20e-15, "net n")[0][1] == pytest.approx(1e-12)
+    assert table.pin_waveform(9.9e-12, 20e-15, "net n")[0][1] == pytest.approx(1e-12)
+    with pytest.raises(CharacteriseError, match=r"net n: c A to Y slew 0.000999 ns is outside the table, 0.001 to 5 ns"):
+        table.pin_waveform(0.999e-12, 20e-15, "net n")
+    with pytest.raises(CharacteriseError, match=r"net n: c A to Y slew 5.001 ns is outside the table, 0.001 to 5 ns"):
+        table.pin_waveform(5.001e-9, 20e-15, "net n")
+
+
+class LastStepFailures:
+    """A stand-in circuit whose first runs fail with ngspice's message at the given times."""
+
+    def __init__(self, times):
+        self.times = list(times)
+        self.stops = []
+
+    def transient(self, step, stop, vectors, what=None):
+        self.stops.append(stop)
+        if self.times:
+            time = self.times.pop(0)
+            raise NgspiceError("tran failed", what, lines=[
+                f"doAnalyses: TRAN:  Timestep too small; time = {time(stop):.6g}, timestep = 1.31224e-25: trouble"])
+        return {"time": np.array([0.0, stop])}
+
+
+def test_a_run_that_fails_on_its_last_step_is_made_again_a_little_longer():
+    circuit = LastStepFailures([lambda stop: stop])
+    assert ended_transient(circuit, 1e-13, 2.47475e-10, "arc")["time"][-1] == pytest.approx(2.47475e-10 + 1e-13 / 3)
+    circuit = LastStepFailures([lambda stop: stop, lambda stop: stop])
+    ended_transient(circuit, 1e-13, 2.47475e-10, "arc")
+    assert len(circuit.stops) == 3
+
+
+def test_a_step_failure_before_the_stop_or_a_third_at_it_is_an_error():
+    with pytest.raises(NgspiceError, match="time = 1e-10"):
+        ended_transient(LastStepFailures([lambda stop: 1e-10]), 1e-13, 2.47475e-10, "arc")
+    with pytest.raises(NgspiceError, match="Timestep too small"):
+        ended_transient(LastStepFailures([lambda stop: stop] * 3), 1e-13, 2.47475e-10, "arc")

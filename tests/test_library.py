@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 from pare.drivers import LEVELS, Arc, ArcResult, EdgeTable, PinCharge, Setup
-from pare.library import (LibraryError, capacitance_limit, crossing_load, library_text, sdf_condition,
-                          spelt, timing_tables)
-from pare.liberty import Cell, Pin, kit_liberty, read_cells, read_header
+from pare.library import (LibraryError, capacitance_limit, crossing_load, kit_groups, library_text, sdf_condition,
+                          slowest_energy, spelt, timing_tables)
+from pare.liberty import Cell, Pin, Timing, kit_cells, kit_liberty, read_cells, read_header
 
 ROOT = Path(__file__).resolve().parent.parent
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.25, 0.2, 0.8, 1.0, 0.5)
@@ -38,10 +38,17 @@ def result(arc, sense, rise_delay, fall_delay):
     return outcome
 
 
-def mux_cell():
+# the kit's arc set: S split by A0 with an SDF condition each and a group of both, A0 in one group
+KIT_GROUPS = (Timing("S", "positive_unate", "combinational", "(!A0)", {}, "A0 == 1'b0"),
+              Timing("S", "non_unate", "combinational", None, {}),
+              Timing("S", "negative_unate", "combinational", "(A0)", {}, "A0 == 1'b1"),
+              Timing("A0", "positive_unate", "combinational", None, {}))
+
+
+def mux_cell(groups=KIT_GROUPS):
     pins = {"S": Pin("S", "input", None, None, None, None, None, ()),
             "A0": Pin("A0", "input", None, None, None, None, None, ()),
-            "X": Pin("X", "output", "(!S*A0)+(S*A1)", None, None, None, None, ())}
+            "X": Pin("X", "output", "(!S*A0)+(S*A1)", None, None, None, None, tuple(groups))}
     return Cell("mux", 2.5, None, (), pins, ())
 
 
@@ -56,6 +63,12 @@ def mux_results():
     first.tables["rise"].crossings[:, :2, 24] = SLOW_RISE
     second.tables["rise"].crossings[:, :2, 24] = SLOW_FALL
     return [first, second, result(Arc("mux", "A0", "X", (("S", 0),)), "positive_unate", 1.5e-10, 1.5e-10)]
+
+
+def folded_results():
+    """mux_results with a second state of A0, slower on every entry, which the kit's one A0 group folds."""
+    slower = result(Arc("mux", "A0", "X", (("S", 1),)), "positive_unate", 2.5e-10, 2.5e-10)
+    return mux_results() + [slower]
 
 
 def written(results):
@@ -76,11 +89,63 @@ def values_of(text, group, occurrence=0):
 # TABLES
 
 def test_default_arc_takes_the_slower_state_entry_by_entry():
-    figures = timing_tables([r.tables[e] for r in mux_results()[:2] for e in ("rise", "fall")], SETUP, LOADS[:2])
+    figures = timing_tables([r.tables[e] for r in mux_results()[:2] for e in ("rise", "fall")], SETUP, GRID)
     assert figures["cell_rise"] == pytest.approx(np.maximum(SLOW_RISE, SLOW_FALL))
     reversed_order = timing_tables([r.tables[e] for r in mux_results()[1::-1] for e in ("rise", "fall")], SETUP,
-                                   LOADS[:2])
+                                   GRID)
     assert reversed_order["cell_rise"] == pytest.approx(figures["cell_rise"])
+
+
+def test_driver_table_rows_below_the_liberty_grid_are_not_written():
+    tables = list(mux_results()[0].tables.values())
+    low = [EdgeTable(t.arc, t.input_edge, t.output_edge, np.concatenate([[1e-12], SLEWS]), LOADS,
+                     np.concatenate([np.full((1, 3, len(LEVELS)), 9e-9), t.crossings]),
+                     np.concatenate([np.zeros((1, 3)), t.energy])) for t in tables]
+    figures = timing_tables(low, SETUP, GRID)
+    assert figures["cell_rise"] == pytest.approx(tables[0].delay(SETUP)[:, :2])
+    assert figures["cell_fall"] == pytest.approx(tables[1].delay(SETUP)[:, :2])
+    with pytest.raises(LibraryError, match="slew 5e-11 is not in the sweep"):
+        timing_tables(low, SETUP, (np.array([1e-11, 5e-11]), LOADS[:2]))
+
+
+def test_each_group_takes_the_states_its_when_allows():
+    groups = kit_groups(mux_cell(), "X", folded_results())
+    states = [(group.related_pin, group.when, [r.arc.state for r in found]) for group, found in groups]
+    assert states == [("S", "(!A0)", ["A0=0"]), ("S", None, ["A0=0", "A0=1"]), ("S", "(A0)", ["A0=1"]),
+                      ("A0", None, ["S=0", "S=1"])]
+
+
+def test_a_when_that_allows_no_characterised_state_is_an_error():
+    groups = KIT_GROUPS[:3] + (Timing("A0", "positive_unate", "combinational", "(S)", {}),)
+    with pytest.raises(LibraryError, match="no characterised state of A0 to X meets when"):
+        kit_groups(mux_cell(groups), "X", mux_results())
+
+
+def test_a_state_whose_sense_the_kit_denies_is_an_error():
+    groups = (Timing("S", "negative_unate", "combinational", "(!A0)", {}),) + KIT_GROUPS[1:]
+    with pytest.raises(LibraryError, match=r"mux S to X \(A0=0\) measured against the kit's negative_unate"):
+        kit_groups(mux_cell(groups), "X", mux_results())
+
+
+def test_a_characterised_pin_without_a_kit_group_is_an_error():
+    with pytest.raises(LibraryError, match="the kit has no timing group of A0 to X"):
+        kit_groups(mux_cell(KIT_GROUPS[:3]), "X", mux_results())
+
+
+def test_a_sequential_group_is_refused():
+    groups = KIT_GROUPS + (Timing("A0", "positive_unate", "rising_edge", None, {}),)
+    with pytest.raises(LibraryError, match="A0 to X is a rising_edge arc"):
+        kit_groups(mux_cell(groups), "X", mux_results())
+
+
+def test_internal_power_without_when_holds_the_slowest_state_entry_by_entry():
+    first, second = (r.tables["rise"] for r in mux_results()[:2])
+    first.energy[:, :2] = [[1.0, 2.0], [3.0, 4.0]]
+    second.energy[:, :2] = [[5.0, 6.0], [7.0, 8.0]]
+    # SLOW_RISE is slower at the first entry only
+    expected = np.where(SLOW_RISE > SLOW_FALL, first.energy[:, :2], second.energy[:, :2])
+    assert slowest_energy([first, second], SETUP, GRID) == pytest.approx(expected)
+    assert slowest_energy([second, first], SETUP, GRID) == pytest.approx(expected)
 
 
 def test_written_library_reads_back(tmp_path):
@@ -92,9 +157,8 @@ def test_written_library_reads_back(tmp_path):
     assert back.thresholds == header.thresholds
     assert back.conditions == header.conditions
     cell = read_cells(path, ["mux"], back)["mux"]
-    arcs = [(t.related_pin, t.when, t.timing_sense) for t in cell.pins["X"].timing]
-    assert arcs == [("S", "!A0", "positive_unate"), ("S", "A0", "negative_unate"), ("S", None, "non_unate"),
-                    ("A0", None, "positive_unate")]
+    arcs = [(t.related_pin, t.when, t.timing_sense, t.sdf_cond) for t in cell.pins["X"].timing]
+    assert arcs == [(t.related_pin, t.when, t.timing_sense, t.sdf_cond) for t in KIT_GROUPS]
     grid = cell.pins["X"].timing[0].tables["cell_rise"].indexes
     assert grid[0] == pytest.approx(SLEWS, rel=1e-6) and grid[1] == pytest.approx(LOADS[:2], rel=1e-6)
     assert cell.leakage_when == ("!S&!A0", "!S&A0", "S&!A0", "S&A0")
@@ -102,10 +166,10 @@ def test_written_library_reads_back(tmp_path):
 
 def test_written_tables_are_in_library_units():
     _, text = written(mux_results())
-    # states in file order: !A0, A0, then the default; cell_rise in ns
+    # the kit's groups in its order: !A0, both, A0; cell_rise in ns
     assert values_of(text, "cell_rise", 0) == pytest.approx(SLOW_RISE * 1e9)
-    assert values_of(text, "cell_rise", 1) == pytest.approx(SLOW_FALL * 1e9)
-    assert values_of(text, "cell_rise", 2) == pytest.approx(np.maximum(SLOW_RISE, SLOW_FALL) * 1e9)
+    assert values_of(text, "cell_rise", 1) == pytest.approx(np.maximum(SLOW_RISE, SLOW_FALL) * 1e9)
+    assert values_of(text, "cell_rise", 2) == pytest.approx(SLOW_FALL * 1e9)
     # 20/80 transition of the made-up crossings is 1.2 x 0.6 x delay
     assert values_of(text, "fall_transition", 3) == pytest.approx(np.full((2, 2), 0.72 * 0.15))
     # energy in pJ (pF x V^2), leakage in nW, capacitance in pF
@@ -117,8 +181,8 @@ def test_written_tables_are_in_library_units():
 
 def test_a_liberty_load_missing_from_the_sweep_is_an_error():
     results = mux_results()
-    with pytest.raises(LibraryError, match="load 2 fF is not in the sweep"):
-        timing_tables([results[0].tables["rise"]], SETUP, np.array([1e-15, 2e-15]))
+    with pytest.raises(LibraryError, match="load 2e-15 is not in the sweep"):
+        timing_tables([results[0].tables["rise"]], SETUP, (SLEWS, np.array([1e-15, 2e-15])))
 
 
 def test_units_are_spelt_as_each_kit_gives_them():
@@ -147,7 +211,7 @@ def slew_table(output_edge, transitions, cell="inv"):
 def test_max_capacitance_is_where_the_slew_table_reaches_the_limit():
     rise = slew_table("rise", [[1e-9, 3e-9, 9e-9], [2e-9, 4e-9, 10e-9]])
     fall = slew_table("fall", [[1e-9, 2e-9, 6e-9], [1e-9, 2e-9, 6e-9]])
-    limit = capacitance_limit([rise, fall], SETUP, GRID_LOADS, LIMIT, "inv Y")
+    limit = capacitance_limit([rise, fall], SETUP, (SLEWS, GRID_LOADS), LIMIT, "inv Y")
     # the slower input slew reaches 5 ns a sixth of the way from 4 fF to 16 fF
     assert limit.load == pytest.approx(6e-15, rel=1e-12) and limit.reached
     assert limit.row == "inv A to Y, rise output, input slew 0.1 ns"
@@ -155,12 +219,12 @@ def test_max_capacitance_is_where_the_slew_table_reaches_the_limit():
     assert np.interp(limit.load, GRID_LOADS, slews) == pytest.approx(LIMIT, rel=1e-12)
     assert np.all([np.interp(limit.load, GRID_LOADS, row) <= LIMIT * (1 + 1e-12)
                    for table in (rise, fall) for row in table.transition(SETUP)])
-    assert capacitance_limit([fall, rise], SETUP, GRID_LOADS, LIMIT, "inv Y").row == limit.row
+    assert capacitance_limit([fall, rise], SETUP, (SLEWS, GRID_LOADS), LIMIT, "inv Y").row == limit.row
 
 
 def test_max_capacitance_of_a_table_that_never_reaches_the_limit_is_its_last_load():
     fall = slew_table("fall", [[1e-9, 2e-9, 4.9e-9], [1e-9, 2e-9, 4.99e-9]])
-    limit = capacitance_limit([fall], SETUP, GRID_LOADS, LIMIT, "inv Y")
+    limit = capacitance_limit([fall], SETUP, (SLEWS, GRID_LOADS), LIMIT, "inv Y")
     assert (limit.load, limit.reached, limit.row) == (16e-15, False, "")
 
 
@@ -174,7 +238,7 @@ def test_a_table_past_the_limit_at_its_first_load_is_an_error():
     rise = slew_table("rise", [[1e-9, 3e-9, 9e-9], [5.01e-9, 6e-9, 10e-9]])
     with pytest.raises(LibraryError, match=r"inv Y: inv A to Y, rise output, input slew 0.1 ns gives an output "
                                            r"slew of 5.01 ns at the first load 1 fF, past the limit of 5 ns"):
-        capacitance_limit([rise], SETUP, GRID_LOADS, LIMIT, "inv Y")
+        capacitance_limit([rise], SETUP, (SLEWS, GRID_LOADS), LIMIT, "inv Y")
 
 
 def test_written_limits_and_conditions():
@@ -182,35 +246,75 @@ def test_written_limits_and_conditions():
     assert "default_max_transition : 5;" in text
     assert text.count("max_transition : 5;") == 1 + 2 + 1
     assert 'sdf_cond : "A0 == 1\'b0";' in text and 'sdf_cond : "A0 == 1\'b1";' in text
+    assert text.count("sdf_cond") == 2
     assert sdf_condition((("A1", 0), ("A2", 1))) == "A1 == 1'b0 && A2 == 1'b1"
 
 
 # SDF CONDITIONS THROUGH OPENSTA
 
-CONDITION_DESIGN = {
-    "lib/pare_sky130hd_ss_n40C_1v28.lib": ("sky130_fd_sc_hd__o21ai_1", ["A1", "A2", "B1"], "Y",
-                                           ["A1 == 1'b1 && A2 == 1'b0", "A1 == 1'b0 && A2 == 1'b1",
-                                            "A1 == 1'b1 && A2 == 1'b1"]),
-    "lib/pare_sg13g2_slow_1p08V_125C.lib": ("sg13g2_mux2_1", ["A0", "A1", "S"], "X",
-                                            ["A1 == 1'b0 && S == 1'b0", "A1 == 1'b1 && S == 1'b0",
-                                             "A0 == 1'b0 && S == 1'b1", "A0 == 1'b1 && S == 1'b1",
-                                             "A0 == 1'b0 && A1 == 1'b1", "A0 == 1'b1 && A1 == 1'b0"]),
-}
+LIBRARIES = {"sky130A": "lib/pare_sky130hd_ss_n40C_1v28.lib", "ihp-sg13g2": "lib/pare_sg13g2_slow_1p08V_125C.lib"}
+CONDITION_DESIGN = {"sky130A": ("sky130_fd_sc_hd__o21ai_1", ["A1", "A2", "B1"], "Y"),
+                    "ihp-sg13g2": ("sg13g2_mux2_1", ["A0", "A1", "S"], "X")}
 
 
-@pytest.mark.parametrize("library", sorted(CONDITION_DESIGN))
-def test_opensta_writes_each_sdf_cond_of_the_committed_library(library, tmp_path):
+def run_sta(script, folder):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
-    cell, inputs, output, conditions = CONDITION_DESIGN[library]
+    (folder / "run.tcl").write_text(script)
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "-threads", "1", "run.tcl"], cwd=folder,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("kit", sorted(CONDITION_DESIGN))
+def test_opensta_writes_the_kits_sdf_conds_from_the_committed_library(kit, tmp_path):
+    cell, inputs, output = CONDITION_DESIGN[kit]
     ports = ", ".join(inputs + ["y"])
     (tmp_path / "one.v").write_text(
         f"module one ({ports});\n  input {', '.join(inputs)};\n  output y;\n"
         f"  {cell} u1 ({', '.join(f'.{pin}({pin})' for pin in inputs)}, .{output}(y));\nendmodule\n")
-    (tmp_path / "write.tcl").write_text(f"read_liberty {ROOT / library}\nread_verilog one.v\nlink_design one\n"
-                                        "write_sdf -no_timestamp one.sdf\n")
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "-threads", "1", "write.tcl"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0 and "Warning" not in run.stdout + run.stderr, run.stdout + run.stderr
+    log = run_sta(f"read_liberty {ROOT / LIBRARIES[kit]}\nread_verilog one.v\nlink_design one\n"
+                  "write_sdf -no_timestamp one.sdf\n", tmp_path)
+    assert "Warning" not in log, log
     written = re.findall(r"\(COND ([^\n(]+?)\s+\(IOPATH", (tmp_path / "one.sdf").read_text())
-    assert sorted(written) == sorted(conditions)
+    shipped = [t.sdf_cond for t in kit_cells(kit, [cell])[cell].pins[output].timing if t.sdf_cond]
+    assert sorted(written) == sorted(shipped)
+
+
+# BESIDE THE KIT'S LIBRARY
+
+def every_cell_netlist(cells):
+    """A module with one instance of each cell, every input from a port and every output to one."""
+    ports, body = [], []
+    for k, cell in enumerate(cells.values()):
+        connections = []
+        for name, facts in cell.pins.items():
+            port = f"p{k}_{name.lower()}"
+            ports.append(port)
+            body.append(f"  {'input' if facts.direction == 'input' else 'output'} {port};")
+            connections.append(f".{name}({port})")
+        body.append(f"  {cell.name} u{k} ({', '.join(connections)});")
+    return f"module every ({', '.join(ports)});\n" + "\n".join(body) + "\nendmodule\n"
+
+
+@pytest.mark.parametrize("kit", sorted(LIBRARIES))
+@pytest.mark.parametrize("pare_first", [True, False])
+def test_both_libraries_link_without_a_warning_in_either_order(kit, pare_first, tmp_path):
+    ours = ROOT / LIBRARIES[kit]
+    text = ours.read_text()
+    cells = kit_cells(kit, re.findall(r'^    cell \("([^"]+)"\)', text, re.M))
+    (tmp_path / "every.v").write_text(every_cell_netlist(cells))
+    order = [ours, kit_liberty(kit)[0].path] if pare_first else [kit_liberty(kit)[0].path, ours]
+    library = re.search(r'^library \("([^"]+)"\)', text, re.M).group(1)
+    log = run_sta("".join(f"read_liberty {{{path}}}\n" for path in order) +
+                  "read_verilog every.v\nlink_design every\n"
+                  "foreach instance [get_cells *] {\n"
+                  "  set cell [get_property $instance liberty_cell]\n"
+                  "  puts \"LINKED [get_full_name $instance] [get_name [get_property $cell library]]\"\n"
+                  "}\n", tmp_path)
+    assert not re.search(r"Warning|Error", log), log
+    linked = dict(re.findall(r"LINKED (\S+) (\S+)", log))
+    assert len(linked) == len(cells)
+    if pare_first:
+        assert set(linked.values()) == {library}

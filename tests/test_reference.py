@@ -4,7 +4,7 @@ import pytest
 from benches.references import step_check
 from conftest import CASES
 from pare.cases import load_case
-from pare.characterise import RECEIVER_SLEWS, cell_grid, receiver_slews
+from pare.characterise import RECEIVER_SLEWS, cell_grid, driver_slews, receiver_slews
 from pare.liberty import kit_cells
 from pare.reference import (Edge, NetReference, ReferenceError, Run, cache_key, gate_slews, kit_gate,
                             reference_deck)
@@ -20,7 +20,7 @@ def test_no_inner_gate_slew_lies_on_a_table_grid(kit):
     _, slews = kit_gate(kit)
     names = ["sky130_fd_sc_hd__inv_1"] if kit == "sky130A" else ["sg13g2_inv_1"]
     grid = cell_grid(kit_cells(kit, names)[names[0]])[0]
-    every = np.concatenate([grid, receiver_slews(grid, *RECEIVER_SLEWS[kit])])
+    every = np.concatenate([driver_slews(grid), receiver_slews(grid, *RECEIVER_SLEWS[kit])])
     assert slews[0] == grid[0] and slews[-1] == grid[-1]
     for inner in slews[1:-1]:
         assert grid[0] < inner < grid[-1]

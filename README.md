@@ -307,21 +307,26 @@ Liberty only the corner, units, thresholds, index grids and each cell's function
 | model header, cell netlists, start-up lines | `pare/kits.py`, line for line as signoff writes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and its `.spiceinit`, with `gmin=1e-16 abstol=1e-16`; the IHP lines load the PSP models with `osdi`, and a session without them fails on `sg13g2_lv_nmos_psp` |
 | input edge | a straight ramp whose 20/80 time is the slew, one ngspice session per arc, slews and loads swept by `alter` |
 | delay and slew tables | the kit's grid of each cell with the geometric middle of every interval added, 13 by 13 |
-| driver tables | the crossings of 2%, 4% ... 98% of the swing, on the Liberty loads filled so that no two neighbours are more than 1.5 times apart, from 0.5 fF, at the Liberty slews |
+| driver tables | the crossings of 2%, 4% ... 98% of the swing, on the Liberty loads filled so that no two neighbours are more than 1.5 times apart, from 0.5 fF, at the Liberty slews and below them down to 1 ps, no two neighbours there more than 3.16 times apart, so that an ideal port ramp needs no default |
+| time step | each transient's step limit follows its edge: the input ramp and the expected 2% to 98% output edge over 300 steps, and never more than that edge over 70 steps, which a slow input ramp would otherwise coarsen; the expected edge is the last run's, scaled by the ratio of the loads, and a run whose edge comes out shorter than half the expected one is run again |
 | receiver capacitance | charge into the pin until it reaches the delay threshold, over the threshold voltage, per edge and slew, with 2 fF on the output; the same run gives the receiver's own output crossings |
 | receiver slews | the Liberty slews and, past them, slews no more than 1.41 times apart up to 10 ns on sky130A and 3.6 ns on ihp-sg13g2, at least 1.5 times the largest sink slew of the reference runs, run into the 2 fF receiver load alone |
 | pin `capacitance` | charge over the full swing, per edge |
 | leakage | operating point of every input state |
 | internal energy | supply energy of each edge, less leakage and the load's C V^2 on a rising output |
 
-An arc whose side state can change its delay is written once per state with its `when` and its
-`sdf_cond` (in SDF's own form, `A1 == 1'b0 && A2 == 1'b1`), and once more without either, holding
-the slowest state at every table entry. Internal energy has a group for every state. The states are
-o21ai_1 B1 with (A1, A2) at (1, 0), (0, 1) and (1, 1), mux2_1 A0 with A1 at 0 and 1, A1 with A0 at
-0 and 1, and S with (A0, A1) at (0, 1) and (1, 0). At the point of largest spread in the tables
-(the characterisation of 2026-12-21 on this project's host), o21ai_1 B1 falls in 35.75, 30.62 and
-24.49 ps at 10 ps and 0.5 fF, and mux2_1 A0 rises with a 92.5 ps slew with A1 = 0 against 126.5 ps
-with A1 = 1 at 2.51 ns and 1 fF. A cell or arc that signoff finds out of bounds is listed in
+Each cell's arc set is the kit's: every timing group of the shipped cell is written with its related
+pin, timing sense, timing type, `when` and `sdf_cond`, and nothing else, so that OpenSTA links a
+design with both libraries read and finds the same arcs in each. Each group holds the slowest, at
+every table entry, of the side states that its `when` allows (all of the pin's states where it has
+none). The side states that the kit does not split are still characterised and folded in this way,
+and the driver tables keep every state for the stage model. The states are o21ai_1 B1 with (A1, A2)
+at (1, 0), (0, 1) and (1, 1), mux2_1 A0 with A1 at 0 and 1, A1 with A0 at 0 and 1, and S with
+(A0, A1) at (0, 1) and (1, 0). Only sg13g2_mux2_1 S is split by the kit (a group for each state with
+its `when` and `sdf_cond`, and one of both), and sky130A's cells carry no `sdf_cond`. Internal energy
+has a group for every state with its `when` and one without, holding at each entry the energy of the
+state whose delay is largest there.
+A cell or arc that signoff finds out of bounds is listed in
 `lib/left_out.csv` and left out of the next library.
 
 ### Limits
@@ -336,20 +341,21 @@ at its first load is an error naming the cell, arc, edge and slew.
 
 | Output | max_capacitance | Set by |
 |---|---|---|
-| sky130_fd_sc_hd__clkbuf_4 X | 257.9 fF | the table's last load |
-| sky130_fd_sc_hd__nor2_2 Y | 62.30 fF | B to Y (A = 0), rising, 5 ns input |
-| sky130_fd_sc_hd__o21ai_1 Y | 30.67 fF | A2 to Y (A1 = 0, B1 = 1), rising, 0.224 ns input |
-| sky130_fd_sc_hd__inv_1 Y | 74.40 fF | rising, 0.028 ns input |
-| sg13g2_buf_8 X | 2400 fF | the table's last load |
-| sg13g2_nand2b_1 Y | 275.0 fF | B to Y (A_N = 0), falling, 2.51 ns input |
-| sg13g2_mux2_1 X | 300 fF | the table's last load |
-| sg13g2_inv_1 Y | 300 fF | the table's last load |
-| sg13g2_nand2_1 Y | 274.7 fF | A to Y (B = 1), falling, 2.51 ns input |
+| sky130_fd_sc_hd__clkbuf_4 X | 257.9 fF | the last load of the table |
+| sky130_fd_sc_hd__nor2_2 Y | 62.3 fF | B to Y (A=0), rise output, input slew 5 ns |
+| sky130_fd_sc_hd__o21ai_1 Y | 30.67 fF | A2 to Y (A1=0 B1=1), rise output, input slew 5 ns |
+| sky130_fd_sc_hd__inv_1 Y | 74.4 fF | A to Y, rise output, input slew 2.9789 ns |
+| sg13g2_buf_8 X | 2400 fF | the last load of the table |
+| sg13g2_nand2b_1 Y | 275 fF | B to Y (A_N=0), fall output, input slew 2.5074 ns |
+| sg13g2_mux2_1 X | 300 fF | the last load of the table |
+| sg13g2_inv_1 Y | 300 fF | the last load of the table |
+| sg13g2_nand2_1 Y | 274.6 fF | A to Y (B=1), fall output, input slew 2.5074 ns |
 
-The table comes from `pare characterise` of both kits on 2026-12-21, which wrote the committed
-libraries. The `drivers` bench of each cells configuration runs one output again at its
-`max_capacitance`, at the arc, edge and input slew that set it: nor2_2 gave 5.0000 ns against 5 ns
-and nand2b_1 2.5050 ns against 2.5074 ns (row `drivers_max_capacitance_slew`, 2% at most).
+The table is what `pare characterise` of both kits printed on 2026-12-21 when it wrote the
+committed libraries (run CHAR22 below). The `drivers` bench of each cells configuration runs one
+output again at its `max_capacitance`, at the arc, edge and input slew that set it: nor2_2 gave
+4.9999 ns against 5 ns and nand2b_1 2.5048 ns against 2.5074 ns (row `drivers_max_capacitance_slew`,
+2% at most, in run SIGN22).
 
 ### Plain netlists against the kit's tables
 
@@ -357,21 +363,21 @@ Both libraries are characterised on the kit's plain transistor netlists, which c
 parasitics, while the kit's tables were made from extracted cells. The `chain` bench of each cells
 configuration times two chains of four cells with OpenSTA, once with PARE's library and once with
 the kit's, at a 0.05 ns input slew into 10 fF and at 0.2 ns into 50 fF, both input edges. The
-figures below are from `signoff run` of both cells configurations on 2026-12-21 with the committed
-libraries.
+figures below are from `signoff run` of both cells configurations with the committed libraries (run
+SIGN22).
 
 | Kit | Chain | Path ratio, PARE over kit |
 |---|---|---|
 | sky130A | inv_1, nor2_2 A, o21ai_1 A1, clkbuf_4 | 0.694 to 0.849 |
-| sky130A | clkbuf_4, o21ai_1 B1, nor2_2 B, inv_1 | 0.643 to 1.192 |
-| ihp-sg13g2 | inv_1, nand2_1 A, mux2_1 A0, buf_8 | 0.962 to 1.010 |
+| sky130A | clkbuf_4, o21ai_1 B1, nor2_2 B, inv_1 | 0.643 to 1.191 |
+| ihp-sg13g2 | inv_1, nand2_1 A, mux2_1 A0, buf_8 | 0.962 to 1.014 |
 | ihp-sg13g2 | buf_8, mux2_1 S, nand2b_1 B, inv_1 | 0.960 to 0.967 |
 
 On sky130A every stage of these chains is faster than the kit's tables but sky130_fd_sc_hd__inv_1
 rising, which is 1.15 to 1.57 times the kit's stage delay in these chains. signoff's reference check
-of the same run puts the median error of the whole library at 19.84% (the bound for plain netlists
-is 25%), with clkbuf_4 at -21.6%, nor2_2 at -16.4% and o21ai_1 at -18.7% (signed medians) and inv_1
-furthest at 32.4% in magnitude, though its signed median is only -7.1% because its rising tables are
+of the same run puts the median error of the whole library at 19.79% (the bound for plain netlists
+is 25%), with clkbuf_4 at -21.6%, nor2_2 at -16.4% and o21ai_1 at -16.8% (signed medians) and inv_1
+furthest at 32.4% in magnitude, though its signed median is only -7.0% because its rising tables are
 slow and its falling tables fast. The kit's inv_1 netlist pulls up through one pfet of W = 1.0 um,
 the same strength as nor2_2's two series pairs of 1.0 um, while the kit's inv_1 table is about twice
 as strong as its nor2_2. The `plain` bench of `signoff/pare_cells_sky130.toml` is the second
@@ -384,7 +390,7 @@ simulation of this, a one-cell ngspice run of the netlists that signoff simulate
 | sky130_fd_sc_hd__nor2_2 | 62.57 fF | 5.021 ns | 4.973 ns | 1.010 |
 
 On ihp-sg13g2 the library is within 5% of its kit on the same chains, and the median error is
-1.52%.
+1.57% (buf_8 4.52%, inv_1 4.57%, mux2_1 1.23%, nand2_1 3.42%, nand2b_1 1.15%).
 
 `signoff/pare_cells_sky130.toml` and `signoff/pare_cells_ihp.toml` judge the libraries, and their
 `kit`, `drivers`, `chain`, `plain` and `map` benches hold the simulation files to signoff's, three
