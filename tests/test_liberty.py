@@ -26,7 +26,7 @@ UNIT_WORDS = {    # unit spellings of the shipped headers, read independently of
 FIELDS = {    # every field name that a Cell may hold
     "name", "area", "cell_footprint", "pg_pins", "pg_type", "voltage_name", "pins", "direction", "function",
     "related_power_pin", "related_ground_pin", "max_capacitance", "max_transition", "timing", "related_pin",
-    "timing_sense", "timing_type", "when", "tables", "template", "variables", "indexes", "leakage_when",
+    "timing_sense", "timing_type", "when", "sdf_cond", "tables", "template", "variables", "indexes", "leakage_when",
     "cell_rise", "cell_fall", "rise_transition", "fall_transition",
 }
 
