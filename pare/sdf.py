@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 EDGES = ("rise", "fall")
 TIMESCALE = 1e-12         # s, written as 1ps
+DIVIDER = "/"
 SPECIAL = re.compile(r"([^A-Za-z0-9_])")
 
 
@@ -22,19 +23,46 @@ class DriverDelays:
     interconnect: dict = field(default_factory=dict)  # load pin (instance/pin) -> {edge: s}, pin to load
 
 
+# NAMES
+
 def identifier(name):
-    """An SDF identifier, special characters escaped."""
+    """An SDF identifier of one level, special characters escaped."""
     if not name:
         raise SdfError("an SDF identifier can't be empty")
     return SPECIAL.sub(r"\\\1", name)
 
 
-def pin_path(path):
-    """instance/pin with each part escaped and the divider kept."""
-    instance, divider, pin = path.rpartition("/")
-    if not divider:
-        return identifier(path)
-    return f"{identifier(instance)}/{identifier(pin)}"
+def levels(path, what="name"):
+    """The levels of a hierarchical name, split at each divider.
+
+    A backslash takes the character after it into the level, so a divider escaped in SPEF (a\\/b) stays
+    inside its instance name.
+    """
+    found, level, escaped = [], [], False
+    for character in path:
+        if escaped:
+            level.append(character)
+            escaped = False
+        elif character == "\\":
+            escaped = True
+        elif character == DIVIDER:
+            found.append("".join(level))
+            level = []
+        else:
+            level.append(character)
+    if not path:
+        raise SdfError(f"{what} is empty")
+    if escaped:
+        raise SdfError(f"{what} {path!r} ends in a backslash")
+    found.append("".join(level))
+    if not all(found):
+        raise SdfError(f"{what} {path!r} has an empty level")
+    return found
+
+
+def sdf_path(path, what="name"):
+    """An SDF path of an instance or pin: each level escaped and the divider between levels kept."""
+    return DIVIDER.join(identifier(level) for level in levels(path, what))
 
 
 def triple(seconds):
@@ -54,18 +82,19 @@ def format_sdf(design, drivers, program="PARE"):
     """SDF of the drivers: an IOPATH of each driver arc and an INTERCONNECT from each driver pin to each
     of its loads, rise first and fall second as the transition at the arc's output or at the load."""
     lines = ["(DELAYFILE", ' (SDFVERSION "3.0")', f' (DESIGN "{design}")', f' (VENDOR "{program}")',
-             f' (PROGRAM "{program}")', ' (VERSION "1")', " (DIVIDER /)", " (TIMESCALE 1ps)",
+             f' (PROGRAM "{program}")', ' (VERSION "1")', f" (DIVIDER {DIVIDER})", " (TIMESCALE 1ps)",
              " (CELL", f'  (CELLTYPE "{design}")', "  (INSTANCE)", "  (DELAY", "   (ABSOLUTE"]
     for driver in drivers:
-        source = pin_path(f"{driver.instance}/{driver.output}")
+        source = sdf_path(f"{driver.instance}/{driver.output}", "driver pin")
         for load, delays in driver.interconnect.items():
-            lines.append(f"    (INTERCONNECT {source} {pin_path(load)} "
+            lines.append(f"    (INTERCONNECT {source} {sdf_path(load, f'load of {driver.instance}')} "
                          f"{pair(delays, f'interconnect {driver.instance}/{driver.output} to {load}')})")
     lines += ["   )", "  )", " )"]
     for driver in drivers:
+        instance = sdf_path(driver.instance, f"instance of cell {driver.cell}")
         path = f"(IOPATH {identifier(driver.pin)} {identifier(driver.output)} " \
                f"{pair(driver.iopath, f'iopath of {driver.instance}')})"
-        lines += [" (CELL", f'  (CELLTYPE "{driver.cell}")', f"  (INSTANCE {identifier(driver.instance)})",
+        lines += [" (CELL", f'  (CELLTYPE "{driver.cell}")', f"  (INSTANCE {instance})",
                   "  (DELAY", "   (ABSOLUTE",
                   f"    (COND {driver.condition} {path})" if driver.condition else f"    {path}",
                   "   )", "  )", " )"]

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from pare.sdf import DriverDelays, SdfError, format_sdf, identifier, pin_path, triple
+from pare.sdf import DriverDelays, SdfError, format_sdf, identifier, sdf_path, triple
 
 
 def nor2(**changes):
@@ -31,18 +31,53 @@ def test_a_conditional_arc_carries_its_sdf_condition():
     assert "(COND A1 == 1'b1 && A2 == 1'b0 (IOPATH B1 Y " in text
 
 
-def test_escaped_names():
-    assert identifier("a.b[3]") == "a\\.b\\[3\\]"
-    assert pin_path("u1.x/A") == "u1\\.x/A"
-    with pytest.raises(SdfError, match="empty"):
-        identifier("")
-
-
 def test_a_missing_edge_is_an_error():
     with pytest.raises(SdfError, match="iopath of n1_drv has no fall delay"):
         format_sdf("top", [nor2(iopath={"rise": 1e-9})])
     with pytest.raises(SdfError, match="interconnect n1_drv/Y to n1_ld1/A has no rise delay"):
         format_sdf("top", [nor2(interconnect={"n1_ld1/A": {"fall": 1e-12}})])
+
+
+# NAMES
+
+def test_escaped_names():
+    assert identifier("a.b[3]") == "a\\.b\\[3\\]"
+    assert sdf_path("u1.x/A") == "u1\\.x/A"
+    with pytest.raises(SdfError, match="empty"):
+        identifier("")
+
+
+def test_the_divider_between_levels_is_kept():
+    assert sdf_path("u_sub/u1/Y") == "u_sub/u1/Y"
+    assert sdf_path("u_sub/u1.x/A") == "u_sub/u1\\.x/A"
+    assert "(INSTANCE u_sub/u1)" in format_sdf("top", [nor2(instance="u_sub/u1")])
+    assert "(INTERCONNECT u_sub/u1/Y n1_ld1/A " in format_sdf("top", [nor2(instance="u_sub/u1")])
+
+
+def test_a_divider_escaped_in_spef_stays_inside_its_level():
+    # SPEF writes an instance named a/b as a\/b, and the SPEF escape of any other character is kept too
+    assert sdf_path("a\\/b/A") == "a\\/b/A"
+    assert sdf_path("u_sub/dpath\\.a_reg\\[3\\]/Q") == "u_sub/dpath\\.a_reg\\[3\\]/Q"
+    assert sdf_path("u_sub/dpath\\.a_reg\\[3\\]/Q") == sdf_path("u_sub/dpath.a_reg[3]/Q")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("", "load of n1_drv is empty"),
+    ("u_sub//A", "load of n1_drv 'u_sub//A' has an empty level"),
+    ("n1_ld1/", "load of n1_drv 'n1_ld1/' has an empty level"),
+    ("n1_ld1/A\\", r"load of n1_drv 'n1_ld1/A\\\\' ends in a backslash"),
+])
+def test_a_garbled_load_name_is_named(name, message):
+    delays = {"rise": 1e-12, "fall": 1e-12}
+    with pytest.raises(SdfError, match=message):
+        format_sdf("top", [nor2(interconnect={name: delays})])
+
+
+def test_an_empty_instance_is_named():
+    with pytest.raises(SdfError, match="driver pin '/Y' has an empty level"):
+        format_sdf("top", [nor2(instance="")])
+    with pytest.raises(SdfError, match="driver pin 'u_sub//u1/Y' has an empty level"):
+        format_sdf("top", [nor2(instance="u_sub//u1")])
 
 
 # READ BACK BY OPENSTA
@@ -63,11 +98,28 @@ DESIGN = """module top (in_1, out_1);
 endmodule
 """
 
+# a module instantiated in the top, an escaped name inside it and a top-level name holding a slash
+TWO_LEVELS = """module sub (a, y);
+  input a;
+  output y;
+  wire n1;
+  sky130_fd_sc_hd__nor2_2 u1 (.A(a), .B(1'b0), .Y(n1));
+  sky130_fd_sc_hd__inv_1 \\u2.x  (.A(n1), .Y(y));
+endmodule
+module top (in_1, out_1);
+  input in_1;
+  output out_1;
+  wire m;
+  sub u_sub (.a(in_1), .y(m));
+  sky130_fd_sc_hd__inv_1 \\a/b  (.A(m), .Y(out_1));
+endmodule
+"""
 
-def annotated(tmp_path, text):
+
+def annotated(tmp_path, text, verilog=DESIGN):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
-    (tmp_path / "top.v").write_text(DESIGN)
+    (tmp_path / "top.v").write_text(verilog)
     (tmp_path / "top.sdf").write_text(text)
     (tmp_path / "read.tcl").write_text(f"read_liberty {ROOT / 'lib/pare_sky130hd_ss_n40C_1v28.lib'}\n"
                                        "read_verilog top.v\nlink_design top\nread_sdf top.sdf\nreport_annotated_delay\n")
@@ -82,6 +134,19 @@ def test_opensta_annotates_every_written_arc(tmp_path):
                                                                                              "fall": 2e-12}})]))
     assert "Warning" not in output
     assert annotation_missing(counts, 1, 1) == 0
+
+
+def test_opensta_annotates_a_two_level_netlist_in_full(tmp_path):
+    delays = {"rise": 1e-12, "fall": 2e-12}
+    drivers = [nor2(instance="u_sub/u1", interconnect={"u_sub/u2.x/A": delays}),
+               DriverDelays("u_sub/u2.x", "sky130_fd_sc_hd__inv_1", "A", "Y", "", {"rise": 30e-12, "fall": 20e-12},
+                            {"a\\/b/A": delays}),
+               DriverDelays("a\\/b", "sky130_fd_sc_hd__inv_1", "A", "Y", "", {"rise": 10e-12, "fall": 5e-12})]
+    text = format_sdf("top", drivers)
+    assert "(INSTANCE u_sub/u2\\.x)" in text and "(INSTANCE a\\/b)" in text
+    counts, output = annotated(tmp_path, text, TWO_LEVELS)
+    assert "Warning" not in output and "Error" not in output, output
+    assert counts[0] == {"cell arcs": 3, "internal net arcs": 2}
 
 
 def test_a_typ_only_triple_annotates_nothing_and_fails_the_row(tmp_path):
