@@ -1,10 +1,14 @@
 import re
 from dataclasses import dataclass, field
 
+from pare.drivers import CharacteriseError, evaluate
+from pare.sta import TCL_SPECIAL
+
 EDGES = ("rise", "fall")
 TIMESCALE = 1e-12         # s, written as 1ps
 DIVIDER = "/"
 SPECIAL = re.compile(r"([^A-Za-z0-9_])")
+TCL_UNITS = "set_cmd_units -time ps"
 
 
 class SdfError(ValueError):
@@ -18,9 +22,10 @@ class DriverDelays:
     cell: str
     pin: str              # the arc's input pin
     output: str
-    condition: str = ""   # SDF condition of the arc's side state, where the cell has more than one
+    condition: str = ""   # the timing library's sdf_cond of the arc, where it has one
     iopath: dict = field(default_factory=dict)        # output edge -> s, driver input to driver pin
     interconnect: dict = field(default_factory=dict)  # load pin (instance/pin) -> {edge: s}, pin to load
+    slews: dict = field(default_factory=dict)         # load pin -> {edge: s}, the stage's sink slew
 
 
 # NAMES
@@ -65,6 +70,46 @@ def sdf_path(path, what="name"):
     return DIVIDER.join(identifier(level) for level in levels(path, what))
 
 
+def sta_pin(path, what="pin"):
+    """OpenSTA's name of a pin in Tcl, a divider inside a level escaped and the whole braced where Tcl
+    would read it otherwise."""
+    found = levels(path, what)
+    if any(character in level for level in found for character in "{}"):
+        raise SdfError(f"{what} {path!r} cannot be written inside Tcl braces")
+    name = DIVIDER.join(level.replace(DIVIDER, "\\" + DIVIDER) for level in found)
+    return "{" + name + "}" if TCL_SPECIAL.search(name) else name
+
+
+# CONDITIONS
+
+def arc_condition(cells, arc):
+    """The sdf_cond of a driver arc in a library's cells: that of the arc's timing group whose when
+    holds at the side state, or "" where no such group has one."""
+    cell = cells.get(arc.cell)
+    if cell is None:
+        raise SdfError(f"{arc.name}: the library has no cell {arc.cell}")
+    output = cell.pins.get(arc.output)
+    if output is None:
+        raise SdfError(f"{arc.name}: cell {arc.cell} has no pin {arc.output}")
+    side = dict(arc.side)
+    found = set()
+    for timing in output.timing:
+        if arc.pin not in timing.related_pin.split() or not timing.sdf_cond:
+            continue
+        try:
+            holds = timing.when is None or evaluate(timing.when, side)
+        except CharacteriseError as error:
+            raise SdfError(f"{arc.name}: when {timing.when!r} of {arc.cell} {arc.output}: {error}") from None
+        if holds:
+            found.add(timing.sdf_cond)
+    if len(found) > 1:
+        raise SdfError(f"{arc.name}: the side state holds the when of more than one sdf_cond "
+                       f"({'; '.join(sorted(found))})")
+    return found.pop() if found else ""
+
+
+# SDF
+
 def triple(seconds):
     """One value in all three fields, since OpenSTA reads a typ-only (:v:) as no value at all."""
     value = f"{seconds / TIMESCALE:.4f}"
@@ -87,8 +132,9 @@ def format_sdf(design, drivers, program="PARE"):
     for driver in drivers:
         source = sdf_path(f"{driver.instance}/{driver.output}", "driver pin")
         for load, delays in driver.interconnect.items():
+            what = f"interconnect {driver.instance}/{driver.output} to {load}"
             lines.append(f"    (INTERCONNECT {source} {sdf_path(load, f'load of {driver.instance}')} "
-                         f"{pair(delays, f'interconnect {driver.instance}/{driver.output} to {load}')})")
+                         f"{pair(delays, what)})")
     lines += ["   )", "  )", " )"]
     for driver in drivers:
         instance = sdf_path(driver.instance, f"instance of cell {driver.cell}")
@@ -104,3 +150,33 @@ def format_sdf(design, drivers, program="PARE"):
 def write_sdf(design, drivers, path):
     with open(path, "w", encoding="utf-8") as stream:
         stream.write(format_sdf(design, drivers))
+
+
+# SINK SLEWS
+
+def format_slews(drivers):
+    """OpenSTA Tcl that sets the stage's sink slew at every load of the drivers, rise and fall."""
+    lines = [TCL_UNITS, "# Command units stay at ps after this file is sourced."]
+    for driver in drivers:
+        source = f"{driver.instance}/{driver.output}"
+        strays = [load for load in driver.slews if load not in driver.interconnect]
+        if strays:
+            raise SdfError(f"{source} has slews for {', '.join(strays)}, which are none of its loads")
+        for load in driver.interconnect:
+            slews = driver.slews.get(load, {})
+            missing = [edge for edge in EDGES if edge not in slews]
+            if missing:
+                raise SdfError(f"load {load} of {source} has no {' or '.join(missing)} slew")
+            pin = sta_pin(load, f"load of {driver.instance}")
+            for edge in EDGES:
+                value = slews[edge]
+                if not (isinstance(value, float | int) and value > 0.0):
+                    raise SdfError(f"load {load} of {source} has a {edge} slew of {value!r} s")
+                lines.append(f"set_assigned_transition -{edge} {value / TIMESCALE:.4f} {pin}")
+    return "\n".join(lines) + "\n"
+
+
+def write_slews(drivers, path):
+    text = format_slews(drivers)
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(text)
