@@ -36,6 +36,7 @@ class Row:
     receiver: str = ""    # the receiver arc, on a path
     relative: float = RELATIVE_BOUND
     absolute: float = ABSOLUTE_BOUND
+    sink_slew: float | None = None    # s, PARE's slew at the sink
 
     @property
     def error(self):
@@ -73,7 +74,8 @@ def net_stages(name, tables_path, runs, role, senses=None, exact=True):
         charges = {sink: results[receiver].charges[edge] for sink, receiver in case.receivers.items()}
         stage = run_stage(tree, table, charges, slew, setup, exact)
         for sink, measured in reference.sinks.items():
-            rows["two_pole"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].delay, measured.delay))
+            rows["two_pole"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].delay, measured.delay,
+                                        sink_slew=stage.sinks[sink].slew))
             if exact:
                 rows["exact"].append(Row(name, role, arc, sink, edge, slew, stage.exact[sink].delay, measured.delay))
         rows["pin"].append(Row(name, role, arc, "driver pin", edge, slew, stage.pin.delay, reference.pin.delay))
