@@ -11,20 +11,19 @@ from benches.reduce import BenchError, written as reduced_forms
 from benches.stage import run_nets
 from pare.cases import load_case
 from pare.characterise import library_name
-from pare.drivers import ARCS
-from pare.library import sdf_condition
-from pare.liberty import kit_liberty
-from pare.sdf import TIMESCALE, DriverDelays, write_sdf
+from pare.liberty import LibertyError, kit_cells, kit_liberty, read_cells, read_header
+from pare.sdf import DriverDelays, SdfError, arc_condition, write_sdf, write_slews
 from pare.spef import Spef, read_spef, write_spef
 
 ROOT = Path(__file__).resolve().parent.parent
 RECEIVER_LOAD = 2.0       # fF on every receiver's output, as in the reference runs
-SOURCES = ("reduced", "dnet", "tcl", "arnoldi", "sdf")
-# the SDF's conditions are those of PARE's own library, so it is read with that library alone
-LIBRARY_SOURCES = {"kit": SOURCES[:4], "pare": SOURCES}
+LIBRARIES = ("kit", "pare")
+SOURCES = ("reduced", "dnet", "tcl", "arnoldi", "sdf", "sdf_slews")
+SDF_SOURCES = ("sdf", "sdf_slews")
 ABOUT = {"reduced": "reduced SPEF (*R_NET)", "dnet": "reduced SPEF (*D_NET)", "tcl": "Tcl annotation",
          "arnoldi": "detailed SPEF, arnoldi",
-         "sdf": "PARE's SDF, detailed SPEF for slews"}
+         "sdf": "PARE's SDF, detailed SPEF for slews",
+         "sdf_slews": "PARE's SDF and sink slews"}
 FIGURES = ("driver", "pin_slew", "wire", "path")
 BINS = (-50.0, -20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0, 50.0)    # % of ngspice's figure
 
@@ -89,22 +88,22 @@ def wrapper(design, cases):
     return f"module {design} ({', '.join(ports)});\n" + "\n".join(body) + "\nendmodule\n"
 
 
-def sdf_drivers(cases, rows, slew):
-    """Stage figures of each net at one input slew as SDF delays, keyed by output edge."""
+def sdf_drivers(cases, rows, slew, cells):
+    """Stage figures of each net at one input slew as SDF delays and sink slews, keyed by output edge, with
+    the conditions of the library whose cells are given."""
     pins = {(row.net, row.edge): row.model for row in rows["pin"] if row.slew == slew}
-    sinks = {(row.net, row.node, row.edge): row.model for row in rows["two_pole"] if row.slew == slew}
-    states = {}
-    for arc in ARCS[cases[0].kit]:
-        states[(arc.cell, arc.pin)] = states.get((arc.cell, arc.pin), 0) + 1
+    sinks = {(row.net, row.node, row.edge): row for row in rows["two_pole"] if row.slew == slew}
     drivers = []
     for case in cases:
         arc = case.driver_arc
-        condition = sdf_condition(arc.side) if states[(arc.cell, arc.pin)] > 1 else ""
-        interconnect = {f"{case.name}_{sink.split(':')[0]}/{sink.split(':')[1]}":
-                        {edge: sinks[(case.name, sink, edge)] - pins[(case.name, edge)] for edge in ("rise", "fall")}
-                        for sink in case.sinks}
-        drivers.append(DriverDelays(f"{case.name}_drv", arc.cell, arc.pin, arc.output, condition,
-                                    {edge: pins[(case.name, edge)] for edge in ("rise", "fall")}, interconnect))
+        loads = {sink: f"{case.name}_{sink.split(':')[0]}/{sink.split(':')[1]}" for sink in case.sinks}
+        interconnect = {loads[sink]: {edge: sinks[(case.name, sink, edge)].model - pins[(case.name, edge)]
+                                      for edge in ("rise", "fall")} for sink in case.sinks}
+        slews = {loads[sink]: {edge: sinks[(case.name, sink, edge)].sink_slew for edge in ("rise", "fall")}
+                 for sink in case.sinks}
+        drivers.append(DriverDelays(f"{case.name}_drv", arc.cell, arc.pin, arc.output, arc_condition(cells, arc),
+                                    {edge: pins[(case.name, edge)] for edge in ("rise", "fall")}, interconnect,
+                                    slews))
     return drivers
 
 
@@ -124,12 +123,15 @@ def session_script(liberty, design, source, slews, cases, files):
         lines += [f"source {{{files['tcl']}}}", "set_cmd_units -time ns -capacitance fF"]
     elif source == "arnoldi":
         lines += ["read_spef detailed.spef", "set_delay_calculator arnoldi"]
-    elif source == "sdf":
+    elif source in SDF_SOURCES:
         # the SDF sets the delays, and the detailed net gives the slews that the SDF does not hold
         lines.append("read_spef detailed.spef")
     for slew in slews:
-        if source == "sdf":
+        if source in SDF_SOURCES:
             lines += [f"read_sdf {{{files['sdf'][slew]}}}", 'puts "ANNOTATED"', "report_annotated_delay"]
+        if source == "sdf_slews":
+            # the sink slews leave the command units at ps
+            lines += [f"source {{{files['slews'][slew]}}}", "set_cmd_units -time ns -capacitance fF"]
         lines.append(f"set_input_transition {slew * 1e9!r} [all_inputs]")
         for case in cases:
             for sink in case.sinks:
@@ -254,6 +256,18 @@ def errors(figures, references, cases, senses):
     return found
 
 
+def against_model(figures, model_paths, cases, senses):
+    """OpenSTA's path against PARE's own path figure of the same sink, edge and slew, in percent, with the
+    sink of each."""
+    found = []
+    for (slew, net, sink, edge), measured in figures.items():
+        positive = senses[cases[net].driver_arc] == "positive_unate"
+        output = edge if positive else ("fall" if edge == "rise" else "rise")
+        model = model_paths[(slew, net, sink, output)]
+        found.append(((measured.path - model) / model * 100.0, f"{net} {sink}, {output} output, {slew * 1e9:.4g} ns"))
+    return found
+
+
 def histogram(values, bins=BINS):
     """Counts of values in each bin, the open ends included."""
     edges = (-float("inf"),) + tuple(bins) + (float("inf"),)
@@ -301,7 +315,7 @@ def plot(kit, tables, path):
     edges = [2.0 * k for k in range(-30, 31)]
     for column, source in enumerate(SOURCES):
         axis = axes[0][column]
-        for library in LIBRARY_SOURCES:
+        for library in LIBRARIES:
             if (library, source) in tables:
                 values = [max(-59.9, min(59.9, value)) for value in tables[(library, source)]["path"]]
                 axis.hist(values, bins=edges, histtype="step", label=f"{library} Liberty")
@@ -341,25 +355,35 @@ def main(argv=None):
         except BenchError as error:
             raise SystemExit(f"sta: {error}") from None
 
-    # stage figures and the SDF of each slew
-    stage_rows, slews, references, _, _ = run_nets(kit, exact=False)
+    # stage figures, the SDF of each slew with each library's conditions, and the sink slews
+    stage_rows, slews, references, _, _ = run_nets(kit, exact=False, paths=True)
     references = {net.net: net for net in references}
-    sdf = {}
+    model_paths = {(row.slew, row.net, row.node, row.edge): row.model for row in stage_rows["path"]}
+    names = sorted({case.driver_arc.cell for case in cases})
     written = {}
-    for slew in slews:
-        drivers = sdf_drivers(cases, stage_rows, slew)
-        sdf[slew] = run / f"pare_{slew * 1e12:.4g}ps.sdf"
-        write_sdf(design, drivers, sdf[slew])
-        written[slew] = drivers
-    for library in files:
-        files[library]["sdf"] = sdf
+    sink_slews = {slew: run / f"slews_{slew * 1e12:.4g}ps.tcl" for slew in slews}
+    for library, liberty in libraries.items():
+        try:
+            cells = kit_cells(kit, names) if library == "kit" else read_cells(liberty, names, read_header(liberty))
+            files[library]["sdf"] = {slew: run / f"pare_{library}_{slew * 1e12:.4g}ps.sdf" for slew in slews}
+            files[library]["slews"] = sink_slews
+            for slew in slews:
+                written[(library, slew)] = sdf_drivers(cases, stage_rows, slew, cells)
+                write_sdf(design, written[(library, slew)], files[library]["sdf"][slew])
+        except (LibertyError, SdfError) as error:
+            raise SystemExit(f"sta: {library} SDF: {error}") from None
+    try:
+        for slew in slews:
+            write_slews(written[(LIBRARIES[0], slew)], sink_slews[slew])
+    except SdfError as error:
+        raise SystemExit(f"sta: sink slews: {error}") from None
 
     # OpenSTA with each library and source
     from pare.reference import kit_gate
     senses = kit_gate(kit)[0]
-    tables, messages, annotation = {}, [], []
+    tables, messages, annotation, model = {}, [], {library: [] for library in LIBRARIES}, {}
     for library, liberty in libraries.items():
-        for source in LIBRARY_SOURCES[library]:
+        for source in SOURCES:
             script = run / f"{library}_{source}.tcl"
             script.write_text(session_script(liberty, design, source, slews, cases, files[library]))
             try:
@@ -367,21 +391,26 @@ def main(argv=None):
                 figures, annotated, found = parse_session(output, cases)
             except (LogError, ToolError, StaError) as error:
                 raise SystemExit(f"sta: {library} {source}: {error}") from None
-            messages += [f"{library} {source}: {line}" for line in found]
-            annotation += annotated
+            messages += [(library, source, line) for line in found]
+            annotation[library] += annotated
             tables[(library, source)] = errors(figures, references, by_name, senses)
+            if source == "sdf_slews":
+                model[library] = against_model(figures, model_paths, by_name, senses)
 
     # SDF read back
     iopaths = len(cases)
     interconnects = sum(len(case.sinks) for case in cases)
-    missing = annotation_missing(annotation, iopaths, interconnects)
+    missing = {library: annotation_missing(annotation[library], iopaths, interconnects) for library in LIBRARIES}
     inverting = next(case for case in cases if senses[case.driver_arc] == "negative_unate")
-    drivers = {driver.instance: driver for driver in written[slews[0]]}
+    checked = {}
     try:
-        inverting_pct, found = inverting_check(libraries["pare"], design, sdf[slews[0]], inverting,
-                                               drivers[f"{inverting.name}_drv"].iopath, run)
-        load = next(iter(drivers[f"{inverting.name}_drv"].interconnect))
-        hand_pct = hand_sdf_value(sdf[slews[0]], load, drivers[f"{inverting.name}_drv"].interconnect[load]["rise"])
+        for library, liberty in libraries.items():
+            sdf = files[library]["sdf"][slews[0]]
+            driver = next(driver for driver in written[(library, slews[0])]
+                          if driver.instance == f"{inverting.name}_drv")
+            checked[library] = inverting_check(liberty, design, sdf, inverting, driver.iopath, run)
+        load = next(iter(driver.interconnect))
+        hand_pct = hand_sdf_value(sdf, load, driver.interconnect[load]["rise"])
     except (LogError, ToolError, StaError) as error:
         raise SystemExit(f"sta: {error}") from None
 
@@ -391,19 +420,35 @@ def main(argv=None):
     plot(kit, tables, run / f"opensta_{kit}.png")
     for line in report:
         print(f"# {line}")
-    print(f"# SDF read back: {iopaths} IOPATH and {interconnects} INTERCONNECT written per file; report_dcalc of "
-          f"{inverting.name}_drv ({inverting.driver_arc.name}) annotates rise {found['rise'] * 1e12:.4f} ps and fall "
-          f"{found['fall'] * 1e12:.4f} ps")
-    for line in messages:
-        print(f"# sta: {line}")
+    for library, (_, found) in checked.items():
+        conditions = sum(1 for driver in written[(library, slews[0])] if driver.condition)
+        print(f"# SDF read back with the {library} Liberty: {iopaths} IOPATH ({conditions} with a COND) and "
+              f"{interconnects} INTERCONNECT written per file, {missing[library]} not annotated; report_dcalc of "
+              f"{inverting.name}_drv ({inverting.driver_arc.name}) annotates rise {found['rise'] * 1e12:.4f} ps "
+              f"and fall {found['fall'] * 1e12:.4f} ps")
+    for library, found in model.items():
+        _, median, _ = summary([pct for pct, _ in found])
+        worst, where = max(found, key=lambda item: abs(item[0]))
+        print(f"# OpenSTA with PARE's SDF and sink slews against PARE's own path figure, {library} Liberty: "
+              f"median of magnitude {median:.3g}%, worst {worst:+.3g}% at {where}")
+    for library, source, line in messages:
+        print(f"# sta: {library} {source}: {line}")
 
     # FIGURES
     print(f"sta_messages = {len(messages)}")
-    print(f"annotated_missing = {missing}")
-    print(f"sdf_inverting_pct = {inverting_pct:.6g}")
+    print(f"annotated_missing = {max(missing.values())}")
+    for library in LIBRARIES:
+        read = [line for found, source, line in messages if found == library and source in SDF_SOURCES]
+        print(f"{library}_sdf_messages = {len(read)}")
+        print(f"{library}_annotated_missing = {missing[library]}")
+    print(f"sdf_inverting_pct = {max(pct for pct, _ in checked.values()):.6g}")
     print(f"sdf_hand_pct = {hand_pct:.6g}")
+    for library, found in model.items():
+        print(f"{library}_sdf_slews_model_worst_pct = {max(abs(pct) for pct, _ in found):.6g}")
     for (library, source), found_errors in tables.items():
-        print(f"{library}_{source}_path_median_pct = {summary(found_errors['path'])[1]:.6g}")
+        _, median, worst = summary(found_errors["path"])
+        print(f"{library}_{source}_path_median_pct = {median:.6g}")
+        print(f"{library}_{source}_path_worst_pct = {worst:.6g}")
     return 0
 
 
