@@ -241,14 +241,18 @@ def hand_sdf_value(path, load, stage_seconds):
 
 # TABLES
 
+def output_edge(case, edge, senses):
+    """The driver's output edge for an edge at its input."""
+    if senses[case.driver_arc] == "positive_unate":
+        return edge
+    return "fall" if edge == "rise" else "rise"
+
+
 def errors(figures, references, cases, senses):
     """Errors of every compared value by figure: percent for delays and slews, ps for wires."""
     found = {name: [] for name in FIGURES}
     for (slew, net, sink, edge), measured in figures.items():
-        case = cases[net]
-        positive = senses[case.driver_arc] == "positive_unate"
-        output = edge if positive else ("fall" if edge == "rise" else "rise")
-        run = references[net].runs[(output, slew)]
+        run = references[net].runs[(output_edge(cases[net], edge, senses), slew)]
         found["driver"].append((measured.driver - run.pin.delay) / run.pin.delay * 100.0)
         found["pin_slew"].append((measured.pin_slew - run.pin.slew) / run.pin.slew * 100.0)
         found["wire"].append((measured.wire - (run.sinks[sink].delay - run.pin.delay)) * 1e12)
@@ -256,13 +260,23 @@ def errors(figures, references, cases, senses):
     return found
 
 
+def worst_path(figures, references, cases, senses):
+    """The path error of largest magnitude against ngspice, in percent, and its sink."""
+    found = []
+    for (slew, net, sink, edge), measured in figures.items():
+        output = output_edge(cases[net], edge, senses)
+        reference = references[net].runs[(output, slew)].receivers[sink].delay
+        found.append(((measured.path - reference) / reference * 100.0,
+                      f"{net} {sink}, {output} output, {slew * 1e9:.4g} ns"))
+    return max(found, key=lambda item: abs(item[0]))
+
+
 def against_model(figures, model_paths, cases, senses):
     """OpenSTA's path against PARE's own path figure of the same sink, edge and slew, in percent, with the
     sink of each."""
     found = []
     for (slew, net, sink, edge), measured in figures.items():
-        positive = senses[cases[net].driver_arc] == "positive_unate"
-        output = edge if positive else ("fall" if edge == "rise" else "rise")
+        output = output_edge(cases[net], edge, senses)
         model = model_paths[(slew, net, sink, output)]
         found.append(((measured.path - model) / model * 100.0, f"{net} {sink}, {output} output, {slew * 1e9:.4g} ns"))
     return found
@@ -299,9 +313,10 @@ def report_lines(kit, tables):
                          f"{worst:+.3g} {unit} |")
     lines += ["", "Histograms of the path error, driver input to receiver output, in % of ngspice's figure:", "",
               "```"]
+    width = max(len(source) for _, source in tables)
     for (library, source), found in tables.items():
         bins = histogram(found["path"])
-        lines.append(f"{library:>6} {source:<8} " + " ".join(f"{label}:{count}" for label, count in bins))
+        lines.append(f"{library:>6} {source:<{width}} " + " ".join(f"{label}:{count}" for label, count in bins))
     return lines + ["```", ""]
 
 
@@ -365,7 +380,7 @@ def main(argv=None):
     for library, liberty in libraries.items():
         try:
             cells = kit_cells(kit, names) if library == "kit" else read_cells(liberty, names, read_header(liberty))
-            files[library]["sdf"] = {slew: run / f"pare_{library}_{slew * 1e12:.4g}ps.sdf" for slew in slews}
+            files[library]["sdf"] = {slew: run / f"sdf_{library}_{slew * 1e12:.4g}ps.sdf" for slew in slews}
             files[library]["slews"] = sink_slews
             for slew in slews:
                 written[(library, slew)] = sdf_drivers(cases, stage_rows, slew, cells)
@@ -381,7 +396,7 @@ def main(argv=None):
     # OpenSTA with each library and source
     from pare.reference import kit_gate
     senses = kit_gate(kit)[0]
-    tables, messages, annotation, model = {}, [], {library: [] for library in LIBRARIES}, {}
+    tables, messages, annotation, model, worst = {}, [], {library: [] for library in LIBRARIES}, {}, {}
     for library, liberty in libraries.items():
         for source in SOURCES:
             script = run / f"{library}_{source}.tcl"
@@ -394,6 +409,8 @@ def main(argv=None):
             messages += [(library, source, line) for line in found]
             annotation[library] += annotated
             tables[(library, source)] = errors(figures, references, by_name, senses)
+            if source in SDF_SOURCES:
+                worst[(library, source)] = worst_path(figures, references, by_name, senses)
             if source == "sdf_slews":
                 model[library] = against_model(figures, model_paths, by_name, senses)
 
@@ -426,6 +443,8 @@ def main(argv=None):
               f"{interconnects} INTERCONNECT written per file, {missing[library]} not annotated; report_dcalc of "
               f"{inverting.name}_drv ({inverting.driver_arc.name}) annotates rise {found['rise'] * 1e12:.4f} ps "
               f"and fall {found['fall'] * 1e12:.4f} ps")
+    for (library, source), (pct, where) in worst.items():
+        print(f"# worst path against ngspice, {library} Liberty, {ABOUT[source]}: {pct:+.3g}% at {where}")
     for library, found in model.items():
         _, median, _ = summary([pct for pct, _ in found])
         worst, where = max(found, key=lambda item: abs(item[0]))
