@@ -5,7 +5,7 @@ net's driver cell fed from a port of its own, its side inputs tied, and each rec
 output port loaded with 2 fF, as in the reference runs. OpenSTA 3.1.0 then times every path, from
 the driver's input to each receiver's output, at the gate's four input slews and both input edges,
 once with the kit's own Liberty of the corner and once with PARE's Liberty of the driver cells. The
-net reaches OpenSTA in one of five forms:
+net reaches OpenSTA in one of six forms:
 
 | Source | What OpenSTA reads |
 |---|---|
@@ -13,7 +13,8 @@ net reaches OpenSTA in one of five forms:
 | reduced SPEF (*D_NET) | the same pi model and Elmore delays as a small network (`pare reduce --dnet`), read with `-pin_cap_included` |
 | Tcl annotation | `sta::set_pi_model` and `sta::set_elmore` from `pare reduce`, per edge and analysis |
 | detailed SPEF, arnoldi | the whole tree, with OpenSTA's `arnoldi` delay calculator, as a reference point |
-| PARE's SDF | PARE's own stage figures as `IOPATH` and `INTERCONNECT` delays, with the detailed SPEF for the slews that SDF does not carry, read with PARE's Liberty alone because its `COND`s name that library's `sdf_cond`s |
+| PARE's SDF | PARE's own stage figures as `IOPATH` and `INTERCONNECT` delays, with the detailed SPEF for the slews that SDF does not carry |
+| PARE's SDF and sink slews | the same SDF, and the stage's slew at every load pin, rise and fall, set with `set_assigned_transition` from a Tcl file written beside it |
 
 Every figure is set against the reference runs of the same nets: the driver arc (driver input to
 driver pin) and the pin's slew against ngspice's driver pin, the wire (driver pin to load pin) in ps
@@ -30,16 +31,59 @@ What the tables show:
   The *D_NET form is applied on both edges and comes within the same spread as the Tcl annotation and
   the detailed net.
 - PARE's SDF puts the driver arc within 1.4% on sky130A and 7.2% on ihp-sg13g2 (the stage model's own
-  pin error behind sg13g2_buf_8), and its paths within a median of a few percent, since OpenSTA still
-  computes each receiver's own arc.
+  pin error behind sg13g2_buf_8) with either library, and its paths within a median of 1.7% to 6.4%,
+  since OpenSTA still computes each receiver's own arc.
 - The wire delays stay within 8 ps of ngspice's from every source but the *R_NET, whose falling edge
   is up to 80 ps early.
 
+## PARE's SDF
+
+An `IOPATH` carries a `COND` only where the library that times the design has one for the arc, which
+is the `sdf_cond` of the timing group of that cell, input and output whose `when` holds at the arc's
+side state. The bench therefore writes one SDF for each library and reads it with that library.
+Names are escaped within each level of the hierarchy and the divider between levels is kept, so an
+instance `u1` inside `u_sub` is `u_sub/u1`, while a divider that SPEF escapes inside a name (`a\/b`)
+stays part of its level.
+
+| Kit | Library | `IOPATH` per file | With a `COND` | `INTERCONNECT` per file | Not annotated | OpenSTA messages |
+|---|---|---|---|---|---|---|
+| sky130A | kit | 40 | 0 | 183 | 0 | 0 |
+| sky130A | PARE | 40 | 8 (o21ai_1 B1) | 183 | 0 | 0 |
+| ihp-sg13g2 | kit | 40 | 8 (mux2_1 S) | 192 | 0 | 0 |
+| ihp-sg13g2 | PARE | 40 | 16 (mux2_1 S, A0 and A1) | 192 | 0 | 0 |
+
+SDF carries no slews. Without the Tcl file, OpenSTA takes each receiver's input slew from its own
+delay calculation on the detailed SPEF. With it, OpenSTA reads each receiver's table at the stage's
+20/80 slew of that sink, which is where PARE's own path figure reads it, so OpenSTA's paths follow
+PARE's path model. With PARE's Liberty they came within 0.0315% of PARE's own path figures on sky130A
+and within 0.868% on ihp-sg13g2, and the path model's error comes with them. The worst paths with
+the slews, at sky130_026 ld1:A (clkbuf_4, falling) and ihp_048 ld4:A1 (mux2_1 A1, rising), both at
+the fastest input slew, end at receivers that the path gate leaves out (`lib/path_left_out.csv`).
+They are the same sinks that were worst with OpenSTA's own slews, and they now run further early.
+
+| Kit | Library | Receiver slew | Median of magnitude | Worst | Worst sink |
+|---|---|---|---|---|---|
+| sky130A | kit | OpenSTA's | 6.38% | +28.3% | sky130_031 ld2:A, fall |
+| sky130A | kit | PARE's sink slew | 3.96% | +25.0% | sky130_031 ld2:A, fall |
+| sky130A | PARE | OpenSTA's | 1.67% | -10.2% | sky130_026 ld1:A, fall |
+| sky130A | PARE | PARE's sink slew | 2.09% | -12.6% | sky130_026 ld1:A, fall |
+| ihp-sg13g2 | kit | OpenSTA's | 2.29% | -8.93% | ihp_043 ld1:B, rise |
+| ihp-sg13g2 | kit | PARE's sink slew | 3.02% | -11.3% | ihp_043 ld5:S, fall |
+| ihp-sg13g2 | PARE | OpenSTA's | 1.88% | -9.79% | ihp_048 ld4:A1, rise |
+| ihp-sg13g2 | PARE | PARE's sink slew | 3.00% | -14.1% | ihp_048 ld4:A1, rise |
+
+The errors are of the path (driver input to receiver output) against ngspice, over 1,464 paths on
+sky130A and 1,536 on ihp-sg13g2, and the edge is that of the driver's output. The sink slews lower
+the median only with the kit's Liberty on sky130A and raise it in the other three cases, so they
+serve to carry PARE's own path figures into OpenSTA rather than to improve them.
+
+## Runs
+
 The tables and histograms below are those that `python -m benches.sta sky130A` and
 `python -m benches.sta ihp-sg13g2` (benches/sta.py) wrote on 2026-12-21 on this host, with the
-committed libraries, cases and the reference runs of that day, copied here unchanged. The PNG files
-beside this note are the same runs' histograms of the path error (`doc/opensta_sky130A.png`,
-`doc/opensta_ihp-sg13g2.png`).
+committed libraries, cases and the reference runs of that day, copied here unchanged, and so are the
+figures of the section on PARE's SDF. The PNG files beside this note are the same runs' histograms of
+the path error (`doc/opensta_sky130A.png`, `doc/opensta_ihp-sg13g2.png`).
 
 ### sky130A
 
@@ -61,6 +105,14 @@ beside this note are the same runs' histograms of the path error (`doc/opensta_s
 | kit | detailed SPEF, arnoldi | driver pin slew | 1464 | 21.9 % | +132 % |
 | kit | detailed SPEF, arnoldi | driver pin to load pin | 1464 | 0.103 ps | +4.65 ps |
 | kit | detailed SPEF, arnoldi | driver input to receiver output | 1464 | 22.2 % | +52.7 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver pin slew | 1464 | 21.2 % | +126 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1464 | 6.38 % | +28.3 % |
+| kit | PARE's SDF and sink slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
+| kit | PARE's SDF and sink slews | driver pin slew | 1464 | 21.2 % | +126 % |
+| kit | PARE's SDF and sink slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
+| kit | PARE's SDF and sink slews | driver input to receiver output | 1464 | 3.96 % | +25 % |
 | pare | reduced SPEF (*R_NET) | driver input to driver pin | 1464 | 5.75 % | -89.9 % |
 | pare | reduced SPEF (*R_NET) | driver pin slew | 1464 | 3.71 % | -94.9 % |
 | pare | reduced SPEF (*R_NET) | driver pin to load pin | 1464 | 0.131 ps | -80.3 ps |
@@ -81,19 +133,26 @@ beside this note are the same runs' histograms of the path error (`doc/opensta_s
 | pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1464 | 2.28 % | +27.3 % |
 | pare | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
 | pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1464 | 1.67 % | -10.2 % |
+| pare | PARE's SDF and sink slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
+| pare | PARE's SDF and sink slews | driver pin slew | 1464 | 2.28 % | +27.3 % |
+| pare | PARE's SDF and sink slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
+| pare | PARE's SDF and sink slews | driver input to receiver output | 1464 | 2.09 % | -12.6 % |
 
 Histograms of the path error, driver input to receiver output, in % of ngspice's figure:
 
 ```
-   kit reduced  <-50:2 -50..-20:101 -20..-10:191 -10..-5:80 -5..-2:28 -2..0:29 0..2:33 2..5:57 5..10:209 10..20:274 20..50:460 >=50:0
-   kit dnet     <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:80 5..10:194 10..20:247 20..50:801 >=50:13
-   kit tcl      <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:83 5..10:195 10..20:259 20..50:797 >=50:1
-   kit arnoldi  <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:9 2..5:80 5..10:200 10..20:254 20..50:801 >=50:1
-  pare reduced  <-50:17 -50..-20:237 -20..-10:204 -10..-5:121 -5..-2:88 -2..0:171 0..2:296 2..5:251 5..10:79 10..20:0 20..50:0 >=50:0
-  pare dnet     <-50:0 -50..-20:0 -20..-10:0 -10..-5:100 -5..-2:282 -2..0:273 0..2:290 2..5:414 5..10:105 10..20:0 20..50:0 >=50:0
-  pare tcl      <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:282 -2..0:275 0..2:294 2..5:411 5..10:104 10..20:0 20..50:0 >=50:0
-  pare arnoldi  <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:266 -2..0:298 0..2:287 2..5:412 5..10:103 10..20:0 20..50:0 >=50:0
-  pare sdf      <-50:0 -50..-20:0 -20..-10:1 -10..-5:249 -5..-2:279 -2..0:568 0..2:255 2..5:112 5..10:0 10..20:0 20..50:0 >=50:0
+   kit reduced   <-50:2 -50..-20:101 -20..-10:191 -10..-5:80 -5..-2:28 -2..0:29 0..2:33 2..5:57 5..10:209 10..20:274 20..50:460 >=50:0
+   kit dnet      <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:80 5..10:194 10..20:247 20..50:801 >=50:13
+   kit tcl       <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:83 5..10:195 10..20:259 20..50:797 >=50:1
+   kit arnoldi   <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:9 2..5:80 5..10:200 10..20:254 20..50:801 >=50:1
+   kit sdf       <-50:0 -50..-20:0 -20..-10:1 -10..-5:16 -5..-2:28 -2..0:55 0..2:135 2..5:297 5..10:514 10..20:379 20..50:39 >=50:0
+   kit sdf_slews <-50:0 -50..-20:0 -20..-10:26 -10..-5:26 -5..-2:73 -2..0:149 0..2:197 2..5:544 5..10:399 10..20:46 20..50:4 >=50:0
+  pare reduced   <-50:17 -50..-20:237 -20..-10:204 -10..-5:121 -5..-2:88 -2..0:171 0..2:296 2..5:251 5..10:79 10..20:0 20..50:0 >=50:0
+  pare dnet      <-50:0 -50..-20:0 -20..-10:0 -10..-5:100 -5..-2:282 -2..0:273 0..2:290 2..5:414 5..10:105 10..20:0 20..50:0 >=50:0
+  pare tcl       <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:282 -2..0:275 0..2:294 2..5:411 5..10:104 10..20:0 20..50:0 >=50:0
+  pare arnoldi   <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:266 -2..0:298 0..2:287 2..5:412 5..10:103 10..20:0 20..50:0 >=50:0
+  pare sdf       <-50:0 -50..-20:0 -20..-10:1 -10..-5:249 -5..-2:279 -2..0:568 0..2:255 2..5:112 5..10:0 10..20:0 20..50:0 >=50:0
+  pare sdf_slews <-50:0 -50..-20:0 -20..-10:41 -10..-5:301 -5..-2:351 -2..0:507 0..2:193 2..5:71 5..10:0 10..20:0 20..50:0 >=50:0
 ```
 
 ### ihp-sg13g2
@@ -116,6 +175,14 @@ Histograms of the path error, driver input to receiver output, in % of ngspice's
 | kit | detailed SPEF, arnoldi | driver pin slew | 1536 | 8.79 % | +42.4 % |
 | kit | detailed SPEF, arnoldi | driver pin to load pin | 1536 | 0.117 ps | +7.74 ps |
 | kit | detailed SPEF, arnoldi | driver input to receiver output | 1536 | 2.08 % | +20.2 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver pin slew | 1536 | 9.5 % | +40.5 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 2.29 % | -8.93 % |
+| kit | PARE's SDF and sink slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
+| kit | PARE's SDF and sink slews | driver pin slew | 1536 | 9.5 % | +40.5 % |
+| kit | PARE's SDF and sink slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
+| kit | PARE's SDF and sink slews | driver input to receiver output | 1536 | 3.02 % | -11.3 % |
 | pare | reduced SPEF (*R_NET) | driver input to driver pin | 1536 | 6.89 % | -86.7 % |
 | pare | reduced SPEF (*R_NET) | driver pin slew | 1536 | 11.8 % | -90.4 % |
 | pare | reduced SPEF (*R_NET) | driver pin to load pin | 1536 | 0.668 ps | -51.3 ps |
@@ -136,18 +203,25 @@ Histograms of the path error, driver input to receiver output, in % of ngspice's
 | pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1536 | 6.18 % | +42.1 % |
 | pare | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
 | pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 1.88 % | -9.79 % |
+| pare | PARE's SDF and sink slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
+| pare | PARE's SDF and sink slews | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | PARE's SDF and sink slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
+| pare | PARE's SDF and sink slews | driver input to receiver output | 1536 | 3 % | -14.1 % |
 
 Histograms of the path error, driver input to receiver output, in % of ngspice's figure:
 
 ```
-   kit reduced  <-50:112 -50..-20:151 -20..-10:151 -10..-5:110 -5..-2:240 -2..0:273 0..2:192 2..5:160 5..10:119 10..20:28 20..50:0 >=50:0
-   kit dnet     <-50:0 -50..-20:0 -20..-10:14 -10..-5:23 -5..-2:203 -2..0:356 0..2:360 2..5:286 5..10:234 10..20:57 20..50:3 >=50:0
-   kit tcl      <-50:0 -50..-20:0 -20..-10:16 -10..-5:33 -5..-2:226 -2..0:395 0..2:369 2..5:240 5..10:210 10..20:47 20..50:0 >=50:0
-   kit arnoldi  <-50:0 -50..-20:0 -20..-10:16 -10..-5:35 -5..-2:210 -2..0:348 0..2:397 2..5:227 5..10:239 10..20:63 20..50:1 >=50:0
-  pare reduced  <-50:114 -50..-20:118 -20..-10:108 -10..-5:79 -5..-2:136 -2..0:205 0..2:382 2..5:267 5..10:118 10..20:9 20..50:0 >=50:0
-  pare dnet     <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:181 0..2:572 2..5:479 5..10:219 10..20:30 20..50:0 >=50:0
-  pare tcl      <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:187 0..2:585 2..5:473 5..10:209 10..20:27 20..50:0 >=50:0
-  pare arnoldi  <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:25 -2..0:149 0..2:524 2..5:567 5..10:242 10..20:29 20..50:0 >=50:0
-  pare sdf      <-50:0 -50..-20:0 -20..-10:0 -10..-5:128 -5..-2:605 -2..0:752 0..2:51 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
+   kit reduced   <-50:112 -50..-20:151 -20..-10:151 -10..-5:110 -5..-2:240 -2..0:273 0..2:192 2..5:160 5..10:119 10..20:28 20..50:0 >=50:0
+   kit dnet      <-50:0 -50..-20:0 -20..-10:14 -10..-5:23 -5..-2:203 -2..0:356 0..2:360 2..5:286 5..10:234 10..20:57 20..50:3 >=50:0
+   kit tcl       <-50:0 -50..-20:0 -20..-10:16 -10..-5:33 -5..-2:226 -2..0:395 0..2:369 2..5:240 5..10:210 10..20:47 20..50:0 >=50:0
+   kit arnoldi   <-50:0 -50..-20:0 -20..-10:16 -10..-5:35 -5..-2:210 -2..0:348 0..2:397 2..5:227 5..10:239 10..20:63 20..50:1 >=50:0
+   kit sdf       <-50:0 -50..-20:0 -20..-10:0 -10..-5:143 -5..-2:707 -2..0:520 0..2:120 2..5:41 5..10:5 10..20:0 20..50:0 >=50:0
+   kit sdf_slews <-50:0 -50..-20:0 -20..-10:17 -10..-5:312 -5..-2:754 -2..0:394 0..2:57 2..5:2 5..10:0 10..20:0 20..50:0 >=50:0
+  pare reduced   <-50:114 -50..-20:118 -20..-10:108 -10..-5:79 -5..-2:136 -2..0:205 0..2:382 2..5:267 5..10:118 10..20:9 20..50:0 >=50:0
+  pare dnet      <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:181 0..2:572 2..5:479 5..10:219 10..20:30 20..50:0 >=50:0
+  pare tcl       <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:187 0..2:585 2..5:473 5..10:209 10..20:27 20..50:0 >=50:0
+  pare arnoldi   <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:25 -2..0:149 0..2:524 2..5:567 5..10:242 10..20:29 20..50:0 >=50:0
+  pare sdf       <-50:0 -50..-20:0 -20..-10:0 -10..-5:128 -5..-2:605 -2..0:752 0..2:51 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
+  pare sdf_slews <-50:0 -50..-20:0 -20..-10:49 -10..-5:343 -5..-2:635 -2..0:481 0..2:28 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
 ```
 
