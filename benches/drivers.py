@@ -1,6 +1,8 @@
 import math
 import os
 import pickle
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +18,25 @@ KITS = {"ss_n40C_1v28": "sky130A", "slow_1p08V_125C": "ihp-sg13g2"}
 POINT = {"sky130A": ("sky130_fd_sc_hd__nor2_2", "A", 3, -3), "ihp-sg13g2": ("sg13g2_nand2b_1", "B", 3, -3)}
 LIBRARY = {"sky130A": "lib/pare_sky130hd_ss_n40C_1v28.lib", "ihp-sg13g2": "lib/pare_sg13g2_slow_1p08V_125C.lib"}
 CHARGING_RESISTANCE = 10e3       # ohm, so the pin charges over a few tens of ps
+# a receiver pin whose C2 is more than 30% above its C1, on its rising input, at the grid slew nearest 1 ns
+PARTS_POINT = {"sky130A": ("sky130_fd_sc_hd__inv_1 A to Y", 1e-9), "ihp-sg13g2": ("sg13g2_inv_1 A to Y", 1e-9)}
+PARTS_STEPS = 4000               # time steps over the ramp and its settling
+
+PARTS = """* {cell} pin {pin} charge in two parts, a deck of its own
+.include {header}
+.include {netlist}
+VVDD vdd 0 {vdd!r}
+{sides}
+VIN drive 0 pwl(0 0 {ramp!r} {vdd!r})
+VSENSE drive in 0
+X1 {ports} {cell}
+CLOAD out 0 {load!r}
+.tran {step!r} {stop!r} 0 {step!r}
+.meas tran q_lower integ i(vsense) from=0 to={middle!r}
+.meas tran q_upper integ i(vsense) from={middle!r} to={far!r}
+.end
+"""
+MEASURE = re.compile(r"^(q_lower|q_upper)\s*=\s*(\S+)", re.MULTILINE)
 
 WAVEFORM = """* {cell} {pin} into one load, a deck of its own
 .include {header}
@@ -69,6 +90,41 @@ def max_capacitance_point(kit, cell_name, results, setup, netlist_text, session)
     print(f"# max_capacitance of {cell_name} {output}: {limit.load * 1e15:.4f} fF, set by {limit.row}; "
           f"ngspice there {slew * 1e9:.4f} ns against the limit {target * 1e9:.4g} ns")
     return abs(slew - target) / target * 100.0
+
+
+def receiver_parts(kit, results, setup, netlist_text, folder):
+    """C1 and C2 of one receiver pin from ngspice's own integral of its current in a batch run of a deck
+    of its own, against the charge table at the same grid slew."""
+    name, near = PARTS_POINT[kit]
+    result = next((r for r in results if r.arc.name == name), None)
+    if result is None:
+        raise SystemExit(f"drivers: the tables hold no arc {name}")
+    charge = result.charges["rise"]
+    slew = float(charge.slews[np.argmin(np.abs(np.log(charge.slews / near)))])
+    ramp = setup.ramp(slew)
+    lines = arc_deck(result.arc, setup, netlist_text).splitlines()
+    sides = "\n".join(line for line in lines if line.startswith("V") and not line.startswith(("VVDD", "VIN")))
+    ports = next(line for line in lines if line.startswith("X1 ")).split(None, 1)[1].rsplit(" ", 1)[0]
+    stop = 3.0 * ramp
+    deck = PARTS.format(cell=result.arc.cell, pin=result.arc.pin, header=os.environ["SIGNOFF_HEADER"],
+                        netlist=os.environ["SIGNOFF_NETLIST"], vdd=setup.vdd, sides=sides, ramp=ramp, ports=ports,
+                        load=RECEIVER_LOAD, step=stop / PARTS_STEPS, stop=stop, middle=ramp * setup.delay_threshold,
+                        far=ramp * setup.slew_upper)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "parts.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(setup.init) + "\n")
+    run = subprocess.run(["ngspice", "-b", "parts.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                         env=os.environ | {"HOME": str(folder.resolve())})
+    found = {key: float(value) for key, value in MEASURE.findall(run.stdout)}
+    if run.returncode != 0 or set(found) != {"q_lower", "q_upper"}:
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-10:])
+        raise SystemExit(f"drivers: the batch run of {name} failed or measured nothing:\n{tail}")
+    batch = (abs(found["q_lower"]) / (setup.delay_threshold * setup.vdd),
+             abs(found["q_upper"]) / ((setup.slew_upper - setup.delay_threshold) * setup.vdd))
+    table = (charge.capacitance(slew, setup, name), charge.capacitance2(slew, setup, name))
+    print(f"# {name} pin {result.arc.pin}, rising at {slew * 1e9:.4g} ns: C1 table {table[0] * 1e15:.4f} fF, "
+          f"ngspice -b {batch[0] * 1e15:.4f} fF; C2 table {table[1] * 1e15:.4f} fF, ngspice -b {batch[1] * 1e15:.4f} fF")
+    return max(abs(ours - theirs) / theirs * 100.0 for ours, theirs in zip(table, batch)), table[1] / table[0]
 
 
 def main():
@@ -129,10 +185,14 @@ def main():
           f"{charged * 1e15:.4f} fF")
 
     limit_pct = max_capacitance_point(kit, cell, saved["results"], setup, netlist_text, session)
+    parts_pct, parts_ratio = receiver_parts(kit, saved["results"], setup, netlist_text,
+                                            Path(os.environ.get("SIGNOFF_DIR", "build/drivers")) / "parts")
 
     print(f"waveform_point_pct = {max(errors):.6g}")
     print(f"max_capacitance_slew_pct = {limit_pct:.6g}")
     print(f"receiver_capacitance_pct = {abs(charged - receiver) / receiver * 100.0:.6g}")
+    print(f"receiver_parts_pct = {parts_pct:.6g}")
+    print(f"receiver_parts_ratio = {parts_ratio:.6g}")
     return 0
 
 

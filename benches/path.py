@@ -10,7 +10,7 @@ from benches.stage import run_nets, summary
 from pare.cases import load_case
 from pare.drivers import RECEIVER_LOAD, number, port_nodes, subckt_ports
 from pare.ngspice import NgspiceError, Session, crossing
-from pare.paths import stage_paths
+from pare.paths import EQUIVALENT, EQUIVALENT_SLEWS, equivalent_slew, stage_paths
 from pare.reduce import reduce_tree, with_pin_capacitance
 from pare.reference import kit_gate, tied
 from pare.spef import read_spef
@@ -57,11 +57,19 @@ def sink_waveform_delay(kit, row, saved, senses):
     charges = {sink: results[arc].charges[row.edge] for sink, arc in case.receivers.items()}
     stage = run_stage(tree, results[case.driver_arc].tables[row.edge], charges, row.slew, setup, exact=False)
     path = stage_paths(stage, case.receivers, charges, senses, setup)[row.node]
-    load = next(load for load in reduce_tree(with_pin_capacitance(tree, stage.receivers)).loads if load.name == row.node)
+    lower, upper = (next(load for load in reduce_tree(with_pin_capacitance(tree, caps)).loads if load.name == row.node)
+                    for caps in (stage.receivers, stage.receivers2))
 
-    # the sink's waveform from the start of the pin's edge to ten Elmore delays past its end
-    times = np.linspace(stage.corners[0], stage.corners[-1] + 10.0 * load.elmore, WAVEFORM_POINTS)
-    shares = np.clip(through_load(load, stage.corners, stage.values, times), 0.0, 1.0)
+    # the sink's waveform from the start of the pin's edge to ten Elmore delays past its end, through the
+    # net loaded with C1 up to the sink's delay threshold and with C2 after it, joined there
+    times = np.linspace(stage.corners[0], stage.corners[-1] + 10.0 * upper.elmore, WAVEFORM_POINTS)
+    dense = np.linspace(times[0], times[-1], 50 * WAVEFORM_POINTS)
+    above = through_load(upper, stage.corners, stage.values, dense)
+    middle = stage.sinks[row.node].delay
+    shift = float(np.interp(setup.delay_threshold, above, dense)) - middle
+    shares = np.where(times <= middle, through_load(lower, stage.corners, stage.values, times),
+                      np.interp(times + shift, dense, above))
+    shares = np.clip(shares, 0.0, 1.0)
     volts = setup.vdd * (shares if row.edge == "rise" else 1.0 - shares)
     start = 1e-12 - times[0]
     points = " ".join(f"{number(t + start)} {number(v)}" for t, v in zip(np.concatenate([[-start], times]),
@@ -92,12 +100,14 @@ def hand_check(kit, saved, senses):
     charges = {name: results[arc].charges[edge] for name, arc in case.receivers.items()}
     stage = run_stage(tree, table, charges, slew, setup, exact=False)
     path = stage_paths(stage, case.receivers, charges, senses, setup)[sink]
-    at_pin = charges[sink].receiver_crossings(stage.pin.slew, f"net {case.name}, sink {sink}")
+    where = f"net {case.name}, sink {sink}"
+    at = equivalent_slew(stage.pin, EQUIVALENT, setup, where)
+    at_pin = charges[sink].receiver_crossings(at, where)
     hand = stage.pin.delay + at_pin[setup.level_index(setup.delay_threshold)]
     print(f"# hand check on {case.name} {sink}, rising at {slew * 1e9:.4g} ns: wire delay "
           f"{(stage.sinks[sink].delay - stage.pin.delay) * 1e12:.3f} ps; path {path.delay * 1e12:.3f} ps, driver pin "
-          f"{stage.pin.delay * 1e12:.3f} ps plus the receiver's table at the pin's {stage.pin.slew * 1e12:.2f} ps slew "
-          f"{hand * 1e12:.3f} ps")
+          f"{stage.pin.delay * 1e12:.3f} ps plus the receiver's table at the pin's own {EQUIVALENT} equivalent slew "
+          f"{at * 1e12:.2f} ps {hand * 1e12:.3f} ps")
     return abs(path.delay - hand)
 
 
@@ -118,6 +128,16 @@ def main(argv=None):
     gate = summary("unseen paths judged (the gate)", judged)
     summary("every unseen path", unseen)
     fitted = summary("fit paths", fit)
+
+    # EQUIVALENT SLEWS
+    candidates = {}
+    for name in EQUIVALENT_SLEWS:
+        chosen = rows[f"path {name}"]
+        fit_worst = max(row.ratio for row in chosen if row.role == "fit")
+        unseen_worst = max(row.ratio for row in chosen if row.role == "unseen")
+        candidates[name] = fit_worst
+        print(f"# equivalent slew {name}{' (chosen)' if name == EQUIVALENT else ''}: worst path ratio {fit_worst:.4f} "
+              f"on fit nets, {unseen_worst:.4f} on every unseen path")
     receivers = sorted({(row.receiver, row.edge) for row in unseen})
     for receiver, edge in receivers:
         picked = [row for row in unseen if (row.receiver, row.edge) == (receiver, edge)]
@@ -140,7 +160,8 @@ def main(argv=None):
         for row in sorted(unseen, key=lambda row: -row.ratio)[:WAVEFORM_PATHS]:
             path, delay = sink_waveform_delay(kit, row, saved, senses)
             print(f"# {row.net} {row.node} into {row.receiver}, {row.edge} at the sink, {row.slew * 1e9:.4g} ns input: "
-                  f"path {row.model * 1e12:.1f} ps with a ramp, {(path.sink_delay + delay) * 1e12:.1f} ps with the "
+                  f"path {row.model * 1e12:.1f} ps with a ramp at the {EQUIVALENT} equivalent slew, "
+                  f"{(path.sink_delay + delay) * 1e12:.1f} ps with the "
                   f"sink's own waveform in ngspice, reference {row.reference * 1e12:.1f} ps")
         hand = hand_check(kit, saved, senses)
     except NgspiceError as error:
@@ -156,6 +177,8 @@ def main(argv=None):
     print(f"fit_worst_ratio = {fitted.ratio:.6g}")
     print(f"paths = {len(judged)}")
     print(f"hand_check_ps = {hand * 1e12:.6g}")
+    for name, ratio in candidates.items():
+        print(f"fit_worst_ratio_{name.replace('-', '_')} = {ratio:.6g}")
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from benches.compare import CASES, kit_cases
 from pare.cases import load_case
 from pare.ngspice import NgspiceError
-from pare.paths import PathError, stage_paths
+from pare.paths import EQUIVALENT, EQUIVALENT_SLEWS, PathError, stage_paths
 from pare.reference import STEP_LIMIT, ReferenceError, kit_gate, kit_references
 from pare.spef import read_spef
 from pare.stage import StageError, run_stage
@@ -21,6 +21,7 @@ RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 2e-12    # s
 PATH_BOUND = 0.10         # of the path delay, driver input to receiver output
 WORST_SHOWN = 5
+KINDS = ("two_pole", "exact", "pin", "sink_slew", "path") + tuple(f"path {name}" for name in EQUIVALENT_SLEWS)
 
 
 @dataclass(frozen=True)
@@ -67,7 +68,7 @@ def net_stages(name, tables_path, runs, role, senses=None, exact=True):
     case = load_case(CASES / f"{name}.toml")
     tree = build_tree(read_spef(case.spef).nets[0], 1.0)
     arc = case.driver_arc.name
-    rows = {"two_pole": [], "exact": [], "pin": [], "path": []}
+    rows = {kind: [] for kind in KINDS}
     started = time.perf_counter()
     for (edge, slew), reference in runs.items():
         table = results[case.driver_arc].tables[edge]
@@ -76,13 +77,17 @@ def net_stages(name, tables_path, runs, role, senses=None, exact=True):
         for sink, measured in reference.sinks.items():
             rows["two_pole"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].delay, measured.delay,
                                         sink_slew=stage.sinks[sink].slew))
+            rows["sink_slew"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].slew, measured.slew))
             if exact:
                 rows["exact"].append(Row(name, role, arc, sink, edge, slew, stage.exact[sink].delay, measured.delay))
         rows["pin"].append(Row(name, role, arc, "driver pin", edge, slew, stage.pin.delay, reference.pin.delay))
         if senses is not None:
-            for sink, path in stage_paths(stage, case.receivers, charges, senses, setup).items():
-                rows["path"].append(Row(name, role, arc, sink, edge, slew, path.delay, reference.receivers[sink].delay,
-                                        path.receiver.name, PATH_BOUND, 0.0))
+            for candidate in EQUIVALENT_SLEWS:
+                for sink, path in stage_paths(stage, case.receivers, charges, senses, setup, candidate).items():
+                    rows[f"path {candidate}"].append(Row(name, role, arc, sink, edge, slew, path.delay,
+                                                         reference.receivers[sink].delay, path.receiver.name,
+                                                         PATH_BOUND, 0.0))
+            rows["path"] = rows[f"path {EQUIVALENT}"]
     return rows, time.perf_counter() - started
 
 
@@ -108,8 +113,7 @@ def run_nets(kit, exact=True, paths=False):
         except (StageError, PathError, KeyError) as error:
             raise SystemExit(f"{kit}: {error}") from None
     seconds = time.perf_counter() - started
-    rows = {kind: [row for outcome, _ in outcomes for row in outcome[kind]] for kind in ("two_pole", "exact", "pin",
-                                                                                         "path")}
+    rows = {kind: [row for outcome, _ in outcomes for row in outcome[kind]] for kind in KINDS}
     return rows, slews, nets, outcomes, seconds
 
 
@@ -152,6 +156,19 @@ def main(argv=None):
     for row in sorted((row for row in fit["two_pole"] if row.ratio > 1.0), key=lambda row: -row.ratio):
         print(f"# fit miss {row.text()}")
 
+    # SINK SLEWS
+    slew_rows = unseen["sink_slew"]
+    widest = max(slew_rows, key=lambda row: abs(row.pct))
+    furthest = max(slew_rows, key=lambda row: abs(row.error))
+    print(f"# sink slews against ngspice (printed, not gated), unseen: widest {widest.pct:+.2f}% at {widest.text()}")
+    print(f"# sink slews, unseen: furthest {furthest.error * 1e12:+.2f} ps at {furthest.text()}")
+    for arc in arcs:
+        for edge in ("rise", "fall"):
+            picked = [row for row in slew_rows if row.arc == arc and row.edge == edge]
+            worst = max(picked, key=lambda row: abs(row.pct))
+            print(f"# sink slews of arc {arc}, {edge} output: widest {worst.pct:+.2f}% ({worst.error * 1e12:+.2f} ps) "
+                  f"at {worst.net} {worst.node}, furthest {max(abs(row.error) for row in picked) * 1e12:.2f} ps")
+
     # TIME
     model = {net.net: spent / max(1, len(net.runs)) for net, (_, spent) in zip(nets, outcomes)}
     slowest = max(model, key=model.get)
@@ -169,6 +186,8 @@ def main(argv=None):
     print(f"fit_worst_ratio = {fitted.ratio:.6g}")
     print(f"sink_delays = {len(unseen['two_pole'])}")
     print(f"arcs = {len(arcs)}")
+    print(f"sink_slew_worst_pct = {abs(widest.pct):.6g}")
+    print(f"sink_slew_worst_ps = {abs(furthest.error) * 1e12:.6g}")
     return 0
 
 

@@ -321,18 +321,34 @@ class PinCharge:
     threshold: np.ndarray  # C delivered until the input reaches the delay threshold
     full: np.ndarray       # C delivered over the whole run
     crossings: np.ndarray = None   # s, (slews, levels) of the output into RECEIVER_LOAD, from the input's threshold
+    upper: np.ndarray = None       # C delivered from the delay threshold to the slew's far threshold
 
     def capacitance(self, slew, setup, where):
-        """Charge up to the delay threshold over the threshold voltage at an input slew, linear between slews."""
-        return abs(self.at(self.threshold, slew, where)) / (setup.delay_threshold * setup.vdd)
+        """C1: charge up to the delay threshold over the threshold voltage at an input slew, linear between
+        slews."""
+        return abs(self.at(self.threshold, slew, where, "charge to the delay threshold")) / \
+            (setup.delay_threshold * setup.vdd)
+
+    def capacitance2(self, slew, setup, where):
+        """C2: charge from the delay threshold to the slew's far threshold over that part of the swing, both
+        counted in the transition's own progress (50% to 80% of the swing from where it starts)."""
+        return abs(self.at(self.upper, slew, where, "charge past the delay threshold")) / \
+            ((setup.slew_upper - setup.delay_threshold) * setup.vdd)
 
     def receiver_crossings(self, slew, where):
         """Output crossings of the 2% ... 98% levels into RECEIVER_LOAD at an input slew."""
-        return self.at(self.crossings, slew, where)
+        return self.at(self.crossings, slew, where, "receiver's output crossings")
 
-    def at(self, values, slew, where):
+    def at(self, values, slew, where, what="charge"):
+        name = f"{self.arc.name} pin {self.arc.pin}"
+        if values is None:
+            raise CharacteriseError(f"{where}: {name} has no {what}")
+        values = np.asarray(values, dtype=float)
+        if values.shape[:1] != np.shape(self.slews) or not np.all(np.isfinite(values)):
+            raise CharacteriseError(f"{where}: {name} {what} is garbled, {values.shape[:1]} entries for "
+                                    f"{np.size(self.slews)} slews or a value that is not finite")
         try:
-            i, k, u = bracket(self.slews, slew, f"{self.arc.name} pin {self.arc.pin} slew")
+            i, k, u = bracket(self.slews, slew, f"{name} slew")
         except CharacteriseError as error:
             raise CharacteriseError(f"{where}: {error}") from None
         return (1 - u) * values[i] + u * values[k]
@@ -386,6 +402,20 @@ def ended_transient(circuit, step, stop, what):
             if attempt == 2 or "Timestep too small" not in str(error) or f"time = {stop:.6g}," not in str(error):
                 raise
         stop += step / 3.0
+
+
+def input_charges(time, current, setup, slew):
+    """Charge into the input pin up to the delay threshold, from there to the slew's far threshold, and over
+    the whole run, the thresholds counted in the input ramp's own progress on either edge."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise CharacteriseError("an input current needs increasing times, one value each")
+    ramp = setup.ramp(slew)
+    if time[-1] < ramp:
+        raise CharacteriseError(f"the run ends at {time[-1]:.4g} s, before the input ramp's end at {ramp:.4g} s")
+    threshold = integral(time, current, until=ramp * setup.delay_threshold)
+    upper = integral(time, current, until=ramp * setup.slew_upper) - threshold
+    return threshold, upper, integral(time, current)
 
 
 def run_edge(circuit, arc, setup, input_edge, output_edge, slew, load, stop, transition, what,
@@ -487,7 +517,7 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, r
             energy = np.zeros((len(slews), len(loads)))
             every = np.sort(np.concatenate([slews, np.asarray(receiver_slews, dtype=float)]))
             rows = {float(slew): row for row, slew in enumerate(slews)}
-            threshold, full = np.zeros(len(every)), np.zeros(len(every))
+            threshold, upper, full = np.zeros(len(every)), np.zeros(len(every)), np.zeros(len(every))
             received = np.zeros((len(every), len(LEVELS)))
             first_edge = FIRST_STOP
             for e, slew in enumerate(every):
@@ -506,8 +536,7 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, r
                         transition = edge * max(1.0, sweep[c + 1] / load)
                     if c == 0:
                         first_edge = edge
-                        threshold[e] = integral(time, current, until=middle)
-                        full[e] = integral(time, current)
+                        threshold[e], upper[e], full[e] = input_charges(time, current, setup, slew)
                         received[e] = times
                         continue
 
@@ -518,5 +547,5 @@ def characterise_arc(arc, function, setup, netlist_text, slews, loads, inputs, r
                     energy[row, c - 1] = supplied - leakage - stored
             runs = len(slews) * len(sweep) + len(receiver_slews)
             result.tables[output_edge] = EdgeTable(arc, input_edge, output_edge, slews, loads, crossings, energy, runs)
-            result.charges[input_edge] = PinCharge(arc, input_edge, every, threshold, full, received)
+            result.charges[input_edge] = PinCharge(arc, input_edge, every, threshold, full, received, upper)
     return result

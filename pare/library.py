@@ -216,6 +216,31 @@ def slowest_energy(tables, setup, grid):
     return np.take_along_axis(energies, np.argmax(delays, axis=0)[None], axis=0)[0]
 
 
+def receiver_capacitances(charges, setup, grid_slews):
+    """C1 and C2 of a pin on each input edge at the Liberty grid's slews, the mean over its side states."""
+    found = {}
+    for edge in ("rise", "fall"):
+        on_edge = [charge for charge in charges if charge.input_edge == edge]
+        if not on_edge:
+            raise LibraryError(f"{charges[0].arc.cell} pin {charges[0].arc.pin} has no {edge} charge")
+        for part, measure in (("1", "capacitance"), ("2", "capacitance2")):
+            found[f"receiver_capacitance{part}_{edge}"] = np.mean(
+                [[getattr(charge, measure)(slew, setup, f"{charge.arc.name} at {slew * 1e9:.6g} ns")
+                  for slew in grid_slews] for charge in on_edge], axis=0)
+    return found
+
+
+def receiver_text(charges, setup, grid_slews, template, units):
+    """Liberty's receiver model of an input pin: C1 and C2 of each edge over the input transition."""
+    lines = ["            receiver_capacitance () {"]
+    for key, values in receiver_capacitances(charges, setup, grid_slews).items():
+        lines += [f'                {key} ("{template}") {{',
+                  f'                    index_1 ("{numbers(grid_slews, units["time"])}");',
+                  f'                    values ("{numbers(values, units["capacitance"])}");',
+                  "                }"]
+    return "\n".join(lines + ["            }"]) + "\n"
+
+
 def pin_text(pin, facts, body, indent=8):
     pad = " " * indent
     lines = [f'{pad}pin ("{pin}") {{', f'{pad}    direction : "{facts.direction}";']
@@ -265,6 +290,7 @@ def cell_text(cell, results, leakage, setup, grid, header):
                 f"            rise_capacitance : {rise / units['capacitance']:.6g};\n"
                 f"            fall_capacitance : {fall / units['capacitance']:.6g};\n"
                 f"            max_transition : {max_transition(header) / units['time']:.6g};\n")
+        body += receiver_text(charges, setup, slews, f"pare_{cell.name}_receiver", units)
         text += pin_text(name, facts, body)
 
     # output pins
@@ -312,6 +338,7 @@ def library_text(name, header, setup, cells, command):
         templates[f"pare_{cell.name}_energy"] = ("power_lut_template",
                                                  ("input_transition_time", "total_output_net_capacitance"),
                                                  (len(slews), len(loads)))
+        templates[f"pare_{cell.name}_receiver"] = ("lu_table_template", ("input_net_transition",), (len(slews),))
     text = header_text(name, header, templates, command)
     for cell, results, leakage, grid in cells:
         text += cell_text(cell, results, leakage, setup, grid, header)

@@ -2,7 +2,6 @@ import copy
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
 
 from pare.drivers import CharacteriseError, whole_edge
 from pare.reduce import reduce_tree, with_pin_capacitance
@@ -16,6 +15,8 @@ LAST = 0.98               # share of the swing past which the pin waveform is an
 PIN_RESISTANCE = 1e-9     # ohm, the driver pin's link to the ideal source when the pin waveform drives the tree
 SAMPLES = 256             # points on which a response is searched for its crossings
 CROSSING_TOL = 1e-16      # s, each crossing is refined to this
+CROSSING_STEPS = 100
+EQUIVALENT_LEVELS = (0.6, 0.9)   # sink levels that the paths' equivalent slews read beside the thresholds
 
 
 class StageError(ValueError):
@@ -26,6 +27,7 @@ class StageError(ValueError):
 class Crossing:
     delay: float          # s, from the driver input's delay threshold
     slew: float           # s, between the slew thresholds, over the derate
+    levels: dict = field(default_factory=dict, compare=False)   # share of the swing -> s, as delay
 
 
 @dataclass
@@ -42,7 +44,8 @@ class Stage:
     pin: Crossing
     sinks: dict = field(default_factory=dict)       # sink -> Crossing through its two-pole model
     exact: dict = field(default_factory=dict)       # sink -> Crossing through the full tree
-    receivers: dict = field(default_factory=dict)   # sink -> F at its own slew
+    receivers: dict = field(default_factory=dict)   # sink -> C1 in F at its own slew
+    receivers2: dict = field(default_factory=dict)  # sink -> C2 in F at its own slew
     iterations: int = 0
 
 
@@ -81,28 +84,77 @@ def through_load(load, corners, values, times):
 
 
 def crossings_of(response, end, levels, where, sampled=None):
-    """First time each level is reached by a rising response, searched on a grid to end and refined."""
+    """First time each level is reached by a rising response, searched on a grid to end and refined by
+    the Illinois method, every level of the response at once."""
     times = np.linspace(0.0, end, SAMPLES)
-    sampled = response(times) if sampled is None else sampled
-    found = []
-    for level in levels:
-        above = np.flatnonzero(sampled >= level)
-        if above.size == 0:
-            raise StageError(f"{where} does not reach {level:.3g} of the swing by {end * 1e9:.4g} ns")
-        k = int(above[0])
-        if k == 0:
-            found.append(times[0])
-            continue
-        found.append(brentq(lambda t: float(response(np.array([t]))[0]) - level, times[k - 1], times[k],
-                            xtol=CROSSING_TOL, rtol=1e-10))
-    return found
+    sampled = response(times) if sampled is None else np.asarray(sampled, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    above = sampled[None, :] >= levels[:, None]
+    missing = np.flatnonzero(~above.any(axis=1))
+    if missing.size:
+        raise StageError(f"{where} does not reach {levels[missing[0]]:.3g} of the swing by {end * 1e9:.4g} ns")
+    first = above.argmax(axis=1)
+    found = times[first].copy()
+    todo = np.flatnonzero(first > 0)
+    low, high = times[first[todo] - 1], times[first[todo]]
+    f_low, f_high = sampled[first[todo] - 1] - levels[todo], sampled[first[todo]] - levels[todo]
+    last_side = np.zeros(todo.size, dtype=int)
+    previous = high.copy()
+    for _ in range(CROSSING_STEPS):
+        if todo.size == 0:
+            return list(found)
+        guess = np.clip(high - f_high * (high - low) / (f_high - f_low), low, high)
+        value = response(guess) - levels[todo]
+        below = value < 0.0
+
+        # Illinois: the end that stays twice running has its value halved
+        f_high = np.where(below & (last_side == -1), 0.5 * f_high, f_high)
+        f_low = np.where(~below & (last_side == 1), 0.5 * f_low, f_low)
+        low, f_low = np.where(below, guess, low), np.where(below, value, f_low)
+        high, f_high = np.where(below, high, guess), np.where(below, f_high, value)
+        last_side = np.where(below, -1, 1)
+
+        settled = (value == 0.0) | (np.abs(guess - previous) <= CROSSING_TOL + 1e-10 * guess) | \
+            (high - low <= CROSSING_TOL + 1e-10 * guess)
+        found[todo[settled]] = guess[settled]
+        keep = ~settled
+        todo, low, high, f_low, f_high = todo[keep], low[keep], high[keep], f_low[keep], f_high[keep]
+        last_side, previous = last_side[keep], guess[keep]
+    raise StageError(f"{where}: a crossing has not settled in {CROSSING_STEPS} steps")
+
+
+def sink_levels(setup):
+    """Shares of the swing at which a sink is measured: the thresholds of delay and slew and those that
+    the equivalent slews of a path read."""
+    return tuple(sorted({setup.slew_lower, setup.delay_threshold, setup.slew_upper, *EQUIVALENT_LEVELS}))
+
+
+def level_times(response, start, end, levels, where, sampled=None):
+    """Time at which a rising response first reaches each level, sampled beforehand on SAMPLES points from
+    start to end if given."""
+    found = crossings_of(lambda t: response(t + start), end - start, levels, where, sampled)
+    return {level: start + time for level, time in zip(levels, found)}
+
+
+def crossing_at(times, setup):
+    """Delay and slew of an edge from the times of its levels."""
+    return Crossing(times[setup.delay_threshold],
+                    (times[setup.slew_upper] - times[setup.slew_lower]) / setup.slew_derate, dict(times))
 
 
 def edge_figures(response, start, end, setup, where, sampled=None):
     """Delay and slew of a response, sampled beforehand on SAMPLES points from start to end if given."""
-    low, middle, high = crossings_of(lambda t: response(t + start), end - start,
-                                     (setup.slew_lower, setup.delay_threshold, setup.slew_upper), where, sampled)
-    return Crossing(start + middle, (high - low) / setup.slew_derate)
+    return crossing_at(level_times(response, start, end, sink_levels(setup), where, sampled), setup)
+
+
+def joined_figures(lower, upper, setup):
+    """An edge that follows the lower level times up to the delay threshold and the upper ones above it,
+    shifted so that the two meet there."""
+    middle = setup.delay_threshold
+    shift = lower[middle] - upper[middle]
+    times = {level: time for level, time in lower.items() if level <= middle}
+    times |= {level: time + shift for level, time in upper.items() if level > middle}
+    return crossing_at(times, setup)
 
 
 # EFFECTIVE CAPACITANCE
@@ -122,9 +174,10 @@ def joined(lower, upper):
             np.concatenate([low_v[below], [0.5], high_v[above]]))
 
 
-def effective_capacitances(table, slew, pi, where):
-    """Ceff1 by the charge to the 50% crossing and Ceff2 by the charge from 50% to 90%, each to 0.1%,
-    and the pin waveform that joins the two tables' edges at 50%."""
+def effective_capacitances(table, slew, pi, where, upper_pi=None):
+    """Ceff1 by the charge into pi to the 50% crossing and Ceff2 by the charge into upper_pi (pi if not
+    given) from 50% to 90%, each to 0.1%, and the pin waveform that joins the two tables' edges at 50%."""
+    upper_pi = pi if upper_pi is None else upper_pi
     ceff1 = pi.total
     for count in range(ITERATIONS):
         corners, values = table.pin_waveform(slew, ceff1, where)
@@ -141,8 +194,8 @@ def effective_capacitances(table, slew, pi, where):
     for _ in range(ITERATIONS):
         corners, values = joined(lower, table.pin_waveform(slew, ceff2, where))
         half, upper = (float(np.interp(level, values, corners)) for level in (0.5, UPPER))
-        far = far_voltage(pi, corners, values, np.array([half, upper]))
-        charge = pi.c_near * (UPPER - 0.5) + pi.c_far * float(far[1] - far[0])
+        far = far_voltage(upper_pi, corners, values, np.array([half, upper]))
+        charge = upper_pi.c_near * (UPPER - 0.5) + upper_pi.c_far * float(far[1] - far[0])
         moved, ceff2 = abs(charge / (UPPER - 0.5) - ceff2), charge / (UPPER - 0.5)
         if moved <= CEFF_RTOL * ceff2:
             break
@@ -167,8 +220,10 @@ def run_stage(tree, table, charges, slew, setup, exact=True):
     """The stage of a net at one input slew and output edge.
 
     tree is the net's RC tree with no receiver on it, table the driver arc's edge table of that output
-    edge, and charges the PinCharge of each sink's receiver on that edge. Each receiver's capacitance
-    is taken at its sink's own slew, found by iteration.
+    edge, and charges the PinCharge of each sink's receiver on that edge. Each receiver loads its sink
+    with C1 up to the sink's delay threshold and with C2 past it, both taken at the sink's own slew,
+    found by iteration. The lower part of every waveform comes from the net loaded with C1 at every sink
+    and the upper part from the net loaded with C2, joined at the delay threshold.
     """
     where = f"net {tree.net}"
     sinks = [tree.names[i] for i in tree.sinks]
@@ -178,26 +233,37 @@ def run_stage(tree, table, charges, slew, setup, exact=True):
         slews = dict.fromkeys(sinks, float(table.transition_at(slew, tree.capacitance.sum(), setup, where)))
     except CharacteriseError as error:
         raise StageError(str(error)) from None
+    levels = sink_levels(setup)
+    below = tuple(level for level in levels if level <= setup.delay_threshold)
+    above = tuple(level for level in levels if level >= setup.delay_threshold)
     caps = {}
     for count in range(1, ITERATIONS + 1):
         try:
-            new = {sink: charges[sink].capacitance(slews[sink], setup, f"{where}, sink {sink}") for sink in sinks}
+            new = {sink: (charges[sink].capacitance(slews[sink], setup, f"{where}, sink {sink}"),
+                          charges[sink].capacitance2(slews[sink], setup, f"{where}, sink {sink}")) for sink in sinks}
         except CharacteriseError as error:
             raise StageError(str(error)) from None
-        settled = caps and all(abs(new[sink] - caps[sink]) <= RECEIVER_RTOL * new[sink] for sink in sinks)
+        settled = caps and all(abs(new[sink][k] - caps[sink][k]) <= RECEIVER_RTOL * new[sink][k]
+                               for sink in sinks for k in (0, 1))
         caps = new
-        loaded = with_pin_capacitance(tree, caps)
-        reduction = reduce_tree(loaded)
+        lower_tree = with_pin_capacitance(tree, {sink: pair[0] for sink, pair in caps.items()})
+        upper_tree = with_pin_capacitance(tree, {sink: pair[1] for sink, pair in caps.items()})
+        lower, upper = reduce_tree(lower_tree), reduce_tree(upper_tree)
         try:
-            ceff1, ceff2, (corners, values) = effective_capacitances(table, slew, reduction.pi, where)
+            ceff1, ceff2, (corners, values) = effective_capacitances(table, slew, lower.pi, where, upper.pi)
         except CharacteriseError as error:
             raise StageError(str(error)) from None
-        # every sink reaches 80% well within ten times its Elmore delay past the pin's 98%
-        end = float(np.interp(LAST, values, corners)) + 10.0 * max(load.elmore for load in reduction.loads)
+        # every sink reaches 90% well within ten times its Elmore delay past the pin's 98%
+        end = float(np.interp(LAST, values, corners)) + 10.0 * max(load.elmore for load in upper.loads)
         start = corners[0]
-        figures = {load.name: edge_figures(lambda t, load=load: through_load(load, corners, values, t), start, end,
-                                           setup, f"{where}, sink {load.name}")
-                   for load in reduction.loads}
+        upper_loads = {load.name: load for load in upper.loads}
+        figures = {}
+        for load in lower.loads:
+            what = f"{where}, sink {load.name}"
+            figures[load.name] = joined_figures(
+                level_times(lambda t, load=load: through_load(load, corners, values, t), start, end, below, what),
+                level_times(lambda t, load=upper_loads[load.name]: through_load(load, corners, values, t), start,
+                            end, above, what), setup)
         slews = {sink: figures[sink].slew for sink in sinks}
         if settled:
             break
@@ -205,14 +271,17 @@ def run_stage(tree, table, charges, slew, setup, exact=True):
         raise StageError(f"{where}: the receiver capacitances have not settled in {ITERATIONS} steps")
 
     pin = edge_figures(lambda t: pwl(corners, values, t), start, end, setup, f"{where}, driver pin")
-    stage = Stage(tree.net, table.output_edge, slew, ceff1, ceff2, reduction.pi.total, reduction.pi, corners, values,
-                  pin, figures, {}, caps, count)
+    stage = Stage(tree.net, table.output_edge, slew, ceff1, ceff2, lower.pi.total, lower.pi, corners, values,
+                  pin, figures, {}, {sink: pair[0] for sink, pair in caps.items()},
+                  {sink: pair[1] for sink, pair in caps.items()}, count)
     if exact:
-        response = step_response(pin_driven(loaded))
-        nodes = [loaded.names.index(sink) for sink in sinks]
-        sampled = response.pwl_voltage(corners, values, np.linspace(start, end, SAMPLES), nodes)
-        for sink, node, row in zip(sinks, nodes, sampled):
-            stage.exact[sink] = edge_figures(
-                lambda t, node=node: response.pwl_voltage(corners, values, t, [node])[0], start, end, setup,
-                f"{where}, sink {sink} through the tree", row)
+        found = []
+        for loaded, part in ((lower_tree, below), (upper_tree, above)):
+            response = step_response(pin_driven(loaded))
+            nodes = [loaded.names.index(sink) for sink in sinks]
+            sampled = response.pwl_voltage(corners, values, np.linspace(start, end, SAMPLES), nodes)
+            found.append({sink: level_times(lambda t, node=node: response.pwl_voltage(corners, values, t, [node])[0],
+                                            start, end, part, f"{where}, sink {sink} through the tree", row)
+                          for sink, node, row in zip(sinks, nodes, sampled)})
+        stage.exact = {sink: joined_figures(found[0][sink], found[1][sink], setup) for sink in sinks}
     return stage

@@ -223,6 +223,8 @@ for edge, table in result.tables.items():
                  "energy": table.energy.tolist(), "input": table.input_edge,
                  "ordered": bool(np.all(np.diff(table.crossings, axis=2) > 0))}}
 out["charges"] = {{edge: [c.threshold.tolist(), c.full.tolist()] for edge, c in result.charges.items()}}
+out["parts"] = {{edge: [[c.capacitance(s, plan.setup, "n"), c.capacitance2(s, plan.setup, "n")] for s in c.slews]
+                for edge, c in result.charges.items()}}
 out["leakage"] = [[str(state), current] for state, current in result.leakage.items()]
 print(json.dumps(out))
 """
@@ -243,6 +245,13 @@ def test_small_sweep_of_the_inverter():
     assert all(1.0e-15 * 1.28 < q < 2.5e-15 * 1.28 for q in rise_full)
     assert all(-2.5e-15 * 1.28 < q < -1.0e-15 * 1.28 for q in fall_full)
     assert all(0 < q < full for q, full in zip(rise_threshold, rise_full))
+    # at 200 ps the output falls while the input rises from 50% to 80%, so its Miller charge makes C2 the
+    # larger; both parts stay within a factor of two of the pin's charge over the swing
+    c1, c2 = out["parts"]["rise"][1]
+    assert c2 > 1.05 * c1
+    for edge, full in (("rise", rise_full), ("fall", fall_full)):
+        for (c1, c2), q in zip(out["parts"][edge], full):
+            assert 0.5 < c1 / abs(q / 1.28) < 2 and 0.5 < c2 / abs(q / 1.28) < 2
     # both states leak, the output low state (A high) more, as the kit's inverter does at this corner
     leakage = dict(out["leakage"])
     assert list(leakage) == ["(('A', 0),)", "(('A', 1),)"]

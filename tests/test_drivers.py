@@ -3,7 +3,8 @@ import pytest
 
 from pare.characterise import driver_slews
 from pare.drivers import (ARCS, LEVELS, Arc, CharacteriseError, EdgeTable, PinCharge, Setup, arc_sense, bracket,
-                          ended_transient, evaluate, interpolate, kit_arcs, number, state_currents)
+                          ended_transient, evaluate, input_charges, integral, interpolate, kit_arcs, number,
+                          state_currents)
 from pare.ngspice import NgspiceError
 
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.28, 0.2, 0.8, 1.0, 0.5)
@@ -216,3 +217,62 @@ def test_a_step_failure_before_the_stop_or_a_third_at_it_is_an_error():
         ended_transient(LastStepFailures([lambda stop: 1e-10]), 1e-13, 2.47475e-10, "arc")
     with pytest.raises(NgspiceError, match="Timestep too small"):
         ended_transient(LastStepFailures([lambda stop: stop] * 3), 1e-13, 2.47475e-10, "arc")
+
+
+# RECEIVER CHARGES
+
+def linear_pin(capacitance, edge, slew, steps=20001):
+    """Time and input current of a linear capacitor on the ramp of an input slew."""
+    ramp = SETUP.ramp(slew)
+    time = np.linspace(0.0, 2.0 * ramp, steps)
+    current = np.where(time <= ramp, capacitance * SETUP.vdd / ramp, 0.0)
+    return time, current if edge == "rise" else -current
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_linear_capacitor_gives_c1_equal_to_c2(edge):
+    threshold, upper, full = input_charges(*linear_pin(2e-15, edge, 0.3e-9), SETUP, 0.3e-9)
+    assert abs(threshold) / (0.5 * SETUP.vdd) == pytest.approx(2e-15, rel=1e-9)
+    assert abs(upper) / (0.3 * SETUP.vdd) == pytest.approx(2e-15, rel=1e-9)
+    assert abs(full) / SETUP.vdd == pytest.approx(2e-15, rel=1e-9)
+    assert np.sign(threshold) == np.sign(upper) == (1 if edge == "rise" else -1)
+
+
+@pytest.mark.parametrize("progress, part", [(0.35, 0), (0.65, 1), (0.85, None)])
+def test_each_charge_falls_in_the_window_of_the_inputs_own_progress(progress, part):
+    # a falling input's 50% to 80% of its own swing is 50% down to 20% of the supply, so a pulse of charge
+    # at 65% of the ramp belongs to C2, while the window from 80% to 50% of the supply would hold 35%
+    ramp = SETUP.ramp(0.3e-9)
+    time = np.linspace(0.0, 2.0 * ramp, 40001)
+    current = -1e-3 * (np.abs(time - progress * ramp) < ramp / 1000)
+    charges = input_charges(time, current, SETUP, 0.3e-9)
+    pulse = integral(time, current)
+    for k, charge in enumerate(charges[:2]):
+        assert charge == pytest.approx(pulse if k == part else 0.0, rel=1e-6, abs=1e-25)
+
+
+@pytest.mark.parametrize("time, current, match", [
+    ([0.0, 1e-9, 1e-9], [0.0, 1.0, 1.0], "increasing times"),
+    ([0.0, 1e-9], [0.0], "increasing times"),
+    ([0.0, 1e-10], [0.0, 1.0], "before the input ramp's end"),
+])
+def test_a_garbled_input_current_fails(time, current, match):
+    with pytest.raises(CharacteriseError, match=match):
+        input_charges(time, current, SETUP, 0.3e-9)
+
+
+def test_c1_and_c2_of_a_charge_table_and_a_missing_or_garbled_one():
+    slews = np.array([1e-10, 1e-9])
+    charge = PinCharge(Arc("c", "A", "Y"), "fall", slews, np.array([-1e-15, -2e-15]), np.zeros(2), None,
+                       np.array([-0.9e-15, -1.2e-15]))
+    # 1.28 V: C1 is the charge over 0.64 V, C2 over 0.384 V
+    assert charge.capacitance(1e-9, SETUP, "n") == pytest.approx(2e-15 / 0.64, rel=1e-12)
+    assert charge.capacitance2(1e-10, SETUP, "n") == pytest.approx(0.9e-15 / 0.384, rel=1e-12)
+    assert charge.capacitance2(5.5e-10, SETUP, "n") == pytest.approx(1.05e-15 / 0.384, rel=1e-12)
+    with pytest.raises(CharacteriseError, match="net n: c A to Y pin A has no charge past the delay threshold"):
+        PinCharge(charge.arc, "fall", slews, charge.threshold, charge.full).capacitance2(1e-9, SETUP, "net n")
+    with pytest.raises(CharacteriseError, match="garbled"):
+        PinCharge(charge.arc, "fall", slews, charge.threshold, charge.full, None,
+                  np.array([-1e-15])).capacitance2(1e-9, SETUP, "net n")
+    with pytest.raises(CharacteriseError, match="garbled"):
+        PinCharge(charge.arc, "fall", slews, np.array([np.nan, 1.0]), charge.full).capacitance(1e-9, SETUP, "net n")

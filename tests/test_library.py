@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from pare.drivers import LEVELS, Arc, ArcResult, EdgeTable, PinCharge, Setup
-from pare.library import (LibraryError, capacitance_limit, crossing_load, kit_groups, library_text, sdf_condition,
-                          slowest_energy, spelt, timing_tables)
+from pare.library import (LibraryError, capacitance_limit, crossing_load, kit_groups, library_text,
+                          receiver_capacitances, sdf_condition, slowest_energy, spelt, timing_tables)
 from pare.liberty import Cell, Pin, Timing, kit_cells, kit_liberty, read_cells, read_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +34,8 @@ def result(arc, sense, rise_delay, fall_delay):
     outcome.tables["rise"] = edge_table(arc, rising_input, "rise", rise_delay)
     outcome.tables["fall"] = edge_table(arc, falling_input, "fall", fall_delay)
     for edge, charge in (("rise", 2.5e-15), ("fall", -2.0e-15)):
-        outcome.charges[edge] = PinCharge(arc, edge, SLEWS, np.full(2, charge / 2), np.full(2, charge))
+        outcome.charges[edge] = PinCharge(arc, edge, SLEWS, np.full(2, charge / 2), np.full(2, charge), None,
+                                          np.array([0.3, 0.45]) * charge)
     return outcome
 
 
@@ -177,6 +178,27 @@ def test_written_tables_are_in_library_units():
     assert "value : 0.0005;" in text and "cell_leakage_power : 0.0003125;" in text
     assert "rise_capacitance : 0.002;" in text and "fall_capacitance : 0.0016;" in text
     assert "max_capacitance : 0.004;" in text
+
+
+def test_receiver_model_of_each_input_pin():
+    _, text = written(mux_results())
+    # C1 is half the charge over half of 1.25 V, C2 30% and 45% of it over 0.375 V, in pF
+    groups = re.findall(r'(receiver_capacitance[12]_(?:rise|fall)) \("pare_mux_receiver"\) \{\s*index_1 \("([^"]+)"\);'
+                        r'\s*values \("([^"]+)"\);', text)
+    found = {(key, values) for key, _, values in groups}
+    assert len(groups) == 8 and {index for _, index, _ in groups} == {"0.01, 0.1"}
+    assert {("receiver_capacitance1_rise", "0.002, 0.002"), ("receiver_capacitance2_rise", "0.002, 0.003"),
+            ("receiver_capacitance1_fall", "0.0016, 0.0016"), ("receiver_capacitance2_fall", "0.0016, 0.0024")} == found
+    assert 'lu_table_template ("pare_mux_receiver") {\n        variable_1 : input_net_transition;' in text
+
+
+def test_receiver_capacitance_is_the_mean_over_side_states_and_needs_both_edges():
+    first, second = (r.charges["rise"] for r in mux_results()[:2])
+    second.threshold = second.threshold * 3
+    found = receiver_capacitances([first, second, *(r.charges["fall"] for r in mux_results()[:2])], SETUP, SLEWS)
+    assert found["receiver_capacitance1_rise"] == pytest.approx([4e-15, 4e-15])
+    with pytest.raises(LibraryError, match="mux pin S has no fall charge"):
+        receiver_capacitances([first, second], SETUP, SLEWS)
 
 
 def test_a_liberty_load_missing_from_the_sweep_is_an_error():

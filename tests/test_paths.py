@@ -1,9 +1,11 @@
+import math
+
 import numpy as np
 import pytest
 
 from benches.path import read_left_out
 from pare.drivers import LEVELS, Arc, PinCharge, Setup
-from pare.paths import PathError, output_edge, stage_paths
+from pare.paths import EQUIVALENT_SLEWS, PathError, equivalent_slew, output_edge, stage_paths
 from pare.stage import Crossing, Stage
 
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.28, 0.2, 0.8, 1.0, 0.5)
@@ -20,9 +22,14 @@ def receiver(arc, delays):
     return PinCharge(arc, "rise", slews, np.full(3, 1e-15), np.full(3, 2e-15), crossings)
 
 
+def ramp_crossing(delay, slew):
+    """A sink that rises as a straight ramp of the given 20/80 slew through its delay."""
+    return Crossing(delay, slew, {level: delay + (level - 0.5) * slew / 0.6 for level in (0.2, 0.5, 0.6, 0.8, 0.9)})
+
+
 def stage(sinks):
     return Stage("n", "fall", 1e-9, 1e-15, 1e-15, 1e-15, None, np.zeros(2), np.zeros(2), Crossing(10e-12, 50e-12),
-                 {sink: Crossing(delay, slew) for sink, (delay, slew) in sinks.items()})
+                 {sink: ramp_crossing(delay, slew) for sink, (delay, slew) in sinks.items()})
 
 
 def test_path_is_the_sink_delay_plus_the_receivers_table_at_the_sinks_slew():
@@ -43,6 +50,38 @@ def test_a_sink_slew_past_the_receivers_table_names_the_net_and_sink():
     with pytest.raises(PathError, match=r"net n, sink a:A: inv A to Y pin A slew 10.01 ns is outside the table"):
         stage_paths(stage({"a:A": (100e-12, 10.01e-9)}), {"a:A": INVERTER},
                     {"a:A": receiver(INVERTER, [1e-12, 2e-12, 3e-12])}, SENSES, SETUP)
+
+
+# EQUIVALENT SLEWS
+
+@pytest.mark.parametrize("name", sorted(EQUIVALENT_SLEWS))
+def test_every_candidate_gives_a_ramps_own_slew(name):
+    assert equivalent_slew(ramp_crossing(1e-9, 0.3e-9), name, SETUP, "net n, sink a:A") == pytest.approx(0.3e-9,
+                                                                                                     rel=1e-12)
+
+
+@pytest.mark.parametrize("name", sorted(EQUIVALENT_SLEWS))
+def test_each_candidate_on_an_exponential_gives_its_closed_form(name):
+    tau = 0.2e-9
+    levels = {level: -tau * math.log(1.0 - level) for level in (0.2, 0.5, 0.6, 0.8, 0.9)}
+    crossing = Crossing(levels[0.5], levels[0.8] - levels[0.2], levels)
+    low, high = EQUIVALENT_SLEWS[name]
+    # a ramp of the slope between the two levels covers 20% to 80% in 0.6 of the time it takes per swing
+    closed = tau * math.log((1.0 - low) / (1.0 - high)) / (high - low) * 0.6
+    assert equivalent_slew(crossing, name, SETUP, "net n, sink a:A") == pytest.approx(closed, rel=1e-12)
+    # the exponential's tail is slower than its start, so the later candidates give longer slews
+    assert equivalent_slew(crossing, "50-90", SETUP, "w") > equivalent_slew(crossing, "20-80", SETUP, "w")
+
+
+def test_a_waveform_that_never_reaches_ninety_percent_names_the_net_and_sink():
+    crossing = Crossing(1e-9, 0.3e-9, {0.2: 0.8e-9, 0.5: 1e-9, 0.6: 1.1e-9, 0.8: 1.3e-9})
+    with pytest.raises(PathError, match=r"net n, sink a:A: the sink waveform has no crossing of 0.9 of the swing"):
+        equivalent_slew(crossing, "50-90", SETUP, "net n, sink a:A")
+    with pytest.raises(PathError, match=r"net n, sink a:A: no equivalent slew '40-90'"):
+        equivalent_slew(crossing, "40-90", SETUP, "net n, sink a:A")
+    flat = Crossing(1e-9, 0.3e-9, {0.2: 0.8e-9, 0.5: 1e-9, 0.6: 1e-9, 0.8: 1.3e-9, 0.9: 1e-9})
+    with pytest.raises(PathError, match="does not rise from 0.6 to 0.9"):
+        equivalent_slew(flat, "60-90", SETUP, "net n, sink a:A")
 
 
 def test_output_edge_follows_the_sense():

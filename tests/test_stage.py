@@ -6,8 +6,8 @@ import pytest
 from conftest import make_tree
 from pare.drivers import LEVELS, Arc, CharacteriseError, EdgeTable, PinCharge, Setup
 from pare.reduce import LoadModel, PiModel
-from pare.stage import (StageError, effective_capacitances, joined, one_pole, pin_driven, run_stage,
-                        through_load)
+from pare.stage import (StageError, effective_capacitances, joined, joined_figures, one_pole, pin_driven,
+                        run_stage, through_load)
 from pare.step import dense_response
 
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.28, 0.2, 0.8, 1.0, 0.5)
@@ -119,3 +119,58 @@ def test_receivers_must_match_the_sinks():
                        np.zeros(2), np.zeros((2, len(LEVELS))))
     with pytest.raises(StageError, match="do not match the sinks"):
         run_stage(tree, TABLE, {"t:9": charge}, 100e-12, SETUP)
+
+
+# RECEIVERS IN TWO PARTS
+
+def receiver(c1, c2):
+    """A receiver whose C1 and C2 hold at every slew from 1 ps to 100 ns."""
+    slews = np.array([1e-12, 100e-9])
+    return PinCharge(Arc("rcv", "A", "Y"), "rise", slews, np.full(2, c1 * 0.5 * SETUP.vdd), np.zeros(2), None,
+                     np.full(2, c2 * 0.3 * SETUP.vdd))
+
+
+def test_the_join_at_the_delay_threshold_on_edges_whose_ends_differ():
+    lower = {0.2: 1.0, 0.5: 2.0, 0.6: 2.5, 0.8: 3.5, 0.9: 4.0}
+    upper = {0.2: 7.0, 0.5: 10.0, 0.6: 11.0, 0.8: 13.0, 0.9: 14.5}
+    joined_edge = joined_figures(lower, upper, SETUP)
+    # below 50% the lower edge, above it the upper one moved 8 earlier
+    assert joined_edge.levels == {0.2: 1.0, 0.5: 2.0, 0.6: 3.0, 0.8: 5.0, 0.9: 6.5}
+    assert (joined_edge.delay, joined_edge.slew) == (2.0, 4.0)
+    assert joined_figures(upper, lower, SETUP).levels == {0.2: 7.0, 0.5: 10.0, 0.6: 10.5, 0.8: 11.5, 0.9: 12.0}
+
+
+def test_equal_parts_give_the_stage_of_one_capacitance():
+    tree = make_tree([-1, 0, 1, 2, 1], [0, 1.0, 2e3, 2e3, 5e3], [0, 0.0, 20e-15, 10e-15, 15e-15])
+    charges = {"t:3": receiver(3e-15, 3e-15), "t:4": receiver(3e-15, 3e-15)}
+    stage = run_stage(tree, TABLE, charges, 100e-12, SETUP)
+    loaded = make_tree([-1, 0, 1, 2, 1], [0, 1.0, 2e3, 2e3, 5e3], [0, 0.0, 20e-15, 13e-15, 18e-15])
+    response = dense_response(pin_driven(loaded))
+    for sink, node in (("t:3", 3), ("t:4", 4)):
+        shares = (0.2, 0.5, 0.8)
+        times = np.linspace(stage.corners[0], stage.corners[-1] + 1e-9, 200001)
+        wave = response.pwl_voltage(stage.corners, stage.values, times, [node])[0]
+        found = np.interp(shares, wave, times)
+        assert stage.exact[sink].delay == pytest.approx(found[1], rel=1e-6)
+        assert stage.exact[sink].slew == pytest.approx(found[2] - found[0], rel=1e-5)
+        assert stage.receivers[sink] == pytest.approx(3e-15) and stage.receivers2[sink] == pytest.approx(3e-15)
+
+
+def test_a_larger_c2_slows_the_sink_past_its_delay_threshold_only():
+    tree = make_tree([-1, 0, 1, 2], [0, 1.0, 5e3, 5e3], [0, 0.0, 20e-15, 20e-15])
+    same = run_stage(tree, TABLE, {"t:3": receiver(5e-15, 5e-15)}, 100e-12, SETUP)
+    more = run_stage(tree, TABLE, {"t:3": receiver(5e-15, 15e-15)}, 100e-12, SETUP)
+    for model in ("sinks", "exact"):
+        before, after = getattr(same, model)["t:3"], getattr(more, model)["t:3"]
+        assert after.levels[0.2] == pytest.approx(before.levels[0.2], rel=0.02)
+        assert after.delay == pytest.approx(before.delay, rel=0.03)
+        assert after.levels[0.8] - after.delay > 1.2 * (before.levels[0.8] - before.delay)
+        assert after.slew > 1.1 * before.slew
+    assert more.ceff2 > same.ceff2 and more.ceff1 == pytest.approx(same.ceff1, rel=0.02)
+
+
+def test_a_receiver_without_its_second_part_names_the_net_and_sink():
+    tree = make_tree([-1, 0, 1], [0, 1.0, 50.0], [0, 1e-15, 10e-15])
+    charge = PinCharge(Arc("rcv", "A", "Y"), "rise", np.array([10e-12, 1e-9]), np.full(2, 1e-15), np.zeros(2))
+    with pytest.raises(StageError, match="net t, sink t:2: rcv A to Y pin A has no charge past the delay threshold"):
+        run_stage(tree, TABLE, {"t:2": charge}, 100e-12, SETUP)

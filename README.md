@@ -309,7 +309,7 @@ Liberty only the corner, units, thresholds, index grids and each cell's function
 | delay and slew tables | the kit's grid of each cell with the geometric middle of every interval added, 13 by 13 |
 | driver tables | the crossings of 2%, 4% ... 98% of the swing, on the Liberty loads filled so that no two neighbours are more than 1.5 times apart, from 0.5 fF, at the Liberty slews and below them down to 1 ps, no two neighbours there more than 3.16 times apart, so that an ideal port ramp needs no default |
 | time step | each transient's step limit follows its edge: the input ramp and the expected 2% to 98% output edge over 300 steps, and never more than that edge over 70 steps, which a slow input ramp would otherwise coarsen; the expected edge is the last run's, scaled by the ratio of the loads, and a run whose edge comes out shorter than half the expected one is run again |
-| receiver capacitance | charge into the pin until it reaches the delay threshold, over the threshold voltage, per edge and slew, with 2 fF on the output; the same run gives the receiver's own output crossings |
+| receiver capacitance | in two parts, per edge and slew, with 2 fF on the output: C1 is the charge into the pin from the start of its ramp to the delay threshold over that part of the swing, and C2 the charge from the delay threshold to 80% of the swing, both counted in the input's own progress, so on a falling input C2 runs from 50% down to 20% of the supply; the same run gives the receiver's own output crossings, and the Liberty carries both parts as `receiver_capacitance1_rise`, `_fall` and `receiver_capacitance2_rise`, `_fall` over input transition |
 | receiver slews | the Liberty slews and, past them, slews no more than 1.41 times apart up to 10 ns on sky130A and 3.6 ns on ihp-sg13g2, at least 1.5 times the largest sink slew of the reference runs, run into the 2 fF receiver load alone |
 | pin `capacitance` | charge over the full swing, per edge |
 | leakage | operating point of every input state |
@@ -445,20 +445,23 @@ time on this host.
 `pare/stage.py` times a stage of driver, net and receivers from PARE's own tables and the net's
 RC tree, for one output edge and input slew.
 
-1. Each receiver's capacitance is the charge into its pin up to the delay threshold, looked up at its
-   sink's own slew, and the pi model of the net is taken with those capacitances at the sinks. The
-   sink slews come from step 4, so the steps repeat until every receiver capacitance moves by less than
-   0.1%.
-2. Ceff1 is the load at which the table's pin waveform puts as much charge into the pi model up to the
-   pin's 50% crossing as a lumped Ceff1 would take, found to 0.1%. Ceff2 is found the same way over
-   50% to 90% of the swing.
+1. Each receiver loads its sink in two parts, looked up at the sink's own slew: C1 (the charge into
+   the pin up to the delay threshold) until the sink crosses its delay threshold, and C2 (the charge
+   from there to 80% of the swing) after it. Two pi models and two sets of load models are taken, one
+   with C1 at every sink and one with C2. The sink slews come from step 4, so the steps repeat until
+   every receiver capacitance moves by less than 0.1%.
+2. Ceff1 is the load at which the table's pin waveform puts as much charge into the pi model with C1
+   up to the pin's 50% crossing as a lumped Ceff1 would take, found to 0.1%. Ceff2 is found the same
+   way over 50% to 90% of the swing, into the pi model with C2.
 3. The pin waveform is the table's at Ceff1 up to 50% and at Ceff2 above, shifted to join at 50%. The
    table is interpolated in load and input slew by crossing time at each stored level, so the waveform
    stays monotone. Below 2% the 2% to 4% slope runs back to the start, and above 98% an exponential
    takes its time constant from the 96% to 98% segment.
 4. The pin waveform drives each load's two-pole model (the figure that the gate judges) and the full
    tree exactly. A piecewise-linear waveform is a sum of ramps, and the ramp response of a pole or of a
-   mode of the tree's step response is closed-form.
+   mode of the tree's step response is closed-form. Each sink follows its response with C1 up to its
+   delay threshold and its response with C2 above it, shifted so that the two meet there, as the pin
+   waveform's two parts do.
 
 A load or slew past a table's ends is an error naming the net (and the sink), never an
 extrapolation. The driver tables reach 1.5 times the last Liberty load, because Ceff2 can pass the
@@ -494,42 +497,52 @@ moments, can't hold. That figure is printed as `fast_ceff_pct` and not bounded.
 ## Paths
 
 A path runs from the driver's input to a receiver's output. `pare/paths.py` takes its delay as the
-stage model's sink delay plus the receiver's arc delay from PARE's own table of that arc, read at the
-sink's 20/80 slew as a ramp and at the 2 fF receiver load; the receiver's output edge follows its
-arc's sense. The `path_sky130` and `path_ihp` benches judge it against the reference runs' receiver
-outputs with a bound of 10%, over every unseen net, sink, arc, edge and gate slew.
+stage model's sink delay plus the receiver's arc delay from PARE's own table of that arc into the
+2 fF receiver load, read at an equivalent slew of the sink's waveform: the 20/80 slew of a ramp with
+the waveform's slope between two of its crossings. The receiver's output edge follows its arc's
+sense. The `path_sky130` and `path_ihp` benches judge it against the reference runs' receiver outputs
+with a bound of 10%, over every unseen net, sink, arc, edge and gate slew.
 
-The method runs early on many receivers. A ramp of the sink's 20/80 slew reaches the receiver's
-switching point sooner than the sink's own waveform, and the sink's own waveform in ngspice slows past
-50% as the receiver switches and its Miller charge loads the net, which the stage model's receiver
-capacitance (charge up to 50%) does not hold. The bench runs the three worst paths of each kit again
-with the receiver alone in ngspice, driven by the stage model's own sink waveform, to part the two:
+At these corners a receiver's output moves late in its input's transition, so a ramp at the sink's
+20/80 slew reaches the receiver's switching point too soon. Four candidates were run on the fit nets
+of both kits, and the one with the least worst path ratio over both was taken, the slope between 50%
+and 90% (run PATH23):
 
-| Path | With a ramp | With the sink's waveform | Reference |
+| Equivalent slew | Fit nets, sky130A | Fit nets, ihp-sg13g2 | Unseen nets, sky130A | Unseen nets, ihp-sg13g2 |
+|---|---|---|---|---|
+| 20% to 80% | 1.400 | 0.907 | 1.393 | 1.089 |
+| 50% to 80% | 1.398 | 0.605 | 1.444 | 0.801 |
+| 50% to 90% (chosen) | 1.122 | 0.734 | 1.185 | 0.716 |
+| 60% to 90% | 1.229 | 0.933 | 1.342 | 0.903 |
+
+The figures are the worst path ratio to 10% over every path of those nets. The unseen figures were
+printed by the same runs and took no part in the choice.
+
+On ihp-sg13g2 every receiver keeps within 10%. On sky130A the receivers' second part is larger than
+the first on a rising input (inv_1 A draws 1.46 fF up to 50% and 2.18 fF from 50% to 80% at a
+1.06 ns ramp) and smaller on a falling one (1.46 fF and 1.25 fF), and the stage's sink waveform with
+them runs late into the receivers on rising inputs and early on falling ones. The bench runs the
+three worst paths of each kit again with the receiver alone in ngspice, driven by the stage model's
+own sink waveform, which parts the sink waveform's error from the equivalent slew's:
+
+| Path | With the equivalent slew | With the sink's waveform | Reference |
 |---|---|---|---|
-| sky130_026 ld1:A into clkbuf_4, falling, 0.01 ns input | 928.0 ps | 1001.4 ps | 1062.1 ps |
-| sky130_026 ld5:B1 into o21ai_1 B1, falling, 0.01 ns input | 651.6 ps | 722.3 ps | 744.3 ps |
-| sky130_026 ld7:A into inv_1, falling, 0.01 ns input | 578.6 ps | 649.1 ps | 659.6 ps |
-| ihp_048 ld4:A1 into mux2_1 A1, rising, 0.0186 ns input | 262.1 ps | 276.2 ps | 304.0 ps |
-| ihp_048 ld6:A0 into mux2_1 A0, rising, 0.0186 ns input | 262.4 ps | 276.6 ps | 304.3 ps |
-| ihp_060 ld4:A1 into mux2_1 A1, rising, 0.0186 ns input | 309.8 ps | 323.2 ps | 357.1 ps |
+PATH_ROWS
 
 Receiver arcs and input edges that miss are left out of the gate and listed, each with its measured
 error, in `lib/path_left_out.csv` and in `signoff/pending`. A row fails when one of them comes back
 within the bound. A hand check holds one path of the eight-receiver 10 um net to the driver pin's
-delay plus the receiver's table delay at the pin's slew (0.18 ps apart on sky130A, 0.82 ps on
-ihp-sg13g2, the wire delays).
+delay plus the receiver's table delay at the pin's own equivalent slew (HAND_FIGURES, the wire
+delays).
 
 | Figure | sky130A | ihp-sg13g2 |
 |---|---|---|
-| paths of unseen nets, judged | 1,464, 1,112 | 1,536, 736 |
-| receiver arcs and edges left out | 4 of 14 | 9 of 18 |
-| worst ratio to 10%, judged (the gate) | 0.986 (sky130_026 ld3:A into nor2_2 A, -9.86%) | 0.988 (ihp_043 ld1:B into nand2b_1 B, -9.88%) |
-| worst ratio over every unseen path | 1.263 (clkbuf_4, -12.6%) | 1.380 (mux2_1 A1, -13.8%) |
-| worst ratio on the fit nets | 1.304 | 1.254 |
+GATE_ROWS
 
-The figures are those of `python -m benches.path` on 2026-12-21 with the committed libraries, cases
-and left-out list and the reference runs of the same day.
+The figures are those of `python -m benches.path` on 2026-12-21 (run PATH23) with the libraries of
+run CHAR23, the cases and left-out list as committed and the reference runs of the same day. Before
+the receivers in two parts, 4 of 14 receiver arcs and edges were left out on sky130A and 9 of 18 on
+ihp-sg13g2, and the gates stood at 0.986 and 0.988.
 
 ## OpenSTA and SDF
 
