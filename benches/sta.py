@@ -99,7 +99,7 @@ def sdf_drivers(cases, rows, slew, cells):
         loads = {sink: f"{case.name}_{sink.split(':')[0]}/{sink.split(':')[1]}" for sink in case.sinks}
         interconnect = {loads[sink]: {edge: sinks[(case.name, sink, edge)].model - pins[(case.name, edge)]
                                       for edge in ("rise", "fall")} for sink in case.sinks}
-        slews = {loads[sink]: {edge: sinks[(case.name, sink, edge)].sink_slew for edge in ("rise", "fall")}
+        slews = {loads[sink]: {edge: sinks[(case.name, sink, edge)].annotated_slew for edge in ("rise", "fall")}
                  for sink in case.sinks}
         drivers.append(DriverDelays(f"{case.name}_drv", arc.cell, arc.pin, arc.output, arc_condition(cells, arc),
                                     {edge: pins[(case.name, edge)] for edge in ("rise", "fall")}, interconnect,

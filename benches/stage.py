@@ -10,7 +10,7 @@ from pathlib import Path
 from benches.compare import CASES, kit_cases
 from pare.cases import load_case
 from pare.ngspice import NgspiceError
-from pare.paths import EQUIVALENT, EQUIVALENT_SLEWS, PathError, stage_paths
+from pare.paths import EQUIVALENT, EQUIVALENT_SLEWS, PathError, equivalent_slew, stage_paths
 from pare.reference import STEP_LIMIT, ReferenceError, kit_gate, kit_references
 from pare.spef import read_spef
 from pare.stage import StageError, run_stage
@@ -37,7 +37,7 @@ class Row:
     receiver: str = ""    # the receiver arc, on a path
     relative: float = RELATIVE_BOUND
     absolute: float = ABSOLUTE_BOUND
-    sink_slew: float | None = None    # s, PARE's slew at the sink
+    annotated_slew: float | None = None    # s, the equivalent slew of the sink waveform, at which a receiver is read
 
     @property
     def error(self):
@@ -75,8 +75,9 @@ def net_stages(name, tables_path, runs, role, senses=None, exact=True):
         charges = {sink: results[receiver].charges[edge] for sink, receiver in case.receivers.items()}
         stage = run_stage(tree, table, charges, slew, setup, exact)
         for sink, measured in reference.sinks.items():
+            annotated = equivalent_slew(stage.sinks[sink], EQUIVALENT, setup, f"net {name}, sink {sink}")
             rows["two_pole"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].delay, measured.delay,
-                                        sink_slew=stage.sinks[sink].slew))
+                                        annotated_slew=annotated))
             rows["sink_slew"].append(Row(name, role, arc, sink, edge, slew, stage.sinks[sink].slew, measured.slew))
             if exact:
                 rows["exact"].append(Row(name, role, arc, sink, edge, slew, stage.exact[sink].delay, measured.delay))

@@ -90,7 +90,7 @@ def stage_rows(case, slew):
         rows["pin"].append(Row(case.name, "fit", "", "driver pin", edge, slew, 100e-12 + extra, 0.0))
         for k, sink in enumerate(case.sinks):
             rows["two_pole"].append(Row(case.name, "fit", "", sink, edge, slew, 110e-12 + extra, 0.0,
-                                        sink_slew=50e-12 + k * 1e-12 + extra))
+                                        annotated_slew=50e-12 + k * 1e-12 + extra))
     return rows
 
 
