@@ -1,4 +1,5 @@
 import math
+from decimal import Decimal, localcontext
 
 import numpy as np
 import pytest
@@ -44,6 +45,15 @@ def test_crossing_in_the_first_interval_of_the_grid():
     assert delays[2] == pytest.approx(math.log(2.0), rel=1e-9)
 
 
+@pytest.mark.parametrize("uncharged", [0.0, 0.3])
+def test_newton_settles_in_six_iterations(monkeypatch, uncharged):
+    # Brackets on the log grid are a few percent wide, so six bisections alone would leave about 1e-3.
+    response = step_response(random_tree(300, 3, uncharged=uncharged))
+    settled = response.delay()
+    monkeypatch.setattr(pare.step, "DELAY_ITERATIONS", 6)
+    assert response.delay() == pytest.approx(settled, rel=1e-12, abs=0.0)
+
+
 # HAND CALCULATIONS
 
 def test_single_section_is_ln2_rc():
@@ -63,6 +73,60 @@ def test_ladder_matches_reference_page(ladder):
     delay = step_response(ladder).delay()
     for got, page in zip(delay[1:], (1.12, 3.40, 4.50)):
         assert abs(got - page) <= 0.005
+
+
+def decimal_root(function, low, high):
+    """Bisection to 45 digits, the sign of the function changing between low and high."""
+    below = function(low) < 0
+    while high - low > Decimal("1e-45") * high:
+        middle = (low + high) / 2
+        if (function(middle) < 0) == below:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def ladder_reference():
+    """Rates, Elmore delays and 50% delays of the three-section ladder (R = C = 1) in 50-digit decimal
+    arithmetic, sharing no code with pare.step. With C = I the response is v(t) = 1 - exp(-G t) 1."""
+    with localcontext() as context:
+        context.prec = 50
+
+        # rates as roots of det(x I - G), G having 2, 2, 1 on its diagonal and -1 beside it
+        def characteristic(x):
+            first = x - 2
+            second = (x - 2) * first - 1
+            return (x - 1) * second - first
+
+        grid = [Decimal(k) / 20 for k in range(81)]
+        rates = [decimal_root(characteristic, a, b) for a, b in zip(grid, grid[1:])
+                 if characteristic(a) * characteristic(b) < 0]
+
+        # each mode from the first row of (G - x I) u = 0 down, weighted by its projection on 1
+        weights = []
+        for x in rates:
+            mode = [Decimal(1), 2 - x]
+            mode.append((2 - x) * mode[1] - mode[0])
+            weights.append([u * sum(mode) / sum(u * u for u in mode) for u in mode])
+
+        def past_half(node):
+            return lambda t: Decimal("0.5") - sum(w[node] * (-x * t).exp() for x, w in zip(rates, weights))
+
+        elmore = [sum(w[node] / x for x, w in zip(rates, weights)) for node in range(3)]
+        delays = [decimal_root(past_half(node), Decimal(0), Decimal(20)) for node in range(3)]
+    return rates, elmore, delays
+
+
+def test_ladder_delays_to_full_precision(ladder):
+    rates, elmore, delays = ladder_reference()
+
+    # the reference itself: the ladder's known rates 4 sin^2((2k - 1) pi / 14) and Elmore delays 3, 5, 6
+    assert [float(x) for x in rates] == pytest.approx(
+        [4.0 * math.sin((2 * k - 1) * math.pi / 14) ** 2 for k in (1, 2, 3)], rel=1e-14)
+    assert all(abs(got - page) < Decimal("1e-40") for got, page in zip(elmore, (3, 5, 6)))
+
+    assert step_response(ladder).delay()[1:] == pytest.approx([float(d) for d in delays], rel=1e-12, abs=0.0)
 
 
 def test_first_moment_of_modes_is_elmore(branch):
