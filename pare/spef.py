@@ -651,6 +651,10 @@ class SpefReader:
 WRITE_UNITS = {"T": "1 NS", "C": "1 FF", "R": "1 OHM", "L": "1 HENRY"}
 WRITE_EXPONENTS = {"T": -9, "C": -15, "R": 0, "L": 0}
 
+# Reduced nets are written to 12 significant digits. OpenSTA reads every SPEF number into a 32-bit
+# float, spaced about 1e-7 apart, so a rounding of at most 5e-12 almost never changes the float it holds.
+REDUCED_DIGITS = 12
+
 
 def write_spef(spef: Spef, path) -> None:
     text = format_spef(spef)
@@ -688,39 +692,39 @@ def header_lines(spef):
     return lines
 
 
-def net_lines(net):
-    lines = [f"*D_NET {checked_name(net.name)} {spef_number(net.total_cap, 'C')}"]
+def net_lines(net, digits=None):
+    lines = [f"*D_NET {checked_name(net.name)} {spef_number(net.total_cap, 'C', digits)}"]
     if net.pins:
-        lines += ["*CONN"] + [pin_line(pin) for pin in net.pins]
+        lines += ["*CONN"] + [pin_line(pin, digits) for pin in net.pins]
     if net.capacitors:
         labels = element_ids(net.capacitors)
-        lines += ["*CAP"] + [cap_line(label, c) for label, c in zip(labels, net.capacitors)]
+        lines += ["*CAP"] + [cap_line(label, c, digits) for label, c in zip(labels, net.capacitors)]
     if net.resistors:
         labels = element_ids(net.resistors)
-        lines += ["*RES"] + [res_line(label, r) for label, r in zip(labels, net.resistors)]
+        lines += ["*RES"] + [res_line(label, r, digits) for label, r in zip(labels, net.resistors)]
     return lines + ["*END"]
 
 
-def pin_line(pin):
+def pin_line(pin, digits=None):
     if pin.kind not in ("P", "I") or pin.direction not in DIRECTIONS:
         raise ValueError(f"pin {pin.name} has kind {pin.kind!r} and direction {pin.direction!r}")
     line = f"*{pin.kind} {checked_name(pin.name)} {pin.direction}"
     if pin.load is not None:
-        line += f" *L {spef_number(pin.load, 'C')}"
+        line += f" *L {spef_number(pin.load, 'C', digits)}"
     if pin.cell:
         line += f" *D {checked_name(pin.cell)}"
     return line
 
 
-def cap_line(label, capacitor):
+def cap_line(label, capacitor, digits=None):
     nodes = [capacitor.node1] if capacitor.node2 is None else [capacitor.node1, capacitor.node2]
     names = " ".join(checked_name(node) for node in nodes)
-    return f"{label} {names} {spef_number(capacitor.value, 'C')}"
+    return f"{label} {names} {spef_number(capacitor.value, 'C', digits)}"
 
 
-def res_line(label, resistor):
+def res_line(label, resistor, digits=None):
     names = f"{checked_name(resistor.node1)} {checked_name(resistor.node2)}"
-    return f"{label} {names} {spef_number(resistor.value, 'R')}"
+    return f"{label} {names} {spef_number(resistor.value, 'R', digits)}"
 
 
 def element_ids(elements):
@@ -731,11 +735,15 @@ def element_ids(elements):
     return [str(i) for i in range(1, len(names) + 1)]
 
 
-def spef_number(value, kind):
-    scaled = unit_scale(value, -WRITE_EXPONENTS[kind])
+def spef_number(value, kind, digits=None):
+    """The value in the written unit, exact (shortest round trip) unless a count of digits is given."""
+    return written_number(unit_scale(value, -WRITE_EXPONENTS[kind]), value, digits)
+
+
+def written_number(scaled, value, digits):
     if not math.isfinite(scaled):
         raise ValueError(f"{value!r} cannot be written to SPEF")
-    return repr(scaled)
+    return repr(scaled) if digits is None else f"{scaled:.{digits}g}"
 
 
 def checked_name(name):
@@ -774,23 +782,24 @@ def format_reduced_spef(design, nets, divider="/", delimiter=":", bus_delimiter=
 
 def reduced_net_lines(reduction, cell):
     pi = reduction.pi
-    lines = [f"*R_NET {checked_name(reduction.net)} {spef_number(float(pi.total), 'C')}"]
+    lines = [f"*R_NET {checked_name(reduction.net)} {spef_number(float(pi.total), 'C', REDUCED_DIGITS)}"]
 
     # *LOADS takes at least one *RC, so a net without loads keeps its total alone
     if reduction.loads:
         if not cell:
             raise ValueError(f"net {reduction.net}: driver {reduction.driver} has no cell (*D) for *CELL")
-        near, far = spef_number(float(pi.c_near), "C"), spef_number(float(pi.c_far), "C")
+        near = spef_number(float(pi.c_near), "C", REDUCED_DIGITS)
+        far = spef_number(float(pi.c_far), "C", REDUCED_DIGITS)
         lines += [f"*DRIVER {checked_name(reduction.driver)}",
                   f"*CELL {checked_name(cell)}",
-                  f"*C2_R1_C1 {near} {spef_number(float(pi.r_pi), 'R')} {far}",
+                  f"*C2_R1_C1 {near} {spef_number(float(pi.r_pi), 'R', REDUCED_DIGITS)} {far}",
                   "*LOADS"]
         lines += [rc_line(load) for load in reduction.loads]
     return lines + ["*END"]
 
 
 def rc_line(load):
-    line = f"*RC {checked_name(load.name)} {spef_number(float(load.elmore), 'T')}"
+    line = f"*RC {checked_name(load.name)} {spef_number(float(load.elmore), 'T', REDUCED_DIGITS)}"
     if load.kind in ("two_pole", "one_pole"):
         poles = " ".join(per_time_unit(value) for value in load.poles)
         residues = " ".join(per_time_unit(value) for value in load.residues)
@@ -799,10 +808,7 @@ def rc_line(load):
 
 
 def per_time_unit(value):
-    scaled = unit_scale(float(value), WRITE_EXPONENTS["T"])
-    if not math.isfinite(scaled):
-        raise ValueError(f"{value!r} cannot be written to SPEF")
-    return repr(scaled)
+    return written_number(unit_scale(float(value), WRITE_EXPONENTS["T"]), value, REDUCED_DIGITS)
 
 
 # REDUCED NETWORK WRITER
@@ -832,7 +838,7 @@ def format_reduced_dnet(design, networks, divider="/", delimiter=":", bus_delimi
     header = Spef(design, {}, divider, delimiter, bus_delimiter, header={"*DESIGN_FLOW": ["PIN_CAP INPUT_ONLY"]})
     lines = header_lines(header) + [""] + NETWORK_NOTES
     for network, pins in networks:
-        lines += [""] + net_lines(network_net(network, pins, delimiter))
+        lines += [""] + net_lines(network_net(network, pins, delimiter), REDUCED_DIGITS)
     return "\n".join(lines) + "\n"
 
 

@@ -8,7 +8,7 @@ import pytest
 from benches.reduce import BenchError, carried, dnet_rows, parse_report, pi_rows, run_script, sta_name
 from pare.cli import main as pare_main
 from pare.reduce import LoadModel, PiModel, Reduction, pi_network
-from pare.spef import Pin, SpefError, format_reduced_dnet, format_reduced_spef, parse_spef
+from pare.spef import REDUCED_DIGITS, Pin, SpefError, format_reduced_dnet, format_reduced_spef, parse_spef
 from pare.liberty import LibertyError, pin_loads
 from pare.sta import (VIEWS, NetReductions, PinCapacitanceError, format_tcl, load_pin_capacitance, read_liberty_pins,
                       reduce_nets)
@@ -18,6 +18,10 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.li
 # uniform line of 1 kohm and 1 pF
 LINE_R, LINE_C = 1e3, 1e-12
 LINE_PI = PiModel(LINE_C / 6, 12 * LINE_R / 25, 5 * LINE_C / 6)
+
+# largest relative rounding of a value in a reduced file, and a margin for figures taken from several
+WRITTEN = 0.5 * 10.0 ** (1 - REDUCED_DIGITS)
+DERIVED = 10 * WRITTEN
 
 CELLS = """\
 library (small) {
@@ -111,11 +115,8 @@ def words(text, keyword):
 def test_uniform_line_is_written_near_first():
     text = format_reduced_spef("line", [(line_reduction(), "drv")])
 
-    keyword, near, resistance, far = words(text, "*C2_R1_C1")
-    assert float(near) == pytest.approx(1e3 / 6, rel=1e-15)
-    assert float(resistance) == pytest.approx(480.0, rel=1e-15)
-    assert float(far) == pytest.approx(5e3 / 6, rel=1e-15)
-    assert float(words(text, "*R_NET")[2]) == pytest.approx(1e3, rel=1e-15)
+    assert words(text, "*C2_R1_C1") == ["*C2_R1_C1", "166.666666667", "480", "833.333333333"]
+    assert words(text, "*R_NET") == ["*R_NET", "n1", "1000"]
     assert words(text, "*DRIVER") == ["*DRIVER", "u0:Y"]
     assert words(text, "*CELL") == ["*CELL", "drv"]
 
@@ -138,7 +139,7 @@ def test_units_header_and_notes():
     for unit in ("*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY"):
         assert unit in lines
     assert "rising edge and the max analysis only" in text and "falling edge" in text
-    assert words(text, "*RC") == ["*RC", "u1:A", "1.0", "*Q", "2", "-2.0", "-5.0", "*K", "2", "3.0", "-1.0"]
+    assert words(text, "*RC") == ["*RC", "u1:A", "1", "*Q", "2", "-2", "-5", "*K", "2", "3", "-1"]
 
 
 def test_pin_load_has_no_poles_and_a_net_without_loads_keeps_its_total():
@@ -146,8 +147,8 @@ def test_pin_load_has_no_poles_and_a_net_without_loads_keeps_its_total():
     bare = Reduction("n2", "u3:Y", PiModel(1e-15, 0.0, 0.0), [])
     text = format_reduced_spef("d", [(pin, "drv"), (bare, None)])
 
-    assert words(text, "*RC") == ["*RC", "u1:A", "0.0"]
-    assert "*R_NET n2 1.0\n*END" in text
+    assert words(text, "*RC") == ["*RC", "u1:A", "0"]
+    assert "*R_NET n2 1\n*END" in text
 
 
 def test_driver_without_cell_is_named():
@@ -173,13 +174,13 @@ def test_dnet_gives_back_the_pi_model_through_pare():
     model = item.spef_model
 
     assert not refusals and item.uniform
-    assert [model.pi.c_near, model.pi.r_pi, model.pi.c_far] == pytest.approx([1e-15, 1e3, 4e-15], rel=1e-12)
-    assert [load.elmore for load in model.loads] == pytest.approx([8e-12, 2e-12], rel=1e-12)
+    assert [model.pi.c_near, model.pi.r_pi, model.pi.c_far] == pytest.approx([1e-15, 1e3, 4e-15], rel=DERIVED)
+    assert [load.elmore for load in model.loads] == pytest.approx([8e-12, 2e-12], rel=DERIVED)
     net = spef.nets[0]
     assert [(pin.name, pin.load, pin.cell) for pin in net.pins] == [("u0:Y", None, "drv"), ("u1:A", None, "rcv"),
                                                                    ("u2:A", None, "rcv")]
     assert [(r.node1, r.node2) for r in net.resistors] == [("u0:Y", "n1:1"), ("n1:1", "u1:A"), ("u0:Y", "u2:A")]
-    assert net.total_cap == pytest.approx(5e-15, rel=1e-12)
+    assert net.total_cap == pytest.approx(5e-15, rel=WRITTEN)
 
 
 def test_dnet_header_and_notes():
@@ -191,6 +192,8 @@ def test_dnet_header_and_notes():
     assert "read_spef -pin_cap_included" in text and "rising edge and the max" in text
     assert "Tcl annotation" in text and "set no load on an output port" in text
     assert "rise_capacitance_range" in text
+    assert words(text, "*D_NET") == ["*D_NET", "n1", "5"]
+    assert len(words(text, "1")[2].replace(".", "").lstrip("0")) == REDUCED_DIGITS
 
 
 def test_dnet_of_a_net_without_loads():
@@ -199,7 +202,7 @@ def test_dnet_of_a_net_without_loads():
 
     assert not refusals and item.spef_model.loads == []
     assert [item.spef_model.pi.c_near, item.spef_model.pi.r_pi, item.spef_model.pi.c_far] == \
-        pytest.approx([1e-15, 1e3, 4e-15], rel=1e-12)
+        pytest.approx([1e-15, 1e3, 4e-15], rel=DERIVED)
 
 
 @pytest.mark.parametrize("pins", [PAIR_PINS[:2], PAIR_PINS + [PAIR_PINS[2]], PAIR_PINS[:2] + [Pin("u9:A", "I", "I")]])
@@ -572,8 +575,8 @@ def test_capacitance_range_in_the_written_files(tmp_path):
     text = format_reduced_spef("ranges", [(item.spef_model, item.cell)])
     near, resistance, far, elmore = RANGE_HAND[("rise", "max")]
     assert [float(value) for value in words(text, "*C2_R1_C1")[1:]] == pytest.approx([near, resistance, far],
-                                                                                      rel=1e-12)
-    assert float(words(text, "*RC")[2]) == pytest.approx(elmore * 1e-3, rel=1e-12)
+                                                                                      rel=WRITTEN)
+    assert float(words(text, "*RC")[2]) == pytest.approx(elmore * 1e-3, rel=WRITTEN)
     assert "the max analysis, with the top of rise_capacitance_range" in text
 
 

@@ -175,6 +175,14 @@ the Tcl as OpenSTA names them: the delimiter and the SPEF divider become `/`, th
 dropped (`dpath\.a_reg\.out\[15\]\$_DFFE_PP_:Q` becomes `{dpath.a_reg.out[15]$_DFFE_PP_/Q}`), and an
 escaped slash inside a name stays `\/`.
 
+Both reduced SPEF files give their values to 12 significant digits (`0.378556` where the exact
+double would print as `0.3785559999999999`). OpenSTA reads every SPEF number into a 32-bit float, so
+a rounding of at most 5e-12 lies four orders below what it keeps, and the `reduce` bench printed the
+same figures on both kits as with exact values. At 9 digits, the fewest that carry any 32-bit float,
+one value in 70 to 100 would reach OpenSTA as a neighbouring float, and at 8 digits the `*D_NET`
+read-back figures moved in their printed digits. A detailed SPEF that PARE writes keeps each value
+exact.
+
 The `reduce` bench holds PARE's figures on the generated nets to OpenSTA's own reduction and to
 every written file read back, and the `two_pole` bench plays every load of the generated nets back
 in ngspice behind 1 kohm and 10 kohm.
