@@ -325,3 +325,110 @@ Findings of the review of stages, paths and SDF
      - minor
      - The 2% to 4% slope back to the start, an exponential from the 96% to 98% segment above 98%.
      - Closed. ``pare/drivers.py`` (``whole_edge``) and its test on a table whose ends differ.
+
+Findings of the review of real designs and central cells
+--------------------------------------------------------
+
+The plan gained ``pare design`` on a flow's SPEF and netlist, couplings folded at a stated factor,
+receivers of every loading cell kind, real nets and timed paths against ngspice, the central cells
+with their flip-flops, a fixed sample of them in CI, and receivers in two parts. The review worked
+cases through it on the gcd SPEF and netlists of both kits, with short runs of OpenSTA 3.1.0 and
+ngspice at both corners. The rows from R33 on come from a reading of the built stage, path and SDF on
+sky130A, with its benches run again and the path methods probed on its four worst left-out paths.
+The steps named below are those of the order of work in the PARE architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The netlist join can't read the flow's netlists. Both gcd netlists hold a second module (the
+       adder that ``SWAP_ARITH_OPERATORS`` puts in) connected through bus concatenations, bit-selects
+       and an escaped port, while the SPEF names its instances flat (``_119_/_184_``) with backslash
+       escapes. The adder instance is no Liberty cell, so the planned error stops both designs, and
+       309 of 504 nets (sky130hd) and 227 of 430 (ihp-sg13g2) have a hierarchical or escaped name.
+     - serious
+     - The reader flattens module instances with the SPEF's divider, expands vectors, bit-selects and
+       concatenations, brings both escape styles to one form and takes only Liberty cells as cells.
+       Every ``*CONN`` pin must join on both fixtures, a planted renamed pin must fail, and OpenSTA's
+       ``get_pins -of_objects`` is the second computation.
+     - Open. Step 7b, ``pare design`` on the gcd fixtures of both kits.
+   * - R27
+     - The timed-path gate would judge no path worth judging. With the kit's Liberty, the held-out SPEF
+       and the flow's SDC, the first path made only of planned cells stood at rank 958 of 1,060 on
+       sky130hd (slack -8.23 ns against -19.22 ns for the worst) and 942 of 1,005 on ihp-sg13g2 (all
+       ending at output ports).
+     - serious
+     - The gate takes the worst 20 fully characterised paths of each kit with a floor that fails CI,
+       prints each path's rank and slack, and lists the worst paths left out with their missing cells.
+       The cells that block the 20 worst endpoint paths (about 20 on sky130hd and 5 on ihp-sg13g2) are
+       characterised before the gate is built.
+     - Open. Step 7d characterises the blocking cells, and step 7f builds the gate.
+   * - R28
+     - The CI budget can't hold the characterisation of flip-flops. One setup point of ihp-sg13g2
+       dfrbpq_1 took 16 runs and 34.8 s on one core, so its 108 constraint points cost about 3,760
+       core-seconds (31 minutes on two cores), and edfxtp_1 about 16 to 22 minutes, against about 20
+       minutes left of the hour.
+     - serious
+     - Flip-flops are committed with their generator and judged in CI by signoff's own constraint
+       checks, not characterised there. Each constraint is searched by Brent's method on the push-out
+       to 1 ps, with one ngspice session per table, swept by ``alter``. Every item of step 7 enters the
+       budget with a measured line, and CI fails past 60 minutes.
+     - Open. Step 7e, flip-flops of both kits.
+   * - R30
+     - A receiver's second part counted from the delay threshold to the slew's upper threshold runs
+       backwards on a falling input, where 80% of the supply comes before 50%. At nor2_2 pin A falling,
+       C1 is 2.90 fF, while 80% to 50% of the supply gives 2.75 fF and 50% to 20% gives 2.48 fF.
+     - minor
+     - C1 and C2 are counted in the transition's own progress, over 0% to 50% and 50% to 80% of the
+       swing from where it starts.
+     - Open. Step 7a, receivers in two parts.
+   * - R31
+     - The plan's cell counts mixed the six cells of the specification with those characterised for
+       ABC, and the sky130hd share came to 75.6%, not 73%.
+     - minor
+     - Every count is restated from the netlists with the cells it includes.
+     - Open. Step 7d, central cells.
+   * - R32
+     - The ``[[rebuilt]]`` check of a sample ties only the sample library to its generator, so the
+       whole library's copies of the sample cells could go stale unseen.
+     - minor
+     - A test holds each sample cell's group in the whole library equal to its group in the sample
+       library.
+     - Open. Step 7d, central cells with the fixed sample in CI.
+   * - R33
+     - Stages, paths and SDF exist only in benches, and no command takes a user's netlist and SPEF.
+     - serious
+     - ``pare design`` on a flow's netlist and SPEF.
+     - Open. Step 7b.
+   * - R34
+     - No ramp reproduces the receiver's input at this corner. At sky130_026 ld1:A (clkbuf_4 falling,
+       10 ps input) a ramp at the reference sink's own 20/80 slew gave -14.0% and a least-squares ramp
+       -14.6%. Driven into the receiver's netlist, the stage's C1 waveform gave -5.7% and its C1/C2
+       waveform +0.4%, and the C1/C2 waveform read through the table at its 50% to 90% slope gave
+       -4.5% (-4.5% to +2.3% over the four worst left-out paths). On four left-out ihp-sg13g2 paths
+       PARE's ramp was 11.8% to 13.8% early, and the C1/C2 waveform through the table came within
+       -1.4% to +2.8% at its 50% to 80% slope and +3.2% to +7.8% at its 50% to 90% slope. On sky130A
+       the 50% to 80% slope gave -7.1% to -2.2%.
+     - serious
+     - Receivers in two parts, and an equivalent slew chosen on the fit nets of each kit.
+     - Open. Step 7a.
+   * - R35
+     - The stage leaves out the receivers' charge past 50%. PARE's own charges give C2 at 1.40 to 1.45
+       times C1 on every sky130A receiver, and at sky130_026 ld1:A rising the sink slew was 1,585 ps
+       against 1,806 ps in ngspice (-12.2%), with no row on sink slews.
+     - serious
+     - C2 is placed past each sink's 50% crossing, and sink slews are printed against ngspice.
+     - Open. Step 7a.
+   * - R37
+     - The written pin ``capacitance`` is the full-swing charge averaged over slews and side states
+       (3.321 fF and 3.372 fF at nor2_2 A), while the stage uses C1 (2.81 fF to 2.96 fF), and the
+       library holds no receiver model.
+     - minor
+     - ``receiver_capacitance1_*`` and ``receiver_capacitance2_*`` groups from PARE's own runs.
+     - Open. Step 7a, receivers in two parts in the written Liberty.
