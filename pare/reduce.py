@@ -3,7 +3,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
 
 from pare.moments import Ancestry, check_tree_order, tree_moments
 
@@ -124,6 +123,10 @@ class LoadModel:
             return 0.0
         if self.kind == "one_pole":
             return -self.elmore * math.log1p(-level)
+
+        # scipy.optimize is imported here, because loading it takes longer than pare reduce
+        # spends on a whole design, and only a two-pole delay needs it.
+        from scipy.optimize import brentq
 
         # The step response of two real poles has at most one extremum, so it crosses any
         # level inside (0, 1) exactly once and a bracket from 0 holds that crossing.

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -411,6 +412,20 @@ def test_reduce_leaves_out_of_every_file_a_net_that_the_dnet_cannot_hold(tmp_pat
     network = (tmp_path / "out_dnet.spef").read_text()
     assert "*D_NET n1 " in network and "*R_NET n1 " in reduced and "# n1" in annotation
     assert "n9" not in network + reduced + annotation
+
+
+def test_reduce_leaves_scipy_optimize_unloaded(tmp_path):
+    # a fresh interpreter, because this one has loaded scipy for other tests
+    (tmp_path / "pair.spef").write_text(net_text(first=" *L 1.0", second=" *L 1.0"))
+    script = ("import sys\n"
+              "from pare.cli import main\n"
+              "status = main(['reduce', 'pair.spef', '-o', 'out.spef', '--tcl', 'out.tcl', '--dnet', 'out_dnet.spef'])\n"
+              "print(status, [name for name in sys.modules if name.startswith('scipy.optimize')])\n")
+    run = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[-1] == "0 []"
+    assert "two_pole" in run.stdout
 
 
 def test_driver_resistance_has_left_reduce(tmp_path, capsys):
