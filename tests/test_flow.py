@@ -306,7 +306,7 @@ def test_port_load_and_included_pin_capacitance_exclude_each_other(tmp_path, cap
                       "--port-load", "1e-15", "--pin-cap-included"]) == 2
     assert "exclude each other" in capsys.readouterr().err
     status, reduced, _ = reduce_files(tmp_path, path, ["--pin-cap-included"])
-    assert status == 0 and "*R_NET out[3] 4.0" in reduced
+    assert status == 0 and "*R_NET out[3] 4\n" in reduced
 
 
 @pytest.mark.parametrize("refused_first", [True, False], ids=["refused_first", "refused_last"])
