@@ -380,6 +380,21 @@ The steps named below are those of the order of work in the PARE architecture.
        to 1 ps, with one ngspice session per table, swept by ``alter``. Every item of step 7 enters the
        budget with a measured line, and CI fails past 60 minutes.
      - Open. Step 7e, flip-flops of both kits.
+   * - R29
+     - Read in one OpenSTA session with the kit's Liberty, PARE's library gave Warning 1111 at
+       ``link_design`` for every timing group that the kit's cell does not have (six on
+       sky130_fd_sc_hd__o21ai_1 B1, eight on sg13g2_mux2_1 A0 and A1), and with the kit's library read
+       first the instances silently took the kit's tables.
+     - serious
+     - Each cell's arc set follows the shipped Liberty, and side states the kit doesn't split are folded
+       into the slowest.
+     - Closed. ``pare/library.py`` (``kit_groups``) writes every timing group of the shipped cell with
+       its related pin, sense, type, ``when`` and ``sdf_cond``, each holding the slowest of the states
+       its ``when`` allows, and refuses a group that allows no state, a state whose sense the group
+       denies and a pin with no group (``tests/test_library.py``).
+       ``test_both_libraries_link_without_a_warning_in_either_order`` reads both libraries in both
+       orders, links one instance of every characterised cell with no message, and finds every instance
+       linked to PARE's library when it is read first.
    * - R30
      - A receiver's second part counted from the delay threshold to the slew's upper threshold runs
        backwards on a falling input, where 80% of the supply comes before 50%. At nor2_2 pin A falling,
@@ -425,6 +440,25 @@ The steps named below are those of the order of work in the PARE architecture.
      - serious
      - C2 is placed past each sink's 50% crossing, and sink slews are printed against ngspice.
      - Open. Step 7a.
+   * - R36
+     - An SDF ``COND`` from PARE's own ``sdf_cond`` annotated nothing with the kit's Liberty (Warning
+       191, 32 of 40 cell arcs), hierarchical names were escaped whole (``u_sub\/u1/Y``, Warning 185,
+       nothing annotated), and without slews OpenSTA timed the receivers at its own, so paths with
+       PARE's SDF ran up to 10.2% early on sky130A.
+     - serious
+     - ``COND`` only where the timing library has an ``sdf_cond``, the divider kept, and the sink slews
+       written beside the SDF.
+     - Closed for the SDF, open for the early paths. ``pare/sdf.py`` takes each ``COND`` from the
+       ``sdf_cond`` of the library's timing group whose ``when`` holds at the side state, escapes
+       within each level of a name and keeps the divider, and writes the sink slews as OpenSTA Tcl
+       (``set_assigned_transition``, the command that OpenSTA 3.1.0 has).
+       ``tests/test_sdf.py`` annotates a two-level netlist in full
+       (``test_opensta_annotates_a_two_level_netlist_in_full``), writes a ``COND`` only where the
+       library has one, and reads an annotated slew back on both edges. The ``sta_sky130_sdf_*`` and
+       ``sta_ihp_sdf_*`` rows read the SDF with each library (no message, no arc left unannotated).
+       With the slews OpenSTA follows PARE's own path model, whose ramp runs early, so the worst path
+       moved from -10.2% to -12.7% on sky130A (note "OpenSTA beside ngspice", run STA22). Step 7a
+       changes the receiver's slew.
    * - R37
      - The written pin ``capacitance`` is the full-swing charge averaged over slews and side states
        (3.321 fF and 3.372 fF at nor2_2 A), while the stage uses C1 (2.81 fF to 2.96 fF), and the
@@ -432,3 +466,20 @@ The steps named below are those of the order of work in the PARE architecture.
      - minor
      - ``receiver_capacitance1_*`` and ``receiver_capacitance2_*`` groups from PARE's own runs.
      - Open. Step 7a, receivers in two parts in the written Liberty.
+   * - R38
+     - A slew outside the driver table (9.9 ps or 5.01 ns at sky130_026) stopped the net with an error,
+       so an ideal port transition failed the whole net.
+     - minor
+     - The driver tables' slew axis reaches down to 1 ps, and a slew past either end stays an error
+       naming the net.
+     - Closed for the tables. ``pare/characterise.py`` (``driver_slews``) runs every arc that drives
+       nets from 1 ps, no two slews below the Liberty grid more than 3.16 times apart, and
+       ``tests/test_drivers.py`` looks a table up at 1 ps and 9.9 ps and finds 0.999 ps and 5.001 ns
+       refused with the net named. An input port as an ideal ramp comes with ``pare design`` (step 7b).
+   * - R39
+     - Pins with several side states had internal power only under ``when``, with no group without it.
+     - minor
+     - A group without ``when`` holding the slowest state.
+     - Closed. ``pare/library.py`` (``slowest_energy``) writes a group without ``when`` beside each
+       state's, holding at each entry the energy of the state whose delay is largest there
+       (``tests/test_library.py``, in both orders of the states).

@@ -117,6 +117,10 @@ class StepResponse:
             active = active[np.abs(step - now) > DELAY_RTOL * step]
             if active.size == 0:
                 break
+        else:
+            node = self.tree.names[int(nodes[active[0]])]
+            raise StepError(f"net {self.tree.net}: the crossing of {level} at node {node} has not settled in "
+                            f"{DELAY_ITERATIONS} steps")
         return time
 
 

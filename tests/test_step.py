@@ -54,6 +54,13 @@ def test_newton_settles_in_six_iterations(monkeypatch, uncharged):
     assert response.delay() == pytest.approx(settled, rel=1e-12, abs=0.0)
 
 
+def test_a_crossing_that_has_not_settled_is_an_error(monkeypatch):
+    monkeypatch.setattr(pare.step, "DELAY_ITERATIONS", 1)
+    tree = random_tree(30, 3)
+    with pytest.raises(StepError, match=f"net {tree.net}: the crossing of 0.5 at node .* has not settled in 1 steps"):
+        step_response(tree).delay()
+
+
 # HAND CALCULATIONS
 
 def test_single_section_is_ln2_rc():

@@ -40,37 +40,40 @@ What the tables show:
 
 An `IOPATH` carries a `COND` only where the library that times the design has one for the arc, which
 is the `sdf_cond` of the timing group of that cell, input and output whose `when` holds at the arc's
-side state. The bench therefore writes one SDF for each library and reads it with that library.
-Names are escaped within each level of the hierarchy and the divider between levels is kept, so an
-instance `u1` inside `u_sub` is `u_sub/u1`, while a divider that SPEF escapes inside a name (`a\/b`)
-stays part of its level.
+side state. PARE's library writes the kit's own arc set, `sdf_cond`s included, so both libraries give
+the same conditions, and the bench still writes one SDF for each library and reads it with that
+library. Names are escaped within each level of the hierarchy and the divider between levels is
+kept, so an instance `u1` inside `u_sub` is `u_sub/u1`, while a divider that SPEF escapes inside a
+name (`a\/b`) stays part of its level.
 
 | Kit | Library | `IOPATH` per file | With a `COND` | `INTERCONNECT` per file | Not annotated | OpenSTA messages |
 |---|---|---|---|---|---|---|
 | sky130A | kit | 40 | 0 | 183 | 0 | 0 |
-| sky130A | PARE | 40 | 8 (o21ai_1 B1) | 183 | 0 | 0 |
+| sky130A | PARE | 40 | 0 | 183 | 0 | 0 |
 | ihp-sg13g2 | kit | 40 | 8 (mux2_1 S) | 192 | 0 | 0 |
-| ihp-sg13g2 | PARE | 40 | 16 (mux2_1 S, A0 and A1) | 192 | 0 | 0 |
+| ihp-sg13g2 | PARE | 40 | 8 (mux2_1 S) | 192 | 0 | 0 |
 
 SDF carries no slews. Without the Tcl file, OpenSTA takes each receiver's input slew from its own
 delay calculation on the detailed SPEF. With it, OpenSTA reads each receiver's table at the stage's
 20/80 slew of that sink, which is where PARE's own path figure reads it, so OpenSTA's paths follow
-PARE's path model. With PARE's Liberty they came within 0.0315% of PARE's own path figures on sky130A
-and within 0.868% on ihp-sg13g2, and the path model's error comes with them. The worst paths with
-the slews, at sky130_026 ld1:A (clkbuf_4, falling) and ihp_048 ld4:A1 (mux2_1 A1, rising), both at
-the fastest input slew, end at receivers that the path gate leaves out (`lib/path_left_out.csv`).
-They are the same sinks that were worst with OpenSTA's own slews, and they now run further early.
+PARE's path model. With PARE's Liberty they came within 0.0342% of PARE's own path figures on
+sky130A and within 2.92% on ihp-sg13g2, where the Liberty's one group of mux2_1 A0 and A1 holds the
+slower of the two side states while the path model reads the receiver's own state. The path model's
+error comes with them. The worst paths with the slews, at sky130_026 ld1:A (clkbuf_4, falling) and
+ihp_048 ld4:A1 (mux2_1 A1, rising), both at the fastest input slew, end at receivers that the path
+gate leaves out (`lib/path_left_out.csv`). They are the same sinks that were worst with OpenSTA's own
+slews, and they now run further early.
 
 | Kit | Library | Receiver slew | Median of magnitude | Worst | Worst sink |
 |---|---|---|---|---|---|
 | sky130A | kit | OpenSTA's | 6.38% | +28.3% | sky130_031 ld2:A, fall |
-| sky130A | kit | PARE's sink slew | 3.96% | +25.0% | sky130_031 ld2:A, fall |
-| sky130A | PARE | OpenSTA's | 1.67% | -10.2% | sky130_026 ld1:A, fall |
-| sky130A | PARE | PARE's sink slew | 2.09% | -12.6% | sky130_026 ld1:A, fall |
-| ihp-sg13g2 | kit | OpenSTA's | 2.29% | -8.93% | ihp_043 ld1:B, rise |
+| sky130A | kit | PARE's sink slew | 3.95% | +25.0% | sky130_031 ld2:A, fall |
+| sky130A | PARE | OpenSTA's | 1.69% | -10.2% | sky130_026 ld1:A, fall |
+| sky130A | PARE | PARE's sink slew | 2.10% | -12.7% | sky130_026 ld1:A, fall |
+| ihp-sg13g2 | kit | OpenSTA's | 2.29% | -8.94% | ihp_043 ld1:B, rise |
 | ihp-sg13g2 | kit | PARE's sink slew | 3.02% | -11.3% | ihp_043 ld5:S, fall |
-| ihp-sg13g2 | PARE | OpenSTA's | 1.88% | -9.79% | ihp_048 ld4:A1, rise |
-| ihp-sg13g2 | PARE | PARE's sink slew | 3.00% | -14.1% | ihp_048 ld4:A1, rise |
+| ihp-sg13g2 | PARE | OpenSTA's | 1.72% | -9.80% | ihp_048 ld4:A1, rise |
+| ihp-sg13g2 | PARE | PARE's sink slew | 2.86% | -14.1% | ihp_048 ld4:A1, rise |
 
 The errors are of the path (driver input to receiver output) against ngspice, over 1,464 paths on
 sky130A and 1,536 on ihp-sg13g2, and the edge is that of the driver's output. The sink slews lower
@@ -80,9 +83,9 @@ serve to carry PARE's own path figures into OpenSTA rather than to improve them.
 ## Runs
 
 The tables and histograms below are those that `python -m benches.sta sky130A` and
-`python -m benches.sta ihp-sg13g2` (benches/sta.py) wrote on 2026-12-21 on this host, with the
-committed libraries, cases and the reference runs of that day, copied here unchanged, and so are the
-figures of the section on PARE's SDF. The PNG files beside this note are the same runs' histograms of
+`python -m benches.sta ihp-sg13g2` (benches/sta.py) wrote on 2026-12-21 on this host (run STA22),
+with the libraries that follow the kit's arc sets, the cases and the reference runs of that day,
+copied here unchanged, and so are the figures of the section on PARE's SDF. The PNG files beside this note are the same runs' histograms of
 the path error (`doc/opensta_sky130A.png`, `doc/opensta_ihp-sg13g2.png`).
 
 ### sky130A
@@ -105,38 +108,38 @@ the path error (`doc/opensta_sky130A.png`, `doc/opensta_ihp-sg13g2.png`).
 | kit | detailed SPEF, arnoldi | driver pin slew | 1464 | 21.9 % | +132 % |
 | kit | detailed SPEF, arnoldi | driver pin to load pin | 1464 | 0.103 ps | +4.65 ps |
 | kit | detailed SPEF, arnoldi | driver input to receiver output | 1464 | 22.2 % | +52.7 % |
-| kit | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1464 | 0.14 % | -1.38 % |
 | kit | PARE's SDF, detailed SPEF for slews | driver pin slew | 1464 | 21.2 % | +126 % |
 | kit | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
 | kit | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1464 | 6.38 % | +28.3 % |
-| kit | PARE's SDF and sink slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
+| kit | PARE's SDF and sink slews | driver input to driver pin | 1464 | 0.14 % | -1.38 % |
 | kit | PARE's SDF and sink slews | driver pin slew | 1464 | 21.2 % | +126 % |
 | kit | PARE's SDF and sink slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
-| kit | PARE's SDF and sink slews | driver input to receiver output | 1464 | 3.96 % | +25 % |
-| pare | reduced SPEF (*R_NET) | driver input to driver pin | 1464 | 5.75 % | -89.9 % |
+| kit | PARE's SDF and sink slews | driver input to receiver output | 1464 | 3.95 % | +25 % |
+| pare | reduced SPEF (*R_NET) | driver input to driver pin | 1464 | 5.73 % | -89.9 % |
 | pare | reduced SPEF (*R_NET) | driver pin slew | 1464 | 3.71 % | -94.9 % |
 | pare | reduced SPEF (*R_NET) | driver pin to load pin | 1464 | 0.131 ps | -80.3 ps |
-| pare | reduced SPEF (*R_NET) | driver input to receiver output | 1464 | 4.12 % | -64.4 % |
-| pare | reduced SPEF (*D_NET) | driver input to driver pin | 1464 | 2.31 % | +14.1 % |
+| pare | reduced SPEF (*R_NET) | driver input to receiver output | 1464 | 4.07 % | -63.8 % |
+| pare | reduced SPEF (*D_NET) | driver input to driver pin | 1464 | 2.39 % | +17.6 % |
 | pare | reduced SPEF (*D_NET) | driver pin slew | 1464 | 2.25 % | +26.9 % |
 | pare | reduced SPEF (*D_NET) | driver pin to load pin | 1464 | 0.0703 ps | -2.21 ps |
-| pare | reduced SPEF (*D_NET) | driver input to receiver output | 1464 | 2.52 % | +9.6 % |
-| pare | Tcl annotation | driver input to driver pin | 1464 | 2.31 % | +14.2 % |
-| pare | Tcl annotation | driver pin slew | 1464 | 2.28 % | +27.3 % |
+| pare | reduced SPEF (*D_NET) | driver input to receiver output | 1464 | 2.53 % | +9.54 % |
+| pare | Tcl annotation | driver input to driver pin | 1464 | 2.39 % | +16.9 % |
+| pare | Tcl annotation | driver pin slew | 1464 | 2.31 % | +27.4 % |
 | pare | Tcl annotation | driver pin to load pin | 1464 | 0.071 ps | -2.22 ps |
-| pare | Tcl annotation | driver input to receiver output | 1464 | 2.53 % | +9.6 % |
-| pare | detailed SPEF, arnoldi | driver input to driver pin | 1464 | 2.34 % | +14.2 % |
-| pare | detailed SPEF, arnoldi | driver pin slew | 1464 | 2.93 % | +27.4 % |
+| pare | Tcl annotation | driver input to receiver output | 1464 | 2.54 % | +9.54 % |
+| pare | detailed SPEF, arnoldi | driver input to driver pin | 1464 | 2.38 % | +17.1 % |
+| pare | detailed SPEF, arnoldi | driver pin slew | 1464 | 2.92 % | +27.4 % |
 | pare | detailed SPEF, arnoldi | driver pin to load pin | 1464 | 0.0744 ps | +5.45 ps |
-| pare | detailed SPEF, arnoldi | driver input to receiver output | 1464 | 2.54 % | +9.6 % |
-| pare | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
-| pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1464 | 2.28 % | +27.3 % |
+| pare | detailed SPEF, arnoldi | driver input to receiver output | 1464 | 2.55 % | +9.54 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1464 | 0.14 % | -1.38 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1464 | 2.31 % | +27.4 % |
 | pare | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
-| pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1464 | 1.67 % | -10.2 % |
-| pare | PARE's SDF and sink slews | driver input to driver pin | 1464 | 0.146 % | -1.36 % |
-| pare | PARE's SDF and sink slews | driver pin slew | 1464 | 2.28 % | +27.3 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1464 | 1.69 % | -10.2 % |
+| pare | PARE's SDF and sink slews | driver input to driver pin | 1464 | 0.14 % | -1.38 % |
+| pare | PARE's SDF and sink slews | driver pin slew | 1464 | 2.31 % | +27.4 % |
 | pare | PARE's SDF and sink slews | driver pin to load pin | 1464 | 0.0404 ps | +5.45 ps |
-| pare | PARE's SDF and sink slews | driver input to receiver output | 1464 | 2.09 % | -12.6 % |
+| pare | PARE's SDF and sink slews | driver input to receiver output | 1464 | 2.1 % | -12.7 % |
 
 Histograms of the path error, driver input to receiver output, in % of ngspice's figure:
 
@@ -145,14 +148,14 @@ Histograms of the path error, driver input to receiver output, in % of ngspice's
    kit dnet      <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:80 5..10:194 10..20:247 20..50:801 >=50:13
    kit tcl       <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:10 2..5:83 5..10:195 10..20:259 20..50:797 >=50:1
    kit arnoldi   <-50:0 -50..-20:24 -20..-10:89 -10..-5:3 -5..-2:0 -2..0:3 0..2:9 2..5:80 5..10:200 10..20:254 20..50:801 >=50:1
-   kit sdf       <-50:0 -50..-20:0 -20..-10:1 -10..-5:16 -5..-2:28 -2..0:55 0..2:135 2..5:297 5..10:514 10..20:379 20..50:39 >=50:0
-   kit sdf_slews <-50:0 -50..-20:0 -20..-10:26 -10..-5:26 -5..-2:73 -2..0:149 0..2:197 2..5:544 5..10:399 10..20:46 20..50:4 >=50:0
-  pare reduced   <-50:17 -50..-20:237 -20..-10:204 -10..-5:121 -5..-2:88 -2..0:171 0..2:296 2..5:251 5..10:79 10..20:0 20..50:0 >=50:0
-  pare dnet      <-50:0 -50..-20:0 -20..-10:0 -10..-5:100 -5..-2:282 -2..0:273 0..2:290 2..5:414 5..10:105 10..20:0 20..50:0 >=50:0
-  pare tcl       <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:282 -2..0:275 0..2:294 2..5:411 5..10:104 10..20:0 20..50:0 >=50:0
-  pare arnoldi   <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:266 -2..0:298 0..2:287 2..5:412 5..10:103 10..20:0 20..50:0 >=50:0
-  pare sdf       <-50:0 -50..-20:0 -20..-10:1 -10..-5:249 -5..-2:279 -2..0:568 0..2:255 2..5:112 5..10:0 10..20:0 20..50:0 >=50:0
-  pare sdf_slews <-50:0 -50..-20:0 -20..-10:41 -10..-5:301 -5..-2:351 -2..0:507 0..2:193 2..5:71 5..10:0 10..20:0 20..50:0 >=50:0
+   kit sdf       <-50:0 -50..-20:0 -20..-10:1 -10..-5:16 -5..-2:28 -2..0:55 0..2:136 2..5:296 5..10:514 10..20:379 20..50:39 >=50:0
+   kit sdf_slews <-50:0 -50..-20:0 -20..-10:26 -10..-5:26 -5..-2:73 -2..0:148 0..2:201 2..5:542 5..10:398 10..20:46 20..50:4 >=50:0
+  pare reduced   <-50:17 -50..-20:235 -20..-10:205 -10..-5:119 -5..-2:91 -2..0:171 0..2:294 2..5:255 5..10:77 10..20:0 20..50:0 >=50:0
+  pare dnet      <-50:0 -50..-20:0 -20..-10:0 -10..-5:98 -5..-2:281 -2..0:276 0..2:294 2..5:407 5..10:108 10..20:0 20..50:0 >=50:0
+  pare tcl       <-50:0 -50..-20:0 -20..-10:0 -10..-5:96 -5..-2:282 -2..0:277 0..2:294 2..5:407 5..10:108 10..20:0 20..50:0 >=50:0
+  pare arnoldi   <-50:0 -50..-20:0 -20..-10:0 -10..-5:95 -5..-2:266 -2..0:302 0..2:286 2..5:407 5..10:108 10..20:0 20..50:0 >=50:0
+  pare sdf       <-50:0 -50..-20:0 -20..-10:1 -10..-5:249 -5..-2:279 -2..0:574 0..2:249 2..5:112 5..10:0 10..20:0 20..50:0 >=50:0
+  pare sdf_slews <-50:0 -50..-20:0 -20..-10:41 -10..-5:304 -5..-2:354 -2..0:501 0..2:193 2..5:71 5..10:0 10..20:0 20..50:0 >=50:0
 ```
 
 ### ihp-sg13g2
@@ -175,38 +178,38 @@ Histograms of the path error, driver input to receiver output, in % of ngspice's
 | kit | detailed SPEF, arnoldi | driver pin slew | 1536 | 8.79 % | +42.4 % |
 | kit | detailed SPEF, arnoldi | driver pin to load pin | 1536 | 0.117 ps | +7.74 ps |
 | kit | detailed SPEF, arnoldi | driver input to receiver output | 1536 | 2.08 % | +20.2 % |
-| kit | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1536 | 0.168 % | -7.23 % |
 | kit | PARE's SDF, detailed SPEF for slews | driver pin slew | 1536 | 9.5 % | +40.5 % |
 | kit | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
-| kit | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 2.29 % | -8.93 % |
-| kit | PARE's SDF and sink slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
+| kit | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 2.29 % | -8.94 % |
+| kit | PARE's SDF and sink slews | driver input to driver pin | 1536 | 0.168 % | -7.23 % |
 | kit | PARE's SDF and sink slews | driver pin slew | 1536 | 9.5 % | +40.5 % |
 | kit | PARE's SDF and sink slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
 | kit | PARE's SDF and sink slews | driver input to receiver output | 1536 | 3.02 % | -11.3 % |
-| pare | reduced SPEF (*R_NET) | driver input to driver pin | 1536 | 6.89 % | -86.7 % |
+| pare | reduced SPEF (*R_NET) | driver input to driver pin | 1536 | 6.88 % | -86.7 % |
 | pare | reduced SPEF (*R_NET) | driver pin slew | 1536 | 11.8 % | -90.4 % |
 | pare | reduced SPEF (*R_NET) | driver pin to load pin | 1536 | 0.668 ps | -51.3 ps |
 | pare | reduced SPEF (*R_NET) | driver input to receiver output | 1536 | 3.16 % | -82.8 % |
-| pare | reduced SPEF (*D_NET) | driver input to driver pin | 1536 | 5.33 % | +31.4 % |
-| pare | reduced SPEF (*D_NET) | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | reduced SPEF (*D_NET) | driver input to driver pin | 1536 | 5.35 % | +31.4 % |
+| pare | reduced SPEF (*D_NET) | driver pin slew | 1536 | 6.16 % | +42.2 % |
 | pare | reduced SPEF (*D_NET) | driver pin to load pin | 1536 | 0.212 ps | -3.17 ps |
-| pare | reduced SPEF (*D_NET) | driver input to receiver output | 1536 | 2.05 % | +14.2 % |
-| pare | Tcl annotation | driver input to driver pin | 1536 | 5.27 % | +31.4 % |
-| pare | Tcl annotation | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | reduced SPEF (*D_NET) | driver input to receiver output | 1536 | 2.26 % | +14.2 % |
+| pare | Tcl annotation | driver input to driver pin | 1536 | 5.28 % | +31.4 % |
+| pare | Tcl annotation | driver pin slew | 1536 | 6.16 % | +42.2 % |
 | pare | Tcl annotation | driver pin to load pin | 1536 | 0.21 ps | -3.17 ps |
-| pare | Tcl annotation | driver input to receiver output | 1536 | 1.99 % | +14.1 % |
-| pare | detailed SPEF, arnoldi | driver input to driver pin | 1536 | 5.27 % | +31.1 % |
-| pare | detailed SPEF, arnoldi | driver pin slew | 1536 | 5.38 % | +45.7 % |
-| pare | detailed SPEF, arnoldi | driver pin to load pin | 1536 | 0.216 ps | +9.27 ps |
-| pare | detailed SPEF, arnoldi | driver input to receiver output | 1536 | 2.29 % | +14.2 % |
-| pare | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
-| pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | Tcl annotation | driver input to receiver output | 1536 | 2.22 % | +14.1 % |
+| pare | detailed SPEF, arnoldi | driver input to driver pin | 1536 | 5.28 % | +31.1 % |
+| pare | detailed SPEF, arnoldi | driver pin slew | 1536 | 5.35 % | +45.7 % |
+| pare | detailed SPEF, arnoldi | driver pin to load pin | 1536 | 0.215 ps | +9.27 ps |
+| pare | detailed SPEF, arnoldi | driver input to receiver output | 1536 | 2.55 % | +14.2 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to driver pin | 1536 | 0.168 % | -7.23 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver pin slew | 1536 | 6.16 % | +42.2 % |
 | pare | PARE's SDF, detailed SPEF for slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
-| pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 1.88 % | -9.79 % |
-| pare | PARE's SDF and sink slews | driver input to driver pin | 1536 | 0.164 % | -7.23 % |
-| pare | PARE's SDF and sink slews | driver pin slew | 1536 | 6.18 % | +42.1 % |
+| pare | PARE's SDF, detailed SPEF for slews | driver input to receiver output | 1536 | 1.72 % | -9.8 % |
+| pare | PARE's SDF and sink slews | driver input to driver pin | 1536 | 0.168 % | -7.23 % |
+| pare | PARE's SDF and sink slews | driver pin slew | 1536 | 6.16 % | +42.2 % |
 | pare | PARE's SDF and sink slews | driver pin to load pin | 1536 | 0.171 ps | +7.54 ps |
-| pare | PARE's SDF and sink slews | driver input to receiver output | 1536 | 3 % | -14.1 % |
+| pare | PARE's SDF and sink slews | driver input to receiver output | 1536 | 2.86 % | -14.1 % |
 
 Histograms of the path error, driver input to receiver output, in % of ngspice's figure:
 
@@ -217,11 +220,10 @@ Histograms of the path error, driver input to receiver output, in % of ngspice's
    kit arnoldi   <-50:0 -50..-20:0 -20..-10:16 -10..-5:35 -5..-2:210 -2..0:348 0..2:397 2..5:227 5..10:239 10..20:63 20..50:1 >=50:0
    kit sdf       <-50:0 -50..-20:0 -20..-10:0 -10..-5:143 -5..-2:707 -2..0:520 0..2:120 2..5:41 5..10:5 10..20:0 20..50:0 >=50:0
    kit sdf_slews <-50:0 -50..-20:0 -20..-10:17 -10..-5:312 -5..-2:754 -2..0:394 0..2:57 2..5:2 5..10:0 10..20:0 20..50:0 >=50:0
-  pare reduced   <-50:114 -50..-20:118 -20..-10:108 -10..-5:79 -5..-2:136 -2..0:205 0..2:382 2..5:267 5..10:118 10..20:9 20..50:0 >=50:0
-  pare dnet      <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:181 0..2:572 2..5:479 5..10:219 10..20:30 20..50:0 >=50:0
-  pare tcl       <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:55 -2..0:187 0..2:585 2..5:473 5..10:209 10..20:27 20..50:0 >=50:0
-  pare arnoldi   <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:25 -2..0:149 0..2:524 2..5:567 5..10:242 10..20:29 20..50:0 >=50:0
-  pare sdf       <-50:0 -50..-20:0 -20..-10:0 -10..-5:128 -5..-2:605 -2..0:752 0..2:51 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
-  pare sdf_slews <-50:0 -50..-20:0 -20..-10:49 -10..-5:343 -5..-2:635 -2..0:481 0..2:28 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
+  pare reduced   <-50:114 -50..-20:116 -20..-10:106 -10..-5:67 -5..-2:133 -2..0:203 0..2:399 2..5:265 5..10:124 10..20:9 20..50:0 >=50:0
+  pare dnet      <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:49 -2..0:173 0..2:534 2..5:480 5..10:270 10..20:30 20..50:0 >=50:0
+  pare tcl       <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:49 -2..0:175 0..2:551 2..5:470 5..10:264 10..20:27 20..50:0 >=50:0
+  pare arnoldi   <-50:0 -50..-20:0 -20..-10:0 -10..-5:0 -5..-2:23 -2..0:134 0..2:482 2..5:572 5..10:296 10..20:29 20..50:0 >=50:0
+  pare sdf       <-50:0 -50..-20:0 -20..-10:0 -10..-5:111 -5..-2:549 -2..0:793 0..2:83 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
+  pare sdf_slews <-50:0 -50..-20:0 -20..-10:41 -10..-5:311 -5..-2:636 -2..0:511 0..2:37 2..5:0 5..10:0 10..20:0 20..50:0 >=50:0
 ```
-
