@@ -222,7 +222,7 @@ rule is written into its row of ``signoff/pending``.
        writes the pi model as a ``*D_NET`` that OpenSTA reduces itself on both edges, and the ``reduce``
        rows ``reduce_readback_dnet`` and ``reduce_flow_readback_dnet`` hold that reduction to the written
        model on both edges and both analyses. The network holds the pins of rise and max, so
-       ``reduce_readback_dnet_fall`` stands in ``signoff/pending`` at 1.49% on sky130A (run R3 of the
+       ``reduce_readback_dnet_fall`` stands in ``signoff/pending`` at 1.55% on sky130A (run R3 of the
        README), and the flow rows at 7.37% falling on sky130A and 11.9% falling and 36.6% at min on
        ihp-sg13g2. ``tests/test_sta.py`` reads every written file back in OpenSTA with no warning.
    * - S3

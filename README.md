@@ -223,13 +223,14 @@ delays, in percent of PARE's value, and the written model is compared on every e
 
 | Kit | Nets | Written model | Rise, max | Rise, min | Fall, max | Fall, min |
 |---|---|---|---|---|---|---|
-| sky130A | 62 generated | 1.3e-5 | 1.3e-5 | 1.3e-5 | 1.49 | 1.49 |
+| sky130A | 62 generated | 1.6e-5 | 1.6e-5 | 1.6e-5 | 1.55 | 1.55 |
 | ihp-sg13g2 | 62 generated | 1.8e-5 | 1.8e-5 | 1.8e-5 | 0.014 | 0.014 |
 | sky130A | 5 flow | 8.3e-6 | 8.3e-6 | 8.3e-6 | 7.37 | 7.37 |
 | ihp-sg13g2 | 5 flow | 9.1e-6 | 9.1e-6 | 34.6 | 11.9 | 36.6 |
 
-R3 is `python -m benches.reduce KIT` on 2026-12-21. The generated nets load PARE's own nor2_2 A
-(3.321 fF rising, 3.372 fF falling) and nand2_1 A (3.557 fF on both edges), and the flow nets the
+R3 is the `reduce` bench of `signoff run` of both net configurations on 2026-12-21, with the
+libraries of run CHAR22. The generated nets load PARE's own nor2_2 A (3.321 fF rising, 3.375 fF
+falling) and nand2_1 A (3.557 fF on both edges), and the flow nets the
 shipped Liberty, whose IHP pins have capacitance ranges. The `*D_NET` therefore holds the falling
 edge within 0.5% only where the pins match, and the rows that miss stand in `signoff/pending` with
 these figures. The Tcl annotation matches PARE on every edge and analysis of both net sets.
@@ -405,6 +406,33 @@ On ihp-sg13g2 the library is within 5% of its kit on the same chains, and the me
 table figures to decks of their own, chain timing to OpenSTA with no warning, and a design mapped
 onto the library by Yosys and proved equal.
 
+### Step limit and characterisation time
+
+Every transient of the characterisation has a step limit that follows its own edge, as the item table
+above gives, in place of a fixed share of the run's length. The `steps` bench of each cells
+configuration runs a fixed list of arcs (sky130_fd_sc_hd__inv_1 A and o21ai_1 B1 with A1 = 1, A2 = 0;
+sg13g2_buf_8 A and mux2_1 A0 with A1 = 0, S = 0) at four slews (1 ps and the Liberty grid's first,
+middle and last) and four loads, once at the limit and once at a quarter of it, and holds every delay
+and slew to 0.5% or 0.2 ps, whichever is larger (row `steps_quarter_limit`). It came to 0.342 of that
+bound on sky130A and 0.328 on ihp-sg13g2 in run SIGN22, both at a slow input into a small load.
+
+| Kit | Transients before | Time before | Transients after | Time after |
+|---|---|---|---|---|
+| sky130A | 4,144 | 317 s | 4,738 | 126 s |
+| ihp-sg13g2 | 6,960 | 1,964 s | 8,376 | 719 s |
+
+The driver tables gained the slews below the Liberty grid, so there are more transients, and each
+takes fewer points. The times are of run TIME22.
+
+### Runs of these figures
+
+| Run | What was run |
+|---|---|
+| CHAR22 | `pare characterise --kit sky130A` and `--kit ihp-sg13g2` on 2026-12-21, two workers each, which wrote the committed libraries (152 s and 591 s, with other jobs on the host's other cores) |
+| SIGN22 | `signoff run` of `signoff/pare_cells_sky130.toml` and `signoff/pare_cells_ihp.toml` on those libraries, SIGNOFF PASS on both |
+| TIME22 | the characterisation of both kits by the code before the step limit and by the code after it, each pinned to two cores of an 8-core AMD EPYC host at the same time, with other jobs on the remaining cores |
+| STA22 | `python -m benches.sta sky130A` and `... ihp-sg13g2` on 2026-12-21 with the libraries of CHAR22 |
+
 ## Reference runs
 
 `pare reference --kit KIT` runs every generated net of the kit in ngspice as the stage gate will judge
@@ -546,8 +574,12 @@ driver pin, from the stage's pin waveform) and an `INTERCONNECT` from the driver
 rest of the sink delay, so that the two add up to PARE's sink figure). Each pair of values is keyed
 by the transition at the arc's output or at the load, rise first, and each value fills all three
 fields of its triple, because OpenSTA 3.1.0 reads a typ-only `(:v:)` with no warning and annotates
-nothing. An arc whose cell has more than one side state for its pin carries the library's
-`sdf_cond` as a `COND`. The timescale is 1 ps.
+nothing. An `IOPATH` carries a `COND` only where the library that times the design has an `sdf_cond`
+on the arc's timing group whose `when` holds at the side state, so the same file annotates with
+PARE's library and with the kit's, whose arc sets are the same. Names are escaped within each level of
+the hierarchy and the divider between levels is kept (`u_sub/u1/Y`). The timescale is 1 ps. SDF
+carries no slews, so the stage's slew at every load pin is written beside it as OpenSTA Tcl
+(`set_assigned_transition`, rise and fall), which OpenSTA then reads each receiver's table at.
 
 The `sta_sky130` and `sta_ihp` benches time the 40 unseen nets of each kit in OpenSTA with every form
 that PARE writes and with both libraries, against the reference runs, and hold what OpenSTA makes of
@@ -557,10 +589,12 @@ PARE's files:
 |---|---|---|
 | OpenSTA warnings and errors over every read of every written file (0) | 0 | 0 |
 | `IOPATH` and `INTERCONNECT` arcs written and not counted by `report_annotated_delay` (0) | 0 of 40 and 183 | 0 of 40 and 192 |
-| `report_dcalc` of an inverting driver against the written values, both edges (0.01%) | 1.5e-4% | 2.8e-5% |
-| one `INTERCONNECT` read in the file's timescale against its stage figure (1%) | 0.042% | 1.8e-4% |
+| OpenSTA messages reading PARE's SDF with the kit's Liberty, and with PARE's (0) | 0 and 0 | 0 and 0 |
+| arcs of that SDF not annotated, with the kit's Liberty and with PARE's (0) | 0 and 0 | 0 and 0 |
+| `report_dcalc` of an inverting driver against the written values, both edges (0.01%) | 7.4e-4% | 3.0e-5% |
+| one `INTERCONNECT` read in the file's timescale against its stage figure (1%) | 0.041% | 6.5e-5% |
 
-The figures are those of `python -m benches.sta` on 2026-12-21. The tables of OpenSTA's errors
+The figures are those of `python -m benches.sta` on 2026-12-21 (run STA22). The tables of OpenSTA's errors
 against ngspice, by library and form, with histograms, are in the note OpenSTA beside ngspice under
 `doc/`. With PARE's Liberty the median path error is about 2.5% on sky130A and 2% on ihp-sg13g2
 from the Tcl annotation, the `*D_NET` or the detailed net, and with the kit's Liberty about 22% on
