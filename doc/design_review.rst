@@ -222,7 +222,7 @@ rule is written into its row of ``signoff/pending``.
        writes the pi model as a ``*D_NET`` that OpenSTA reduces itself on both edges, and the ``reduce``
        rows ``reduce_readback_dnet`` and ``reduce_flow_readback_dnet`` hold that reduction to the written
        model on both edges and both analyses. The network holds the pins of rise and max, so
-       ``reduce_readback_dnet_fall`` stands in ``signoff/pending`` at 1.49% on sky130A (run R3 of the
+       ``reduce_readback_dnet_fall`` stands in ``signoff/pending`` at 1.55% on sky130A (run R3 of the
        README), and the flow rows at 7.37% falling on sky130A and 11.9% falling and 36.6% at min on
        ihp-sg13g2. ``tests/test_sta.py`` reads every written file back in OpenSTA with no warning.
    * - S3
@@ -325,3 +325,161 @@ Findings of the review of stages, paths and SDF
      - minor
      - The 2% to 4% slope back to the start, an exponential from the 96% to 98% segment above 98%.
      - Closed. ``pare/drivers.py`` (``whole_edge``) and its test on a table whose ends differ.
+
+Findings of the review of real designs and central cells
+--------------------------------------------------------
+
+The plan gained ``pare design`` on a flow's SPEF and netlist, couplings folded at a stated factor,
+receivers of every loading cell kind, real nets and timed paths against ngspice, the central cells
+with their flip-flops, a fixed sample of them in CI, and receivers in two parts. The review worked
+cases through it on the gcd SPEF and netlists of both kits, with short runs of OpenSTA 3.1.0 and
+ngspice at both corners. The rows from R33 on come from a reading of the built stage, path and SDF on
+sky130A, with its benches run again and the path methods probed on its four worst left-out paths.
+The steps named below are those of the order of work in the PARE architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The netlist join can't read the flow's netlists. Both gcd netlists hold a second module (the
+       adder that ``SWAP_ARITH_OPERATORS`` puts in) connected through bus concatenations, bit-selects
+       and an escaped port, while the SPEF names its instances flat (``_119_/_184_``) with backslash
+       escapes. The adder instance is no Liberty cell, so the planned error stops both designs, and
+       309 of 504 nets (sky130hd) and 227 of 430 (ihp-sg13g2) have a hierarchical or escaped name.
+     - serious
+     - The reader flattens module instances with the SPEF's divider, expands vectors, bit-selects and
+       concatenations, brings both escape styles to one form and takes only Liberty cells as cells.
+       Every ``*CONN`` pin must join on both fixtures, a planted renamed pin must fail, and OpenSTA's
+       ``get_pins -of_objects`` is the second computation.
+     - Open. Step 7b, ``pare design`` on the gcd fixtures of both kits.
+   * - R27
+     - The timed-path gate would judge no path worth judging. With the kit's Liberty, the held-out SPEF
+       and the flow's SDC, the first path made only of planned cells stood at rank 958 of 1,060 on
+       sky130hd (slack -8.23 ns against -19.22 ns for the worst) and 942 of 1,005 on ihp-sg13g2 (all
+       ending at output ports).
+     - serious
+     - The gate takes the worst 20 fully characterised paths of each kit with a floor that fails CI,
+       prints each path's rank and slack, and lists the worst paths left out with their missing cells.
+       The cells that block the 20 worst endpoint paths (about 20 on sky130hd and 5 on ihp-sg13g2) are
+       characterised before the gate is built.
+     - Open. Step 7d characterises the blocking cells, and step 7f builds the gate.
+   * - R28
+     - The CI budget can't hold the characterisation of flip-flops. One setup point of ihp-sg13g2
+       dfrbpq_1 took 16 runs and 34.8 s on one core, so its 108 constraint points cost about 3,760
+       core-seconds (31 minutes on two cores), and edfxtp_1 about 16 to 22 minutes, against about 20
+       minutes left of the hour.
+     - serious
+     - Flip-flops are committed with their generator and judged in CI by signoff's own constraint
+       checks, not characterised there. Each constraint is searched by Brent's method on the push-out
+       to 1 ps, with one ngspice session per table, swept by ``alter``. Every item of step 7 enters the
+       budget with a measured line, and CI fails past 60 minutes.
+     - Open. Step 7e, flip-flops of both kits.
+   * - R29
+     - Read in one OpenSTA session with the kit's Liberty, PARE's library gave Warning 1111 at
+       ``link_design`` for every timing group that the kit's cell does not have (six on
+       sky130_fd_sc_hd__o21ai_1 B1, eight on sg13g2_mux2_1 A0 and A1), and with the kit's library read
+       first the instances silently took the kit's tables.
+     - serious
+     - Each cell's arc set follows the shipped Liberty, and side states the kit doesn't split are folded
+       into the slowest.
+     - Closed. ``pare/library.py`` (``kit_groups``) writes every timing group of the shipped cell with
+       its related pin, sense, type, ``when`` and ``sdf_cond``, each holding the slowest of the states
+       its ``when`` allows, and refuses a group that allows no state, a state whose sense the group
+       denies and a pin with no group (``tests/test_library.py``).
+       ``test_both_libraries_link_without_a_warning_in_either_order`` reads both libraries in both
+       orders, links one instance of every characterised cell with no message, and finds every instance
+       linked to PARE's library when it is read first.
+   * - R30
+     - A receiver's second part counted from the delay threshold to the slew's upper threshold runs
+       backwards on a falling input, where 80% of the supply comes before 50%. At nor2_2 pin A falling,
+       C1 is 2.90 fF, while 80% to 50% of the supply gives 2.75 fF and 50% to 20% gives 2.48 fF.
+     - minor
+     - C1 and C2 are counted in the transition's own progress, over 0% to 50% and 50% to 80% of the
+       swing from where it starts.
+     - Open. Step 7a, receivers in two parts.
+   * - R31
+     - The plan's cell counts mixed the six cells of the specification with those characterised for
+       ABC, and the sky130hd share came to 75.6%, not 73%.
+     - minor
+     - Every count is restated from the netlists with the cells it includes.
+     - Open. Step 7d, central cells.
+   * - R32
+     - The ``[[rebuilt]]`` check of a sample ties only the sample library to its generator, so the
+       whole library's copies of the sample cells could go stale unseen.
+     - minor
+     - A test holds each sample cell's group in the whole library equal to its group in the sample
+       library.
+     - Open. Step 7d, central cells with the fixed sample in CI.
+   * - R33
+     - Stages, paths and SDF exist only in benches, and no command takes a user's netlist and SPEF.
+     - serious
+     - ``pare design`` on a flow's netlist and SPEF.
+     - Open. Step 7b.
+   * - R34
+     - No ramp reproduces the receiver's input at this corner. At sky130_026 ld1:A (clkbuf_4 falling,
+       10 ps input) a ramp at the reference sink's own 20/80 slew gave -14.0% and a least-squares ramp
+       -14.6%. Driven into the receiver's netlist, the stage's C1 waveform gave -5.7% and its C1/C2
+       waveform +0.4%, and the C1/C2 waveform read through the table at its 50% to 90% slope gave
+       -4.5% (-4.5% to +2.3% over the four worst left-out paths). On four left-out ihp-sg13g2 paths
+       PARE's ramp was 11.8% to 13.8% early, and the C1/C2 waveform through the table came within
+       -1.4% to +2.8% at its 50% to 80% slope and +3.2% to +7.8% at its 50% to 90% slope. On sky130A
+       the 50% to 80% slope gave -7.1% to -2.2%.
+     - serious
+     - Receivers in two parts, and an equivalent slew chosen on the fit nets of each kit.
+     - Open. Step 7a.
+   * - R35
+     - The stage leaves out the receivers' charge past 50%. PARE's own charges give C2 at 1.40 to 1.45
+       times C1 on every sky130A receiver, and at sky130_026 ld1:A rising the sink slew was 1,585 ps
+       against 1,806 ps in ngspice (-12.2%), with no row on sink slews.
+     - serious
+     - C2 is placed past each sink's 50% crossing, and sink slews are printed against ngspice.
+     - Open. Step 7a.
+   * - R36
+     - An SDF ``COND`` from PARE's own ``sdf_cond`` annotated nothing with the kit's Liberty (Warning
+       191, 32 of 40 cell arcs), hierarchical names were escaped whole (``u_sub\/u1/Y``, Warning 185,
+       nothing annotated), and without slews OpenSTA timed the receivers at its own, so paths with
+       PARE's SDF ran up to 10.2% early on sky130A.
+     - serious
+     - ``COND`` only where the timing library has an ``sdf_cond``, the divider kept, and the sink slews
+       written beside the SDF.
+     - Closed for the SDF, open for the early paths. ``pare/sdf.py`` takes each ``COND`` from the
+       ``sdf_cond`` of the library's timing group whose ``when`` holds at the side state, escapes
+       within each level of a name and keeps the divider, and writes the sink slews as OpenSTA Tcl
+       (``set_assigned_transition``, the command that OpenSTA 3.1.0 has).
+       ``tests/test_sdf.py`` annotates a two-level netlist in full
+       (``test_opensta_annotates_a_two_level_netlist_in_full``), writes a ``COND`` only where the
+       library has one, and reads an annotated slew back on both edges. The ``sta_sky130_sdf_*`` and
+       ``sta_ihp_sdf_*`` rows read the SDF with each library (no message, no arc left unannotated).
+       With the slews OpenSTA follows PARE's own path model, whose ramp runs early, so the worst path
+       moved from -10.2% to -12.7% on sky130A (note "OpenSTA beside ngspice", run STA22). Step 7a
+       changes the receiver's slew.
+   * - R37
+     - The written pin ``capacitance`` is the full-swing charge averaged over slews and side states
+       (3.321 fF and 3.372 fF at nor2_2 A), while the stage uses C1 (2.81 fF to 2.96 fF), and the
+       library holds no receiver model.
+     - minor
+     - ``receiver_capacitance1_*`` and ``receiver_capacitance2_*`` groups from PARE's own runs.
+     - Open. Step 7a, receivers in two parts in the written Liberty.
+   * - R38
+     - A slew outside the driver table (9.9 ps or 5.01 ns at sky130_026) stopped the net with an error,
+       so an ideal port transition failed the whole net.
+     - minor
+     - The driver tables' slew axis reaches down to 1 ps, and a slew past either end stays an error
+       naming the net.
+     - Closed for the tables. ``pare/characterise.py`` (``driver_slews``) runs every arc that drives
+       nets from 1 ps, no two slews below the Liberty grid more than 3.16 times apart, and
+       ``tests/test_drivers.py`` looks a table up at 1 ps and 9.9 ps and finds 0.999 ps and 5.001 ns
+       refused with the net named. An input port as an ideal ramp comes with ``pare design`` (step 7b).
+   * - R39
+     - Pins with several side states had internal power only under ``when``, with no group without it.
+     - minor
+     - A group without ``when`` holding the slowest state.
+     - Closed. ``pare/library.py`` (``slowest_energy``) writes a group without ``when`` beside each
+       state's, holding at each entry the energy of the state whose delay is largest there
+       (``tests/test_library.py``, in both orders of the states).
