@@ -402,7 +402,11 @@ The steps named below are those of the order of work in the PARE architecture.
      - minor
      - C1 and C2 are counted in the transition's own progress, over 0% to 50% and 50% to 80% of the
        swing from where it starts.
-     - Open. Step 7a, receivers in two parts.
+     - Closed. ``pare/drivers.py`` (``input_charges``) counts C1 and C2 in the input ramp's own progress
+       on both edges, and ``tests/test_drivers.py`` holds a linear capacitor to C1 = C2 = C on both
+       edges and puts a pulse of charge at 65% of a falling ramp in C2 and one at 35% in C1. At nor2_2
+       pin A falling (0.2 ns, 2 fF) the characterisation gives C1 2.897 fF and C2 2.484 fF, and the
+       window from 80% to 50% of the supply 2.747 fF, the review's three figures.
    * - R31
      - The plan's cell counts mixed the six cells of the specification with those characterised for
        ABC, and the sky130hd share came to 75.6%, not 73%.
@@ -432,14 +436,23 @@ The steps named below are those of the order of work in the PARE architecture.
        the 50% to 80% slope gave -7.1% to -2.2%.
      - serious
      - Receivers in two parts, and an equivalent slew chosen on the fit nets of each kit.
-     - Open. Step 7a.
+     - Closed for ihp-sg13g2, open for six sky130A receivers. The path reads the receiver's table at the
+       equivalent slew of the sink's C1/C2 waveform between its 50% and 90% crossings, the candidate
+       with the least worst ratio over both kits' fit nets (1.122 against 1.398 to 1.400 for 20% to 80%
+       and 50% to 80%, run PATH23 of the README), and ``tests/test_paths.py`` holds every candidate to a
+       ramp's own slew and to the closed form of an exponential. Every ihp-sg13g2 receiver came back into
+       the gate (0.716). On sky130A the rising inputs now run late by up to 11.5% and three falling ones
+       early by up to 11.9%, so six of 14 receiver arcs and edges stay left out with their errors.
    * - R35
      - The stage leaves out the receivers' charge past 50%. PARE's own charges give C2 at 1.40 to 1.45
        times C1 on every sky130A receiver, and at sky130_026 ld1:A rising the sink slew was 1,585 ps
        against 1,806 ps in ngspice (-12.2%), with no row on sink slews.
      - serious
      - C2 is placed past each sink's 50% crossing, and sink slews are printed against ngspice.
-     - Open. Step 7a.
+     - Closed. ``pare/stage.py`` loads each sink with C1 up to its delay threshold and with C2 past it,
+       joining the two responses there (``tests/test_stage.py``). The stage gates stay at 0.173 and
+       0.775, and the sink slews are printed against ngspice by arc and edge: within +7.2% on sky130A
+       and down to -17.3% on ihp-sg13g2 (run STAGE23 of the README).
    * - R36
      - An SDF ``COND`` from PARE's own ``sdf_cond`` annotated nothing with the kit's Liberty (Warning
        191, 32 of 40 cell arcs), hierarchical names were escaped whole (``u_sub\/u1/Y``, Warning 185,
@@ -465,7 +478,12 @@ The steps named below are those of the order of work in the PARE architecture.
        library holds no receiver model.
      - minor
      - ``receiver_capacitance1_*`` and ``receiver_capacitance2_*`` groups from PARE's own runs.
-     - Open. Step 7a, receivers in two parts in the written Liberty.
+     - Closed. ``pare/library.py`` writes a pin-level ``receiver_capacitance`` group of each input pin with
+       ``receiver_capacitance1_rise``, ``_fall`` and ``receiver_capacitance2_rise``, ``_fall`` over input
+       transition, besides ``capacitance``, and both cells configurations pass with OpenSTA and Yosys
+       reading the library. The ``drivers_receiver_parts`` row holds one C1 and one C2 to ngspice's own
+       integral of the pin current in a batch run (0.014% on sky130_fd_sc_hd__inv_1 A rising at
+       1.06 ns, where C2 is 1.50 times C1).
    * - R38
      - A slew outside the driver table (9.9 ps or 5.01 ns at sky130_026) stopped the net with an error,
        so an ideal port transition failed the whole net.

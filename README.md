@@ -365,6 +365,10 @@ committed libraries (run CHAR22 below). The `drivers` bench of each cells config
 output again at its `max_capacitance`, at the arc, edge and input slew that set it: nor2_2 gave
 4.9999 ns against 5 ns and nand2b_1 2.5048 ns against 2.5074 ns (row `drivers_max_capacitance_slew`,
 2% at most, in run SIGN22).
+The same bench runs one receiver pin in a deck of its own through a batch ngspice, rising at the grid
+slew nearest 1 ns, and holds C1 and C2 to ngspice's own integral of the pin current (row
+`drivers_receiver_parts`, 2% at most). The pin is inv_1 A on both kits, where C2 is 1.50 times C1 on
+sky130A and about twice C1 on ihp-sg13g2, so a swap of the two parts or a factor of two fails the row.
 
 ### Plain netlists against the kit's tables
 
@@ -428,10 +432,13 @@ takes fewer points. The times are of run TIME22.
 
 | Run | What was run |
 |---|---|
-| CHAR22 | `pare characterise --kit sky130A` and `--kit ihp-sg13g2` on 2026-12-21, two workers each, which wrote the committed libraries (152 s and 591 s, with other jobs on the host's other cores) |
+| CHAR22 | `pare characterise --kit sky130A` and `--kit ihp-sg13g2` on 2026-12-21, two workers each, with the kit's arc sets and the step limit (152 s and 591 s, with other jobs on the host's other cores) |
+| CHAR23 | the same two commands after the receivers in two parts, which wrote the committed libraries; every table of CHAR22 came out the same, and the libraries gained the receiver model |
 | SIGN22 | `signoff run` of `signoff/pare_cells_sky130.toml` and `signoff/pare_cells_ihp.toml` on those libraries, SIGNOFF PASS on both |
 | TIME22 | the characterisation of both kits by the code before the step limit and by the code after it, each pinned to two cores of an 8-core AMD EPYC host at the same time, with other jobs on the remaining cores |
 | STA22 | `python -m benches.sta sky130A` and `... ihp-sg13g2` on 2026-12-21 with the libraries of CHAR22 |
+| SIGN23 | `signoff run` of both cells configurations on the libraries of CHAR23 |
+| STAGE23, PATH23, STA23 | `python -m benches.stage`, `benches.path` and `benches.sta` of both kits on 2026-12-21 with the libraries and driver tables of CHAR23 |
 
 ## Reference runs
 
@@ -515,17 +522,21 @@ crossing, and the fault `ceff_total` fails that row.
 | Figure | sky130A | ihp-sg13g2 |
 |---|---|---|
 | sink delays judged (unseen nets, four slews, both edges) | 1,464 | 1,536 |
-| worst ratio to 5% or 2 ps, two-pole loads (the gate) | 0.172 (sky130_023 ld1:A1, -0.86%, -15.8 ps) | 0.844 (ihp_031 ld7:A, -4.22%, -8.3 ps) |
-| worst ratio through the full tree | 0.172 | 0.854 |
-| worst ratio at the driver pin (not gated) | 0.273 (-1.36%) | 1.446 (ihp_031, buf_8 rising, -7.23%) |
-| worst ratio on the fit nets | 0.259 | 0.272 |
-| stage model per run of a net, mean and most | 0.134 s, 2.72 s (sky130_102) | 0.111 s, 2.47 s (ihp_102) |
-| reference session per run of a net, mean | 0.256 s | 0.339 s |
+| worst ratio to 5% or 2 ps, two-pole loads (the gate) | 0.173 (sky130_023 ld1:A1, -0.86%, -16.0 ps) | 0.775 (ihp_031 ld7:A, -3.88%, -7.6 ps) |
+| worst ratio through the full tree | 0.173 | 0.785 |
+| worst ratio at the driver pin (not gated) | 0.277 (-1.38%) | 1.445 (ihp_031, buf_8 rising, -7.23%) |
+| worst ratio on the fit nets | 0.272 | 0.246 |
+| widest sink slew error against ngspice (not gated) | +7.24% (sky130_025 ld1:B, falling) | -17.27% (ihp_056 ld6:A, rising) |
+| furthest sink slew (not gated) | +110.2 ps (sky130_025 ld4:B, 2.88 ns) | -133.2 ps (ihp_058 ld4:A, 0.75 ns) |
+| stage model per run of a net, mean and most | 0.536 s, 13.1 s (sky130_102) | 0.643 s, 14.5 s (ihp_102) |
 
-The figures are those of `python -m benches.stage` on 2026-12-21 with the committed libraries and
-cases and the reference runs of the same day, on two pinned cores of this host (43 s and 37 s). Every
-net driven by sg13g2_buf_8 comes out early, and the worst is at the fastest input slew, where the pin
-itself is 7.2% early. On the hand load Ceff1 is 0.287 of the line against ngspice's 0.289 (0.52%).
+The figures are those of `python -m benches.stage` on 2026-12-21 (run STAGE23) with the libraries
+of run CHAR23 and the cases and reference runs of the same day, on two pinned cores of this host
+while other jobs ran on its other cores (180 s and 212 s). The stage model's time doubled against
+the stage with C1 alone, most of it in the two step responses of the large fit nets. Every net driven
+by sg13g2_buf_8 comes out early, and the worst is at the fastest input slew, where the pin itself is
+7.2% early. The sink slews are printed per arc and edge, and on ihp-sg13g2 they stay fast even with
+C2 at about twice C1. On the hand load Ceff1 is 0.287 of the line against ngspice's 0.289 (0.52%).
 With a 100 ps input in place of 300 ps the same line gives 0.214 against 0.175, because the pin
 crosses 50% while the line is charged to a depth that the pi model, matched to three admittance
 moments, can't hold. That figure is printed as `fast_ceff_pct` and not bounded.
@@ -563,17 +574,26 @@ own sink waveform, which parts the sink waveform's error from the equivalent sle
 
 | Path | With the equivalent slew | With the sink's waveform | Reference |
 |---|---|---|---|
-PATH_ROWS
+| sky130_026 ld1:A into clkbuf_4, falling, 0.01 ns input | 936.3 ps | 973.3 ps | 1062.1 ps |
+| sky130_046 ld2:B into nor2_2 B, rising, 0.01 ns input | 1865.4 ps | 1780.8 ps | 1673.2 ps |
+| sky130_046 ld4:B into nor2_2 B, rising, 0.01 ns input | 1865.4 ps | 1780.9 ps | 1673.2 ps |
+| ihp_043 ld3:A into inv_1, rising, 0.0186 ns input | 242.0 ps | 229.8 ps | 225.8 ps |
+| ihp_043 ld6:A into inv_1, rising, 0.0186 ns input | 242.6 ps | 230.3 ps | 226.6 ps |
+| ihp_049 ld7:A_N into nand2b_1 A_N, rising, 0.0186 ns input | 435.3 ps | 410.8 ps | 408.2 ps |
 
 Receiver arcs and input edges that miss are left out of the gate and listed, each with its measured
 error, in `lib/path_left_out.csv` and in `signoff/pending`. A row fails when one of them comes back
 within the bound. A hand check holds one path of the eight-receiver 10 um net to the driver pin's
-delay plus the receiver's table delay at the pin's own equivalent slew (HAND_FIGURES, the wire
-delays).
+delay plus the receiver's table delay at the pin's own equivalent slew (0.19 ps apart on sky130A,
+0.89 ps on ihp-sg13g2, the wire delays).
 
 | Figure | sky130A | ihp-sg13g2 |
 |---|---|---|
-GATE_ROWS
+| paths of unseen nets, judged | 1,464, 884 | 1,536, 1,536 |
+| receiver arcs and edges left out | 6 of 14 | 0 of 18 |
+| worst ratio to 10%, judged (the gate) | 0.931 (sky130_026 ld5:B1 into o21ai_1 B1, +9.31%) | 0.716 (ihp_043 ld3:A into inv_1 A, +7.16%) |
+| worst ratio over every unseen path | 1.185 (clkbuf_4 A falling, -11.85%) | 0.716 |
+| worst ratio on the fit nets | 1.122 | 0.734 |
 
 The figures are those of `python -m benches.path` on 2026-12-21 (run PATH23) with the libraries of
 run CHAR23, the cases and left-out list as committed and the reference runs of the same day. Before
@@ -591,8 +611,9 @@ nothing. An `IOPATH` carries a `COND` only where the library that times the desi
 on the arc's timing group whose `when` holds at the side state, so the same file annotates with
 PARE's library and with the kit's, whose arc sets are the same. Names are escaped within each level of
 the hierarchy and the divider between levels is kept (`u_sub/u1/Y`). The timescale is 1 ps. SDF
-carries no slews, so the stage's slew at every load pin is written beside it as OpenSTA Tcl
-(`set_assigned_transition`, rise and fall), which OpenSTA then reads each receiver's table at.
+carries no slews, so the slew at which PARE's path model reads each receiver (the equivalent slew of
+the stage's waveform at that load pin, Paths below) is written beside it as OpenSTA Tcl
+(`set_assigned_transition`, rise and fall), and OpenSTA reads each receiver's table there.
 
 The `sta_sky130` and `sta_ihp` benches time the 40 unseen nets of each kit in OpenSTA with every form
 that PARE writes and with both libraries, against the reference runs, and hold what OpenSTA makes of
