@@ -461,7 +461,7 @@ The steps named below are those of the order of work in the PARE architecture.
      - serious
      - ``COND`` only where the timing library has an ``sdf_cond``, the divider kept, and the sink slews
        written beside the SDF.
-     - Closed for the SDF, open for the early paths. ``pare/sdf.py`` takes each ``COND`` from the
+     - Closed. ``pare/sdf.py`` takes each ``COND`` from the
        ``sdf_cond`` of the library's timing group whose ``when`` holds at the side state, escapes
        within each level of a name and keeps the divider, and writes the sink slews as OpenSTA Tcl
        (``set_assigned_transition``, the command that OpenSTA 3.1.0 has).
@@ -469,9 +469,11 @@ The steps named below are those of the order of work in the PARE architecture.
        (``test_opensta_annotates_a_two_level_netlist_in_full``), writes a ``COND`` only where the
        library has one, and reads an annotated slew back on both edges. The ``sta_sky130_sdf_*`` and
        ``sta_ihp_sdf_*`` rows read the SDF with each library (no message, no arc left unannotated).
-       With the slews OpenSTA follows PARE's own path model, whose ramp runs early, so the worst path
-       moved from -10.2% to -12.7% on sky130A (note "OpenSTA beside ngspice", run STA22). Step 7a
-       changes the receiver's slew.
+       The slews written are those at which PARE's path model reads each receiver, the equivalent slew
+       of step 7a, so with PARE's Liberty OpenSTA follows that model within 0.34% on sky130A and 2.8% on
+       ihp-sg13g2, and the worst path moved from -9.63% to +6.44% on ihp-sg13g2 and from -10.2% to
+       -11.9% on sky130A, at a receiver that the path gate leaves out (note "OpenSTA beside ngspice",
+       run STA23).
    * - R37
      - The written pin ``capacitance`` is the full-swing charge averaged over slews and side states
        (3.321 fF and 3.372 fF at nor2_2 A), while the stage uses C1 (2.81 fF to 2.96 fF), and the

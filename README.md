@@ -361,8 +361,9 @@ at its first load is an error naming the cell, arc, edge and slew.
 | sg13g2_nand2_1 Y | 274.6 fF | A to Y (B=1), fall output, input slew 2.5074 ns |
 
 The table is what `pare characterise` of both kits printed on 2026-12-21 when it wrote the
-committed libraries (run CHAR22 below). The `drivers` bench of each cells configuration runs one
-output again at its `max_capacitance`, at the arc, edge and input slew that set it: nor2_2 gave
+committed libraries (runs CHAR22 and CHAR23 below, which printed the same). The `drivers` bench of
+each cells configuration runs one output again at its `max_capacitance`, at the arc, edge and input
+slew that set it: nor2_2 gave
 4.9999 ns against 5 ns and nand2b_1 2.5048 ns against 2.5074 ns (row `drivers_max_capacitance_slew`,
 2% at most, in run SIGN22).
 The same bench runs one receiver pin in a deck of its own through a batch ngspice, rising at the grid
@@ -436,7 +437,6 @@ takes fewer points. The times are of run TIME22.
 | CHAR23 | the same two commands after the receivers in two parts, which wrote the committed libraries; every table of CHAR22 came out the same, and the libraries gained the receiver model |
 | SIGN22 | `signoff run` of `signoff/pare_cells_sky130.toml` and `signoff/pare_cells_ihp.toml` on those libraries, SIGNOFF PASS on both |
 | TIME22 | the characterisation of both kits by the code before the step limit and by the code after it, each pinned to two cores of an 8-core AMD EPYC host at the same time, with other jobs on the remaining cores |
-| STA22 | `python -m benches.sta sky130A` and `... ihp-sg13g2` on 2026-12-21 with the libraries of CHAR22 |
 | SIGN23 | `signoff run` of both cells configurations on the libraries of CHAR23 |
 | STAGE23, PATH23, STA23 | `python -m benches.stage`, `benches.path` and `benches.sta` of both kits on 2026-12-21 with the libraries and driver tables of CHAR23 |
 
@@ -625,10 +625,10 @@ PARE's files:
 | `IOPATH` and `INTERCONNECT` arcs written and not counted by `report_annotated_delay` (0) | 0 of 40 and 183 | 0 of 40 and 192 |
 | OpenSTA messages reading PARE's SDF with the kit's Liberty, and with PARE's (0) | 0 and 0 | 0 and 0 |
 | arcs of that SDF not annotated, with the kit's Liberty and with PARE's (0) | 0 and 0 | 0 and 0 |
-| `report_dcalc` of an inverting driver against the written values, both edges (0.01%) | 7.4e-4% | 3.0e-5% |
-| one `INTERCONNECT` read in the file's timescale against its stage figure (1%) | 0.041% | 6.5e-5% |
+| `report_dcalc` of an inverting driver against the written values, both edges (0.01%) | 6.3e-5% | 4.2e-5% |
+| one `INTERCONNECT` read in the file's timescale against its stage figure (1%) | 0.017% | 5.0e-5% |
 
-The figures are those of `python -m benches.sta` on 2026-12-21 (run STA22). The tables of OpenSTA's errors
+The figures are those of `python -m benches.sta` on 2026-12-21 (run STA23). The tables of OpenSTA's errors
 against ngspice, by library and form, with histograms, are in the note OpenSTA beside ngspice under
 `doc/`. With PARE's Liberty the median path error is about 2.5% on sky130A and 2% on ihp-sg13g2
 from the Tcl annotation, the `*D_NET` or the detailed net, and with the kit's Liberty about 22% on
