@@ -6,8 +6,9 @@ import pytest
 from conftest import make_tree
 from pare.drivers import LEVELS, Arc, CharacteriseError, EdgeTable, PinCharge, Setup
 from pare.reduce import LoadModel, PiModel
-from pare.stage import (StageError, effective_capacitances, joined, joined_figures, one_pole, pin_driven,
-                        run_stage, through_load)
+import pare.stage
+from pare.stage import (StageError, crossings_of, effective_capacitances, joined, joined_figures, one_pole,
+                        pin_driven, run_stage, through_load)
 from pare.step import dense_response
 
 SETUP = Setup("sky130A", "header.spice", "cells.spice", (), {}, 1.28, 0.2, 0.8, 1.0, 0.5)
@@ -174,3 +175,25 @@ def test_a_receiver_without_its_second_part_names_the_net_and_sink():
     charge = PinCharge(Arc("rcv", "A", "Y"), "rise", np.array([10e-12, 1e-9]), np.full(2, 1e-15), np.zeros(2))
     with pytest.raises(StageError, match="net t, sink t:2: rcv A to Y pin A has no charge past the delay threshold"):
         run_stage(tree, TABLE, {"t:2": charge}, 100e-12, SETUP)
+
+
+# CROSSING SEARCH
+
+def test_crossings_of_an_exponential_in_closed_form():
+    tau = 1e-10
+    response = lambda t: -np.expm1(-np.asarray(t) / tau)
+    levels = (0.2, 0.5, 0.6, 0.8, 0.9)
+    found = crossings_of(response, 20 * tau, levels, "net n")
+    assert found == pytest.approx([-tau * math.log(1 - level) for level in levels], rel=1e-10)
+    # a level reached at the first sample is that sample's time
+    assert crossings_of(lambda t: 0.5 + 0.5 * response(t), 20 * tau, (0.5, 0.9), "net n")[0] == 0.0
+
+
+def test_a_level_never_reached_or_a_search_past_its_steps_is_an_error(monkeypatch):
+    tau = 1e-10
+    response = lambda t: 0.85 * -np.expm1(-np.asarray(t) / tau)
+    with pytest.raises(StageError, match="net n does not reach 0.9 of the swing"):
+        crossings_of(response, 20 * tau, (0.5, 0.9), "net n")
+    monkeypatch.setattr(pare.stage, "CROSSING_STEPS", 1)
+    with pytest.raises(StageError, match="net n: a crossing has not settled in 1 steps"):
+        crossings_of(response, 20 * tau, (0.5,), "net n")
