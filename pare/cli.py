@@ -205,6 +205,32 @@ def reference_command(args):
     return 0
 
 
+def design_command(args):
+    from pare.design import DesignError, Options, report_lines, run_design
+    from pare.sdf import SdfError, write_sdf, write_slews
+
+    options = Options(args.coupling_factor, args.slew * 1e-9 if args.slew is not None else None,
+                      args.port_slew * 1e-9, args.port_load * 1e-15 if args.port_load is not None else None,
+                      args.sdc, args.net, args.workers, args.build)
+    tables = args.tables or None
+    try:
+        report, spef = run_design(args.spef, args.netlist, args.liberty, args.kit_liberty, tables, options,
+                                  Path(args.build) / "design")
+        for line in report_lines(report, options):
+            print(line)
+        if args.sdf:
+            write_sdf(spef.design, report.sdf, args.sdf)
+            slews = str(Path(args.sdf).with_suffix(".tcl"))
+            write_slews(report.sdf, slews)
+            iopaths = sum(1 for driver in report.sdf if driver.pin)
+            interconnects = sum(len(driver.interconnect) for driver in report.sdf)
+            print(f"SDF {args.sdf}: {iopaths} IOPATH and {interconnects} INTERCONNECT, sink slews in {slews}")
+    except (DesignError, SdfError) as error:
+        print(f"pare design: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pare")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -262,6 +288,26 @@ def main(argv=None):
     reference.add_argument("--folder", default="build", help="kits/ and references/ go here")
     reference.add_argument("--workers", type=int, default=2)
     reference.set_defaults(handler=reference_command)
+
+    design = commands.add_parser("design", help="every net of a flow's design: joined, folded, staged at "
+                                                "OpenSTA's slews, a line each, and its SDF")
+    design.add_argument("spef", help="the flow's final SPEF")
+    design.add_argument("netlist", help="the flow's final Verilog netlist")
+    design.add_argument("--liberty", required=True, help="PARE's Liberty of the kit")
+    design.add_argument("--kit-liberty", required=True, help="the kit's Liberty of the same corner, for the other "
+                                                               "cells")
+    design.add_argument("--tables", help="driver tables, default build/drivers/KIT.pickle")
+    design.add_argument("--coupling-factor", type=float, help="switching factor of every coupling capacitor, "
+                                                              "0 to 2, folded to ground at its own node")
+    design.add_argument("--slew", type=float, help="ns at every driver input, instead of OpenSTA's slews")
+    design.add_argument("--port-slew", type=float, default=0.0, help="ns, the ideal ramp at every input port")
+    design.add_argument("--port-load", type=float, help="fF at every output port, as OpenSTA's set_load")
+    design.add_argument("--sdc", help="the flow's SDC, read by OpenSTA after the parasitics")
+    design.add_argument("--sdf", help="SDF to write, with the sink slews beside it as OpenSTA Tcl (FILE.tcl)")
+    design.add_argument("--net", help="only this net")
+    design.add_argument("--workers", type=int, default=2)
+    design.add_argument("--build", default="build", help="OpenSTA's run folder and the receivers' cache go here")
+    design.set_defaults(handler=design_command)
 
     args = parser.parse_args(argv)
     try:

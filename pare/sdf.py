@@ -8,6 +8,7 @@ EDGES = ("rise", "fall")
 TIMESCALE = 1e-12         # s, written as 1ps
 DIVIDER = "/"
 SPECIAL = re.compile(r"([^A-Za-z0-9_])")
+BUS_BIT = re.compile(r"(?<!\\)\[\d+\]$")
 TCL_UNITS = "set_cmd_units -time ps"
 
 
@@ -17,7 +18,8 @@ class SdfError(ValueError):
 
 @dataclass
 class DriverDelays:
-    """One driver cell of a design and the delays that PARE's stage gives it and its net."""
+    """One driver cell of a design and the delays that PARE's stage gives it and its net, or an input port
+    (no instance, cell or pin, the port as output) and the delays of its net."""
     instance: str
     cell: str
     pin: str              # the arc's input pin
@@ -66,8 +68,13 @@ def levels(path, what="name"):
 
 
 def sdf_path(path, what="name"):
-    """An SDF path of an instance or pin: each level escaped and the divider between levels kept."""
-    return DIVIDER.join(identifier(level) for level in levels(path, what))
+    """An SDF path of an instance or pin: each level escaped and the divider between levels kept. A name
+    of one level is a port, whose bit of a bus ([3] not escaped, as SPEF writes it) stays a bus bit."""
+    found = levels(path, what)
+    bit = BUS_BIT.search(path)
+    if len(found) == 1 and bit:
+        return identifier("".join(levels(path[:bit.start()], what))) + bit.group(0)
+    return DIVIDER.join(identifier(level) for level in found)
 
 
 def sta_pin(path, what="pin"):
@@ -123,6 +130,14 @@ def pair(delays, what):
     return " ".join(triple(delays[edge]) for edge in EDGES)
 
 
+def is_port(driver):
+    return not (driver.instance or driver.cell or driver.pin)
+
+
+def source_name(driver):
+    return driver.output if is_port(driver) else f"{driver.instance}/{driver.output}"
+
+
 def format_sdf(design, drivers, program="PARE"):
     """SDF of the drivers: an IOPATH of each driver arc and an INTERCONNECT from each driver pin to each
     of its loads, rise first and fall second as the transition at the arc's output or at the load."""
@@ -130,13 +145,15 @@ def format_sdf(design, drivers, program="PARE"):
              f' (PROGRAM "{program}")', ' (VERSION "1")', f" (DIVIDER {DIVIDER})", " (TIMESCALE 1ps)",
              " (CELL", f'  (CELLTYPE "{design}")', "  (INSTANCE)", "  (DELAY", "   (ABSOLUTE"]
     for driver in drivers:
-        source = sdf_path(f"{driver.instance}/{driver.output}", "driver pin")
+        source = sdf_path(source_name(driver), "driver pin")
         for load, delays in driver.interconnect.items():
-            what = f"interconnect {driver.instance}/{driver.output} to {load}"
+            what = f"interconnect {source_name(driver)} to {load}"
             lines.append(f"    (INTERCONNECT {source} {sdf_path(load, f'load of {driver.instance}')} "
                          f"{pair(delays, what)})")
     lines += ["   )", "  )", " )"]
     for driver in drivers:
+        if is_port(driver):
+            continue
         instance = sdf_path(driver.instance, f"instance of cell {driver.cell}")
         path = f"(IOPATH {identifier(driver.pin)} {identifier(driver.output)} " \
                f"{pair(driver.iopath, f'iopath of {driver.instance}')})"
@@ -158,7 +175,7 @@ def format_slews(drivers):
     """OpenSTA Tcl that sets the stage's sink slew at every load of the drivers, rise and fall."""
     lines = [TCL_UNITS, "# Command units stay at ps after this file is sourced."]
     for driver in drivers:
-        source = f"{driver.instance}/{driver.output}"
+        source = source_name(driver)
         strays = [load for load in driver.slews if load not in driver.interconnect]
         if strays:
             raise SdfError(f"{source} has slews for {', '.join(strays)}, which are none of its loads")

@@ -14,6 +14,7 @@ UPPER = 0.9               # Ceff2 matches the charge from 50% to 90% of the swin
 LAST = 0.98               # share of the swing past which the pin waveform is an exponential
 PIN_RESISTANCE = 1e-9     # ohm, the driver pin's link to the ideal source when the pin waveform drives the tree
 SAMPLES = 256             # points on which a response is searched for its crossings
+LOAD_SAMPLES = 64         # points on which the loads' models are searched, each a sum of rising exponentials
 CROSSING_TOL = 1e-16      # s, each crossing is refined to this
 CROSSING_STEPS = 100
 EQUIVALENT_LEVELS = (0.6, 0.9)   # sink levels that the paths' equivalent slews read beside the thresholds
@@ -88,23 +89,39 @@ def crossings_of(response, end, levels, where, sampled=None):
     the Illinois method, every level of the response at once."""
     times = np.linspace(0.0, end, SAMPLES)
     sampled = response(times) if sampled is None else np.asarray(sampled, dtype=float)
+    found = row_crossings(lambda guess, rows: response(guess), times, sampled[None, :], levels,
+                          lambda row: where)
+    return list(found[0])
+
+
+def row_crossings(response, times, sampled, levels, where):
+    """First time each level is reached by each row of rising responses sampled on a shared grid, refined
+    by the Illinois method for every row and level at once.
+
+    response(guess, rows) gives row rows[i] at time guess[i], and where(row) names a row in an error.
+    Returns an array of (rows, levels).
+    """
     levels = np.asarray(levels, dtype=float)
-    above = sampled[None, :] >= levels[:, None]
+    count = sampled.shape[0]
+    rows, targets = np.repeat(np.arange(count), levels.size), np.tile(levels, count)
+    above = sampled[rows] >= targets[:, None]
     missing = np.flatnonzero(~above.any(axis=1))
     if missing.size:
-        raise StageError(f"{where} does not reach {levels[missing[0]]:.3g} of the swing by {end * 1e9:.4g} ns")
+        raise StageError(f"{where(rows[missing[0]])} does not reach {targets[missing[0]]:.3g} of the swing by "
+                         f"{times[-1] * 1e9:.4g} ns")
     first = above.argmax(axis=1)
     found = times[first].copy()
     todo = np.flatnonzero(first > 0)
     low, high = times[first[todo] - 1], times[first[todo]]
-    f_low, f_high = sampled[first[todo] - 1] - levels[todo], sampled[first[todo]] - levels[todo]
+    f_low = sampled[rows[todo], first[todo] - 1] - targets[todo]
+    f_high = sampled[rows[todo], first[todo]] - targets[todo]
     last_side = np.zeros(todo.size, dtype=int)
     previous = high.copy()
     for _ in range(CROSSING_STEPS):
         if todo.size == 0:
-            return list(found)
+            return found.reshape(count, levels.size)
         guess = np.clip(high - f_high * (high - low) / (f_high - f_low), low, high)
-        value = response(guess) - levels[todo]
+        value = response(guess, rows[todo]) - targets[todo]
         below = value < 0.0
 
         # Illinois: the end that stays twice running has its value halved
@@ -120,7 +137,54 @@ def crossings_of(response, end, levels, where, sampled=None):
         keep = ~settled
         todo, low, high, f_low, f_high = todo[keep], low[keep], high[keep], f_low[keep], f_high[keep]
         last_side, previous = last_side[keep], guess[keep]
-    raise StageError(f"{where}: a crossing has not settled in {CROSSING_STEPS} steps")
+    raise StageError(f"{where(rows[todo[0]])}: a crossing has not settled in {CROSSING_STEPS} steps")
+
+
+class LoadResponses:
+    """The pin waveform through every load's model at once: a pin passes it, and a load of poles p with
+    residues r gives the ramp response sum r / p ((exp(p t) - 1) / p - t) past each corner."""
+
+    def __init__(self, loads, corners, values):
+        self.corners = np.asarray(corners, dtype=float)
+        self.slopes = ramp_slopes(corners, values)
+        width = max([len(load.poles) for load in loads if load.kind != "pin"], default=1)
+        self.poles = np.full((len(loads), width), -1.0)     # a pole with no residue adds nothing
+        self.weights = np.zeros((len(loads), width))         # residue over pole
+        self.direct = np.array([1.0 if load.kind == "pin" else 0.0 for load in loads])
+        for i, load in enumerate(loads):
+            if load.kind != "pin":
+                poles = np.asarray(load.poles, dtype=float)
+                self.poles[i, :poles.size] = poles
+                self.weights[i, :poles.size] = np.asarray(load.residues, dtype=float) / poles
+
+    def ramps(self, after, poles, weights, direct):
+        terms = weights * (np.expm1(after[..., None] * poles) / poles - after[..., None])
+        return direct * after + terms.sum(axis=-1)
+
+    def sampled(self, times):
+        """Every load at every time, as (loads, times)."""
+        after = np.maximum(np.asarray(times, dtype=float)[:, None] - self.corners[None, :], 0.0)
+        ramps = self.ramps(after[None], self.poles[:, None, None, :], self.weights[:, None, None, :],
+                           self.direct[:, None, None])
+        return ramps @ self.slopes
+
+    def __call__(self, times, rows):
+        """Load rows[i] at times[i]."""
+        after = np.maximum(np.asarray(times, dtype=float)[:, None] - self.corners[None, :], 0.0)
+        ramps = self.ramps(after, self.poles[rows][:, None, :], self.weights[rows][:, None, :],
+                           self.direct[rows][:, None])
+        return ramps @ self.slopes
+
+
+def load_level_times(loads, corners, values, start, end, levels, where):
+    """Time at which the pin waveform through each load first reaches each level, {load name: {level: s}}."""
+    responses = LoadResponses(loads, corners, values)
+    times = np.linspace(0.0, end - start, LOAD_SAMPLES)
+    found = row_crossings(lambda guess, rows: responses(guess + start, rows), times,
+                          responses.sampled(times + start), levels,
+                          lambda row: f"{where}, sink {loads[row].name}")
+    return {load.name: {level: start + time for level, time in zip(levels, row)}
+            for load, row in zip(loads, found)}
 
 
 def sink_levels(setup):
@@ -256,14 +320,9 @@ def run_stage(tree, table, charges, slew, setup, exact=True):
         # every sink reaches 90% well within ten times its Elmore delay past the pin's 98%
         end = float(np.interp(LAST, values, corners)) + 10.0 * max(load.elmore for load in upper.loads)
         start = corners[0]
-        upper_loads = {load.name: load for load in upper.loads}
-        figures = {}
-        for load in lower.loads:
-            what = f"{where}, sink {load.name}"
-            figures[load.name] = joined_figures(
-                level_times(lambda t, load=load: through_load(load, corners, values, t), start, end, below, what),
-                level_times(lambda t, load=upper_loads[load.name]: through_load(load, corners, values, t), start,
-                            end, above, what), setup)
+        lower_times = load_level_times(lower.loads, corners, values, start, end, below, where)
+        upper_times = load_level_times(upper.loads, corners, values, start, end, above, where)
+        figures = {name: joined_figures(lower_times[name], upper_times[name], setup) for name in lower_times}
         slews = {sink: figures[sink].slew for sink in sinks}
         if settled:
             break

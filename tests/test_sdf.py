@@ -317,3 +317,21 @@ def test_opensta_reads_back_the_sink_slews_on_both_edges(tmp_path):
         written = [expected[pin]["rise"]] * 2 + [expected[pin]["fall"]] * 2
         # OpenSTA keeps a slew in single precision
         assert [float(value) * 1e-9 for value in values] == pytest.approx(written, rel=1e-6), pin
+
+
+def test_an_input_port_drives_its_loads_with_no_cell():
+    port = nor2(instance="", cell="", pin="", output="req_val", iopath={})
+    text = format_sdf("top", [port])
+    assert "(INTERCONNECT req_val n1_ld1/A (0.4000:0.4000:0.4000) (0.3000:0.3000:0.3000))" in text
+    assert "CELLTYPE \"sky130" not in text and "IOPATH" not in text
+    assert "set_assigned_transition -rise 120.0000 n1_ld1/A" in format_slews([port])
+
+
+@pytest.mark.parametrize("name, written", [
+    ("req_msg[9]", "req_msg[9]"),            # a bit of a bus port
+    ("req_msg\\[9\\]", "req_msg\\[9\\]"),    # a port named with brackets
+    ("a\\.b[31]", "a\\.b[31]"),
+    ("x[3]/A", "x\\[3\\]/A"),                # an instance is never a bus bit
+])
+def test_a_port_keeps_its_bus_bit(name, written):
+    assert sdf_path(name) == written

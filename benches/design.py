@@ -1,0 +1,164 @@
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from pare.characterise import library_name
+from pare.design import COUPLING_REFUSED, DesignError, Options, report_lines, run_design
+from pare.liberty import LibertyError, kit_liberty
+from pare.sdf import SdfError, write_sdf, write_slews
+from pare.spef import SpefError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = ROOT / "tests" / "fixtures" / "flow"
+PLATFORMS = {"sky130A": "sky130hd", "ihp-sg13g2": "ihp-sg13g2"}
+COUPLING_FACTOR = 1.0
+PORT_SLEW = 0.1e-9       # s, the ideal ramp at every input port, as OpenSTA's set_input_transition
+PORT_LOAD = 5e-15        # F at every output port, as OpenSTA's set_load
+REPEATS = 3
+MESSAGE = re.compile(r"^(Warning|Error)\b.*", re.MULTILINE)
+ANNOTATED = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)"
+                       r"\s+(\d+)\s+(\d+)\s+(\d+)$", re.MULTILINE)
+TIMED = re.compile(r"^TIMED_S (\S+)$", re.MULTILINE)
+
+READBACK = """read_liberty {{{pare}}}
+read_liberty {{{kit}}}
+read_verilog {{{netlist}}}
+link_design {top}
+read_spef {{{spef}}}
+read_sdc {{{sdc}}}
+read_sdf {{{sdf}}}
+source {{{slews}}}
+report_annotated_delay
+"""
+
+TIMING = """set start [clock microseconds]
+read_liberty {{{pare}}}
+read_liberty {{{kit}}}
+read_verilog {{{netlist}}}
+link_design {top}
+read_spef {{{spef}}}
+read_sdc {{{sdc}}}
+report_checks -digits 3
+puts "TIMED_S [expr {{([clock microseconds] - $start) * 1e-6}}]"
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def fixture(kit):
+    folder = FIXTURES / f"gcd_{PLATFORMS[kit]}"
+    return folder / "6_final.spef", folder / "6_final.v", folder / "6_final.sdc"
+
+
+def opensta(script, folder, name):
+    path = Path(folder) / name
+    path.write_text(script)
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "-threads", "1", path.name], cwd=folder,
+                         capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    if run.returncode != 0:
+        raise BenchError(f"{name}: sta exited with status {run.returncode}:\n{output[-2000:]}")
+    return output
+
+
+def annotated(output):
+    """Written-and-annotated counts of OpenSTA's report_annotated_delay, by kind of arc."""
+    found = {kind: (int(total), int(done)) for kind, total, done, _ in ANNOTATED.findall(output)}
+    if len(found) != 4:
+        raise BenchError(f"report_annotated_delay gave {len(found)} of its 4 rows")
+    return found
+
+
+def timed(output):
+    found = TIMED.findall(output)
+    if len(found) != 1:
+        raise BenchError(f"the OpenSTA log holds {len(found)} TIMED_S lines, not one")
+    seconds = float(found[0])
+    if not seconds > 0.0:
+        raise BenchError(f"TIMED_S {found[0]} is not a positive time")
+    return seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.design")
+    parser.add_argument("kit", choices=sorted(PLATFORMS))
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--repeats", type=int, default=REPEATS)
+    args = parser.parse_args(argv)
+
+    spef, netlist, sdc = fixture(args.kit)
+    pare = ROOT / "lib" / f"{library_name(args.kit)}.lib"
+    kit = kit_liberty(args.kit)[0].path
+    folder = Path(args.build) / "runs" / "design" / args.kit
+    folder.mkdir(parents=True, exist_ok=True)
+    options = Options(COUPLING_FACTOR, None, PORT_SLEW, PORT_LOAD, str(sdc), None, 2, args.build)
+
+    # first use measures the receivers, then the design is timed with them cached
+    started = time.perf_counter()
+    run_design(spef, netlist, pare, kit, None, options, folder / "first")
+    first = time.perf_counter() - started
+    best = None
+    for _ in range(args.repeats):
+        started = time.perf_counter()
+        report, parsed = run_design(spef, netlist, pare, kit, None, options, folder / "pare")
+        seconds = time.perf_counter() - started
+        best = seconds if best is None else min(best, seconds)
+    for line in report_lines(report, options)[-6:]:
+        print(f"# {line}")
+
+    # OpenSTA times the same design
+    values = dict(pare=pare.resolve(), kit=kit, netlist=netlist.resolve(), top=parsed.design, spef=spef.resolve(),
+                  sdc=sdc.resolve())
+    sta = min(timed(opensta(TIMING.format(**values), folder, "timing.tcl")) for _ in range(args.repeats))
+
+    # the SDF read back
+    sdf = folder / "design.sdf"
+    write_sdf(parsed.design, report.sdf, sdf)
+    write_slews(report.sdf, folder / "design_slews.tcl")
+    output = opensta(READBACK.format(**values | dict(spef=(folder / "pare" / "design.spef").resolve(),
+                                                     sdf=sdf.resolve(),
+                                                     slews=(folder / "design_slews.tcl").resolve())),
+                     folder, "readback.tcl")
+    counts = annotated(output)
+    iopaths = sum(1 for driver in report.sdf if driver.pin)
+    interconnects = sum(len(driver.interconnect) for driver in report.sdf)
+    annotated_interconnects = sum(counts[kind][1] for kind in counts if kind != "cell arcs")
+
+    staged = sum(1 for line in report.lines if line.staged)
+    reasons = report.counts()
+    unlinked = sum(1 for library in report.linked.values() if library != report.library)
+    print(f"# gcd on {PLATFORMS[args.kit]}, coupling factor {COUPLING_FACTOR:g}, port slew {PORT_SLEW * 1e12:g} ps, "
+          f"port load {PORT_LOAD * 1e15:g} fF; first run with the receivers measured {first:.1f} s")
+    print(f"design_nets = {len(report.lines)}")
+    print(f"design_staged = {staged}")
+    for reason, count in sorted(reasons.items()):
+        print(f"design_left_{reason.replace(' ', '_')} = {count}")
+    print(f"design_coupling_refused = {reasons.get(COUPLING_REFUSED, 0)}")
+    print(f"design_sta_warnings = {len(report.warnings)}")
+    print(f"design_linked = {len(report.linked) - unlinked}")
+    print(f"design_unlinked = {unlinked}")
+    print(f"design_sdf_warnings = {len(MESSAGE.findall(output))}")
+    print(f"design_sdf_iopath = {iopaths}")
+    print(f"design_sdf_iopath_missing = {iopaths - counts['cell arcs'][1]}")
+    print(f"design_sdf_interconnect = {interconnects}")
+    print(f"design_sdf_interconnect_missing = {interconnects - annotated_interconnects}")
+    print(f"design_receiver_kinds = {len(report.receivers)}")
+    for part, value in report.seconds.items():
+        print(f"design_{part}_s = {value:.4g}")
+    print(f"design_pare_s = {best:.4g}")
+    print(f"design_opensta_s = {sta:.4g}")
+    print(f"design_vs_opensta = {best / sta:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, DesignError, SdfError, SpefError, LibertyError, OSError) as error:
+        print(f"design: {error}", file=sys.stderr)
+        sys.exit(1)
