@@ -207,6 +207,8 @@ def reference_command(args):
 
 def design_command(args):
     from pare.design import DesignError, Options, report_lines, run_design
+    from pare.liberty import LibertyError
+    from pare.netlist import NetlistError
     from pare.sdf import SdfError, write_sdf, write_slews
 
     options = Options(args.coupling_factor, args.slew * 1e-9 if args.slew is not None else None,
@@ -225,7 +227,7 @@ def design_command(args):
             iopaths = sum(1 for driver in report.sdf if driver.pin)
             interconnects = sum(len(driver.interconnect) for driver in report.sdf)
             print(f"SDF {args.sdf}: {iopaths} IOPATH and {interconnects} INTERCONNECT, sink slews in {slews}")
-    except (DesignError, SdfError) as error:
+    except (DesignError, SdfError, NetlistError, LibertyError) as error:
         print(f"pare design: {error}", file=sys.stderr)
         return 1
     return 0

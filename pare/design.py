@@ -40,6 +40,7 @@ class DesignError(ValueError):
     pass
 
 
+
 # COUPLING
 
 def fold_coupling(net, factor):
@@ -229,6 +230,23 @@ def sta_slews(output, pins, instances, what):
     if missing:
         raise DesignError(f"{what}: OpenSTA gave no library of {', '.join(missing[:3])}")
     return slews, linked
+
+
+def opensta_slews(pare_liberty, kit_liberty, netlist_path, spef, pins, instances, options, folder):
+    """OpenSTA's max slews at the pins, the library of each instance and the session's warnings, with
+    PARE's Liberty read first and the kit's after, the parasitics folded at the coupling factor."""
+    folder = Path(folder)
+    parasitics = folder / "design.spef"
+    write_spef(folded_spef(spef, options.coupling_factor) if options.coupling_factor is not None else spef,
+               parasitics)
+    sdc = f"read_sdc {{{Path(options.sdc).resolve()}}}\n" if options.sdc else ""
+    script = STA_SCRIPT.format(pare=Path(pare_liberty).resolve(), kit=Path(kit_liberty).resolve(),
+                               netlist=Path(netlist_path).resolve(), top=spef.design, spef=parasitics.name, sdc=sdc,
+                               port_slew=options.port_slew * 1e9, port_load=(options.port_load or 0.0) * 1e12,
+                               queries=sta_queries(pins, instances))
+    output, warnings = run_opensta(script, folder, f"design {spef.design}")
+    slews, linked = sta_slews(output, pins, instances, f"design {spef.design}")
+    return slews, linked, warnings
 
 
 # DESIGN
@@ -428,8 +446,8 @@ def staged_drivers(lines, trees, spef, timing_cells):
 def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, options, folder):
     """Every net of a flow's design: joined to its netlist, folded, staged where its driver arc is PARE's,
     at OpenSTA's slews, with its SDF entries."""
-    from pare.liberty import read_header, read_cells
-    from pare.netlist import design_cells, join_design
+    from pare.liberty import read_cells, read_header
+    from pare.netlist import flatten, join_differences, leaf_cells, read_netlist
     from pare.receivers import receivers
     from pare.spef import read_spef
 
@@ -441,13 +459,24 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
     plan, results = read_tables(tables_path or default_tables(pare_liberty, options.cache))
     setup = plan.setup
 
-    # cells of both libraries, PARE's first
-    netlist, cell_names = design_cells(netlist_path, spef)
+    # the netlist flattened and joined, with the cells of both libraries, PARE's first
+    netlist = read_netlist(netlist_path, spef.divider, spef.bus_delimiter)
+    cell_names = netlist.cell_names()
     in_pare = set(liberty_cell_names(pare_liberty))
-    pare_cells = read_cells(pare_liberty, [name for name in cell_names if name in in_pare], read_header(pare_liberty))
-    kit_cells = read_cells(kit_liberty, [name for name in cell_names if name not in in_pare], read_header(kit_liberty))
+    ours = [name for name in cell_names if name in in_pare]
+    others = [name for name in cell_names if name not in in_pare]
+    design = flatten(netlist, leaf_cells(kit_liberty, others) | leaf_cells(pare_liberty, ours), spef.design)
+    _, differences = join_differences(design, spef)
+    ports = [text for net, text in differences if net is None]
+    if ports:
+        raise DesignError(f"{len(ports)} port(s) differ between the netlist and the SPEF: {ports[0]}")
+    mismatches = {}
+    for net, text in differences:
+        mismatches.setdefault(net, text)
+    pare_cells = read_cells(pare_liberty, ours, read_header(pare_liberty))
+    kit_cells = read_cells(kit_liberty, others, read_header(kit_liberty))
     cells = kit_cells | pare_cells
-    mismatches, instance_cells = join_design(netlist, spef, cells)
+    instance_cells = {name: leaf.cell for name, leaf in design.instances.items()}
 
     def cells_of(instance):
         return instance_cells[instance]
@@ -467,17 +496,8 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
                      for (arc_cell, pin) in arcs if arc_cell == cell})
     instances = sorted({instance for instance, cell in instance_cells.items() if cell in characterised})
     report = DesignReport(lines, plan.library)
-    parasitics = folder / "design.spef"
-    write_spef(folded_spef(spef, options.coupling_factor) if options.coupling_factor is not None else spef,
-               parasitics)
-    sdc = f"read_sdc {{{Path(options.sdc).resolve()}}}\n" if options.sdc else ""
-    script = STA_SCRIPT.format(pare=Path(pare_liberty).resolve(), kit=Path(kit_liberty).resolve(),
-                               netlist=Path(netlist_path).resolve(), top=spef.design, spef=parasitics.name, sdc=sdc,
-                               port_slew=options.port_slew * 1e9,
-                               port_load=(options.port_load or 0.0) * 1e12,
-                               queries=sta_queries(wanted, instances))
-    output, report.warnings = run_opensta(script, folder, f"design {spef.design}")
-    slews, report.linked = sta_slews(output, wanted, instances, f"design {spef.design}")
+    slews, report.linked, report.warnings = opensta_slews(
+        pare_liberty, kit_liberty, netlist_path, spef, wanted, instances, options, folder)
     if options.slew is not None:
         slews = {key: options.slew for key in slews}
     seconds["opensta"] = time.perf_counter() - started

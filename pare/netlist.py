@@ -709,6 +709,14 @@ def join(design, spef) -> dict:
     """Every SPEF net's design net, {SPEF net: design net}, once each *CONN holds exactly the netlist's pins
     of its net with the same cells and directions and the *PORTS holds the netlist's ports. Any difference
     raises JoinError naming the net and the pin, or the port."""
+    joined, differences = join_differences(design, spef)
+    if differences:
+        raise JoinError([text for _, text in differences])
+    return joined
+
+
+def join_differences(design, spef):
+    """The join of every net that joins, and each difference as (SPEF net, or None for the *PORTS, text)."""
     delimiter = spef.delimiter
     places = {}           # connection name -> design net
     for net, connections in design.nets.items():
@@ -721,23 +729,23 @@ def join(design, spef) -> dict:
     differences, joined = [], {}
     for port, direction in spef.ports.items():
         if port not in design.ports:
-            differences.append(f"{spef.source}: port {port} of the *PORTS is not a port of the netlist")
+            differences.append((None, f"{spef.source}: port {port} of the *PORTS is not a port of the netlist"))
         elif SPEF_DIRECTIONS[design.ports[port]] != direction:
-            differences.append(f"{spef.source}: port {port} is {design.ports[port]} in the netlist but {direction} "
-                               f"in the *PORTS")
+            differences.append((None, f"{spef.source}: port {port} is {design.ports[port]} in the netlist but "
+                                      f"{direction} in the *PORTS"))
     if spef.ports:
-        differences += [f"{spef.source}: port {port} of the netlist is missing from the *PORTS"
+        differences += [(None, f"{spef.source}: port {port} of the netlist is missing from the *PORTS")
                         for port in design.ports if port not in spef.ports]
 
     for net in spef.nets:
         where = f"{net.source or spef.source}:{net.line}: net {net.name}"
         found = design.aliases.get(net.name, net.name)
         if found not in design.nets:
-            differences.append(f"{where} is not a net of the netlist")
+            differences.append((net.name, f"{where} is not a net of the netlist"))
             continue
         if found in joined.values():
             first = next(name for name, other in joined.items() if other == found)
-            differences.append(f"{where} is net {found} of the netlist, which SPEF net {first} is already")
+            differences.append((net.name, f"{where} is net {found} of the netlist, which SPEF net {first} is already"))
             continue
         joined[net.name] = found
         expected = {connection_name(connection, delimiter): connection for connection in design.nets[found]}
@@ -746,14 +754,13 @@ def join(design, spef) -> dict:
             if connection is None:
                 elsewhere = places.get(pin.name)
                 note = f", where the netlist has it on {elsewhere}" if elsewhere else ", which the netlist lacks"
-                differences.append(f"{where}: pin {pin.name} of the *CONN is not on this net in the netlist{note}")
+                differences.append((net.name, f"{where}: pin {pin.name} of the *CONN is not on this net in the "
+                                              f"netlist{note}"))
                 continue
-            differences += pin_differences(design, where, pin, connection)
+            differences += [(net.name, text) for text in pin_differences(design, where, pin, connection)]
         for name in expected:
-            differences.append(f"{where}: pin {name} of the netlist is missing from the *CONN")
-    if differences:
-        raise JoinError(differences)
-    return joined
+            differences.append((net.name, f"{where}: pin {name} of the netlist is missing from the *CONN"))
+    return joined, differences
 
 
 def pin_differences(design, where, pin, connection):

@@ -61,3 +61,60 @@ def test_fold_of_a_capacitor_on_no_other_net_fails(coupled):
 def test_unfolded_net_is_refused_by_the_builder(coupled):
     with pytest.raises(Exception, match="coupling capacitor 4"):
         build_tree(coupled["a"], 1.0)
+
+
+# OPENSTA SESSION
+
+ROOT = Path(__file__).parent.parent
+FLOW = ROOT / "tests" / "fixtures" / "flow"
+PLATFORMS = {"sky130A": "sky130hd", "ihp-sg13g2": "ihp-sg13g2"}
+
+
+@pytest.mark.parametrize("kit", sorted(PLATFORMS))
+def test_every_characterised_instance_links_to_pares_library(kit, tmp_path):
+    from pare.characterise import library_name
+    from pare.design import Options, liberty_cell_names, opensta_slews
+    from pare.liberty import kit_liberty, read_header
+
+    folder = FLOW / f"gcd_{PLATFORMS[kit]}"
+    spef = read_spef(folder / "6_final.spef")
+    pare = ROOT / "lib" / f"{library_name(kit)}.lib"
+    ours = set(liberty_cell_names(pare))
+    instances = sorted({pin.name.rsplit(":", 1)[0] for net in spef.nets for pin in net.pins
+                        if pin.kind == "I" and pin.cell in ours})
+    assert instances
+    pins = sorted({pin.name.replace(":", "/") for net in spef.nets for pin in net.pins
+                   if pin.kind == "I" and pin.cell in ours and pin.direction == "I"})
+    options = Options(1.0, None, 0.1e-9, 5e-15, str(folder / "6_final.sdc"))
+    slews, linked, warnings = opensta_slews(pare, kit_liberty(kit)[0].path, folder / "6_final.v", spef, pins,
+                                            instances, options, tmp_path)
+    assert warnings == []
+    assert set(linked) == set(instances)
+    assert set(linked.values()) == {read_header(pare).library}
+    assert all(value > 0.0 for value in slews.values()) and len(slews) == 2 * len(pins)
+
+
+# JOIN MISMATCH
+
+def test_a_renamed_pin_leaves_out_its_net_alone(tmp_path):
+    from pare.design import JOIN_MISMATCH, Options, prepare
+    from pare.netlist import flatten, join_differences, kit_leaf_cells, read_netlist
+
+    folder = FLOW / "gcd_sky130hd"
+    spef = read_spef(folder / "6_final.spef")
+    net = next(net for net in spef.nets if net.name.startswith("_119_/") and len(net.pins) > 2)
+    pin = next(pin for pin in net.pins if pin.direction == "I")
+    original, renamed = pin.name, pin.name[:-1] + "Z"
+    pin.name = renamed
+    netlist = read_netlist(folder / "6_final.v")
+    design = flatten(netlist, kit_leaf_cells("sky130A", netlist.cell_names()), spef.design)
+    _, differences = join_differences(design, spef)
+    assert {name for name, _ in differences} == {net.name}
+    assert any(renamed in text for _, text in differences) and any(original in text for _, text in differences)
+
+    cells = {name: leaf.cell for name, leaf in design.instances.items()}
+    lines, trees = prepare(spef, cells.get, lambda cell: ["A"], set(), Options(1.0),
+                           {name: text for name, text in differences})
+    left = {line.net: line.reason for line in lines if line.reason == JOIN_MISMATCH}
+    assert left == {net.name: JOIN_MISMATCH}
+    assert len(lines) == len(spef.nets)
