@@ -137,7 +137,7 @@ class NetLine:
     coupling: float       # F, folded before the factor
     pi: object = None
     edges: dict = field(default_factory=dict)   # output edge -> EdgeFigures of the slowest arc
-    arcs: dict = field(default_factory=dict)    # (input pin, output edge) -> EdgeFigures, every staged arc
+    arcs: dict = field(default_factory=dict)    # (driver Arc or None, output edge) -> EdgeFigures
     reason: str = ""      # why the net is not staged
     detail: str = ""
 
@@ -404,42 +404,34 @@ def load_path(sink, delimiter):
 
 
 def staged_drivers(lines, trees, spef, timing_cells):
-    """SDF entries of the staged nets of instance drivers: an IOPATH of each input pin at its slowest
-    state on each output edge, and to each load the largest interconnect delay and equivalent slew over
-    the pins."""
+    """SDF entries of the staged nets: for each input pin of a driver an IOPATH of each sdf_cond of the
+    timing library among its states, at the slowest of those states on each output edge, and to each
+    load the largest interconnect delay and equivalent slew over every state. An input port gets the
+    interconnect alone."""
     drivers = []
     for line in lines:
         if not line.staged:
             continue
         _, driver, cell = trees[line.net]
+        figures = line.arcs
+        sinks = list(next(iter(figures.values())).sinks)
+        interconnect = {load_path(sink, spef.delimiter): {
+            edge: max(item.sinks[sink][0] - item.pin for (_, on), item in figures.items() if on == edge)
+            for edge in EDGES} for sink in sinks}
+        slews = {load_path(sink, spef.delimiter): {
+            edge: max(item.sinks[sink][2] for (_, on), item in figures.items() if on == edge)
+            for edge in EDGES} for sink in sinks}
         if driver.kind == "P":
-            entry = DriverDelays("", "", "", driver.name)
-            for sink in line.edges["rise"].sinks:
-                load = load_path(sink, spef.delimiter)
-                entry.interconnect[load] = {edge: line.edges[edge].sinks[sink][0] - line.edges[edge].pin
-                                            for edge in EDGES}
-                entry.slews[load] = {edge: line.edges[edge].sinks[sink][2] for edge in EDGES}
-            drivers.append(entry)
+            drivers.append(DriverDelays("", "", "", driver.name, "", {}, interconnect, slews))
             continue
         instance, output = instance_pin(driver.name, spef.delimiter)
-        pins = list(dict.fromkeys(pin for pin, _ in line.arcs))
-        for k, pin in enumerate(pins):
-            figures = {edge: line.arcs[(pin, edge)] for edge in EDGES}
-            conditions = {arc_condition(timing_cells, figures[edge].arc) for edge in EDGES}
-            if len(conditions) > 1:
-                raise DesignError(f"net {line.net}: the slowest states of {cell} pin {pin} have the sdf_cond "
-                                  f"{' and '.join(sorted(conditions))} on the two edges")
-            entry = DriverDelays(instance, cell, pin, output, conditions.pop(),
-                                 {edge: figures[edge].pin for edge in EDGES})
-            if k == 0:
-                for sink in figures["rise"].sinks:
-                    load = load_path(sink, spef.delimiter)
-                    entry.interconnect[load] = {
-                        edge: max(line.arcs[(p, edge)].sinks[sink][0] - line.arcs[(p, edge)].pin for p in pins)
-                        for edge in EDGES}
-                    entry.slews[load] = {edge: max(line.arcs[(p, edge)].sinks[sink][2] for p in pins)
-                                         for edge in EDGES}
-            drivers.append(entry)
+        groups = {}
+        for arc in dict.fromkeys(arc for arc, _ in figures):
+            groups.setdefault((arc.pin, arc_condition(timing_cells, arc)), []).append(arc)
+        for k, ((pin, condition), arcs) in enumerate(groups.items()):
+            iopath = {edge: max(figures[(arc, edge)].pin for arc in arcs) for edge in EDGES}
+            drivers.append(DriverDelays(instance, cell, pin, output, condition, iopath,
+                                        interconnect if k == 0 else {}, slews if k == 0 else {}))
     return drivers
 
 
@@ -535,12 +527,7 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
             line.reason, line.detail = REFUSED, str(error)
             continue
         line.edges = slowest(figures)
-        by_pin = {}
-        for (arc, edge), item in figures.items():
-            key = (arc.pin if arc is not None else "", edge)
-            if key not in by_pin or item.worst[1][0] > by_pin[key].worst[1][0]:
-                by_pin[key] = item
-        line.arcs = by_pin
+        line.arcs = figures
     seconds["stages"] = time.perf_counter() - started
 
     report.sdf = staged_drivers(lines, trees, spef, pare_cells | kit_cells)
