@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import pickle
@@ -13,6 +14,7 @@ from pare.drivers import RECEIVER_LOAD, arc_deck
 from pare.liberty import kit_cells, kit_liberty, read_cells, read_header
 from pare.library import max_transition, output_limits
 from pare.ngspice import NgspiceError, Session, crossing
+from pare.receivers import cell_deck, receivers, source
 
 KITS = {"ss_n40C_1v28": "sky130A", "slow_1p08V_125C": "ihp-sg13g2"}
 POINT = {"sky130A": ("sky130_fd_sc_hd__nor2_2", "A", 3, -3), "ihp-sg13g2": ("sg13g2_nand2b_1", "B", 3, -3)}
@@ -21,6 +23,8 @@ CHARGING_RESISTANCE = 10e3       # ohm, so the pin charges over a few tens of ps
 # a receiver pin whose C2 is more than 30% above its C1, on its rising input, at the grid slew nearest 1 ns
 PARTS_POINT = {"sky130A": ("sky130_fd_sc_hd__inv_1 A to Y", 1e-9), "ihp-sg13g2": ("sg13g2_inv_1 A to Y", 1e-9)}
 PARTS_STEPS = 4000               # time steps over the ramp and its settling
+# a receiver pin of a cell outside the written library, on its rising input, at the slew nearest 1 ns
+OUTSIDE_POINT = {"sky130A": ("sky130_fd_sc_hd__nand2_1", "A", 1e-9), "ihp-sg13g2": ("sg13g2_nor2_1", "A", 1e-9)}
 
 PARTS = """* {cell} pin {pin} charge in two parts, a deck of its own
 .include {header}
@@ -37,6 +41,11 @@ CLOAD out 0 {load!r}
 .end
 """
 MEASURE = re.compile(r"^(q_lower|q_upper)\s*=\s*(\S+)", re.MULTILINE)
+MEASURES = """.tran {step!r} {stop!r} 0 {step!r}
+.meas tran q_lower integ i({source}) from=0 to={middle!r}
+.meas tran q_upper integ i({source}) from={middle!r} to={far!r}
+.end
+"""
 
 WAVEFORM = """* {cell} {pin} into one load, a deck of its own
 .include {header}
@@ -110,6 +119,15 @@ def receiver_parts(kit, results, setup, netlist_text, folder):
                         netlist=os.environ["SIGNOFF_NETLIST"], vdd=setup.vdd, sides=sides, ramp=ramp, ports=ports,
                         load=RECEIVER_LOAD, step=stop / PARTS_STEPS, stop=stop, middle=ramp * setup.delay_threshold,
                         far=ramp * setup.slew_upper)
+    batch = batch_parts(name, deck, setup, folder)
+    table = (charge.capacitance(slew, setup, name), charge.capacitance2(slew, setup, name))
+    print(f"# {name} pin {result.arc.pin}, rising at {slew * 1e9:.4g} ns: C1 table {table[0] * 1e15:.4f} fF, "
+          f"ngspice -b {batch[0] * 1e15:.4f} fF; C2 table {table[1] * 1e15:.4f} fF, ngspice -b {batch[1] * 1e15:.4f} fF")
+    return max(abs(ours - theirs) / theirs * 100.0 for ours, theirs in zip(table, batch)), table[1] / table[0]
+
+
+def batch_parts(name, deck, setup, folder):
+    """C1 and C2 from the .meas lines of a deck run by ngspice -b in a folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "parts.sp").write_text(deck)
     (folder / ".spiceinit").write_text("\n".join(setup.init) + "\n")
@@ -119,12 +137,32 @@ def receiver_parts(kit, results, setup, netlist_text, folder):
     if run.returncode != 0 or set(found) != {"q_lower", "q_upper"}:
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-10:])
         raise SystemExit(f"drivers: the batch run of {name} failed or measured nothing:\n{tail}")
-    batch = (abs(found["q_lower"]) / (setup.delay_threshold * setup.vdd),
-             abs(found["q_upper"]) / ((setup.slew_upper - setup.delay_threshold) * setup.vdd))
-    table = (charge.capacitance(slew, setup, name), charge.capacitance2(slew, setup, name))
-    print(f"# {name} pin {result.arc.pin}, rising at {slew * 1e9:.4g} ns: C1 table {table[0] * 1e15:.4f} fF, "
-          f"ngspice -b {batch[0] * 1e15:.4f} fF; C2 table {table[1] * 1e15:.4f} fF, ngspice -b {batch[1] * 1e15:.4f} fF")
-    return max(abs(ours - theirs) / theirs * 100.0 for ours, theirs in zip(table, batch)), table[1] / table[0]
+    return (abs(found["q_lower"]) / (setup.delay_threshold * setup.vdd),
+            abs(found["q_upper"]) / ((setup.slew_upper - setup.delay_threshold) * setup.vdd))
+
+
+def receiver_outside(kit, setup, folder):
+    """C1 and C2 of one receiver pin of a cell outside the written library, as pare.receivers measures them,
+    against ngspice's own integral of the pin current in a batch run of the same deck at the same slew."""
+    cell_name, pin, near = OUTSIDE_POINT[kit]
+    charge = receivers(kit, [cell_name])[cell_name][(pin, "rise")]
+    slew = float(charge.slews[np.argmin(np.abs(np.log(charge.slews / near)))])
+    ramp = setup.ramp(slew)
+    levels = {name: (setup.vdd * level, 1e-9, setup.vdd * level) for name, level in charge.arc.side}
+    levels[pin] = (0.0, ramp, setup.vdd)
+    cell = kit_cells(kit, [cell_name])[cell_name]
+    signoff = dataclasses.replace(setup, header=os.environ["SIGNOFF_HEADER"])
+    deck = cell_deck(cell, signoff, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), levels)
+    stop = 3.0 * ramp
+    deck = deck.removesuffix(".end\n") + MEASURES.format(step=stop / PARTS_STEPS, stop=stop, source=source(pin),
+                                                         middle=ramp * setup.delay_threshold,
+                                                         far=ramp * setup.slew_upper)
+    batch = batch_parts(charge.arc.name, deck, setup, folder)
+    ours = (charge.capacitance(slew, setup, charge.arc.name), charge.capacitance2(slew, setup, charge.arc.name))
+    print(f"# {charge.arc.name} pin {pin}, rising at {slew * 1e9:.4g} ns: C1 pare.receivers {ours[0] * 1e15:.4f} fF, "
+          f"ngspice -b {batch[0] * 1e15:.4f} fF; C2 pare.receivers {ours[1] * 1e15:.4f} fF, "
+          f"ngspice -b {batch[1] * 1e15:.4f} fF")
+    return max(abs(mine - theirs) / theirs * 100.0 for mine, theirs in zip(ours, batch))
 
 
 def main():
@@ -187,12 +225,14 @@ def main():
     limit_pct = max_capacitance_point(kit, cell, saved["results"], setup, netlist_text, session)
     parts_pct, parts_ratio = receiver_parts(kit, saved["results"], setup, netlist_text,
                                             Path(os.environ.get("SIGNOFF_DIR", "build/drivers")) / "parts")
+    outside_pct = receiver_outside(kit, setup, Path(os.environ.get("SIGNOFF_DIR", "build/drivers")) / "outside")
 
     print(f"waveform_point_pct = {max(errors):.6g}")
     print(f"max_capacitance_slew_pct = {limit_pct:.6g}")
     print(f"receiver_capacitance_pct = {abs(charged - receiver) / receiver * 100.0:.6g}")
     print(f"receiver_parts_pct = {parts_pct:.6g}")
     print(f"receiver_parts_ratio = {parts_ratio:.6g}")
+    print(f"receiver_outside_pct = {outside_pct:.6g}")
     return 0
 
 

@@ -388,7 +388,7 @@ def edge_step(setup, slew, transition, edge_steps=EDGE_STEPS):
     return min(setup.ramp(slew) + transition, transition * EDGE_STEPS / OUTPUT_STEPS) / edge_steps
 
 
-def ended_transient(circuit, step, stop, what):
+def ended_transient(circuit, step, stop, what, vectors=("out", "vvdd#branch", "vin#branch")):
     """A transient run to stop, or a little past it where ngspice fails on its very last step.
 
     ngspice can close a run with a step of 1e-25 s and stop with "Timestep too small" exactly at the
@@ -397,7 +397,7 @@ def ended_transient(circuit, step, stop, what):
     """
     for attempt in range(3):
         try:
-            return circuit.transient(step, stop, ["out", "vvdd#branch", "vin#branch"], what)
+            return circuit.transient(step, stop, list(vectors), what)
         except NgspiceError as error:
             if attempt == 2 or "Timestep too small" not in str(error) or f"time = {stop:.6g}," not in str(error):
                 raise

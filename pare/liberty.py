@@ -155,6 +155,19 @@ class Cell:
     pg_pins: tuple
     pins: dict            # name -> Pin
     leakage_when: tuple   # when of each leakage_power state, in file order
+    sequential: object = None     # Sequential, or None for a combinational cell
+
+
+@dataclass(frozen=True)
+class Sequential:
+    kind: str             # ff, latch, or clock_gate for an integrated clock gate's statetable
+    variables: tuple      # state variables, such as IQ and IQ_N
+    clocked_on: str | None = None
+    next_state: str | None = None
+    enable: str | None = None
+    data_in: str | None = None
+    clear: str | None = None
+    preset: str | None = None
 
 
 # TOKENS
@@ -633,7 +646,41 @@ def cell(parser, group, header):
         pins=found,
         leakage_when=tuple(child.simple["when"][0] for child in group.children("leakage_power")
                            if "when" in child.simple),
+        sequential=sequential(parser, group),
     )
+
+
+GATE_PINS = ("clock_gate_enable_pin", "clock_gate_test_pin")
+
+
+def sequential(parser, group):
+    """The cell's ff or latch group, or an integrated clock gate's latch as its attributes give it."""
+    found = group.children("ff") + group.children("latch")
+    if len(found) > 1:
+        parser.fail(found[1].start, f"{title(group)} has more than one ff or latch group")
+    if found:
+        state = found[0]
+        if len(state.args) != 2:
+            parser.fail(state.start, f"{title(state)} takes two state variables")
+        names = ("clocked_on", "next_state") if state.name == "ff" else ("enable", "data_in")
+        values = {name: attribute(parser, state, name) for name in names}
+        values |= {name: attribute(parser, state, name, required=False) for name in ("clear", "preset")}
+        return Sequential(state.name, state.args, **values)
+
+    gating = attribute(parser, group, "clock_gating_integrated_cell", required=False)
+    if gating is None:
+        return None
+    pins = [(name, child) for child in group.children("pin") for name in child.args]
+    clocks = [name for name, child in pins if attribute(parser, child, "clock_gate_clock_pin", False) == "true"]
+    gates = [name for name, child in pins if any(attribute(parser, child, key, False) == "true" for key in GATE_PINS)]
+    tables = group.children("statetable")
+    if len(clocks) != 1 or not gates or len(tables) != 1 or not gating.startswith(("latch_posedge", "latch_negedge")):
+        parser.fail(group.start, f"{title(group)}: clock gate {gating} needs one clock pin, an enable pin and "
+                    f"one statetable")
+    # the latch is open while the clock is low on a posedge gate
+    enable = f"!{clocks[0]}" if gating.startswith("latch_posedge") else clocks[0]
+    variables = tuple(tables[0].args[1].split()) if len(tables[0].args) == 2 else ()
+    return Sequential("clock_gate", variables, enable=enable, data_in="+".join(gates))
 
 
 def read_cells(path, names, header):

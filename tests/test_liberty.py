@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from pare.kits import KitError
-from pare.liberty import (THRESHOLDS, LibertyError, choose_corner, kit_cells, kit_liberty,
+from pare.liberty import (THRESHOLDS, LibertyError, Sequential, choose_corner, kit_cells, kit_liberty,
                           liberty_files, library_cells, read_cells, read_header)
 
 KITS = ("sky130A", "ihp-sg13g2")
@@ -28,6 +28,7 @@ FIELDS = {    # every field name that a Cell may hold
     "related_power_pin", "related_ground_pin", "max_capacitance", "max_transition", "timing", "related_pin",
     "timing_sense", "timing_type", "when", "sdf_cond", "tables", "template", "variables", "indexes", "leakage_when",
     "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+    "sequential", "kind", "clocked_on", "next_state", "enable", "data_in", "clear", "preset",
 }
 
 TINY = """\
@@ -316,6 +317,48 @@ def test_small_library(tmp_path):
     grid = cell.pins["Y"].timing[0].tables["cell_rise"]
     assert grid.indexes[0] == pytest.approx((0.01e-9, 0.1e-9), rel=1e-15)
     assert grid.indexes[1] == pytest.approx((0.001e-15, 0.01e-15), rel=1e-15)
+
+
+# SEQUENTIAL CELLS
+
+FLOP = """    ff (IQ, IQ_N) {
+      clocked_on : "CLK";
+      next_state : "A";
+      clear : "!RESET_B";
+    }
+"""
+
+
+def test_sequential_groups_of_both_kits():
+    sky130 = kit_cells("sky130A", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtn_1",
+                                   "sky130_fd_sc_hd__sdlclkp_1", "sky130_fd_sc_hd__nand2_1"])
+    assert sky130["sky130_fd_sc_hd__dfxtp_1"].sequential == Sequential("ff", ("IQ", "IQ_N"), clocked_on="CLK",
+                                                                       next_state="D")
+    assert sky130["sky130_fd_sc_hd__dlxtn_1"].sequential == Sequential("latch", ("IQ", "IQ_N"), enable="!GATE_N",
+                                                                       data_in="D")
+    assert sky130["sky130_fd_sc_hd__sdlclkp_1"].sequential == Sequential("clock_gate", ("M0",), enable="!CLK",
+                                                                         data_in="GATE+SCE")
+    assert sky130["sky130_fd_sc_hd__nand2_1"].sequential is None
+    ihp = kit_cells("ihp-sg13g2", ["sg13g2_sdfbbp_1"])["sg13g2_sdfbbp_1"]
+    assert ihp.sequential == Sequential("ff", ("IQ", "IQN"), clocked_on="CLK", next_state="(SCE*SCD)+(!SCE*D)",
+                                        clear="!RESET_B", preset="!SET_B")
+
+
+def test_small_flip_flop(tmp_path):
+    path, _ = tiny(tmp_path, "  cell (tiny_inv) {", "  cell (tiny_inv) {\n" + FLOP)
+    cell = read_cells(path, ["tiny_inv"], read_header(path))["tiny_inv"]
+    assert cell.sequential == Sequential("ff", ("IQ", "IQ_N"), clocked_on="CLK", next_state="A", clear="!RESET_B")
+
+
+@pytest.mark.parametrize("group, match", [
+    (FLOP.replace('      next_state : "A";\n', ""), "ff \\(IQ, IQ_N\\) has no next_state"),
+    (FLOP + FLOP.replace("ff (", "latch ("), "more than one ff or latch group"),
+    (FLOP.replace("(IQ, IQ_N)", "(IQ)"), "takes two state variables"),
+])
+def test_garbled_sequential_group_is_refused(tmp_path, group, match):
+    path, _ = tiny(tmp_path, "  cell (tiny_inv) {", "  cell (tiny_inv) {\n" + group)
+    with pytest.raises(LibertyError, match=match):
+        read_cells(path, ["tiny_inv"], read_header(path))
 
 
 @pytest.mark.parametrize("missing", ["output_threshold_pct_fall", "slew_upper_threshold_pct_rise"])
