@@ -50,6 +50,52 @@ class BenchError(Exception):
     pass
 
 
+# ONE NET IN NGSPICE
+
+def timed_net(report, parsed, kit, folder):
+    """The staged net of an instance driver with the most sinks (the first in the SPEF among equals), played
+    in ngspice at its slowest rising arc, both output edges at the input slews that OpenSTA gave that arc's
+    input on each edge. Returns the line, the stage time per run in pare design, the ngspice time per run
+    and the session's figures."""
+    from pare.drivers import Arc
+    from pare.liberty import kit_cells
+    from pare.netdeck import net_files, play_net, spef_loads
+    from pare.receivers import receiver_state
+    from pare.reference import STEP_LIMIT
+
+    staged = [line for line in report.lines if line.staged and not line.driver.startswith("port ")]
+    if not staged:
+        raise BenchError("no net of an instance driver is staged")
+    line = max(staged, key=lambda item: item.sinks)
+    net = next(net for net in parsed.nets if net.name == line.net)
+    arc = line.edges["rise"].arc
+    slews = sorted({line.arcs[(arc, edge)].slew for edge in ("rise", "fall")})
+    loads = {pin.name: pin.cell for pin in net.pins if pin.kind == "I" and pin.direction == "I"}
+    cells = kit_cells(kit, list(dict.fromkeys([arc.cell, *loads.values()])))
+    receivers = {}
+    for sink, cell in loads.items():
+        pin = sink.rsplit(parsed.delimiter, 1)[1]
+        side, output = receiver_state(cells[cell], pin)
+        receivers[sink] = Arc(cell, pin, output, side)
+    setup, netlist_text = net_files(kit, list(cells), Path(folder) / "net")
+    played = play_net(net, parsed, COUPLING_FACTOR, arc, receivers, spef_loads(parsed), setup, netlist_text,
+                      PORT_LOAD, slews, STEP_LIMIT, cells)
+    stage = line.seconds / len(line.arcs)
+    return line, arc, stage, (played.seconds + played.deck_seconds) / len(played.runs), played
+
+
+def against_ngspice(line, arc, played):
+    """PARE's pin delay and worst sink delay of the played arc on each edge against ngspice's, in percent."""
+    errors = {}
+    for edge in ("rise", "fall"):
+        figures = line.arcs[(arc, edge)]
+        run = played.runs[(edge, float(figures.slew))]
+        sink, (delay, _, _) = figures.worst
+        errors[edge] = ((figures.pin - run.pin.delay) / run.pin.delay * 100.0,
+                        (delay - run.sinks[sink].delay) / run.sinks[sink].delay * 100.0)
+    return errors
+
+
 def fixture(kit):
     folder = FIXTURES / f"gcd_{PLATFORMS[kit]}"
     return folder / "6_final.spef", folder / "6_final.v", folder / "6_final.sdc"
@@ -108,7 +154,7 @@ def main(argv=None):
         report, parsed = run_design(spef, netlist, pare, kit, None, options, folder / "pare")
         seconds = time.perf_counter() - started
         best = seconds if best is None else min(best, seconds)
-    for line in report_lines(report, options)[-6:]:
+    for line in report_lines(report, options)[len(report.lines) + 1:]:
         print(f"# {line}")
 
     # OpenSTA times the same design
@@ -149,10 +195,22 @@ def main(argv=None):
     print(f"design_sdf_interconnect_missing = {interconnects - annotated_interconnects}")
     print(f"design_receiver_kinds = {len(report.receivers)}")
     for part, value in report.seconds.items():
-        print(f"design_{part}_s = {value:.4g}")
+        print(f"design_pare_{part}_s = {value:.4g}")
     print(f"design_pare_s = {best:.4g}")
-    print(f"design_opensta_s = {sta:.4g}")
+    print(f"design_opensta_timing_s = {sta:.4g}")
     print(f"design_vs_opensta = {best / sta:.4g}")
+
+    line, arc, stage, session, played = timed_net(report, parsed, args.kit, folder)
+    print(f"# net {line.net} ({line.driver}, {line.sinks} sinks): {len(line.arcs)} stage runs in "
+          f"{line.seconds:.3f} s; ngspice {len(played.runs)} runs of {arc.name}, {played.transients} transients, "
+          f"deck {played.deck_seconds:.3f} s and session {played.seconds:.3f} s")
+    errors = against_ngspice(line, arc, played)
+    for edge, (pin, sink) in errors.items():
+        print(f"# {edge} output: PARE's pin delay {pin:+.2f}% and worst sink delay {sink:+.2f}% from ngspice")
+    print(f"design_ngspice_pct = {max(abs(value) for pair in errors.values() for value in pair):.4g}")
+    print(f"design_stage_run_s = {stage:.4g}")
+    print(f"design_ngspice_run_s = {session:.4g}")
+    print(f"design_stage_vs_ngspice = {stage / session:.4g}")
     return 0
 
 

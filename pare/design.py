@@ -33,6 +33,7 @@ TIE_CELL = "tie cell"
 COUPLING_REFUSED = "coupling without a factor"
 JOIN_MISMATCH = "join mismatch"
 NO_LOADS = "no loads"
+RECEIVER_FAILED = "receiver not measured"
 REFUSED = "refused"
 
 
@@ -140,6 +141,7 @@ class NetLine:
     arcs: dict = field(default_factory=dict)    # (driver Arc or None, output edge) -> EdgeFigures
     reason: str = ""      # why the net is not staged
     detail: str = ""
+    seconds: float = 0.0  # spent in its stages
 
     @property
     def staged(self):
@@ -391,7 +393,7 @@ def sink_charges(tree, edge, spef, cells_of, own, measured, port_load, where):
             charges[sink] = FixedLoad(port_load)
             continue
         cell = cells_of(instance)
-        found = own.get((cell, pin), {}).get(edge) or measured.get((cell, pin), {}).get(edge)
+        found = own.get((cell, pin), {}).get(edge) or measured.get(cell, {}).get((pin, edge))
         if found is None:
             raise DesignError(f"{where}: no receiver of {cell} pin {pin} on a {edge} input")
         charges[sink] = found
@@ -435,12 +437,31 @@ def staged_drivers(lines, trees, spef, timing_cells):
     return drivers
 
 
+def measured_receivers(kit, names, options):
+    """The receivers of every cell kind asked for, and the error of each kind that could not be measured,
+    each kind then tried alone so that one kind never stops the others."""
+    from pare.ngspice import NgspiceError
+    from pare.receivers import receivers
+
+    if not names:
+        return {}, {}
+    try:
+        return receivers(kit, names, folder=options.cache, workers=options.workers), {}
+    except (NgspiceError, CharacteriseError):
+        found, failed = {}, {}
+        for name in names:
+            try:
+                found |= receivers(kit, [name], folder=options.cache, workers=1)
+            except (NgspiceError, CharacteriseError) as error:
+                failed[name] = str(error)
+        return found, failed
+
+
 def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, options, folder):
     """Every net of a flow's design: joined to its netlist, folded, staged where its driver arc is PARE's,
     at OpenSTA's slews, with its SDF entries."""
     from pare.liberty import read_cells, read_header
-    from pare.netlist import flatten, join_differences, leaf_cells, read_netlist
-    from pare.receivers import receivers
+    from pare.netlist import flatten, join_differences, read_netlist
     from pare.spef import read_spef
 
     seconds = {}
@@ -457,7 +478,10 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
     in_pare = set(liberty_cell_names(pare_liberty))
     ours = [name for name in cell_names if name in in_pare]
     others = [name for name in cell_names if name not in in_pare]
-    design = flatten(netlist, leaf_cells(kit_liberty, others) | leaf_cells(pare_liberty, ours), spef.design)
+    pare_cells = read_cells(pare_liberty, ours, read_header(pare_liberty))
+    kit_cells = read_cells(kit_liberty, others, read_header(kit_liberty))
+    cells = kit_cells | pare_cells
+    design = flatten(netlist, cells, spef.design)
     _, differences = join_differences(design, spef)
     ports = [text for net, text in differences if net is None]
     if ports:
@@ -465,9 +489,6 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
     mismatches = {}
     for net, text in differences:
         mismatches.setdefault(net, text)
-    pare_cells = read_cells(pare_liberty, ours, read_header(pare_liberty))
-    kit_cells = read_cells(kit_liberty, others, read_header(kit_liberty))
-    cells = kit_cells | pare_cells
     instance_cells = {name: leaf.cell for name, leaf in design.instances.items()}
 
     def cells_of(instance):
@@ -502,7 +523,7 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
     own = {}
     for (cell, pin), found in arcs.items():
         own[(cell, pin)] = found[0].charges
-    measured = receivers(setup.kit, loading, folder=options.cache, workers=options.workers) if loading else {}
+    measured, failed = measured_receivers(setup.kit, loading, options)
     report.receivers = loading
     seconds["receivers"] = time.perf_counter() - started
 
@@ -513,6 +534,12 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
             continue
         tree, driver, cell = trees[line.net]
         where = f"net {line.net}"
+        lacking = sorted({cells_of(instance) for index in tree.sinks
+                          for instance in [instance_pin(tree.names[index], spef.delimiter)[0]]
+                          if instance is not None and cells_of(instance) in failed})
+        if lacking:
+            line.reason, line.detail = RECEIVER_FAILED, f"{lacking[0]}: {failed[lacking[0]]}"
+            continue
         if driver.kind == "P":
             sources = [(None, IdealRamp(edge, setup), options.port_slew) for edge in EDGES]
         else:
@@ -520,12 +547,14 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
             sources = [(result.arc, result.tables[edge], slews[(f"{instance}/{pin}", result.tables[edge].input_edge)])
                        for (arc_cell, pin), found in arcs.items() if arc_cell == cell
                        for result in found for edge in EDGES]
+        begun = time.perf_counter()
         try:
             figures = net_figures(tree, sources, lambda edge: sink_charges(
                 tree, edge, spef, cells_of, own, measured, options.port_load, where), setup, where)
         except (StageError, PathError, CharacteriseError, DesignError) as error:
             line.reason, line.detail = REFUSED, str(error)
             continue
+        line.seconds = time.perf_counter() - begun
         line.edges = slowest(figures)
         line.arcs = figures
     seconds["stages"] = time.perf_counter() - started
@@ -566,7 +595,8 @@ def report_lines(report, options):
     staged = sum(1 for line in report.lines if line.staged)
     counts = report.counts()
     left = ", ".join(f"{reason} {counts[reason]}" for reason in
-                     (NOT_CHARACTERISED, TIE_CELL, COUPLING_REFUSED, JOIN_MISMATCH, NO_LOADS, REFUSED) if counts[reason])
+                     (NOT_CHARACTERISED, TIE_CELL, COUPLING_REFUSED, JOIN_MISMATCH, NO_LOADS,
+                      RECEIVER_FAILED, REFUSED) if counts[reason])
     factor = ("not given, so nets with coupling are refused" if options.coupling_factor is None
               else f"{options.coupling_factor:g}")
     linked = Counter(report.linked.values())
@@ -575,5 +605,7 @@ def report_lines(report, options):
               f"OpenSTA: {len(report.warnings)} warnings; characterised instances linked: "
               + (", ".join(f"{count} to {library}" for library, count in sorted(linked.items())) or "none"),
               f"receivers measured: {len(report.receivers)} cell kinds"]
+    if report.seconds:
+        lines.append("seconds: " + ", ".join(f"{part} {value:.2f}" for part, value in report.seconds.items()))
     lines += [f"OpenSTA {warning}" for warning in report.warnings]
     return lines

@@ -293,8 +293,10 @@ def run_stage(tree, table, charges, slew, setup, exact=True):
     sinks = [tree.names[i] for i in tree.sinks]
     if set(charges) != set(sinks):
         raise StageError(f"{where}: receivers {sorted(charges)} do not match the sinks {sorted(sinks)}")
+    # the first guess of the sink slews takes the wire alone, or the table's least load where the wire is less
+    first = max(tree.capacitance.sum(), float(np.min(getattr(table, "loads", [0.0]))))
     try:
-        slews = dict.fromkeys(sinks, float(table.transition_at(slew, tree.capacitance.sum(), setup, where)))
+        slews = dict.fromkeys(sinks, float(table.transition_at(slew, first, setup, where)))
     except CharacteriseError as error:
         raise StageError(str(error)) from None
     levels = sink_levels(setup)

@@ -118,3 +118,16 @@ def test_a_renamed_pin_leaves_out_its_net_alone(tmp_path):
     left = {line.net: line.reason for line in lines if line.reason == JOIN_MISMATCH}
     assert left == {net.name: JOIN_MISMATCH}
     assert len(lines) == len(spef.nets)
+
+
+def test_without_a_factor_a_net_with_coupling_is_refused_by_name(coupled):
+    from pare.design import COUPLING_REFUSED, Options, prepare
+
+    spef = read_spef(CASES / "coupled.spef")
+    lines, trees = prepare(spef, lambda instance: None, lambda cell: [], set(), Options(None), {})
+    assert [(line.net, line.reason) for line in lines] == [("a", COUPLING_REFUSED), ("b", COUPLING_REFUSED)]
+    assert all(f"net {line.net}: 8 fF of coupling" in line.detail for line in lines)
+    assert trees == {}
+
+    lines, trees = prepare(spef, lambda instance: None, lambda cell: [], set(), Options(1.0), {})
+    assert [line.reason for line in lines] == ["", ""] and sorted(trees) == ["a", "b"]
