@@ -10,7 +10,7 @@ import numpy as np
 
 from pare.characterise import RECEIVER_SLEWS, cell_grid, driver_slews, receiver_slews, simulation_files
 from pare.drivers import (EDGE_STEPS, FIRST_STOP, INVERTERS, RECEIVER_LOAD, SETTLED, STOP_MARGIN, TOKEN, TRIES, Arc,
-                          CharacteriseError, PinCharge, ended_transient, evaluate, input_charges, number,
+                          CharacteriseError, PinCharge, ended_transient, evaluate, input_charges, integral, number,
                           subckt_ports)
 from pare.kits import cell_netlists, pdk_root
 from pare.liberty import kit_cells
@@ -165,12 +165,17 @@ def set_source(circuit, pin, start, ramp, end, what):
     circuit.command(f"alter @{source(pin)}[pwl] = [ 0 {number(start)} {number(ramp)} {number(end)} ]", what)
 
 
-def run_receiver(circuit, pin, outputs, setup, input_edge, slew, tail, what, edge_steps=EDGE_STEPS):
-    """One input edge, lengthened by doubling the time past the ramp until the input current has fallen to
-    SETTLED of its peak and every output sits within SETTLED of a rail.
+def cumulative(time, values):
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2.0)])
 
-    Returns the time, the current into the pin, the time after which the run stays settled and the count of
-    transient runs.
+
+def run_receiver(circuit, pin, outputs, setup, input_edge, slew, tail, what, edge_steps=EDGE_STEPS):
+    """One input edge, lengthened by doubling the time past the ramp until the mean current into the pin over
+    the last half of that time is at most SETTLED of its peak and every output ends within SETTLED of a rail.
+
+    The mean is judged rather than the last sample, because the trapezoidal steps of a long run leave the
+    current of the source ringing about zero by more than SETTLED of a slow ramp's peak. Returns the time,
+    the current into the pin, the time after which the run stays settled and the count of transient runs.
     """
     ramp = setup.ramp(slew)
     start, end = (0.0, setup.vdd) if input_edge == "rise" else (setup.vdd, 0.0)
@@ -182,17 +187,19 @@ def run_receiver(circuit, pin, outputs, setup, input_edge, slew, tail, what, edg
         step = min(stop / edge_steps, ramp / RAMP_STEPS)
         wave = ended_transient(circuit, step, stop, what, vectors)
         runs += 1
-        current = -wave[vectors[0]]
-        away = np.abs(current) > SETTLED * np.max(np.abs(current))
+        time, current = wave["time"], -wave[vectors[0]]
+        late = integral(time, current) - integral(time, current, until=ramp + tail / 2.0)
+        away = np.zeros(time.size, dtype=bool)
         for name in vectors[1:]:
             away |= np.minimum(np.abs(wave[name]), np.abs(wave[name] - setup.vdd)) > SETTLED * setup.vdd
-        if not away[-1]:
+        if not away[-1] and abs(late) / (tail / 2.0) <= SETTLED * np.max(np.abs(current)):
             break
         tail *= 2.0
     else:
         raise NgspiceError(f"the input current or an output has not settled after {stop:.3g} s", what)
-    time = wave["time"]
-    settle = time[np.flatnonzero(away)[-1] + 1] if away.any() else time[0]
+    away |= np.abs(current) > SETTLED * np.max(np.abs(current))
+    last = np.flatnonzero(away)
+    settle = time[min(last[-1] + 1, time.size - 1)] if last.size else time[0]
     return time, current, settle, runs
 
 
@@ -267,6 +274,7 @@ def write_atomic(path, data):
     try:
         with os.fdopen(handle, "wb") as stream:
             stream.write(data)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)

@@ -7,9 +7,9 @@ import pytest
 from pare.characterise import simulation_files
 from pare.drivers import FIRST_STOP, SETTLED, Arc, CharacteriseError, PinCharge, Setup
 from pare.liberty import Cell, Pin, Sequential, kit_cells, kit_liberty, pin_loads
-from pare.ngspice import NgspiceError
-from pare.receivers import (NO_OUTPUT, cache_key, measure_cell, read_cached, receiver_slew_axis, receiver_state,
-                            receivers, stored)
+from pare.ngspice import Circuit, NgspiceError
+from pare.receivers import (NO_OUTPUT, cache_key, cell_deck, measure_cell, read_cached, receiver_slew_axis,
+                            receiver_state, receivers, run_receiver, stored)
 
 RESISTANCE = 200.0        # ohm, the stand-in's series resistor
 CAPACITANCE = 3e-15       # F
@@ -141,18 +141,35 @@ def test_linear_stand_in_gives_its_capacitance(tmp_path):
     assert charges[("A", "rise")].capacitance2(200e-12, setup, "") == pytest.approx(CAPACITANCE, rel=0.01)
 
 
-@pytest.mark.parametrize("share, transients", [(0.95, 4), (1.05, 6)])
+def settling_limit(setup, slew):
+    """The stand-in's tau at which its mean current over the second half of FIRST_STOP past the ramp is
+    exactly SETTLED of its peak, by bisection on the closed form."""
+    ramp, volts = setup.ramp(slew), setup.vdd
+
+    def excess(tau):
+        peak = CAPACITANCE * volts / ramp * (1.0 - math.exp(-ramp / tau))
+        late = peak * tau * (math.exp(-FIRST_STOP / (2.0 * tau)) - math.exp(-FIRST_STOP / tau))
+        return late / (FIRST_STOP / 2.0) - SETTLED * peak
+
+    low, high = 1e-12, FIRST_STOP
+    for _ in range(100):
+        middle = (low + high) / 2.0
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("share, transients", [(0.95, 1), (1.05, 2)])
 def test_run_is_doubled_just_past_the_settling_limit(tmp_path, share, transients):
-    # the current falls from its peak as exp(-t / tau) past the ramp, so FIRST_STOP reaches SETTLED of it
-    # at tau = FIRST_STOP / ln(1 / SETTLED)
-    tau = share * FIRST_STOP / math.log(1.0 / SETTLED)
-    charges, runs = measure_cell("stand_in", cell("stand_in", ["A"]), stand_in_setup(tmp_path),
-                                 stand_in(tau / CAPACITANCE), [20e-12, 40e-12])
+    setup = stand_in_setup(tmp_path)
+    tau = share * settling_limit(setup, 20e-12)
+    facts = cell("stand_in", ["A"])
+    with Circuit("stand_in", cell_deck(facts, setup, stand_in(tau / CAPACITANCE))) as circuit:
+        *_, runs = run_receiver(circuit, "A", [], setup, "rise", 20e-12, FIRST_STOP, "stand_in")
     assert runs == transients
 
 
 def test_run_that_never_settles_names_the_pin_and_edge(tmp_path):
-    with pytest.raises(NgspiceError, match="stand_in A to no output, rise input, slew 0.02 ns.*not settled"):
+    with pytest.raises(NgspiceError, match="stand_in A to no output, rise input, slew 0.02 ns: the input current .*not settled"):
         measure_cell("stand_in", cell("stand_in", ["A"]), stand_in_setup(tmp_path), stand_in(1e9), [20e-12, 40e-12])
 
 
