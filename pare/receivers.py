@@ -329,6 +329,7 @@ def receivers(kit_name, cell_names, folder="build", workers=2, slews=None, log=s
     gets an empty entry.
     """
     names = list(dict.fromkeys(cell_names))
+    folder = Path(folder).resolve()      # the workers run in folders of their own
     plan, _ = simulation_files(kit_name, Path(folder) / "receivers" / kit_name)
     setup = plan.setup
     header_text = Path(setup.header).read_text()
