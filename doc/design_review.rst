@@ -357,7 +357,13 @@ The steps named below are those of the order of work in the PARE architecture.
        concatenations, brings both escape styles to one form and takes only Liberty cells as cells.
        Every ``*CONN`` pin must join on both fixtures, a planted renamed pin must fail, and OpenSTA's
        ``get_pins -of_objects`` is the second computation.
-     - Open. Step 7b, ``pare design`` on the gcd fixtures of both kits.
+     - Closed. ``pare/netlist.py`` flattens OpenROAD's netlist with the SPEF's divider and writes every
+       name in the SPEF's own form, and ``pare design`` joins it net by net, leaving out by name a net
+       whose ``*CONN`` differs. ``tests/test_netlist.py`` joins every pin of both gcd fixtures (504 and
+       430 nets), fails a planted renamed pin naming the net and the pin, fails garbled Verilog with
+       file and line, and holds the connectivity of every net to OpenSTA's linked design (walked from
+       the leaf pins, because ``get_pins -of_objects`` gives only the pins at a net's own level).
+       ``tests/test_design.py`` leaves out the net of a renamed pin alone.
    * - R27
      - The timed-path gate would judge no path worth judging. With the kit's Liberty, the held-out SPEF
        and the flow's SDC, the first path made only of planned cells stood at rank 958 of 1,060 on
@@ -424,7 +430,11 @@ The steps named below are those of the order of work in the PARE architecture.
      - Stages, paths and SDF exist only in benches, and no command takes a user's netlist and SPEF.
      - serious
      - ``pare design`` on a flow's netlist and SPEF.
-     - Open. Step 7b.
+     - Closed. ``pare design`` stages both gcd fixtures at OpenSTA's slews with the coupling folded at a
+       stated factor, measures the receivers of every loading cell kind, prints a line per net and
+       writes the design's SDF, which OpenSTA reads back with every written arc annotated (the
+       ``design_sky130`` and ``design_ihp`` benches, run DESIGN24 of the README). One real net of each
+       fixture is held to an ngspice session of its own SPEF elements.
    * - R34
      - No ramp reproduces the receiver's input at this corner. At sky130_026 ld1:A (clkbuf_4 falling,
        10 ps input) a ramp at the reference sink's own 20/80 slew gave -14.0% and a least-squares ramp

@@ -185,16 +185,17 @@ set_load {port_load!r} [all_outputs]
 
 
 def sta_queries(pins, instances):
-    """Tcl that prints the max slew of each pin on both edges and the library of each instance's cell."""
+    """Tcl that prints the max slew of each pin on both edges and the library of each instance's cell, each
+    keyed by its place in the list, since a name can hold characters that Tcl would substitute."""
     lines = []
-    for pin in pins:
+    for k, pin in enumerate(pins):
         name = sta_pin(pin, "driver input")
         for edge in EDGES:
-            lines.append(f'puts "SLEW {pin} {edge} [get_property [get_pins {name}] slew_max_{edge}]"')
-    for instance in instances:
+            lines.append(f'puts "SLEW {k} {edge} [get_property [get_pins {name}] slew_max_{edge}]"')
+    for k, instance in enumerate(instances):
         name = sta_pin(instance, "instance")
-        lines.append(f'puts "LINKED {instance} [get_name [get_property [get_property [get_cells {name}] '
-                     f'liberty_cell] library]]"')
+        lines.append(f'puts "LINKED {k} [get_name [get_property [get_property [get_cells {name}] liberty_cell] '
+                     f'library]]"')
     return "\n".join(lines) + "\n"
 
 
@@ -217,21 +218,32 @@ def run_opensta(script, folder, what):
 
 
 def sta_slews(output, pins, instances, what):
-    """Slews in s by (pin, input edge) and the library that each instance linked to."""
-    slews = {}
-    for pin, edge, value in SLEW_LINE.findall(output):
+    """Slews in s by (pin, input edge) and the library that each instance linked to, from the lines that
+    sta_queries asked for."""
+    slews, linked = {}, {}
+    for index, edge, value in SLEW_LINE.findall(output):
+        pin = listed(pins, index, what)
         try:
             slews[(pin, edge)] = float(value) * 1e-9
         except ValueError:
             raise DesignError(f"{what}: OpenSTA gave slew {value!r} at {pin} {edge}") from None
+        if not (math.isfinite(slews[(pin, edge)]) and slews[(pin, edge)] >= 0.0):
+            raise DesignError(f"{what}: OpenSTA gave slew {value!r} at {pin} {edge}")
+    for index, library in LINKED_LINE.findall(output):
+        linked[listed(instances, index, what)] = library
     missing = [f"{pin} {edge}" for pin in pins for edge in EDGES if (pin, edge) not in slews]
     if missing:
         raise DesignError(f"{what}: OpenSTA gave no slew at {', '.join(missing[:3])}")
-    linked = dict(LINKED_LINE.findall(output))
     missing = [instance for instance in instances if instance not in linked]
     if missing:
         raise DesignError(f"{what}: OpenSTA gave no library of {', '.join(missing[:3])}")
     return slews, linked
+
+
+def listed(names, index, what):
+    if not index.isdigit() or int(index) >= len(names):
+        raise DesignError(f"{what}: OpenSTA printed a line for entry {index}, which was not asked for")
+    return names[int(index)]
 
 
 def opensta_slews(pare_liberty, kit_liberty, netlist_path, spef, pins, instances, options, folder):

@@ -131,3 +131,32 @@ def test_without_a_factor_a_net_with_coupling_is_refused_by_name(coupled):
 
     lines, trees = prepare(spef, lambda instance: None, lambda cell: [], set(), Options(1.0), {})
     assert [line.reason for line in lines] == ["", ""] and sorted(trees) == ["a", "b"]
+
+
+# OPENSTA LINES
+
+def test_sta_lines_are_keyed_by_their_place():
+    from pare.design import sta_queries, sta_slews
+
+    pins = ["u\\[1\\]\\$x/A", "plain/B"]
+    script = sta_queries(pins, ["u\\[1\\]\\$x"])
+    assert '"SLEW 0 rise [get_property [get_pins {u[1]$x/A}] slew_max_rise]"' in script
+    output = "SLEW 0 rise 0.5\nSLEW 0 fall 0.25\nSLEW 1 rise 1\nSLEW 1 fall 2\nLINKED 0 pare_lib\n"
+    slews, linked = sta_slews(output, pins, ["u\\[1\\]\\$x"], "test")
+    assert slews[("plain/B", "fall")] == pytest.approx(2e-9) and slews[(pins[0], "rise")] == pytest.approx(0.5e-9)
+    assert linked == {"u\\[1\\]\\$x": "pare_lib"}
+
+
+@pytest.mark.parametrize("output, message", [
+    ("SLEW 0 rise 0.5\nSLEW 0 fall 0.25\nSLEW 1 rise 1\nLINKED 0 lib\n", "no slew at plain/B fall"),
+    ("SLEW 0 rise 0.5\nSLEW 0 fall 0.25\nSLEW 1 rise 1\nSLEW 1 fall 2\n", "no library"),
+    ("SLEW 2 rise 0.5\n", "entry 2, which was not asked for"),
+    ("SLEW 0 rise NaNx\n", "slew 'NaNx'"),
+    ("SLEW 0 rise nan\n", "slew 'nan'"),
+    ("SLEW 0 rise -0.001\n", "slew '-0.001'"),
+])
+def test_a_missing_or_garbled_sta_line_fails(output, message):
+    from pare.design import sta_slews
+
+    with pytest.raises(DesignError, match=message):
+        sta_slews(output, ["a/A", "plain/B"], ["a"], "test")
