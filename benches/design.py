@@ -179,7 +179,7 @@ def main(argv=None):
     reasons = report.counts()
     unlinked = sum(1 for library in report.linked.values() if library != report.library)
     print(f"# gcd on {PLATFORMS[args.kit]}, coupling factor {COUPLING_FACTOR:g}, port slew {PORT_SLEW * 1e12:g} ps, "
-          f"port load {PORT_LOAD * 1e15:g} fF; first run with the receivers measured {first:.1f} s")
+          f"port load {PORT_LOAD * 1e15:g} fF; first run, measuring the receivers that the cache lacks, {first:.1f} s")
     print(f"design_nets = {len(report.lines)}")
     print(f"design_staged = {staged}")
     for reason, count in sorted(reasons.items()):

@@ -439,6 +439,8 @@ takes fewer points. The times are of run TIME22.
 | TIME22 | the characterisation of both kits by the code before the step limit and by the code after it, each pinned to two cores of an 8-core AMD EPYC host at the same time, with other jobs on the remaining cores |
 | SIGN23 | `signoff run` of both cells configurations on the libraries of CHAR23 |
 | STAGE23, PATH23, STA23 | `python -m benches.stage`, `benches.path` and `benches.sta` of both kits on 2026-12-21 with the libraries and driver tables of CHAR23 |
+| STAGE24 | `python -m benches.stage` of both kits with the crossings of every load searched at once, the driver tables and reference runs of a clean-clone CI run of the same code, pinned to two cores with other jobs on the host |
+| RECV24, DESIGN24 | `pare design` on both gcd fixtures with an empty receiver cache, and `python -m benches.design KIT` after it, 2026-12-21, each pinned to two cores with other jobs on the host |
 
 ## Reference runs
 
@@ -528,12 +530,17 @@ crossing, and the fault `ceff_total` fails that row.
 | worst ratio on the fit nets | 0.272 | 0.246 |
 | widest sink slew error against ngspice (not gated) | +7.24% (sky130_025 ld1:B, falling) | -17.27% (ihp_056 ld6:A, rising) |
 | furthest sink slew (not gated) | +110.2 ps (sky130_025 ld4:B, 2.88 ns) | -133.2 ps (ihp_058 ld4:A, 0.75 ns) |
-| stage model per run of a net, mean and most | 0.536 s, 13.1 s (sky130_102) | 0.643 s, 14.5 s (ihp_102) |
+| stage model per run of a net, mean and most (run STAGE24) | 0.445 s, 13.6 s (sky130_102) | 0.339 s, 10.2 s (ihp_102) |
 
 The figures are those of `python -m benches.stage` on 2026-12-21 (run STAGE23) with the libraries
 of run CHAR23 and the cases and reference runs of the same day, on two pinned cores of this host
 while other jobs ran on its other cores (180 s and 212 s). The stage model's time doubled against
-the stage with C1 alone, most of it in the two step responses of the large fit nets. Every net driven
+the stage with C1 alone, most of it in the two step responses of the large fit nets. Run STAGE24
+searched the crossings of every load of a stage at once, on 64 points of each load's model before
+the Illinois refinement, and gave the same gates (0.172903 and 0.775355) with the stage time of the
+last row. The two-pole stage that `pare design` runs alone took 0.109 s per run against 0.232 s
+before, over the 248 runs of the sky130A nets at two slews and both edges, with every crossing within
+1e-16 s of the earlier search. Every net driven
 by sg13g2_buf_8 comes out early, and the worst is at the fastest input slew, where the pin itself is
 7.2% early. The sink slews are printed per arc and edge, and on ihp-sg13g2 they stay fast even with
 C2 at about twice C1. On the hand load Ceff1 is 0.287 of the line against ngspice's 0.289 (0.52%).
@@ -633,6 +640,139 @@ against ngspice, by library and form, with histograms, are in the note OpenSTA b
 `doc/`. With PARE's Liberty the median path error is about 2.5% on sky130A and 2% on ihp-sg13g2
 from the Tcl annotation, the `*D_NET` or the detailed net, and with the kit's Liberty about 22% on
 sky130A, whose tables were made from extracted cells.
+
+## Real designs
+
+`pare design` takes a design as the flow leaves it: its final SPEF, its final Verilog netlist, PARE's
+Liberty of the kit and the kit's own Liberty of the same corner, whose other cells give pin
+directions and functions. For every `*D_NET` it prints one line: tree nodes, sinks, the driver
+(instance pin and cell, or input port), the coupling capacitance folded, the pi model of the wire,
+and for a staged net the driver pin delay and the worst sink delay with its sink on both output
+edges. A closing line counts the staged nets against all, with the nets left out by reason.
+
+```
+pare design tests/fixtures/flow/gcd_sky130hd/6_final.spef tests/fixtures/flow/gcd_sky130hd/6_final.v \
+    --liberty lib/pare_sky130hd_ss_n40C_1v28.lib \
+    --kit-liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib \
+    --coupling-factor 1 --port-slew 0.1 --port-load 5 \
+    --sdc tests/fixtures/flow/gcd_sky130hd/6_final.sdc --sdf build/gcd.sdf
+```
+
+Its output on gcd of sky130hd (run RECV24, whose receivers were measured afresh), cut short:
+
+```
+net                          nodes sinks driver                                   coupling_fF c_near_fF  r_pi_ohm  c_far_fF  edge   pin_ps worst_ps worst sink
+_044_                            6     1 _129_/Y (sky130_fd_sc_hd__o21ai_1)             4.125     3.782        49     7.907  rise  2110.43  2110.88 dpath.a_reg.out[0]$_DFFE_PP_/D  fall   836.93   837.37 dpath.a_reg.out[0]$_DFFE_PP_/D
+_119_/_045_                      9     5 _119_/_174_/Y (sky130_fd_sc_hd__nor2_2)        1.926    0.5191     39.28     3.372  rise  1178.23  1178.70 _119_/_182_/A  fall   869.71   870.16 _119_/_182_/A
+req_msg[9]                       2     1 port req_msg[9]                               0.3125     0.471     20.97    0.7836  rise     0.00     0.04 input34/A  fall     0.00     0.04 input34/A
+...
+net_1                          119    22 _119__1/HI (sky130_fd_sc_hd__conb_1)           17.87      2.57     92.68      38.5  not staged: tie cell (sky130_fd_sc_hd__conb_1 has no input pin)
+_119_/_048_                      8     4 _119_/_177_/X (sky130_fd_sc_hd__xnor3_2)       3.303    0.4403     38.22     5.641  not staged: driver cell not characterised (sky130_fd_sc_hd__xnor3_2)
+...
+55 of 504 nets staged; not staged: driver cell not characterised 447, tie cell 2
+coupling factor 1
+OpenSTA: 0 warnings; characterised instances linked: 19 to pare_sky130hd_ss_n40C_1v28
+receivers measured: 11 cell kinds
+seconds: read 1.17, opensta 0.76, receivers 100.67, stages 3.60
+SDF build/gcd.sdf: 55 IOPATH and 60 INTERCONNECT, sink slews in build/gcd.tcl
+```
+
+| Option | Meaning |
+|---|---|
+| `--coupling-factor K` | every coupling capacitor is folded to ground at its own node on both nets, times K (0 to 2, 1 for a quiet neighbour); without it a net with coupling is refused by name |
+| `--slew S` | S ns at every driver input, in place of OpenSTA's slews |
+| `--port-slew S` | the ideal ramp of S ns that drives every net from an input port, also OpenSTA's `set_input_transition` |
+| `--port-load C` | C fF at every output port, also OpenSTA's `set_load` |
+| `--sdc FILE` | the flow's constraints, read by OpenSTA after the parasitics |
+| `--sdf FILE` | the stage figures as SDF, with the sink slews beside it in `FILE.tcl` |
+| `--net NAME` | that net alone |
+| `--tables FILE` | driver tables, by default `build/drivers/KIT.pickle` of `pare characterise` |
+
+### Netlist and join
+
+`pare/netlist.py` reads OpenROAD's structural Verilog with its hierarchy (gcd holds the adder that
+`SWAP_ARITH_OPERATORS` puts in, joined through concatenations, bit-selects and escaped ports),
+flattens every module instance with the SPEF's divider, expands vectors, and writes every name in the
+SPEF's own form, so that an escaped Verilog identifier (`\dpath.a_reg.out[15]$_DFFE_PP_ `) and the
+SPEF's backslash escapes (`dpath\.a_reg\.out\[15\]\$_DFFE_PP_`) compare equal. An instance is a cell
+only where a Liberty holds it. Each net's `*CONN` must hold exactly the netlist's pins of that net,
+with the same cells and directions. A net whose pins differ is left out by name with the first
+difference, and every other net goes on. The tests join every pin of both fixtures and hold the
+connectivity of every net to OpenSTA's linked design.
+
+| Fixture | Nets | Leaf instances | Cells | Nets joined |
+|---|---|---|---|---|
+| gcd on sky130hd | 504 | 471 | 67 | 504 |
+| gcd on ihp-sg13g2 | 430 | 399 | 24 | 430 |
+
+### Drivers, slews and receivers
+
+A net is staged where its driver is an input port or a cell of PARE's library. Each input pin of the
+driver is staged at every side state that drives nets, on both output edges, and the slowest state of
+each pin and edge (by its worst sink delay) is the one printed and written. The input slew of each pin
+is OpenSTA's: PARE writes the design's parasitics with the coupling folded, and one OpenSTA session
+reads PARE's Liberty first and the kit's after it, links the netlist, reads the parasitics and the
+SDC, and gives the max slew of every driver input on both edges and the library of every instance of
+a characterised cell. An input port drives its net as an ideal ramp of `--port-slew`.
+
+Every load pin needs its receiver in two parts. A cell of PARE's library brings its own C1 and C2. Any
+other cell kind that loads a staged net is measured on first use by `pare/receivers.py`: one ngspice
+session a cell kind, every input pin on both edges over the receiver slews of the characterised cells,
+the other inputs at the first state, counting in binary in the Liberty's pin order, that lets the pin
+switch an output. A flip-flop's data pin is measured with its clock low, so that its master latch is
+open, and its clock pin with the data at 0. The charges are cached under
+`build/receivers/KIT/CORNER/`, one file a cell kind, keyed by a hash of the cell's netlist, the model
+header and the slews. The Liberty written for users holds only the characterised driver cells.
+
+### SDF
+
+`--sdf` writes an `IOPATH` for each input pin of a staged driver (one for each `sdf_cond` that the
+timing library has among its states, at the slowest of them) and an `INTERCONNECT` to each load of a
+staged net, the largest over the driver's pins. A bit of a bus port keeps its subscript unescaped
+(`req_msg[9]`), as OpenSTA finds the port only that way. The sink slews at which PARE's path model
+reads each receiver are written beside it as OpenSTA Tcl. Cells and nets that PARE does not stage get
+no entry, so OpenSTA times them from the Liberty and the parasitics.
+
+### Figures on the fixtures
+
+The `design_sky130` and `design_ihp` benches run `pare design` on the gcd fixture of each kit
+(coupling factor 1, 100 ps ports, 5 fF output ports, the flow's SDC) and read its SDF back.
+
+| Figure | gcd on sky130hd | gcd on ihp-sg13g2 |
+|---|---|---|
+| nets | 504 | 430 |
+| staged (cell drivers and input ports) | 55 | 136 |
+| left out, driver cell not characterised | 447 | 256 |
+| left out, tie cell | 2 | 37 |
+| refused | 0 | 1 (`_165_/_025_`, OpenSTA's 0.41 ps at an inv_1 input, below the table's 1 ps) |
+| characterised instances linked to PARE's library | 19 of 19 | 106 of 106 |
+| OpenSTA warnings over the session of `pare design` (0) | 0 | 0 |
+| `IOPATH` written, and not annotated on reading back (0) | 55, 0 | 283, 0 |
+| `INTERCONNECT` written, and not annotated (0) | 60, 0 | 189, 0 |
+| OpenSTA warnings reading the SDF and its slews back (0) | 0 | 0 |
+| receiver cell kinds measured, transients and time (run RECV24) | 11, 1,573, 101 s | 9, 1,201, 86 s |
+| `pare design` with its receivers cached | 7.36 s | 18.3 s |
+| OpenSTA timing the same design | 0.97 s | 0.39 s |
+| ratio | 7.6 | 46.9 |
+| one real net against ngspice, pin and worst sink delay, worst of both edges (10%) | 0.37% (`_119_/_045_`, nor2_2, 5 sinks) | 2.47% (`clknet_0_clk`, buf_8, 8 sinks) |
+| that net's stage per run, and its ngspice session per run | 0.059 s, 0.35 s | 0.149 s, 0.44 s |
+
+The figures are those of `python -m benches.design` on 2026-12-21 (run DESIGN24), pinned to two
+cores of the host each with other jobs on its other cores, with the driver tables of the committed
+libraries. RECV24 is the first `pare design` of each fixture with an empty receiver cache, on two
+workers pinned the same way. The ratio on ihp-sg13g2 is past 10, and `signoff/pending` says so.
+Nearly all of its time is the stages (18.5 s in the last of the three runs), because every state of
+every input pin is staged on both edges, and sg13g2_mux2_1 alone has five states that drive nets.
+
+Nets driven by a cell that PARE has not characterised are most of both designs, and step 7d adds the
+central cells. The speed ratio times `pare design` with its receivers cached, from reading the three
+files to the last stage, against OpenSTA reading both libraries, the netlist, the same SPEF and the
+SDC and reporting the worst path, best of three each on one thread. The staged nets' pin and sink
+delays are held to ngspice on one real net of each fixture (the staged net of a cell driver with the
+most sinks), played from its own SPEF elements with every receiver cell, on both edges at OpenSTA's
+slews. With PARE's Liberty OpenSTA puts the same nor2_2 arc 18% to 22% later than PARE and ngspice,
+because it loads the net with the kit's pin capacitances of the other cells, which come from the
+extracted cells, while PARE and ngspice use the transistor netlists.
 
 ## Layout
 
