@@ -77,7 +77,7 @@ def test_every_node_of_the_deck_is_one_spef_node(coupled):
 
 # COUPLING FOLDED
 
-# by hand: a holds 1, 2 and 3 fF to ground at a, a:1 and y, and 5 fF (a:1 to b:1) and 3 fF (y to b) of coupling
+# summed from the case file: a holds 1, 2 and 3 fF to ground at a, a:1 and y, and 5 fF (a:1 to b:1) and 3 fF (y to b) of coupling
 @pytest.mark.parametrize("factor, a_nodes, b_nodes", [
     (0.0, {"a": 1, "a:1": 2, "y": 3}, {"b": 4, "b:1": 1, "z": 0}),
     (1.0, {"a": 1, "a:1": 7, "y": 6}, {"b": 7, "b:1": 6, "z": 0}),

@@ -111,7 +111,7 @@ C1 n VSS {CAPACITANCE!r}
 
 
 def charge(ramp, volts, until):
-    """Charge of the series RC up to a time on a straight ramp, by hand."""
+    """Charge of the series RC up to a time on a straight ramp, in closed form."""
     tau = RESISTANCE * CAPACITANCE
     return CAPACITANCE * volts / ramp * (until - tau * (1.0 - math.exp(-until / tau)))
 
