@@ -11,10 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from pare.drivers import CharacteriseError
-from pare.liberty import pin_loads
 from pare.paths import EQUIVALENT, PathError, equivalent_slew
 from pare.reduce import ReduceError, reduce_tree
-from pare.sdf import DriverDelays, SdfError, arc_condition, sta_pin, write_sdf, write_slews
+from pare.sdf import DriverDelays, arc_condition, sta_pin
 from pare.spef import Capacitor, Spef, write_spef
 from pare.sta import sta_path
 from pare.stage import StageError, run_stage
@@ -39,7 +38,6 @@ REFUSED = "refused"
 
 class DesignError(ValueError):
     pass
-
 
 
 # COUPLING

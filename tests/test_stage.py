@@ -86,6 +86,34 @@ def test_interpolated_waveform_stays_monotone_between_tables_of_different_shape(
 
 # RESPONSES
 
+def test_every_load_at_once_matches_each_load_alone():
+    from pare.stage import LoadResponses
+
+    loads = [LoadModel("pin", 0.0, "pin", (), ()),
+             LoadModel("one", 40e-12, "one_pole", (-1 / 40e-12,), (1 / 40e-12,)),
+             LoadModel("two", 70e-12, "two_pole", (-1 / 20e-12, -1 / 50e-12), (-1 / 30e-12 * 2 / 3, 1 / 30e-12 * 5 / 3))]
+    corners, values = np.array([0.0, 30e-12, 90e-12, 200e-12]), np.array([0.0, 0.2, 0.9, 1.0])
+    times = np.array([10e-12, 55e-12, 133e-12, 260e-12, 1e-9])
+    responses = LoadResponses(loads, corners, values)
+    alone = np.array([through_load(load, corners, values, times) for load in loads])
+    assert responses.sampled(times) == pytest.approx(alone, rel=1e-12, abs=1e-15)
+    rows = np.array([2, 0, 1, 2, 1])
+    assert responses(times, rows) == pytest.approx(alone[rows, np.arange(times.size)], rel=1e-12, abs=1e-15)
+
+
+def test_a_load_that_never_reaches_a_level_is_named():
+    from pare.stage import load_level_times
+
+    loads = [LoadModel("near", 1e-12, "one_pole", (-1e12,), (1e12,)),
+             LoadModel("far", 1e-9, "one_pole", (-1e9,), (1e9,))]
+    corners, values = np.array([0.0, 10e-12]), np.array([0.0, 1.0])
+    found = load_level_times(loads[:1], corners, values, 0.0, 50e-12, (0.5, 0.9), "net n")
+    assert found["near"][0.5] == pytest.approx(5e-12 + 1e-12, rel=0.05) and found["near"][0.9] > found["near"][0.5]
+    for order in (loads, loads[::-1]):
+        with pytest.raises(StageError, match="net n, sink far does not reach 0.5"):
+            load_level_times(order, corners, values, 0.0, 50e-12, (0.5,), "net n")
+
+
 def test_ramp_through_one_rc_section_in_closed_form():
     tau, ramp = 50e-12, 100e-12
     times = np.array([20e-12, 100e-12, 180e-12, 1e-9])
