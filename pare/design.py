@@ -370,11 +370,11 @@ def prepare(spef, cells_of, input_pins, characterised, options, mismatches):
             line.reason = COUPLING_REFUSED
             line.detail = f"net {net.name}: {coupling * 1e15:.4g} fF of coupling capacitors and no --coupling-factor"
             continue
-        folded, _ = fold_coupling(net, options.coupling_factor or 0.0)
         try:
+            folded, _ = fold_coupling(net, options.coupling_factor or 0.0)
             tree = build_tree(folded, PIN_RESISTANCE)
             line.pi = reduce_tree(tree).pi
-        except (TreeRefusal, ReduceError) as refusal:
+        except (DesignError, TreeRefusal, ReduceError) as refusal:
             line.reason, line.detail = REFUSED, str(refusal)
             continue
         if driver.kind == "I" and not input_pins(cell):

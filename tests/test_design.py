@@ -160,3 +160,13 @@ def test_a_missing_or_garbled_sta_line_fails(output, message):
 
     with pytest.raises(DesignError, match=message):
         sta_slews(output, ["a/A", "plain/B"], ["a"], "test")
+
+
+def test_a_coupling_capacitor_on_no_other_net_refuses_its_net_alone(coupled):
+    from pare.design import REFUSED, Options, prepare
+
+    spef = read_spef(CASES / "coupled.spef")
+    spef.nets[0].capacitors.append(Capacitor("6", "a", "y", 1e-15, coupled="q", other_net="q"))
+    lines, trees = prepare(spef, lambda instance: None, lambda cell: [], set(), Options(1.0), {})
+    assert [line.reason for line in lines] == [REFUSED, ""] and "capacitor 6" in lines[0].detail
+    assert list(trees) == ["b"]
