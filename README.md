@@ -56,7 +56,7 @@ of every net (Elmore by both forms, exact 50% delay, ngspice's 50% delay and fir
 | Tool | Used for |
 |---|---|
 | ngspice 45 and libngspice | playback of every net |
-| OpenSTA 3.1.0 (`sta`) | reading back every SPEF and Tcl file that PARE writes, and its own reduction as a second computation |
+| OpenSTA 3.1.0 (`sta`) | reading back every SPEF, Tcl and SDF file that PARE writes, its own reduction as a second computation, and the input slews and linked libraries of `pare design` |
 | `signoff` | the project's sign-off |
 
 `signoff run` on `signoff/pare_sky130.toml`, `pare_cells_sky130.toml`, `pare_ihp.toml` and
