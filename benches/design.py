@@ -1,4 +1,7 @@
 import argparse
+import csv
+import dataclasses
+import os
 import re
 import subprocess
 import sys
@@ -6,7 +9,7 @@ import time
 from pathlib import Path
 
 from pare.characterise import library_name
-from pare.design import COUPLING_REFUSED, DesignError, Options, report_lines, run_design
+from pare.design import COUPLING_REFUSED, DesignError, Options, read_net_list, report_lines, run_design, shown
 from pare.liberty import LibertyError, kit_liberty
 from pare.sdf import SdfError, write_sdf, write_slews
 from pare.spef import SpefError
@@ -18,6 +21,9 @@ COUPLING_FACTOR = 1.0
 PORT_SLEW = 0.1e-9       # s, the ideal ramp at every input port, as OpenSTA's set_input_transition
 PORT_LOAD = 5e-15        # F at every output port, as OpenSTA's set_load
 REPEATS = 3
+REAL_NETS = ROOT / "tests" / "cases" / "design"
+REAL_LEFT_OUT = ROOT / "lib" / "real_left_out.csv"
+WORST_SHOWN = 5
 MESSAGE = re.compile(r"^(Warning|Error)\b.*", re.MULTILINE)
 ANNOTATED = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)"
                        r"\s+(\d+)\s+(\d+)\s+(\d+)$", re.MULTILINE)
@@ -81,7 +87,51 @@ def timed_net(report, parsed, kit, folder):
     played = play_net(net, parsed, COUPLING_FACTOR, arc, receivers, spef_loads(parsed), setup, netlist_text,
                       PORT_LOAD, slews, STEP_LIMIT, cells)
     stage = line.seconds / len(line.arcs)
-    return line, arc, stage, (played.seconds + played.deck_seconds) / len(played.runs), played
+    batch = batch_check(net, parsed, arc, receivers, setup, netlist_text, cells, line, played, Path(folder) / "batch")
+    return line, arc, stage, (played.seconds + played.deck_seconds) / len(played.runs), played, batch
+
+
+BATCH_MEASURES = """.tran {step!r} {stop!r} 0 {step!r}
+.meas tran t_in when v({input})={half!r} {input_edge}=1
+.meas tran t_sink when v({sink})={half!r} {output_edge}=1
+.end
+"""
+BATCH_VALUE = re.compile(r"^(t_in|t_sink)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def batch_check(net, parsed, arc, receivers, setup, netlist_text, cells, line, played, folder):
+    """The worst sink's delay of the rising output in a plain ngspice batch run of the same deck, against
+    the session's, in percent."""
+    from pare.drivers import number
+    from pare.netdeck import INPUT, net_deck, spef_loads
+    from pare.reference import STEP_LIMIT
+
+    figures = line.arcs[(arc, "rise")]
+    sink = figures.worst[0]
+    session = played.runs[("rise", float(figures.slew))].sinks[sink].delay
+    deck, _, nodes = net_deck(net, parsed, COUPLING_FACTOR, arc, receivers, spef_loads(parsed), setup, netlist_text,
+                              PORT_LOAD, cells)
+    ramp = setup.ramp(figures.slew)
+    start, end = (0.0, setup.vdd) if figures.input_edge == "rise" else (setup.vdd, 0.0)
+    placeholder = f"VIN {INPUT} 0 pwl(0 0 1e-09 0)"
+    if placeholder not in deck:
+        raise BenchError(f"net {net.name}: the deck has no input source {placeholder!r}")
+    deck = deck.replace(placeholder, f"VIN {INPUT} 0 pwl(0 {number(start)} {number(ramp)} {number(end)})")
+    stop = ramp + 4.0 * session + 1e-9
+    deck = deck[:deck.rindex(".end")] + BATCH_MEASURES.format(
+        step=STEP_LIMIT, stop=stop, input=INPUT, sink=nodes[sink], half=setup.vdd * setup.delay_threshold,
+        input_edge=figures.input_edge, output_edge="rise")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "net.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(setup.init) + "\n")
+    run = subprocess.run(["ngspice", "-b", "net.sp"], cwd=folder, capture_output=True, text=True,
+                         env=os.environ | {"HOME": str(folder.resolve())})
+    found = {key: float(value) for key, value in BATCH_VALUE.findall(run.stdout)}
+    if run.returncode != 0 or set(found) != {"t_in", "t_sink"}:
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-10:])
+        raise BenchError(f"the batch run of net {net.name} failed or measured nothing:\n{tail}")
+    batch = found["t_sink"] - found["t_in"]
+    return sink, session, batch, (session - batch) / batch * 100.0
 
 
 def against_ngspice(line, arc, played):
@@ -94,6 +144,69 @@ def against_ngspice(line, arc, played):
         errors[edge] = ((figures.pin - run.pin.delay) / run.pin.delay * 100.0,
                         (delay - run.sinks[sink].delay) / run.sinks[sink].delay * 100.0)
     return errors
+
+
+def read_left_out(path, kit):
+    """Driver arcs and output edges left out of the real-net gate, each with its measured error."""
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    if rows and set(rows[0]) != {"kit", "arc", "edge", "error", "source"}:
+        raise BenchError(f"{path}: the columns are {', '.join(rows[0])}, not kit, arc, edge, error and source")
+    return {(row["arc"], row["edge"]): row["error"] for row in rows if row["kit"] == kit}
+
+
+def real_gate(report, kit):
+    """The worst sink-delay ratio of the played real nets over every arc and edge that is not left out, each
+    miss and failed session by name, and the sink slews beside it."""
+    left = read_left_out(REAL_LEFT_OUT, kit)
+    failed = {key: outcome for key, outcome in report.played.items() if isinstance(outcome, str)}
+    for (net, arc), outcome in failed.items():
+        print(f"# failed: {net} ({arc}): {outcome}")
+    judged = [row for row in report.real if (row.arc, row.edge) not in left]
+    if not judged:
+        raise BenchError(f"no sink delay of a real net of {kit} is judged")
+    misses = sorted((row for row in judged if row.ratio > 1.0), key=lambda row: -row.ratio)
+    for row in misses or sorted(judged, key=lambda row: -row.ratio)[:WORST_SHOWN]:
+        print(f"# {'miss' if row.ratio > 1.0 else 'worst'}: {row.text()}")
+    for arc, edge in sorted({(row.arc, row.edge) for row in report.real}):
+        rows = [row for row in report.real if (row.arc, row.edge) == (arc, edge)]
+        worst = max(rows, key=lambda row: row.ratio)
+        slews = max(rows, key=lambda row: abs(row.model_slew - row.reference_slew) / row.reference_slew)
+        state = "left out" if (arc, edge) in left else "judged"
+        print(f"# arc {arc}, {edge} output ({state}): worst ratio {worst.ratio:.4f} ({worst.pct:+.2f}%) over "
+              f"{len(rows)} sink delays; widest sink slew error "
+              f"{(slews.model_slew - slews.reference_slew) / slews.reference_slew * 100:+.2f}%")
+    stale = [key for key in left if all(row.ratio <= 1.0 for row in report.real if (row.arc, row.edge) == key)]
+    for arc, edge in stale:
+        print(f"# left out but within the bound: {arc}, {edge} output")
+    worst = max(judged, key=lambda row: row.ratio)
+    slew = max(report.real, key=lambda row: abs(row.model_slew - row.reference_slew) / row.reference_slew)
+    print(f"real_nets = {len({row.net for row in report.real} | {net for net, _ in failed})}")
+    print(f"real_sessions = {len(report.played)}")
+    print(f"real_failed = {len(failed)}")
+    print(f"real_sink_delays = {len(judged)}")
+    print(f"real_worst_ratio = {worst.ratio:.6g}")
+    print(f"real_misses = {len(misses)}")
+    print(f"real_left_out = {len(left)}")
+    print(f"real_left_out_within_bound = {len(stale)}")
+    print(f"real_sink_slew_worst_pct = {(slew.model_slew - slew.reference_slew) / slew.reference_slew * 100:.6g}")
+
+    # paths into characterised receivers, printed beside the gate
+    paths = [row for row in report.paths if not isinstance(row, str)]
+    untimed = [row for row in report.paths if isinstance(row, str)]
+    if untimed:
+        print(f"# {len(untimed)} paths not timed, the first: {untimed[0]}")
+    print(f"real_paths_not_timed = {len(untimed)}")
+    if paths:
+        worst = max(paths, key=lambda row: abs(row.pct))
+        print(f"# widest path, driver input to receiver output: {shown(worst.net)} {shown(worst.sink)} ({worst.arc}, "
+              f"{worst.edge} output, {worst.slew * 1e9:.4g} ns input): PARE {worst.model * 1e12:.2f} ps, ngspice "
+              f"{worst.reference * 1e12:.2f} ps, {worst.pct:+.2f}%")
+        print(f"real_paths = {len(paths)}")
+        print(f"real_path_worst_pct = {worst.pct:.6g}")
+    else:
+        print("# no path of a played net ends in a characterised receiver")
+        print("real_paths = 0")
 
 
 def fixture(kit):
@@ -144,9 +257,10 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     options = Options(COUPLING_FACTOR, None, PORT_SLEW, PORT_LOAD, str(sdc), None, 2, args.build)
 
-    # first use measures the receivers, then the design is timed with them cached
+    # first use measures the receivers and plays the listed nets, then the design is timed with them cached
     started = time.perf_counter()
-    run_design(spef, netlist, pare, kit, None, options, folder / "first")
+    played = dataclasses.replace(options, spice=read_net_list(REAL_NETS / f"real_nets_{args.kit}.txt"))
+    real, _ = run_design(spef, netlist, pare, kit, None, played, folder / "first")
     first = time.perf_counter() - started
     best = None
     for _ in range(args.repeats):
@@ -200,13 +314,19 @@ def main(argv=None):
     print(f"design_opensta_timing_s = {sta:.4g}")
     print(f"design_vs_opensta = {best / sta:.4g}")
 
-    line, arc, stage, session, played = timed_net(report, parsed, args.kit, folder)
+    real_gate(real, args.kit)
+
+    line, arc, stage, session, played, (sink, ours, batch, batch_pct) = timed_net(report, parsed, args.kit, folder)
     print(f"# net {line.net} ({line.driver}, {line.sinks} sinks): {len(line.arcs)} stage runs in "
           f"{line.seconds:.3f} s; ngspice {len(played.runs)} runs of {arc.name}, {played.transients} transients, "
           f"deck {played.deck_seconds:.3f} s and session {played.seconds:.3f} s")
     errors = against_ngspice(line, arc, played)
-    for edge, (pin, sink) in errors.items():
-        print(f"# {edge} output: PARE's pin delay {pin:+.2f}% and worst sink delay {sink:+.2f}% from ngspice")
+    for edge, (pin_error, sink_error) in errors.items():
+        print(f"# {edge} output: PARE's pin delay {pin_error:+.2f}% and worst sink delay {sink_error:+.2f}% from "
+              f"ngspice")
+    print(f"# {line.net} {sink}, rising output: {ours * 1e12:.2f} ps in PARE's session, {batch * 1e12:.2f} ps in ngspice -b of the "
+          f"same deck")
+    print(f"real_batch_pct = {abs(batch_pct):.4g}")
     print(f"design_ngspice_pct = {max(abs(value) for pair in errors.values() for value in pair):.4g}")
     print(f"design_stage_run_s = {stage:.4g}")
     print(f"design_ngspice_run_s = {session:.4g}")

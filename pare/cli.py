@@ -205,21 +205,35 @@ def reference_command(args):
     return 0
 
 
-def design_command(args):
+def design_command(args, argv=None):
     from pare.design import DesignError, Options, report_lines, run_design
     from pare.liberty import LibertyError
     from pare.netlist import NetlistError
     from pare.sdf import SdfError, write_sdf, write_slews
+
+    from pare.design import chosen_nets, read_net_list
 
     options = Options(args.coupling_factor, args.slew * 1e-9 if args.slew is not None else None,
                       args.port_slew * 1e-9, args.port_load * 1e-15 if args.port_load is not None else None,
                       args.sdc, args.net, args.workers, args.build)
     tables = args.tables or None
     try:
+        if args.spice:
+            options.spice = read_net_list(args.spice)
         report, spef = run_design(args.spef, args.netlist, args.liberty, args.kit_liberty, tables, options,
                                   Path(args.build) / "design")
         for line in report_lines(report, options):
             print(line)
+        if args.choose_spice:
+            names = chosen_nets(report.lines, spef, args.spice_count)
+            from pare.kits import pdk_root
+
+            command = " ".join(["pare", *(sys.argv[1:] if argv is None else argv)]).replace(str(pdk_root()),
+                                                                                            "$PDK_ROOT")
+            Path(args.choose_spice).write_text(
+                f"# the {len(names)} staged nets of a cell driver with the most wire capacitance, chosen by\n"
+                f"# {command}\n" + "".join(f"{name}\n" for name in names))
+            print(f"{len(names)} nets listed in {args.choose_spice}")
         if args.sdf:
             write_sdf(spef.design, report.sdf, args.sdf)
             slews = str(Path(args.sdf).with_suffix(".tcl"))
@@ -307,6 +321,11 @@ def main(argv=None):
     design.add_argument("--sdc", help="the flow's SDC, read by OpenSTA after the parasitics")
     design.add_argument("--sdf", help="SDF to write, with the sink slews beside it as OpenSTA Tcl (FILE.tcl)")
     design.add_argument("--net", help="only this net")
+    design.add_argument("--spice", metavar="LIST", help="play the listed nets in ngspice, every arc of their "
+                                                        "drivers, both edges at the gate's slews")
+    design.add_argument("--choose-spice", metavar="LIST", help="write the staged nets of a cell driver with the "
+                                                               "most wire capacitance to LIST")
+    design.add_argument("--spice-count", type=int, default=60, help="nets that --choose-spice lists, at most")
     design.add_argument("--workers", type=int, default=2)
     design.add_argument("--build", default="build", help="OpenSTA's run folder and the receivers' cache go here")
     design.set_defaults(handler=design_command)

@@ -273,6 +273,7 @@ class Options:
     net: str | None = None
     workers: int = 2
     cache: str = "build"              # receivers are cached under its receivers/ folder
+    spice: tuple = ()                 # nets to play in ngspice
 
 
 @dataclass
@@ -284,6 +285,9 @@ class DesignReport:
     receivers: list = field(default_factory=list)  # cell kinds measured for the loads
     seconds: dict = field(default_factory=dict)   # part -> s
     sdf: list = field(default_factory=list)       # DriverDelays written
+    real: list = field(default_factory=list)      # RealRow of every played net, arc, edge, slew and sink
+    paths: list = field(default_factory=list)     # RealRow of each path into a characterised receiver, or why not
+    played: dict = field(default_factory=dict)    # (net, arc name) -> NetPlay, or the error of its session
 
     def counts(self):
         return Counter(line.reason for line in self.lines if not line.staged)
@@ -570,8 +574,199 @@ def run_design(spef_path, netlist_path, pare_liberty, kit_liberty, tables_path, 
     seconds["stages"] = time.perf_counter() - started
 
     report.sdf = staged_drivers(lines, trees, spef, pare_cells | kit_cells)
+    if options.spice:
+        started = time.perf_counter()
+        charges_of = {name: (lambda edge, name=name: sink_charges(trees[name][0], edge, spef, cells_of, own,
+                                                                  measured, options.port_load, f"net {name}"))
+                      for name in trees}
+        report.real, report.played, report.paths = play_real_nets(options.spice, lines, trees, spef, cells, cells_of, arcs, setup,
+                                                    charges_of, options, folder)
+        seconds["ngspice"] = time.perf_counter() - started
     report.seconds = seconds
     return report, spef
+
+
+# REAL NETS IN NGSPICE
+
+def real_lines(report):
+    """A line for each played net and arc with its worst sink against ngspice, each failed session, and
+    the worst ratio over all."""
+    if not report.played:
+        return []
+    found = []
+    for (name, arc), outcome in report.played.items():
+        if isinstance(outcome, str):
+            found.append(f"ngspice {shown(name)} ({arc}): failed: {outcome}")
+            continue
+        rows = [row for row in report.real if row.net == name and row.arc == arc]
+        worst = max(rows, key=lambda row: row.ratio)
+        found.append(f"ngspice {shown(name)} ({arc}): {len(rows)} sink delays, worst {worst.pct:+.2f}% "
+                     f"({(worst.model - worst.reference) * 1e12:+.2f} ps) at {shown(worst.sink)}, {worst.edge} output, "
+                     f"{worst.slew * 1e9:.4g} ns input, ratio {worst.ratio:.3f}")
+    nets = len({name for name, _ in report.played})
+    failed = sum(1 for outcome in report.played.values() if isinstance(outcome, str))
+    worst = max(report.real, key=lambda row: row.ratio, default=None)
+    found.append(f"{nets} nets played in ngspice, {len(report.played)} sessions, {failed} failed; worst ratio to "
+                 f"{RELATIVE_BOUND * 100:g}% or {ABSOLUTE_BOUND * 1e12:g} ps "
+                 + (f"{worst.ratio:.3f}" if worst else "none"))
+    return found
+
+
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND = 2e-12    # s
+
+
+@dataclass(frozen=True)
+class RealRow:
+    net: str
+    arc: str
+    edge: str             # at the driver's output
+    slew: float           # s at the driver input
+    sink: str
+    model: float          # s, PARE's sink delay from the driver input
+    reference: float      # s, ngspice's
+    model_slew: float     # s, the sink's 20/80 slew
+    reference_slew: float
+
+    @property
+    def ratio(self):
+        return abs(self.model - self.reference) / max(RELATIVE_BOUND * abs(self.reference), ABSOLUTE_BOUND)
+
+    @property
+    def pct(self):
+        return (self.model - self.reference) / self.reference * 100.0
+
+    def text(self):
+        return (f"{shown(self.net)} {shown(self.sink)} ({self.arc}, {self.edge} output, {self.slew * 1e9:.4g} ns "
+                f"input): PARE {self.model * 1e12:.2f} ps, ngspice {self.reference * 1e12:.2f} ps, {self.pct:+.2f}% "
+                f"({(self.model - self.reference) * 1e12:+.2f} ps), ratio {self.ratio:.3f}")
+
+
+def chosen_nets(lines, spef, count):
+    """The staged nets of a characterised cell driver, the most wire capacitance (the *D_NET total) first
+    and by name among equals, at most count of them."""
+    totals = {net.name: net.total_cap for net in spef.nets}
+    staged = [line.net for line in lines if line.staged and not line.driver.startswith("port ")]
+    return sorted(staged, key=lambda name: (-totals[name], name))[:count]
+
+
+def read_net_list(path):
+    """Net names of a list file, one a line, # comments left out; an empty list or a name given twice fails."""
+    names = []
+    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
+        text = text.strip()
+        if not text or text.startswith("#"):
+            continue
+        if len(text.split()) != 1:
+            raise DesignError(f"{path}:{number}: a line holds one net name, not {text!r}")
+        if text in names:
+            raise DesignError(f"{path}:{number}: net {text} is listed twice")
+        names.append(text)
+    if not names:
+        raise DesignError(f"{path}: the list holds no net")
+    return tuple(names)
+
+
+def guarded_play(*args):
+    """play_net, or the text of its error, so that one net's failure is reported by name and the others go on."""
+    from pare.netdeck import NetDeckError, play_net
+    from pare.ngspice import NgspiceError
+
+    try:
+        return play_net(*args)
+    except (NgspiceError, NetDeckError, CharacteriseError) as error:
+        return str(error)
+
+
+def receiver_path(receiver, results, edge, equivalent, sink, loads, delimiter, setup, where):
+    """Delay and slew of a characterised receiver's arc at the sink's equivalent slew into the whole of the
+    net that it drives, or None where PARE has no table of that arc."""
+    result = results.get(receiver) if receiver is not None else None
+    if result is None:
+        return None
+    output_edge = edge if result.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+    table = result.tables[output_edge]
+    load = loads(instance_pin(sink, delimiter)[0], receiver.output)
+    try:
+        crossings = table.waveform(equivalent, load)
+    except CharacteriseError as error:
+        raise DesignError(f"{where}, receiver at {sink}: {error}") from None
+    return (crossings[setup.level_index(setup.delay_threshold)],
+            (crossings[setup.level_index(setup.slew_upper)] - crossings[setup.level_index(setup.slew_lower)])
+            / setup.slew_derate)
+
+
+def play_real_nets(names, lines, trees, spef, cells, cells_of, arcs, setup, charges_of, options, folder):
+    """Every listed net in ngspice, one session for each arc of its driver, both edges at the gate's slews,
+    against the stage at the same arc, edge and slew."""
+    from pare.drivers import Arc
+    from pare.netdeck import NetTotals, net_files
+    from pare.ngspice import Job, run_pool
+    from pare.receivers import receiver_state
+    from pare.reference import STEP_LIMIT, kit_gate
+
+    _, gate = kit_gate(setup.kit)
+    by_name = {line.net: line for line in lines}
+    nets = {net.name: net for net in spef.nets}
+    header = Spef(spef.design, dict(spef.units), spef.divider, spef.delimiter, spef.bus_delimiter)
+    plan = []
+    for name in names:
+        line = by_name.get(name)
+        if line is None:
+            raise DesignError(f"listed net {name} is not a net of the design")
+        if not line.staged or name not in trees or trees[name][1].kind != "I":
+            raise DesignError(f"listed net {name} is not staged from a cell driver"
+                              + (f": {line.reason}" if line.reason else ""))
+        tree, driver, cell = trees[name]
+        receivers = {}
+        for index in tree.sinks:
+            sink = tree.names[index]
+            instance, pin = instance_pin(sink, spef.delimiter)
+            if instance is not None:
+                side, output = receiver_state(cells[cells_of(instance)], pin)
+                receivers[sink] = Arc(cells_of(instance), pin, output, side)
+        for arc in dict.fromkeys(arc for arc, _ in line.arcs):
+            plan.append((name, arc, receivers))
+    kinds = sorted({arc.cell for _, arc, _ in plan} | {receiver.cell for *_, found in plan for receiver in found.values()})
+    net_setup, netlist_text = net_files(setup.kit, kinds, Path(folder) / "net")
+    loads = NetTotals(spef)
+    wanted = {kind: cells[kind] for kind in kinds}
+    jobs = [Job(f"{name} {arc.name}", guarded_play,
+                (nets[name], header, options.coupling_factor, arc, receivers, loads, net_setup, netlist_text,
+                 options.port_load, list(gate), STEP_LIMIT, wanted)) for name, arc, receivers in plan]
+    outcomes = run_pool(jobs, options.workers, Path(folder) / "ngspice")
+
+    results = {result.arc: result for found in arcs.values() for result in found}
+    plan_receivers = {name: receivers for name, _, receivers in plan}
+    rows, played, paths = [], {}, []
+    for (name, arc, _), outcome in zip(plan, outcomes):
+        played[(name, arc.name)] = outcome
+        if isinstance(outcome, str):
+            continue
+        tree = trees[name][0]
+        for edge in EDGES:
+            for slew in gate:
+                where = f"net {name}, {arc.name}, {edge} output, {slew * 1e9:.4g} ns"
+                try:
+                    figures = net_figures(tree, [(arc, results[arc].tables[edge], slew)], charges_of[name], setup,
+                                          where)[(arc, edge)]
+                except (StageError, PathError, CharacteriseError, DesignError) as error:
+                    played[(name, arc.name)] = f"PARE's stage: {error}"
+                    continue
+                run = outcome.runs[(edge, float(slew))]
+                for sink, (delay, sink_slew, equivalent) in figures.sinks.items():
+                    rows.append(RealRow(name, arc.name, edge, slew, sink, delay, run.sinks[sink].delay, sink_slew,
+                                        run.sinks[sink].slew))
+                    try:
+                        path = receiver_path(plan_receivers[name].get(sink), results, edge, equivalent, sink, loads,
+                                             spef.delimiter, setup, where)
+                    except DesignError as error:
+                        paths.append(str(error))
+                        continue
+                    if path is not None and sink in run.receivers:
+                        paths.append(RealRow(name, arc.name, edge, slew, sink, delay + path[0],
+                                             run.receivers[sink].delay, path[1], run.receivers[sink].slew))
+    return rows, played, paths
 
 
 # REPORT
@@ -615,6 +810,7 @@ def report_lines(report, options):
               f"OpenSTA: {len(report.warnings)} warnings; characterised instances linked: "
               + (", ".join(f"{count} to {library}" for library, count in sorted(linked.items())) or "none"),
               f"receivers measured: {len(report.receivers)} cell kinds"]
+    lines += real_lines(report)
     if report.seconds:
         lines.append("seconds: " + ", ".join(f"{part} {value:.2f}" for part, value in report.seconds.items()))
     lines += [f"OpenSTA {warning}" for warning in report.warnings]

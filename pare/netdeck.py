@@ -305,17 +305,22 @@ def net_files(kit_name, cell_names, folder):
     return replace(plan.setup, netlist=str(path.resolve())), text
 
 
+class NetTotals:
+    """loads_of(instance, output) of a design: the *D_NET total of the net on that pin, a plain object so
+    that it goes to a worker. An output on no net of the SPEF (a clock tree's load cell, say) drives
+    nothing and is left unloaded."""
+
+    def __init__(self, spef):
+        self.delimiter = spef.delimiter
+        self.totals = {pin.name: net.total_cap for net in spef.nets for pin in net.pins if pin.kind == "I"}
+
+    def __call__(self, instance, output):
+        return self.totals.get(f"{instance}{self.delimiter}{output}", 0.0)
+
+
 def spef_loads(spef):
     """loads_of(instance, output) of a design: the *D_NET total of the net on that pin."""
-    totals = {pin.name: net.total_cap for net in spef.nets for pin in net.pins if pin.kind == "I"}
-
-    def loads_of(instance, output):
-        name = f"{instance}{spef.delimiter}{output}"
-        if name not in totals:
-            raise NetDeckError(f"output {name} is on no net of the SPEF")
-        return totals[name]
-
-    return loads_of
+    return NetTotals(spef)
 
 
 # RUNS
@@ -333,6 +338,26 @@ class NetPlay:
 class Play:
     pin: object           # Edge at the driver pin
     sinks: dict           # sink -> Edge
+    receivers: dict = field(default_factory=dict)   # sink -> Edge at its receiver's output, where it switches
+
+
+def receiver_outputs(net, receivers, cells):
+    """The SPICE node of each sink's receiver output that its combinational function switches, named as
+    net_deck places it (RCVk, k counting the sinks from 1), with the receiver's sense."""
+    source = find_driver(net)
+    found = {}
+    for k, pin in enumerate((pin for pin in net.pins if pin is not source), 1):
+        receiver = receivers.get(pin.name)
+        cell = cells.get(receiver.cell) if receiver else None
+        facts = cell.pins.get(receiver.output) if cell else None
+        if facts is None or facts.direction != "output" or not facts.function or cell.sequential is not None:
+            continue
+        try:
+            sense = arc_sense(receiver, facts.function)
+        except CharacteriseError:
+            continue
+        found[pin.name] = (f"rcv{k}_{spice_node(receiver.output)}", sense == "positive_unate")
+    return found
 
 
 def play_net(net, spef, factor, driver, receivers, loads_of, setup, netlist_text, port_load, slews, step,
@@ -358,8 +383,10 @@ def play_net(net, spef, factor, driver, receivers, loads_of, setup, netlist_text
             raise NetDeckError(f"net {net.name}: driver {driver.name}: {error}") from None
     deck, pin, sinks = net_deck(net, spef, factor, driver, receivers, loads_of, setup, netlist_text, port_load,
                                 cells)
+    outputs = receiver_outputs(net, receivers, cells) if cells is not None else {}
     result = NetPlay(net.name, deck_seconds=time.perf_counter() - started)
     names = {pin: find_driver(net).name} | {node: sink for sink, node in sinks.items()}
+    switched = {node: (sink, positive) for sink, (node, positive) in outputs.items()}
     started = time.perf_counter()
     with Circuit(net.name, deck, setup.init) as circuit:
         tail = FIRST_STOP
@@ -373,23 +400,30 @@ def play_net(net, spef, factor, driver, receivers, loads_of, setup, netlist_text
                 what = f"{net.name}, {output_edge} output, input slew {slew * 1e9:.6g} ns"
                 circuit.command(f"alter @vin[pwl] = [ 0 {number(start)} {number(ramp)} {number(end)} ]", what)
                 rail = setup.vdd if rising else 0.0
+                finals = {node: rail for node in names}
+                finals |= {node: setup.vdd if rising == positive else 0.0 for node, (_, positive) in switched.items()}
                 for _ in range(TRIES):
-                    wave = circuit.transient(step, stop, list(names), what)
+                    wave = circuit.transient(step, stop, list(finals), what)
                     result.transients += 1
-                    late = [node for node in names if abs(wave[node][-1] - rail) > SETTLED * setup.vdd]
+                    late = [node for node, final in finals.items()
+                            if abs(wave[node][-1] - final) > SETTLED * setup.vdd]
                     if not late:
                         break
                     stop *= 2.0
                 else:
-                    raise NgspiceError(f"has not settled after {stop / 2.0:.3g} s", what, names[late[0]])
+                    late = names.get(late[0]) or f"receiver at {switched[late[0]][0]}"
+                    raise NgspiceError(f"has not settled after {stop / 2.0:.3g} s", what, late)
                 middle = ramp * setup.delay_threshold
                 play = Play(edge_of(wave["time"], wave[pin], setup, rising, middle, what, names[pin]),
                             {sink: edge_of(wave["time"], wave[node], setup, rising, middle, what, sink)
-                             for sink, node in sinks.items()})
+                             for sink, node in sinks.items()},
+                            {sink: edge_of(wave["time"], wave[node], setup, finals[node] > 0.0, middle, what,
+                                           f"receiver at {sink}") for node, (sink, _) in switched.items()})
                 result.runs[(output_edge, float(slew))] = play
 
                 # the next run goes on past its ramp four times as long as the latest node took to its 50%
-                latest = max([play.pin.delay] + [edge.delay for edge in play.sinks.values()]) + middle - ramp
+                latest = max([play.pin.delay] + [edge.delay for edge in play.sinks.values()]
+                             + [edge.delay for edge in play.receivers.values()]) + middle - ramp
                 tail = max(FIRST_STOP, TAIL * latest, 0.5 * (stop - ramp))
     result.seconds = time.perf_counter() - started
     return result

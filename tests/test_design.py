@@ -170,3 +170,49 @@ def test_a_coupling_capacitor_on_no_other_net_refuses_its_net_alone(coupled):
     lines, trees = prepare(spef, lambda instance: None, lambda cell: [], set(), Options(1.0), {})
     assert [line.reason for line in lines] == [REFUSED, ""] and "capacitor 6" in lines[0].detail
     assert list(trees) == ["b"]
+
+
+# REAL NETS
+
+def test_a_flow_net_folded_at_one_holds_its_spef_total():
+    from pare.netdeck import grounded
+
+    spef = read_spef(FLOW / "gcd_sky130hd" / "6_final.spef")
+    net = next(net for net in spef.nets if net.name == "_119_/_045_")
+    ground = sum(c.value for c in net.capacitors if c.node2 is None)
+    coupling = sum(c.value for c in net.capacitors if c.node2 is not None)
+    assert coupling > 0.0 and ground > 0.0
+    folded, amount = fold_coupling(net, 1.0)
+    assert amount == pytest.approx(coupling, rel=1e-12)
+    assert sum(c.value for c in folded.capacitors) == pytest.approx(ground + coupling, rel=1e-12)
+    assert ground + coupling == pytest.approx(net.total_cap, rel=1e-6)
+    assert sum(value for *_, value in grounded(net, 1.0)) == pytest.approx(net.total_cap, rel=1e-6)
+
+
+def test_a_net_list_reads_one_name_a_line(tmp_path):
+    from pare.design import read_net_list
+
+    path = tmp_path / "list.txt"
+    path.write_text("# chosen by a command\n_119_/_045_\n\n_044_\n")
+    assert read_net_list(path) == ("_119_/_045_", "_044_")
+    for text, message in (("# nothing\n", "holds no net"), ("a b\n", "one net name"), ("a\na\n", "listed twice")):
+        path.write_text(text)
+        with pytest.raises(DesignError, match=message):
+            read_net_list(path)
+    with pytest.raises(OSError):
+        read_net_list(tmp_path / "missing.txt")
+
+
+def test_the_chosen_nets_take_the_most_wire_capacitance_first():
+    from pare.design import NetLine, chosen_nets
+    from pare.spef import Net, Spef
+
+    spef = Spef("d", {}, nets=[Net("a", 1e-15), Net("b", 3e-15), Net("c", 3e-15), Net("p", 9e-15), Net("q", 5e-15)])
+    lines = [NetLine("a", 2, 1, "u1/Y (inv)", 0.0), NetLine("b", 2, 1, "u2/Y (inv)", 0.0),
+             NetLine("c", 2, 1, "u3/Y (inv)", 0.0), NetLine("p", 2, 1, "port p", 0.0),
+             NetLine("q", 2, 1, "u4/Y (buf)", 0.0, reason="driver cell not characterised")]
+    for line in lines:
+        if not line.reason:
+            line.edges = {"rise": object()}
+    assert chosen_nets(lines, spef, 2) == ["b", "c"]
+    assert chosen_nets(lines[::-1], spef, 3) == ["b", "c", "a"]

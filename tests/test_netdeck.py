@@ -262,3 +262,16 @@ def test_a_sky130_net_of_gcd_settles_at_every_sink(tmp_path):
         # 113 ohm of wire in all times some 16 fF of wire and pins bounds every Elmore delay from the pin
         for delay, slew in run["sinks"].values():
             assert 0.0 < run["pin"] < delay < run["pin"] + 2e-12 and math.isfinite(slew) and slew > 0.0
+
+
+def test_an_output_on_no_net_is_left_unloaded():
+    from pare.netdeck import NetTotals
+    from pare.spef import read_spef
+
+    spef = read_spef(Path(__file__).parent / "fixtures" / "flow" / "gcd_ihp-sg13g2" / "6_final.spef")
+    loads = NetTotals(spef)
+    net = next(net for net in spef.nets if net.name == "clknet_0_clk")
+    driver = next(pin for pin in net.pins if pin.direction == "O")
+    instance, output = driver.name.rsplit(":", 1)
+    assert loads(instance, output) == net.total_cap
+    assert loads("clkload0", "Y") == 0.0

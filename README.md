@@ -441,6 +441,7 @@ takes fewer points. The times are of run TIME22.
 | STAGE23, PATH23, STA23 | `python -m benches.stage`, `benches.path` and `benches.sta` of both kits on 2026-12-21 with the libraries and driver tables of CHAR23 |
 | STAGE24 | `python -m benches.stage` of both kits with the crossings of every load searched at once, the driver tables and reference runs of a clean-clone CI run of the same code, pinned to two cores with other jobs on the host |
 | RECV24, DESIGN24 | `pare design` on both gcd fixtures with an empty receiver cache, and `python -m benches.design KIT` after it, 2026-12-21, each pinned to two cores with other jobs on the host |
+| REAL25 | `python -m benches.design KIT` with the committed real-net lists, 2026-12-21, each pinned to two cores with other jobs on the host |
 
 ## Reference runs
 
@@ -773,6 +774,54 @@ most sinks), played from its own SPEF elements with every receiver cell, on both
 slews. With PARE's Liberty OpenSTA puts the same nor2_2 arc 18% to 22% later than PARE and ngspice,
 because it loads the net with the kit's pin capacitances of the other cells, which come from the
 extracted cells, while PARE and ngspice use the transistor netlists.
+
+### Real nets against ngspice
+
+`pare design --spice LIST` plays the listed nets in ngspice after staging them, as the reference runs
+play the generated nets. `pare/netdeck.py` writes each deck from the SPEF net's own `*RES` and `*CAP`
+elements, not from PARE's tree, and folds the coupling at the same factor by code of its own. The
+deck holds the driver's transistor netlist with its side inputs on the rails of the arc's state, the
+whole RC net, and every load's cell held in the receiver's state with each of its outputs loaded by
+the `*D_NET` total of the net it drives (an output on no net is left unloaded). An input port is an
+ideal ramp, and an output port takes `--port-load`. One session serves each net and driver arc, both
+edges at the gate's four slews swept with `alter`, and PARE's stage of the same arc, edge and slew is
+held to it at every sink, to 5% or 2 ps, whichever is larger.
+
+`--choose-spice LIST --spice-count N` writes the staged nets of a cell driver with the most wire
+capacitance (the `*D_NET` total), by name among equals, with the command in the file's first lines.
+The committed lists are `tests/cases/design/real_nets_sky130A.txt` (all 19 such nets of gcd on
+sky130hd) and `tests/cases/design/real_nets_ihp-sg13g2.txt` (the first 20 of the 100 on ihp-sg13g2).
+All 60 that the rule allows took 406 s of ngspice on two cores of this host, more than CI has left in
+its hour, so the list stops at 20.
+
+The `design_sky130` and `design_ihp` benches play their lists in the first run of `pare design` and
+hold the worst sink-delay ratio to 1.0 over every net, sink, driver arc, edge and gate slew, as
+`stage_sky130_real_worst_ratio` and `stage_ihp_real_worst_ratio`. A driver arc and edge whose real
+nets miss is left out of the gate by `lib/real_left_out.csv` with its measured error, and none is.
+Each failed session is named and fails its row. The sink slews are printed per arc and edge, and so
+is the path into each receiver that PARE has characterised (driver input to receiver output, the
+receiver's table read at the sink's equivalent slew into the whole of its own net). One real net's
+worst sink is run again as a plain `ngspice -b` batch of the same deck with `.meas`, and
+`tests/test_design.py` holds a flow net folded at factor 1 to its `*D_NET` total, the ground and
+coupling sums of its `*CAP`.
+
+| Figure | gcd on sky130hd | gcd on ihp-sg13g2 |
+|---|---|---|
+| nets played, sessions (net and driver arc) | 19, 72 | 20, 43 |
+| sink delays judged (every sink, arc, edge and gate slew) | 672 | 784 |
+| worst ratio to 5% or 2 ps (the gate, 1.0) | 0.155 (`_047_`, o21ai_1 B1, falling output, 3.99 ns input, -0.78%) | 0.282 (`clknet_0_clk`, buf_8, rising output, 18.6 ps input, -1.41%) |
+| misses, arcs left out, failed sessions | 0, 0, 0 | 0, 0, 0 |
+| widest sink slew error (printed) | +5.09% | -14.11% (buf_8 on the clock tree) |
+| paths into characterised receivers, widest error (printed, 10%) | none of the sinks is characterised | 240, -3.78% |
+| paths not timed (a receiver's output net below its table) | 0 | 104 (the clock tree's load inverters, whose outputs drive no net) |
+| one sink in `ngspice -b` of the same deck against PARE's session (1%) | 0.00013% | 0.0016% |
+| first run of `pare design` with the list, receivers cached, on two cores (the budget line of the real nets in CI) | 106 s | 113 s |
+
+The figures are those of `python -m benches.design` from the branch of this step on 2026-12-21 (run
+REAL25), each pinned to two cores with other jobs on the host, and the receivers cached. A run of all
+60 ihp-sg13g2 nets that the rule allows (164 sessions, 406 s of ngspice) gave a worst ratio of 0.355
+over the sessions that ran, while five sessions of the clock tree's leaf nets failed on the load cells'
+unconnected outputs, which the deck writer has left unloaded since.
 
 ## Layout
 
