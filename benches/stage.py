@@ -108,7 +108,10 @@ def run_nets(kit, exact=True, paths=False):
     started = time.perf_counter()
     os.environ["OMP_NUM_THREADS"] = "1"
     with ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("spawn")) as pool:
-        futures = [pool.submit(net_stages, net.net, tables, net.runs, roles[net.net], senses, exact) for net in nets]
+        # the full tree is printed for the unseen nets alone, so the fit nets (the 17,530-node ones among
+        # them) are staged by their load models only
+        futures = [pool.submit(net_stages, net.net, tables, net.runs, roles[net.net], senses,
+                               exact and roles[net.net] == "unseen") for net in nets]
         try:
             outcomes = [future.result() for future in futures]
         except (StageError, PathError, KeyError) as error:

@@ -541,7 +541,9 @@ searched the crossings of every load of a stage at once, on 64 points of each lo
 the Illinois refinement, and gave the same gates (0.172903 and 0.775355) with the stage time of the
 last row. The two-pole stage that `pare design` runs alone took 0.109 s per run against 0.232 s
 before, over the 248 runs of the sky130A nets at two slews and both edges, with every crossing within
-1e-16 s of the earlier search. Every net driven
+1e-16 s of the earlier search. Since STAGE24 the bench runs the full tree on the unseen nets alone, the
+only ones whose figures through the tree it prints, so the stage time of the fit nets (sky130_102 and
+ihp_102 hold 17,530 nodes) is that of the load models. Every net driven
 by sg13g2_buf_8 comes out early, and the worst is at the fastest input slew, where the pin itself is
 7.2% early. The sink slews are printed per arc and edge, and on ihp-sg13g2 they stay fast even with
 C2 at about twice C1. On the hand load Ceff1 is 0.287 of the line against ngspice's 0.289 (0.52%).
@@ -768,7 +770,8 @@ every input pin is staged on both edges, and sg13g2_mux2_1 alone has five states
 Nets driven by a cell that PARE has not characterised are most of both designs, and step 7d adds the
 central cells. The speed ratio times `pare design` with its receivers cached, from reading the three
 files to the last stage, against OpenSTA reading both libraries, the netlist, the same SPEF and the
-SDC and reporting the worst path, best of three each on one thread. The staged nets' pin and sink
+SDC and reporting the worst path, one thread each, best of three in run DESIGN24 (CI runs each once,
+with `--repeats 3` for a run of the bench outside CI). The staged nets' pin and sink
 delays are held to ngspice on one real net of each fixture (the staged net of a cell driver with the
 most sinks), played from its own SPEF elements with every receiver cell, on both edges at OpenSTA's
 slews. With PARE's Liberty OpenSTA puts the same nor2_2 arc 18% to 22% later than PARE and ngspice,
