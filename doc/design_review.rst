@@ -333,7 +333,7 @@ The plan gained ``pare design`` on a flow's SPEF and netlist, couplings folded a
 receivers of every loading cell kind, real nets and timed paths against ngspice, the central cells
 with their flip-flops, a fixed sample of them in CI, and receivers in two parts. The review worked
 cases through it on the gcd SPEF and netlists of both kits, with short runs of OpenSTA 3.1.0 and
-ngspice at both corners. The rows from R33 on come from a reading of the built stage, path and SDF on
+ngspice at both corners. The rows R33 to R39 come from a reading of the built stage, path and SDF on
 sky130A, with its benches run again and the path methods probed on its four worst left-out paths.
 The steps named below are those of the order of work in the PARE architecture.
 
@@ -513,3 +513,9 @@ The steps named below are those of the order of work in the PARE architecture.
      - Closed. ``pare/library.py`` (``slowest_energy``) writes a group without ``when`` beside each
        state's, holding at each entry the energy of the state whose delay is largest there
        (``tests/test_library.py``, in both orders of the states).
+   * - R62
+     - OpenSTA 3.1.0 loads drivers with full-swing pin ``capacitance``, not C1, so sky130A driver stages
+       on detailed SPEF read up to 17.1% late (run STA23) and o21ai_1 B1 into three inv_1 misses 10%.
+     - serious
+     - Timed-path gate (step 7f).
+     - Open (``pare:unbuilt:design_paths``).

@@ -320,7 +320,7 @@ Liberty only the corner, units, thresholds, index grids and each cell's function
 | time step | each transient's step limit follows its edge: the input ramp and the expected 2% to 98% output edge over 300 steps, and never more than that edge over 70 steps, which a slow input ramp would otherwise coarsen; the expected edge is the last run's, scaled by the ratio of the loads, and a run whose edge comes out shorter than half the expected one is run again |
 | receiver capacitance | in two parts, per edge and slew, with 2 fF on the output: C1 is the charge into the pin from the start of its ramp to the delay threshold over that part of the swing, and C2 the charge from the delay threshold to 80% of the swing, both counted in the input's own progress, so on a falling input C2 runs from 50% down to 20% of the supply; the same run gives the receiver's own output crossings, and the Liberty carries both parts as `receiver_capacitance1_rise`, `_fall` and `receiver_capacitance2_rise`, `_fall` over input transition |
 | receiver slews | the Liberty slews and, past them, slews no more than 1.41 times apart up to 10 ns on sky130A and 3.6 ns on ihp-sg13g2, at least 1.5 times the largest sink slew of the reference runs, run into the 2 fF receiver load alone |
-| pin `capacitance` | charge over the full swing, per edge |
+| pin `capacitance` | charge into the pin over the full swing, per edge, until the cell settles in each arc state with 2 fF on its output, averaged over the Liberty slews and the pin's arc states, so it holds the Miller charge drawn after the output switches (1.717 fF at sky130_fd_sc_hd__inv_1 A against a C1 of 1.41 fF to 1.47 fF, run CHAR23) |
 | leakage | operating point of every input state |
 | internal energy | supply energy of each edge, less leakage and the load's C V^2 on a rising output |
 
@@ -642,7 +642,10 @@ The figures are those of `python -m benches.sta` on 2026-12-21 (run STA23). The 
 against ngspice, by library and form, with histograms, are in the note OpenSTA beside ngspice under
 `doc/`. With PARE's Liberty the median path error is about 2.5% on sky130A and 2% on ihp-sg13g2
 from the Tcl annotation, the `*D_NET` or the detailed net, and with the kit's Liberty about 22% on
-sky130A, whose tables were made from extracted cells.
+sky130A, whose tables were made from extracted cells. OpenSTA 3.1.0 loads each driver with the pin
+`capacitance` and takes no `receiver_capacitance` group into its delay, so with PARE's sky130A
+Liberty a driver's own stage into real receivers reads up to 17.1% late on the detailed SPEF (run
+STA23), and a timed path that ends on such a net can miss 10%.
 
 ## Real designs
 
